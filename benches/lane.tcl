@@ -1,0 +1,175 @@
+#!/usr/bin/env tclsh
+
+proc fail {message} {
+    puts stderr "lane: $message"
+    exit 1
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc need_file {path} {
+    if {![file exists $path] || [file size $path] == 0} {
+        fail "expected output $path is missing or empty"
+    }
+}
+
+# Runs a command, keeps its output in a log, and fails on a non-zero exit.
+proc run {log args} {
+    if {[catch {exec {*}$args >& $log} message]} {
+        fail "[lindex $args 0] failed ($message); see $log"
+    }
+}
+
+# SETTINGS
+set root [pwd]
+set header [need_env SIGNOFF_HEADER]
+set netlist [need_env SIGNOFF_NETLIST]
+set dir [need_env SIGNOFF_DIR]
+set vdd [need_env SIGNOFF_VDD]
+
+set ui_ps 125
+set tstop_ns 22
+set settle_ns 3
+set skip_words 2
+set demux_latency_ps 0
+set code 0                      ;# PI 0; PI k takes code + 16k
+set trim 64                     ;# no trim
+set bits_simulated [expr {int($tstop_ns * 1000 / $ui_ps)}]
+
+set ::env(PYTHONPATH) $root
+file mkdir $dir
+cd $dir
+
+# SOURCES
+run sources.log python3 -m model.lane_sources $dir --tstop-ns $tstop_ns --code $code --trim $trim
+need_file $dir/sources.sp
+need_file $dir/tx.json
+
+# DECK
+set deck [open lane.sp w]
+puts $deck "prelock lane, PRBS7 through channel, pads and the transistor slice"
+puts $deck ".include $header"
+puts $deck ".include $netlist"
+puts $deck ".include $root/cells/rx_slice.sp"
+puts $deck ".include $root/channel/channel.sp"
+puts $deck ".include $dir/sources.sp"
+puts $deck {
+* SUPPLIES
+Vfe vdd_fe 0 {vdd}
+Vsamp vdd_samp 0 {vdd}
+Vpi vdd_pi 0 {vdd}
+Vclk vdd_clk 0 {vdd}
+Vdig vdd_dig 0 {vdd}
+
+* CHANNEL
+xch near_vp near_vn far_vp far_vn near_ap near_an far_ap far_an near_bp near_bn far_bp far_bn 0 channel
+
+* SLICE
+xslice far_vp far_vn ck0 ck90 ck180 ck270
++ pi0_sel1 pi0_sel0 pi0_wt4 pi0_wt3 pi0_wt2 pi0_wt1 pi0_wt0
++ pi1_sel1 pi1_sel0 pi1_wt4 pi1_wt3 pi1_wt2 pi1_wt1 pi1_wt0
++ pi2_sel1 pi2_sel0 pi2_wt4 pi2_wt3 pi2_wt2 pi2_wt1 pi2_wt0
++ pi3_sel1 pi3_sel0 pi3_wt4 pi3_wt3 pi3_wt2 pi3_wt1 pi3_wt0
++ s0_trim6 s0_trim5 s0_trim4 s0_trim3 s0_trim2 s0_trim1 s0_trim0
++ s1_trim6 s1_trim5 s1_trim4 s1_trim3 s1_trim2 s1_trim1 s1_trim0
++ s2_trim6 s2_trim5 s2_trim4 s2_trim3 s2_trim2 s2_trim1 s2_trim0
++ s3_trim6 s3_trim5 s3_trim4 s3_trim3 s3_trim2 s3_trim1 s3_trim0
++ s4_trim6 s4_trim5 s4_trim4 s4_trim3 s4_trim2 s4_trim1 s4_trim0
++ s5_trim6 s5_trim5 s5_trim4 s5_trim3 s5_trim2 s5_trim1 s5_trim0
++ s6_trim6 s6_trim5 s6_trim4 s6_trim3 s6_trim2 s6_trim1 s6_trim0
++ s7_trim6 s7_trim5 s7_trim4 s7_trim3 s7_trim2 s7_trim1 s7_trim0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 clk_2g word_clock
++ vdd_fe vdd_samp vdd_pi vdd_clk vdd_dig 0 rx_slice
+
+* LOGIC LOADS
+Cword word_clock 0 3f
+Cq0 q0 0 0.5f
+Cq1 q1 0 0.5f
+Cq2 q2 0 0.5f
+Cq3 q3 0 0.5f
+Cq4 q4 0 0.5f
+Cq5 q5 0 0.5f
+Cq6 q6 0 0.5f
+Cq7 q7 0 0.5f
+Cq8 q8 0 0.5f
+Cq9 q9 0 0.5f
+Cq10 q10 0 0.5f
+Cq11 q11 0 0.5f
+Cq12 q12 0 0.5f
+Cq13 q13 0 0.5f
+Cq14 q14 0 0.5f
+Cq15 q15 0 0.5f
+}
+puts $deck ".control"
+set saved {v(xslice.inp) v(xslice.inn) v(word_clock) i(vfe) i(vsamp) i(vpi) i(vclk) i(vdig)}
+for {set n 0} {$n < 16} {incr n} {
+    lappend saved v(q$n)
+}
+for {set j 0} {$j < 8} {incr j} {
+    lappend saved v(xslice.ph$j)
+}
+puts $deck "save $saved"
+puts $deck "tran 1p ${tstop_ns}n 0 1p"
+puts $deck {let vin = v(xslice.inp) - v(xslice.inn)
+let clk_word = v(word_clock)
+let i_fe = -i(vfe)
+let i_samp = -i(vsamp)
+let i_pi = -i(vpi)
+let i_clk = -i(vclk)
+let i_dig = -i(vdig)}
+set names {vin clk_word i_fe i_samp i_pi i_clk i_dig}
+for {set n 0} {$n < 16} {incr n} {
+    puts $deck "let d16_$n = v(q$n)"
+    lappend names d16_$n
+}
+for {set j 0} {$j < 8} {incr j} {
+    puts $deck "let ph$j = v(xslice.ph$j)"
+    lappend names ph$j
+}
+puts $deck "settype notype $names"
+puts $deck "write lane.raw $names"
+puts $deck {let tend = time[length(time)-1]
+echo "lane_tend = $&tend"
+rusage totaltime tranpoints}
+puts $deck ".endc"
+puts $deck ".end"
+close $deck
+
+# TRANSISTOR RUN
+file delete -force lane.raw
+run ngspice.log ngspice -b lane.sp
+need_file lane.raw
+set log [read [open ngspice.log]]
+if {![regexp {lane_tend = ([0-9.eE+-]+)} $log -> tend]} {
+    fail "ngspice.log has no end time; the run aborted"
+}
+if {$tend < $tstop_ns * 1e-9 * 0.999} {
+    fail "the transient stopped at $tend s, short of ${tstop_ns} ns"
+}
+if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu_s]} {
+    fail "ngspice.log has no analysis time"
+}
+
+# SAMPLES THROUGH THE RTL
+run samples.log python3 -m model.lane_post samples lane.raw samples.hex --vdd $vdd --settle [expr {$settle_ns * 1e-9}]
+need_file samples.hex
+set rtl [list $root/tb/lane_replay.sv $root/rtl/deser_1to2.sv $root/rtl/ospd.sv $root/rtl/bit_selector.sv]
+run iverilog.log iverilog -g2012 -Wno-timescale -o replay.vvp {*}$rtl
+run replay.log vvp -n replay.vvp +samples=samples.hex +bits=bits.txt
+need_file bits.txt
+
+# FIGURES
+run figures.log python3 -m model.lane_post figures lane.raw bits.txt tx.json --samples samples.hex \
+    --vdd $vdd --skip-words $skip_words --latency $demux_latency_ps
+run count.log python3 -m model.netlist_count $netlist $root/cells/rx_slice.sp rx_slice
+
+puts [string trim [read [open figures.log]]]
+puts [string trim [read [open count.log]]]
+puts "simulated_ui = $bits_simulated"
+puts "cpu_seconds = $cpu_s"
+puts "cpu_s_per_bit = [format %.3f [expr {$cpu_s / $bits_simulated}]]"

@@ -1,0 +1,329 @@
+import argparse
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import prbs
+from model.energy import energy_per_bit
+from model.eye import measure_eye
+from model.raw import read_raw
+
+DEMUX_WIDTH = 16
+GUARD = 0.1  # fraction of vdd/2 that a captured level must clear
+PRBS_ORDER = 7
+
+
+# CAPTURE AT CLK_WORD EDGES
+
+def clock_edges(t, clock, threshold, settle):
+    """Crossings of threshold after settle, from the first falling one on."""
+    above = clock > threshold
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    times = t[index] + fraction * (t[index + 1] - t[index])
+    falling = above[index]
+    keep = times > settle
+    times, falling = times[keep], falling[keep]
+    if not np.any(falling):
+        raise ValueError(f"clk_word has no falling crossing of {threshold:.4g} V after {settle:.4g} s")
+    first = int(np.argmax(falling))
+    times = times[first:]
+    if times.size < 2:
+        raise ValueError("clk_word has fewer than two edges after settling")
+
+    # A glitch near the threshold would add a pair of edges and shift every later word.
+    if times.size >= 3:
+        periods = times[2:] - times[:-2]
+        typical = np.median(periods)
+        shortest = np.min(np.diff(times))
+        if np.any(np.abs(periods - typical) > 0.1 * typical) or shortest < 0.2 * typical:
+            raise ValueError(f"clk_word edges are uneven: periods {periods.min() * 1e12:.1f} to "
+                             f"{periods.max() * 1e12:.1f} ps, shortest half period {shortest * 1e12:.1f} ps")
+    return times
+
+
+def capture(raw, vdd, settle, guard=GUARD):
+    """d16 at every clk_word edge after settle: edge times and one word per edge."""
+    t = raw["time"]
+    threshold = vdd / 2
+    edges = clock_edges(t, raw["clk_word"], threshold, settle)
+
+    words = np.zeros(edges.size, dtype=np.uint32)
+    for n in range(DEMUX_WIDTH):
+        level = np.interp(edges, t, raw[f"d16_{n}"])
+        moving = np.abs(level - threshold) < guard * threshold
+        if np.any(moving):
+            k = int(np.argmax(moving))
+            raise ValueError(f"d16_{n} is at {level[k]:.3f} V at the clk_word edge at "
+                             f"{edges[k] * 1e9:.4f} ns, within {guard:.0%} of vdd/2")
+        words |= (level > threshold).astype(np.uint32) << n
+    return edges, words
+
+
+def write_samples(path, edges, words, vdd, settle):
+    path = Path(path)
+    beside = path.with_suffix(".json")
+    if beside == path:
+        raise ValueError(f"samples file {path} must not end in .json")
+    path.write_text("".join(f"{word:04x}\n" for word in words))
+    beside.write_text(json.dumps({"edge_times": [float(time) for time in edges],
+                                  "first_edge": "falling",
+                                  "vdd": vdd,
+                                  "settle": settle}, indent=1) + "\n")
+    return beside
+
+
+def read_samples(path):
+    path = Path(path)
+    beside = path.with_suffix(".json")
+    for name in (path, beside):
+        if not name.is_file():
+            raise FileNotFoundError(f"samples file not found: {name}")
+    words = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if len(text) != 4:
+            raise ValueError(f"{path}:{number}: expected four hex digits, got {line!r}")
+        try:
+            words.append(int(text, 16))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: expected four hex digits, got {line!r}") from None
+    record = json.loads(beside.read_text())
+    if not isinstance(record, dict) or "edge_times" not in record:
+        raise ValueError(f"{beside} holds no edge_times")
+    edges = np.array(record["edge_times"], dtype=float)
+    if edges.size != len(words) or edges.size == 0:
+        raise ValueError(f"{path} holds {len(words)} words but {beside} holds {edges.size} edge times")
+    return edges, np.array(words, dtype=np.uint32)
+
+
+# REPLAYED WORDS
+
+@dataclass
+class Word:
+    count: int
+    data: int
+    phase: int  # selected sample s, 0..3
+
+    def bits(self):
+        return [(self.data >> j) & 1 for j in range(self.count)]
+
+    def positions(self):
+        """Sample position of each bit in its word, -1 being the previous word's 31."""
+        return [4 * (j + 8 - self.count) + self.phase for j in range(self.count)]
+
+
+def read_replay(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"replay output not found: {path}")
+    words = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            count, data, phase = int(fields[0], 10), int(fields[1], 16), int(fields[2], 10)
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}:{number}: expected '<count> <hex data> <s>', got {line!r}") from None
+        if len(fields) != 3 or not 0 <= count <= 9 or not 0 <= phase <= 3:
+            raise ValueError(f"{path}:{number}: expected '<count> <hex data> <s>', got {line!r}")
+        words.append(Word(count, data, phase))
+    if not words:
+        raise ValueError(f"{path}: no words")
+    return words
+
+
+def read_transmitted(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"transmitted pattern not found: {path}")
+    pattern = json.loads(path.read_text())
+    if not isinstance(pattern, dict):
+        raise ValueError(f"{path}: expected an object with ui, bits and t0")
+    missing = {"ui", "bits", "t0"} - set(pattern)
+    if missing:
+        raise ValueError(f"{path}: missing {sorted(missing)}")
+    ui = float(pattern["ui"])
+    if not ui > 0:
+        raise ValueError(f"{path}: UI is {ui}")
+    return ui, np.array(pattern["bits"], dtype=np.uint8), float(pattern["t0"])
+
+
+def compared_bits(words, skip_words):
+    """The bits of the words after skip_words, each with its word index and position."""
+    if not 0 <= skip_words < len(words):
+        raise ValueError(f"cannot skip {skip_words} of {len(words)} words")
+    bits, origin = [], []
+    for index in range(skip_words, len(words)):
+        word = words[index]
+        if word.count not in (7, 8, 9):
+            raise ValueError(f"word {index} carries {word.count} bits, not 7, 8 or 9")
+        bits += word.bits()
+        origin += [(index, position) for position in word.positions()]
+    return np.array(bits, dtype=np.uint8), origin
+
+
+def _sample_address(word_index, position, lag):
+    """Samples line and d16 bit of a bit at `position` of replayed word `word_index`."""
+    return 2 * (word_index + lag) + position // DEMUX_WIDTH, position % DEMUX_WIDTH
+
+
+def word_lag(samples, bits, origin):
+    """Offset between replayed words and captured word pairs that explains the bits best.
+
+    The replay may write words during reset or behind a pipeline, so its first line
+    is matched to the captures rather than assumed.
+    """
+    word_indices = np.array([index for index, _ in origin])
+    positions = np.array([position for _, position in origin])
+    best_lag, best_agreement = None, -1.0
+    lowest = -int(word_indices.min()) - 1
+    highest = samples.size // 2 - int(word_indices.min())
+    for lag in range(lowest, highest + 1):
+        lines, bit = _sample_address(word_indices, positions, lag)
+        if lines.min() < 0 or lines.max() >= samples.size:
+            continue
+        captured = (samples[lines] >> bit.astype(np.uint32)) & 1
+        agreement = np.mean(captured == bits)
+        if agreement > best_agreement:
+            best_lag, best_agreement = lag, agreement
+    if best_lag is None:
+        raise ValueError("replayed words reach beyond the captured samples at every offset")
+    if best_agreement < 0.9:
+        raise ValueError(f"replayed words match the captured samples at best for "
+                         f"{best_agreement:.0%} of the bits")
+    return best_lag, best_agreement
+
+
+# FIGURES
+
+@dataclass
+class LaneFigures:
+    prbs_errors: int
+    prbs_bits: int
+    eye: object
+    energy: object
+    window: tuple  # s, eye window at the sampler inputs
+    energy_window: tuple  # s, whole clk_word cycles over the compared words
+    word_lag: int
+    channel_delay: float  # s, first eye centre less its bit centre at the transmitter
+
+    def lines(self):
+        lines = [f"prbs_errors = {self.prbs_errors}",
+                 f"prbs_bits = {self.prbs_bits}",
+                 f"eye_width_ui = {self.eye.width_ui:.4f}",
+                 f"eye_height_mv = {self.eye.height * 1e3:.2f}",
+                 f"energy_pj_per_bit = {self.energy.pj_per_bit:.4f}"]
+        for name, power in self.energy.power_mw.items():
+            lines.append(f"power_{name}_mw = {power:.4f}")
+        return lines
+
+
+def supply_currents(raw):
+    names = [name for name in raw.bare_names() if name.lower().startswith("i_")]
+    if not names:
+        raise ValueError("raw file holds no supply current vector i_*")
+    return names
+
+
+def lane_figures(raw_path, bits_path, transmitted_path, samples_path, vdd, skip_words, latency_ps):
+    raw = read_raw(raw_path)
+    ui, transmitted, start = read_transmitted(transmitted_path)
+    edges, samples = read_samples(samples_path)
+    words = read_replay(bits_path)
+
+    # PRBS
+    bits, origin = compared_bits(words, skip_words)
+    errors, compared = prbs.check(bits, PRBS_ORDER)
+    compared_slice = slice(PRBS_ORDER, PRBS_ORDER + compared)
+
+    # SAMPLE TIMES OF THE COMPARED BITS
+    lag, _ = word_lag(samples, bits, origin)
+    latency = latency_ps * 1e-12
+    times = []
+    for index, position in origin[compared_slice]:
+        line, bit = _sample_address(index, position, lag)
+        times.append(edges[line] - latency + bit * ui / 4)
+    window = (min(times) - ui / 2, max(times) + ui / 2)
+
+    # EYE AT THE SAMPLER INPUTS
+    t = raw["time"]
+    eye = measure_eye(t, raw["vin"], ui, transmitted, *window)
+    channel_delay = eye.centres[0] - (start + (eye.lag + 0.5) * ui)
+
+    # ENERGY OVER WHOLE CLK_WORD CYCLES
+    first_word = origin[compared_slice][0][0]
+    last_word = origin[compared_slice][-1][0]
+    start_line = 2 * (first_word + lag)
+    stop_line = 2 * (last_word + lag + 1)
+    if stop_line >= edges.size:
+        raise ValueError("no clk_word edge after the last compared word")
+    energy_window = (edges[start_line], edges[stop_line])
+    supplies = {name[2:]: (vdd, raw[name]) for name in supply_currents(raw)}
+    energy = energy_per_bit(t, supplies, *energy_window, ui)
+
+    return LaneFigures(errors, compared, eye, energy, window, energy_window, lag, channel_delay)
+
+
+# COMMAND LINE
+
+def _samples_command(arguments):
+    raw = read_raw(arguments.raw)
+    edges, words = capture(raw, arguments.vdd, arguments.settle, arguments.guard)
+    beside = write_samples(arguments.out, edges, words, arguments.vdd, arguments.settle)
+    print(f"captured {edges.size} clk_word edges from {edges[0] * 1e9:.4f} ns "
+          f"into {arguments.out} and {beside}", file=sys.stderr)
+
+
+def _figures_command(arguments):
+    figures = lane_figures(arguments.raw, arguments.bits, arguments.tx, arguments.samples,
+                           arguments.vdd, arguments.skip_words, arguments.latency)
+    eye = figures.eye
+    print(f"eye window {figures.window[0] * 1e9:.4f} .. {figures.window[1] * 1e9:.4f} ns, "
+          f"{eye.centres.size} bits, label lag {eye.lag}, sign agreement {eye.agreement:.3f}, "
+          f"delay from the transmitter {figures.channel_delay * 1e12:.1f} ps, "
+          f"replay word lag {figures.word_lag}", file=sys.stderr)
+    for line in figures.lines():
+        print(line)
+    if arguments.plot:
+        from model.plots import draw_eye
+        draw_eye(figures.eye, arguments.plot)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.lane_post")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    samples = commands.add_parser("samples", help="d16 at every clk_word edge after settling")
+    samples.add_argument("raw")
+    samples.add_argument("out")
+    samples.add_argument("--vdd", type=float, required=True, help="V")
+    samples.add_argument("--settle", type=float, required=True, help="s")
+    samples.add_argument("--guard", type=float, default=GUARD, help="fraction of vdd/2")
+    samples.set_defaults(run=_samples_command)
+
+    figures = commands.add_parser("figures", help="PRBS, eye and energy of a lane run")
+    figures.add_argument("raw")
+    figures.add_argument("bits", help="replay output, one word a line")
+    figures.add_argument("tx", help="JSON with ui, bits and t0 of the victim")
+    figures.add_argument("--samples", required=True, help="samples file written by 'samples'")
+    figures.add_argument("--vdd", type=float, required=True, help="V")
+    figures.add_argument("--skip-words", type=int, required=True)
+    figures.add_argument("--latency", type=float, required=True,
+                         help="ps from the sampling of d16_0 to the clk_word edge that captures it")
+    figures.add_argument("--plot", help="PNG of the eye")
+    figures.set_defaults(run=_figures_command)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (ValueError, OSError) as error:
+        print(f"lane_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
