@@ -34,9 +34,9 @@ set vdd [need_env SIGNOFF_VDD]
 
 set ui_ps 125
 set tstop_ns 22
-set settle_ns 3
+set settle_ns 1.5
 set skip_words 2
-set demux_latency_ps 0
+set demux_latency_ps 946                ;# d16[0] (sampler 4) to the capturing clk_word edge, typical
 set code 0                      ;# PI 0; PI k takes code + 16k
 set trim 64                     ;# no trim
 set bits_simulated [expr {int($tstop_ns * 1000 / $ui_ps)}]
@@ -60,11 +60,13 @@ puts $deck ".include $root/channel/channel.sp"
 puts $deck ".include $dir/sources.sp"
 puts $deck {
 * SUPPLIES
-Vfe vdd_fe 0 {vdd}
-Vsamp vdd_samp 0 {vdd}
-Vpi vdd_pi 0 {vdd}
-Vclk vdd_clk 0 {vdd}
-Vdig vdd_dig 0 {vdd}
+* The slice powers up from zero in 100 ps and the run starts with uic: latches and TSPC nodes have no DC
+* operating point that ngspice can find, and a power-up gives them a defined start.
+Vfe vdd_fe 0 PWL(0 0 100p {vdd})
+Vsamp vdd_samp 0 PWL(0 0 100p {vdd})
+Vpi vdd_pi 0 PWL(0 0 100p {vdd})
+Vclk vdd_clk 0 PWL(0 0 100p {vdd})
+Vdig vdd_dig 0 PWL(0 0 100p {vdd})
 
 * CHANNEL
 xch near_vp near_vn far_vp far_vn near_ap near_an far_ap far_an near_bp near_bn far_bp far_bn 0 channel
@@ -114,7 +116,7 @@ for {set j 0} {$j < 8} {incr j} {
     lappend saved v(xslice.ph$j)
 }
 puts $deck "save $saved"
-puts $deck "tran 1p ${tstop_ns}n 0 1p"
+puts $deck "tran 1p ${tstop_ns}n 0 1p uic"
 puts $deck {let vin = v(xslice.inp) - v(xslice.inn)
 let clk_word = v(word_clock)
 let i_fe = -i(vfe)
@@ -135,7 +137,7 @@ puts $deck "settype notype $names"
 puts $deck "write lane.raw $names"
 puts $deck {let tend = time[length(time)-1]
 echo "lane_tend = $&tend"
-rusage totaltime tranpoints}
+rusage time tranpoints traniter}
 puts $deck ".endc"
 puts $deck ".end"
 close $deck
@@ -165,7 +167,7 @@ need_file bits.txt
 
 # FIGURES
 run figures.log python3 -m model.lane_post figures lane.raw bits.txt tx.json --samples samples.hex \
-    --vdd $vdd --skip-words $skip_words --latency $demux_latency_ps
+    --vdd $vdd --skip-words $skip_words --latency $demux_latency_ps --plot eye.png
 run count.log python3 -m model.netlist_count $netlist $root/cells/rx_slice.sp rx_slice
 
 puts [string trim [read [open figures.log]]]
