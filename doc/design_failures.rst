@@ -42,6 +42,26 @@ Divider and demultiplexer
 - **clk_2gb 27 ps ahead of clk_2g.** That left 28 ps of setup for samplers 0 to 3. Fix: three driver stages on
   clk_2gb against two on clk_2g.
 
+Clock path
+----------
+
+- **Mixing node with a DC-coupled sharpener.** Phase spacing was off by up to 20 ps, and at the slow corner the
+  output stopped, because the mixing node's DC level drifts with the P/N balance of the cells and its swing fell to
+  0.07 to 0.5 V. Fix: an AC-coupled, self-biased sharpener after the mixing node.
+- **Tri-state mixing cells.** Their floating stack nodes dumped charge when a cell changed side, and the select
+  devices next to the mixing node made the step from code 31 to 32 zero or negative at the fast corner. Fix: each
+  cell picks its line through a pass-gate pair and drives the mixing node with a plain inverter.
+- **Code-dependent duty of 5 ps on the lines.** The window gate loaded the even and odd lines unevenly. Fix: a
+  gate-input AOI window and balanced device types on both lines.
+- **Enable after the window at the slow corner.** New weights arrived about 100 ps after the window opened, longer
+  than the 62 ps window, and a one-fin guard pass gate was too weak. Fix: window taps ahead of a two-stage line
+  driver, a NOR3 enable and a two-fin guard.
+- **Code-rate modulation of 1.7 ps on outb.** Weight selects held only by the weak latch node moved with the
+  latch's own switching. Fix: buffered selects, which leave 0.1 ps.
+- **Runt enable (second review, C1).** With the enable made of clk_word and the window alone, benches/pi_latch.sp
+  finds six misplaced edges and a 91 ps pulse at typical. With clk_word passed through a latch that is closed
+  during a window, it finds none.
+
 Channel
 -------
 

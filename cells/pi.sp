@@ -1,0 +1,256 @@
+.subckt pi ck0 ck90 ck180 ck270 clk_word sel1 sel0 wt4 wt3 wt2 wt1 wt0 out outb vdd vss
+.param cw={0.15f*wire_scale*cap_scale} aj=2.1e-16 pj=79n
+
+* CODE MAPPING
+* Code c (0..127) lies c/64 UI after code 0, 32 codes a quadrant. The even mux takes ck0 or ck180,
+* the odd mux ck90 or ck270, and each set weight bit drives its cell from the odd input:
+*   sel1 = c[6]
+*   sel0 = c[6] ^ c[5]
+*   wt[4:0] = c[4:0] ^ {5{c[5]}}
+* sel1 picks ck270 and sel0 picks ck180. The unit cell sits on the odd input when sel1 ^ sel0 is set.
+* Only one sel bit moves at a quadrant crossing, and wt does not move there.
+
+* CODE LATCHES
+* Open only while clk_word is high and both selected inputs are at the same level.
+Nl6_tn sel1 load odd_sel vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl6_tp sel1 loadn odd_sel vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl6_i_p odd_seln odd_sel vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl6_i_n odd_seln odd_sel vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl6_k_p odd_sel odd_seln vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, weaker than the pass gate
+Nl6_k_n odd_sel odd_seln vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+Nl5_tn sel0 load even_sel vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl5_tp sel0 loadn even_sel vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl5_i_p even_seln even_sel vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl5_i_n even_seln even_sel vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl5_k_p even_sel even_seln vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl5_k_n even_sel even_seln vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+Nl4_tn wt4 load b4 vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl4_tp wt4 loadn b4 vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl4_i_p b4n b4 vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} $ pass gates of the 16-unit cell
+Nl4_i_n b4n b4 vss vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+Nl4_k_p b4 b4n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl4_k_n b4 b4n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+Nl3_tn wt3 load b3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl3_tp wt3 loadn b3 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl3_i_p b3n b3 vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nl3_i_n b3n b3 vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nl3_k_p b3 b3n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl3_k_n b3 b3n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+Nl2_tn wt2 load b2 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl2_tp wt2 loadn b2 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl2_i_p b2n b2 vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl2_i_n b2n b2 vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl2_k_p b2 b2n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl2_k_n b2 b2n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+Nl1_tn wt1 load b1 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl1_tp wt1 loadn b1 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl1_i_p b1n b1 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl1_i_n b1n b1 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl1_k_p b1 b1n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl1_k_n b1 b1n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+Nl0_tn wt0 load b0 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl0_tp wt0 loadn b0 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl0_i_p b0n b0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl0_i_n b0n b0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl0_k_p b0 b0n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl0_k_n b0 b0n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+* UNIT CELL PARITY
+Npar_an odd_seln even_sel par vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npar_ap odd_seln even_seln par vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npar_bn odd_sel even_seln par vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npar_bp odd_sel even_sel par vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nparn_p parn par vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nparn_n parn par vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+* QUADRANT MUXES
+Nme0_ip me0p ck0 vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ same gate load on every clock, whatever the code
+Nme0_sp evenn even_sel me0p vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nme0_sn evenn even_seln me0n vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nme0_in me0n ck0 vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nme1_ip me1p ck180 vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nme1_sp evenn even_seln me1p vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nme1_sn evenn even_sel me1n vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nme1_in me1n ck180 vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmo0_ip mo0p ck90 vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmo0_sp oddn odd_sel mo0p vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmo0_sn oddn odd_seln mo0n vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmo0_in mo0n ck90 vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmo1_ip mo1p ck270 vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmo1_sp oddn odd_seln mo1p vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmo1_sn oddn odd_sel mo1n vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmo1_in mo1n ck270 vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+
+* LINE DRIVERS
+* Two stages, so that the window taps lead the lines the cells see.
+Nevenp_p evenp evenn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nevenp_n evenp evenn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Noddp_p oddp oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Noddp_n oddp oddn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Neven_p even evenp vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} $ pass gates and inverters of all six cells
+Neven_n even evenp vss vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+Nodd_p odd oddp vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+Nodd_n odd oddp vss vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+
+* MIXING CELLS
+* Each cell picks a line through a pass-gate pair and drives the mixing node with an inverter sized
+* by its weight. Inside a window both lines sit at the same level, so a cell that changes side keeps
+* its gate where it was and adds no charge to the node.
+Nc0_on g0 b0 odd vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc0_op g0 b0n odd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc0_en g0 b0n even vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc0_ep g0 b0 even vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc0_d_p mix g0 vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc0_d_n mix g0 vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+Nc1_on g1 b1 odd vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc1_op g1 b1n odd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc1_en g1 b1n even vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc1_ep g1 b1 even vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc1_d_p mix g1 vdd vdd pmos_rvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nc1_d_n mix g1 vss vss nmos_rvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+
+Nc2_on g2 b2 odd vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nc2_op g2 b2n odd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nc2_en g2 b2n even vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nc2_ep g2 b2 even vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nc2_d_p mix g2 vdd vdd pmos_rvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nc2_d_n mix g2 vss vss nmos_rvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+
+Nc3_on g3 b3 odd vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nc3_op g3 b3n odd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nc3_en g3 b3n even vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nc3_ep g3 b3 even vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nc3_d_p mix g3 vdd vdd pmos_rvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nc3_d_n mix g3 vss vss nmos_rvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+
+Nc4_on g4 b4 odd vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nc4_op g4 b4n odd vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nc4_en g4 b4n even vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nc4_ep g4 b4 even vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nc4_d_p mix g4 vdd vdd pmos_rvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
+Nc4_d_n mix g4 vss vss nmos_rvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
+
+Ncu_on gu par odd vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Ncu_op gu parn odd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Ncu_en gu parn even vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Ncu_ep gu par even vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Ncu_d_p mix gu vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ unit of one fin
+Ncu_d_n mix gu vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+Cmix mix vss {100f*cap_scale} $ edge spans the 62.5 ps input spacing at the fast corner
+
+* BLEND WINDOW
+* Taken from the mux outputs and the first line stage, which lead the lines by one or two stages.
+Nwin_pa wp evenn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_pb wp oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_pc winn evenp wp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_pd winn oddp wp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_na winn evenn wna vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_nb wna oddn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_nc winn evenp wnb vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_nd wnb oddp vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_p win winn vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nwin_n win winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+* WORD CLOCK GUARD
+* clk_word passes only while the window is shut, so the load enable is a whole window or nothing.
+Nhold_tn clk_word winn hold vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_tp clk_word win hold vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nholdn_p holdn hold vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nholdn_n holdn hold vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhold_k_p hold holdn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhold_k_n hold holdn vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nwordn_p wordn clk_word vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nwordn_n wordn clk_word vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+* LOAD ENABLE
+* clk_word itself cuts the enable at its falling edge, before the new code is launched.
+Nld_pa lpa wordn vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nld_pb lpb holdn lpa vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nld_pc load winn lpb vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nld_na load wordn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nld_nb load holdn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nld_nc load winn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nloadn_p loadn load vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nloadn_n loadn load vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+
+* OUTPUT
+* The sharpener is AC coupled and self-biased, so it cuts the slow mixing edge at its own mean.
+* That holds out and outb near 125 ps apart while the P/N balance of the cells moves with the corner.
+Cac mix sin {5f*cap_scale}
+Rbias sin sharp {100k*res_scale} $ 500 ps with Cac, several periods
+Nsharp_p sharp sin vdd vdd pmos_slvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nsharp_n sharp sin vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nlag_p lagn sharp vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nlag_n lagn sharp vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Npass_n lead vdd sharp vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ stands in for an inverter delay
+Npass_p lead vss sharp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout_p out lead vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout_n out lead vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Noutb_p outb lagn vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Noutb_n outb lagn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+
+* WIRE
+Cw_load load vss {cw}
+Cw_odd_sel odd_sel vss {cw}
+Cw_loadn loadn vss {cw}
+Cw_odd_seln odd_seln vss {cw}
+Cw_even_sel even_sel vss {cw}
+Cw_even_seln even_seln vss {cw}
+Cw_b4 b4 vss {cw}
+Cw_b4n b4n vss {cw}
+Cw_b3 b3 vss {cw}
+Cw_b3n b3n vss {cw}
+Cw_b2 b2 vss {cw}
+Cw_b2n b2n vss {cw}
+Cw_b1 b1 vss {cw}
+Cw_b1n b1n vss {cw}
+Cw_b0 b0 vss {cw}
+Cw_b0n b0n vss {cw}
+Cw_par par vss {cw}
+Cw_parn parn vss {cw}
+Cw_me0p me0p vss {cw}
+Cw_evenn evenn vss {cw}
+Cw_me0n me0n vss {cw}
+Cw_me1p me1p vss {cw}
+Cw_me1n me1n vss {cw}
+Cw_mo0p mo0p vss {cw}
+Cw_oddn oddn vss {cw}
+Cw_mo0n mo0n vss {cw}
+Cw_mo1p mo1p vss {cw}
+Cw_mo1n mo1n vss {cw}
+Cw_evenp evenp vss {cw}
+Cw_oddp oddp vss {cw}
+Cw_even even vss {cw}
+Cw_odd odd vss {cw}
+Cw_g0 g0 vss {cw}
+Cw_mix mix vss {cw}
+Cw_g1 g1 vss {cw}
+Cw_g2 g2 vss {cw}
+Cw_g3 g3 vss {cw}
+Cw_g4 g4 vss {cw}
+Cw_gu gu vss {cw}
+Cw_wp wp vss {cw}
+Cw_winn winn vss {cw}
+Cw_wna wna vss {cw}
+Cw_wnb wnb vss {cw}
+Cw_win win vss {cw}
+Cw_hold hold vss {cw}
+Cw_holdn holdn vss {cw}
+Cw_wordn wordn vss {cw}
+Cw_lpa lpa vss {cw}
+Cw_lpb lpb vss {cw}
+Cw_sharp sharp vss {cw}
+Cw_sin sin vss {cw}
+Cw_lagn lagn vss {cw}
+Cw_lead lead vss {cw}
+Cw_out out vss {cw}
+Cw_outb outb vss {cw}
+.ends pi
