@@ -39,8 +39,14 @@ test: unit signoff
 lane: venv
 	signoff sim signoff/rx.toml lane --corner tt_0v70_25c
 
+# PLOTS
+# The eye comes from the last `make lane`.
+LANE_TT := build/signoff/rx.sim.lane/spec/lane/tt_0v70_25c
+
 plots: venv
-	$(VPY) -m model.plots
+	$(VPY) -m channel.plot
+	test -s $(LANE_TT)/eye.png
+	cp $(LANE_TT)/eye.png doc/plots/eye_tt.png
 
 clean:
 	rm -rf build
