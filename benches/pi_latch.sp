@@ -70,11 +70,13 @@ Clb3 pb3 0 {4f*cap_scale}
 Clb4 pb4 0 {4f*cap_scale}
 
 .control
-tran 1p 3350p 0 1p
+tran 1p 3600p 0 1p
 
 * PHASE REFERENCE
 * Phases are taken against the rising edge of the ck0 source. The old code is read from the edge
 * after 1550 ps, the new one from the edge after 3000 ps, and the five edges after 1800 ps are checked.
+* A cycle longer than a period is a swallowed edge and counts as misplaced. The run goes on to 3600 ps
+* so that the five cycles still fit after one is swallowed.
 let half = v(vdd)[0]/2
 let period = 250e-12
 let tolerance = 2*period/128
@@ -131,6 +133,9 @@ foreach node p0 pb0 p1 pb1 p2 pb2 p3 pb3 p4 pb4
       if dnew > tolerance
         let misplaced = misplaced + 1
       end
+    end
+    if tnext - tr > period + tolerance
+      let misplaced = misplaced + 1
     end
     if tf - tr < shortest
       let shortest = tf - tr

@@ -58,9 +58,13 @@ Clock path
   driver, a NOR3 enable and a two-fin guard.
 - **Code-rate modulation of 1.7 ps on outb.** Weight selects held only by the weak latch node moved with the
   latch's own switching. Fix: buffered selects, which leave 0.1 ps.
-- **Runt enable (second review, C1).** With the enable made of clk_word and the window alone, benches/pi_latch.sp
-  finds six misplaced edges and a 91 ps pulse at typical. With clk_word passed through a latch that is closed
-  during a window, it finds none.
+- **Runt enable (second review, C1).** With the enable made of clk_word and the window alone
+  (tests/faults/pi_enable_unguarded.patch), `signoff sim signoff/rx.toml pi_latch` finds 13, 23 and 6 misplaced
+  edges at tt, ss and ff, with pulses down to 75 ps and a swallowed edge at ss. With clk_word passed through a latch
+  that is closed during a window, it finds none, and the shortest pulse is 121 ps.
+- **The latch bench aborted on a swallowed edge.** Under that fault at ss, the output lost a whole pulse, the five
+  checked cycles ran past the end of the run and a measure failed, so the bench gave no figure instead of a fail.
+  Fix: a cycle longer than a period counts as misplaced, and the run goes on to 3600 ps.
 
 Channel
 -------

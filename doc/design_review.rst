@@ -96,8 +96,9 @@ Cases from the second review
      - high
      - clk_word reaches the enable through a latch that is closed while a window is open, so the enable is a whole
        window or nothing.
-     - benches/pi_latch.sp, row pi_latch_misplaced of signoff/rx.toml. The single-code stepping run comes with the
-       pi bench and is pending.
+     - benches/pi_latch.sp, rows pi_latch_misplaced and pi_latch_pulse of signoff/rx.toml, at every corner. The
+       fault tests/faults/pi_enable_unguarded.patch puts the unguarded enable back and must fail the first row. The
+       single-code stepping run comes with the pi bench and is pending.
    * - C2
      - The OSPD tells only which quarter-UI interval holds the edge. When the loop puts edges on a sample, the
        choice between the two samples near the centre flips, and the chosen one sits 0.25 UI off centre. The jitter
