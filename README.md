@@ -25,8 +25,9 @@ are not built yet (see signoff/pending).
 ## Results
 
 Every figure below is from the transistor schematic (no layout exists), measured by the lane bench over the 127
-compared bits of a 176-UI run, or by the PI code-latch bench. They come from RUN_NAME, whose report is
-build/signoff/rx/report.json. Limits are the specification's.
+compared bits of a 176-UI run, or by the PI code-latch bench. They come from one CI run, `.ci/run` on a clean
+clone of commit 7271645 on 2026-12-20 on 8 cores, whose report is build/signoff/rx/report.json. Limits are the
+specification's.
 
 | Figure | tt_0v70_25c | ss_0v665_100c | ff_0v735_0c | Limit |
 |---|---|---|---|---|
@@ -41,9 +42,10 @@ build/signoff/rx/report.json. Limits are the specification's.
 
 Power at tt over the compared words (from the same run): samplers 0.156 mW, interpolators 1.064 mW, clock
 receivers and phase buffers 0.085 mW, demultiplexer and divider 0.061 mW, front end under 0.1 uW. The
-interpolators' 100 fF mixing capacitors take most of their share. The slice has 1,186 FinFET instances (4,334
-fins). One lane run simulates 176 UI in 1,679 CPU seconds at tt, 9.5 CPU seconds a bit, with six lane runs
-sharing eight cores. Nearly all of it is the evaluation of the BSIM-CMG devices at a 1 ps step.
+interpolators' 100 fF mixing capacitors account for about 0.78 mW of theirs (C V^2 f). The slice has 1,186 FinFET instances (4,334
+fins). One lane run simulates 176 UI in 1,338 CPU seconds at tt, 7.6 CPU seconds a bit, with six lane runs
+sharing eight cores. The cost is the BSIM-CMG device equations, evaluated about three times a 1 ps step for every
+FinFET: in a deck of 2,000 inverters, 78% of ngspice's time went to loading them.
 
 The rows that are not built yet (the model, the AMI model, the sampler and pi benches, the logic's loop, its bench
 and its flow) stand in signoff/pending with their reasons. The eye at typical and the channel:
@@ -104,4 +106,7 @@ compared bits. The bench also prints the FinFET count, the simulated UI and the 
 
 ## CI
 
-CI_NOTE
+`.ci/run` took 1,690 s of wall time on 8 cores in the run above (28 minutes, against 30 aimed). The six lane runs
+(three corners, each also with every wire load doubled) run side by side and take 1,280 to 1,500 CPU seconds each.
+The PI code-latch bench takes about two CPU minutes a corner, and its fault reruns it at the three corners in 139 s.
+The unit tests take under a minute. The longer sweeps of later benches will be make targets.
