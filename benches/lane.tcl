@@ -46,7 +46,7 @@ file mkdir $dir
 cd $dir
 
 # SOURCES
-run sources.log python3 -m model.lane_sources $dir --tstop-ns $tstop_ns --code $code --trim $trim
+run sources.log python3 -m measure.lane_sources $dir --tstop-ns $tstop_ns --code $code --trim $trim
 need_file $dir/sources.sp
 need_file $dir/tx.json
 
@@ -158,7 +158,7 @@ if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu_s]} {
 }
 
 # SAMPLES THROUGH THE RTL
-run samples.log python3 -m model.lane_post samples lane.raw samples.hex --vdd $vdd --settle [expr {$settle_ns * 1e-9}]
+run samples.log python3 -m measure.lane_post samples lane.raw samples.hex --vdd $vdd --settle [expr {$settle_ns * 1e-9}]
 need_file samples.hex
 set rtl [list $root/tb/lane_replay.sv $root/rtl/deser_1to2.sv $root/rtl/ospd.sv $root/rtl/bit_selector.sv]
 run iverilog.log iverilog -g2012 -Wno-timescale -o replay.vvp {*}$rtl
@@ -166,9 +166,9 @@ run replay.log vvp -n replay.vvp +samples=samples.hex +bits=bits.txt
 need_file bits.txt
 
 # FIGURES
-run figures.log python3 -m model.lane_post figures lane.raw bits.txt tx.json --samples samples.hex \
+run figures.log python3 -m measure.lane_post figures lane.raw bits.txt tx.json --samples samples.hex \
     --vdd $vdd --skip-words $skip_words --latency $demux_latency_ps --plot eye.png
-run count.log python3 -m model.netlist_count $netlist $root/cells/rx_slice.sp rx_slice
+run count.log python3 -m measure.netlist_count $netlist $root/cells/rx_slice.sp rx_slice
 
 puts [string trim [read [open figures.log]]]
 puts [string trim [read [open count.log]]]

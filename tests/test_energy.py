@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.energy import delivered_current, energy_per_bit, mean_power
-from model.raw import read_raw
+from measure.energy import delivered_current, energy_per_bit, mean_power
+from measure.raw import read_raw
 
 UI = 125e-12
 DECK = Path(__file__).parent / "cases" / "rc_raw.sp"

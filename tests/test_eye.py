@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.eye import measure_eye
-from model.prbs import prbs
+from measure.eye import measure_eye
+from measure.prbs import prbs
 
 UI = 125e-12
 RAMP = 30e-12

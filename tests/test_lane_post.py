@@ -5,10 +5,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import lane_post
-from model.patterns import nrz_points, pwl_source
-from model.prbs import prbs
-from model.raw import RawVectors, read_raw
+from measure import lane_post
+from measure.patterns import nrz_points, pwl_source
+from measure.prbs import prbs
+from measure.raw import RawVectors, read_raw
 
 UI = 125e-12
 VDD = 0.7

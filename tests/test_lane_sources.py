@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from model.lane_sources import pi_code_bits, trim_bits, write
-from model.prbs import prbs
+from measure.lane_sources import pi_code_bits, trim_bits, write
+from measure.prbs import prbs
 
 
 def test_pi_code_corners():

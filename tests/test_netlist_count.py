@@ -1,6 +1,6 @@
 import pytest
 
-from model.netlist_count import count, main, parse
+from measure.netlist_count import count, main, parse
 
 LEAF = """
 .subckt inv a y vdd vss

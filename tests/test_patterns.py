@@ -1,6 +1,6 @@
 import pytest
 
-from model.patterns import differential_points, differential_sources, nrz_points, pwl_source
+from measure.patterns import differential_points, differential_sources, nrz_points, pwl_source
 
 UI = 125e-12
 

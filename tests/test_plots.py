@@ -1,8 +1,8 @@
 import numpy as np
 
-from model.eye import measure_eye
-from model.plots import draw_eye
-from model.prbs import prbs
+from measure.eye import measure_eye
+from measure.plots import draw_eye
+from measure.prbs import prbs
 
 UI = 125e-12
 

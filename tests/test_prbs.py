@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.prbs import Lfsr, check, period, prbs
+from measure.prbs import Lfsr, check, period, prbs
 
 
 def test_periods_are_maximal():

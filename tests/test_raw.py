@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.raw import MissingVector, read_raw
+from measure.raw import MissingVector, read_raw
 
 DECK = Path(__file__).parent / "cases" / "rc_raw.sp"
 

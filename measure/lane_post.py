@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model import prbs
-from model.energy import energy_per_bit
-from model.eye import measure_eye
-from model.raw import read_raw
+from measure import prbs
+from measure.energy import energy_per_bit
+from measure.eye import measure_eye
+from measure.raw import read_raw
 
 DEMUX_WIDTH = 16
 GUARD = 0.1  # fraction of vdd/2 that a captured level must clear
@@ -288,12 +288,12 @@ def _figures_command(arguments):
     for line in figures.lines():
         print(line)
     if arguments.plot:
-        from model.plots import draw_eye
+        from measure.plots import draw_eye
         draw_eye(figures.eye, arguments.plot)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.lane_post")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.lane_post")
     commands = parser.add_subparsers(dest="command", required=True)
 
     samples = commands.add_parser("samples", help="d16 at every clk_word edge after settling")

@@ -5,8 +5,8 @@ import json
 import math
 from pathlib import Path
 
-from model.patterns import differential_sources
-from model.prbs import prbs
+from measure.patterns import differential_sources
+from measure.prbs import prbs
 
 UI = 125e-12
 CLOCK_PERIOD = 2 * UI

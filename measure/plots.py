@@ -34,7 +34,7 @@ def draw_eye(eye, path, title="Eye at the sampler inputs"):
 
 
 def lane_eye(path, raw_path, bits_path, transmitted_path, samples_path, vdd, skip_words, latency_ps):
-    from model.lane_post import lane_figures
+    from measure.lane_post import lane_figures
 
     figures = lane_figures(raw_path, bits_path, transmitted_path, samples_path, vdd, skip_words, latency_ps)
     draw_eye(figures.eye, path)

@@ -76,7 +76,7 @@ installs what it uses, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 | channel/ | the coupled RLGC channel, its generator and its checks |
 | benches/ | lane.tcl (the lane bench) and pi_latch.sp (the PI code-latch bench) |
 | rtl/, tb/ | deser_1to2, ospd and bit_selector, their self-checking bench and the lane replay bench |
-| model/ | measurement code of the lane (raw files, eye, PRBS check, energy, sources) |
+| measure/ | measurement code of the benches (raw files, eye, PRBS check, energy, sources) |
 | signoff/ | rx.toml, the locked rx.limits.toml and pending |
 | doc/ | design review, design failures and plots |
 | tests/ | unit tests, cases/ and faults/ |
