@@ -36,10 +36,29 @@ set ui_ps 125
 set tstop_ns 22
 set settle_ns 1.5
 set skip_words 2
-set demux_latency_ps 946                ;# d16[0] (sampler 4) to the capturing clk_word edge, typical
 set code 0                      ;# PI 0; PI k takes code + 16k
 set trim 64                     ;# no trim
+set step_ps 4                   ;# maximum, chosen against a 1 ps run (Lane time step)
+set solver klu
 set bits_simulated [expr {int($tstop_ns * 1000 / $ui_ps)}]
+
+# `make lane-step` reruns the deck with other steps and solvers; signoff passes no arguments.
+if {[llength $argv] % 2} {
+    fail "options come in pairs: $argv"
+}
+foreach {flag value} $argv {
+    switch -- $flag {
+        -step {set step_ps $value}
+        -solver {set solver $value}
+        default {fail "unknown option $flag"}
+    }
+}
+if {![string is double -strict $step_ps] || $step_ps <= 0} {
+    fail "step $step_ps ps is not a positive number"
+}
+if {$solver ni {klu sparse}} {
+    fail "solver $solver is neither klu nor sparse"
+}
 
 set ::env(PYTHONPATH) $root
 file mkdir $dir
@@ -58,6 +77,9 @@ puts $deck ".include $netlist"
 puts $deck ".include $root/cells/rx_slice.sp"
 puts $deck ".include $root/channel/channel.sp"
 puts $deck ".include $dir/sources.sp"
+if {$solver eq "klu"} {
+    puts $deck ".options klu"
+}
 puts $deck {
 * SUPPLIES
 * The slice powers up from zero in 100 ps and the run starts with uic: latches and TSPC nodes have no DC
@@ -108,7 +130,7 @@ Cq14 q14 0 0.5f
 Cq15 q15 0 0.5f
 }
 puts $deck ".control"
-set saved {v(xslice.inp) v(xslice.inn) v(word_clock) i(vfe) i(vsamp) i(vpi) i(vclk) i(vdig)}
+set saved {v(xslice.inp) v(xslice.inn) v(word_clock) v(xslice.d4) i(vfe) i(vsamp) i(vpi) i(vclk) i(vdig)}
 for {set n 0} {$n < 16} {incr n} {
     lappend saved v(q$n)
 }
@@ -116,15 +138,16 @@ for {set j 0} {$j < 8} {incr j} {
     lappend saved v(xslice.ph$j)
 }
 puts $deck "save $saved"
-puts $deck "tran 1p ${tstop_ns}n 0 1p uic"
+puts $deck "tran ${step_ps}p ${tstop_ns}n 0 ${step_ps}p uic"
 puts $deck {let vin = v(xslice.inp) - v(xslice.inn)
 let clk_word = v(word_clock)
+let d4 = v(xslice.d4)
 let i_fe = -i(vfe)
 let i_samp = -i(vsamp)
 let i_pi = -i(vpi)
 let i_clk = -i(vclk)
 let i_dig = -i(vdig)}
-set names {vin clk_word i_fe i_samp i_pi i_clk i_dig}
+set names {vin clk_word d4 i_fe i_samp i_pi i_clk i_dig}
 for {set n 0} {$n < 16} {incr n} {
     puts $deck "let d16_$n = v(q$n)"
     lappend names d16_$n
@@ -167,9 +190,11 @@ need_file bits.txt
 
 # FIGURES
 run figures.log python3 -m measure.lane_post figures lane.raw bits.txt tx.json --samples samples.hex \
-    --vdd $vdd --skip-words $skip_words --latency $demux_latency_ps --plot eye.png
+    --vdd $vdd --skip-words $skip_words --json figures.json --plot eye.png
+need_file figures.json
 run count.log python3 -m measure.netlist_count $netlist $root/cells/rx_slice.sp rx_slice
 
+puts "lane deck: $solver solver, ${step_ps} ps maximum step"
 puts [string trim [read [open figures.log]]]
 puts [string trim [read [open count.log]]]
 puts "simulated_ui = $bits_simulated"

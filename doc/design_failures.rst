@@ -74,3 +74,22 @@ Channel
   neighbour pitch, mutual permittivity and length solved together for the four targets.
 - **Skin fit off by 21% at 0.3 GHz** after the thickness change. Fix: the branch corners moved to 0.4, 2.5, 12 and
   70 GHz, which fit within 3% from 50 MHz to 20 GHz.
+
+Lane bench, later runs
+----------------------
+
+- **The lane stopped on a legitimate run (R14).** With another victim pattern, phase and PI code, the front-end
+  supply averaged -0.16 nW over the energy window and the bench exited, because the energy code took any negative
+  mean as a current of the wrong sign. That supply carries only leakage and displacement current, so its mean over a
+  window that ends at another charge than it starts can have either sign. Fix: a supply may absorb up to 1e-4 of
+  the delivered total, and its figure is printed like any other. Only a larger negative mean fails.
+- **The eye window used the typical demux latency at every corner (R15).** It was placed with a fixed 946 ps.
+  Fix: each run saves sampler 4's output and ph4, finds the shift in 4 GHz cycles that makes d16_0 at the clk_word
+  edges equal sampler 4's decisions, and prints the latency it uses (demux_latency_ps). The bench fails if no
+  shift matches at least 97% of the captures. The runs give 954 ps at tt, 982 ps at ss and 934 ps at ff.
+- **Captures on both sides of a ph4 edge.** At ss with doubled wire loads the rising and falling clk_word edges
+  fall 11 ps after and 13 ps before a ph4 edge, so counting back from the last ph4 edge before each capture mixed
+  two shifts and matched only 88% of the captures. Fix: every capture counts back from the ph4 edge nearest to it
+  less the mean offset. That run gives 999 ps, 981 to 1,013 ps between the two edges.
+- **The lane cost 7.6 CPU seconds a simulated bit (R10).** Six lane runs alone took 161 CPU minutes in CI. Fix: KLU
+  and a 4 ps maximum step, checked against a 1 ps run (Lane time step).

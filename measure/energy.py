@@ -2,12 +2,20 @@ from dataclasses import dataclass
 
 import numpy as np
 
+# A supply that carries only leakage and displacement current can end the window holding
+# other charge than it started with, so its mean is a tiny term of either sign. A negative
+# mean up to this fraction of the delivered total is accepted and reported; a larger one
+# means the current has the wrong sign.
+ABSORB_FLOOR = 1e-4
+
 
 @dataclass
 class Energy:
     pj_per_bit: float
     bits: float  # (t_b - t_a) / UI
     power_mw: dict  # mean power delivered by each supply
+    floor_mw: float  # largest mean a supply may absorb
+    absorbing: list  # supplies with a negative mean within the floor
 
 
 def delivered_current(branch_current):
@@ -45,26 +53,38 @@ def mean_power(t, voltage, current, t_a, t_b):
     return np.trapezoid(power, times) / (t_b - t_a)
 
 
-def energy_per_bit(t, supplies, t_a, t_b, ui):
+def energy_per_bit(t, supplies, t_a, t_b, ui, floor=ABSORB_FLOOR):
     """Energy per bit over t_a..t_b from supplies {name: (voltage, delivered current)}.
 
-    A supply that absorbs power on average means its current has the wrong sign, so
-    it raises rather than being subtracted from the total.
+    A supply that absorbs more than floor times the delivered total means its current
+    has the wrong sign, so it raises rather than being subtracted from the total.
     """
     if not supplies:
         raise ValueError("no supply given")
     if not ui > 0:
         raise ValueError(f"UI must be positive, got {ui}")
+    if not 0 <= floor < 1:
+        raise ValueError(f"absorption floor must be a fraction of the total, got {floor}")
 
-    power = {}
-    for name, (voltage, current) in supplies.items():
-        power[name] = mean_power(t, voltage, current, t_a, t_b)
-        if power[name] < 0:
-            raise ValueError(f"supply {name} absorbs {-power[name] * 1e3:.4g} mW on average: "
+    power = {name: mean_power(t, voltage, current, t_a, t_b) for name, (voltage, current) in supplies.items()}
+
+    # SIGN CHECK
+    delivered = sum(value for value in power.values() if value > 0)
+    limit = floor * delivered
+    absorbing = []
+    for name, value in power.items():
+        if value >= 0:
+            continue
+        if -value > limit:
+            raise ValueError(f"supply {name} absorbs {-value * 1e3:.4g} mW on average, more than "
+                             f"{limit * 1e3:.4g} mW ({floor:g} of the {delivered * 1e3:.4g} mW delivered): "
                              "its current must be the current it delivers (-i(V) in ngspice)")
+        absorbing.append(name)
 
     bits = (t_b - t_a) / ui
     total = sum(power.values()) * (t_b - t_a)
     return Energy(pj_per_bit=total / bits * 1e12,
                   bits=bits,
-                  power_mw={name: value * 1e3 for name, value in power.items()})
+                  power_mw={name: value * 1e3 for name, value in power.items()},
+                  floor_mw=limit * 1e3,
+                  absorbing=absorbing)

@@ -14,6 +14,9 @@ from measure.raw import read_raw
 DEMUX_WIDTH = 16
 GUARD = 0.1  # fraction of vdd/2 that a captured level must clear
 PRBS_ORDER = 7
+READ_POINT = 0.75  # fraction of the ph4 cycle at which d4's decision is read
+MATCH = 0.97  # agreement that the demux shift must reach
+MAX_SHIFT = 12  # 4 GHz cycles searched back from a capture edge
 
 
 # CAPTURE AT CLK_WORD EDGES
@@ -98,6 +101,111 @@ def read_samples(path):
     if edges.size != len(words) or edges.size == 0:
         raise ValueError(f"{path} holds {len(words)} words but {beside} holds {edges.size} edge times")
     return edges, np.array(words, dtype=np.uint32)
+
+
+# DEMUX LATENCY FROM THE WAVEFORMS
+
+@dataclass
+class Latency:
+    value: float  # s, mean over the matched captures
+    low: float
+    high: float
+    shift: int  # whole ph4 cycles between the matched edge and the capture's anchor edge
+    agreement: float
+    matched: int
+
+
+def rising_edges(t, wave, threshold):
+    below = wave < threshold
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def regular_tail(edges, name):
+    """Edges from the end of the last irregular period on, so start-up runts drop out."""
+    if edges.size < 3:
+        raise ValueError(f"{name} has fewer than three rising edges")
+    periods = np.diff(edges)
+    typical = np.median(periods)
+    irregular = np.flatnonzero(np.abs(periods - typical) > 0.1 * typical)
+    start = int(irregular[-1]) + 1 if irregular.size else 0
+    if edges.size - start < 3:
+        raise ValueError(f"{name} has no regular run of rising edges at the end")
+    return edges[start:], typical
+
+
+def demux_latency(t, ph4, d4, capture_edges, first_bits, threshold,
+                  read_point=READ_POINT, match=MATCH, max_shift=MAX_SHIFT, guard=GUARD):
+    """Time from the ph4 edge whose d4 decision d16_0 carries to the clk_word edge that captures it.
+
+    d4 is read read_point of a cycle after each ph4 rising edge, and the shift in whole
+    cycles that makes d16_0 at every capture edge equal d4's decision is searched.
+    """
+    t = np.asarray(t, dtype=float)
+    ph4 = np.asarray(ph4, dtype=float)
+    d4 = np.asarray(d4, dtype=float)
+    capture_edges = np.asarray(capture_edges, dtype=float)
+    first_bits = np.asarray(first_bits).astype(int)
+    if ph4.shape != t.shape or d4.shape != t.shape:
+        raise ValueError("ph4 and d4 must match the time vector in length")
+    if capture_edges.shape != first_bits.shape or capture_edges.size == 0:
+        raise ValueError("capture edges and d16_0 values must be equal in number and not empty")
+    if not (np.all(np.isfinite(ph4)) and np.all(np.isfinite(d4))):
+        raise ValueError("ph4 or d4 holds NaN or infinite values")
+
+    # DECISIONS OF SAMPLER 4
+    edges, period = regular_tail(rising_edges(t, ph4, threshold), "ph4")
+    level = np.interp(edges + read_point * period, t, d4)
+    decided = np.abs(level - threshold) >= guard * threshold
+    decisions = (level > threshold).astype(int)
+    if np.count_nonzero(decided) < 0.9 * edges.size:
+        raise ValueError(f"d4 is within {guard:.0%} of vdd/2 at {np.count_nonzero(~decided)} of "
+                         f"{edges.size} read points")
+
+    # ANCHOR EDGES
+    # Rising and falling clk_word edges can sit on either side of a ph4 edge (24 ps apart at ss with doubled
+    # wire loads), so each capture is tied to the ph4 edge nearest to it less the mean offset, not to the
+    # last edge before it.
+    after_first = capture_edges >= edges[0]
+    if not np.any(after_first):
+        raise ValueError("every capture edge comes before the regular ph4 edges")
+    last = np.searchsorted(edges, capture_edges[after_first], side="right") - 1
+    turns = np.exp(2j * np.pi * (capture_edges[after_first] - edges[last]) / period)
+    offset = (np.angle(np.mean(turns)) / (2 * np.pi) * period) % period
+    anchor = np.clip(np.rint((capture_edges - offset - edges[0]) / period).astype(int), -1, edges.size)
+    inside_run = (anchor >= 0) & (anchor < edges.size)
+    inside_run[inside_run] &= np.abs(capture_edges[inside_run] - offset - edges[anchor[inside_run]]) < period / 4
+
+    # SHIFT
+    def usable(shift):
+        source = anchor - shift
+        inside = inside_run & (source >= 0)
+        inside[inside] &= decided[source[inside]]
+        return source, inside
+
+    scores = []
+    for shift in range(max_shift + 1):
+        source, inside = usable(shift)
+        count = np.count_nonzero(inside)
+        agreement = np.mean(decisions[source[inside]] == first_bits[inside]) if count else 0.0
+        scores.append((agreement, count, shift))
+    ranked = sorted(scores, reverse=True)
+    agreement, count, shift = ranked[0]
+    if count < 8:
+        raise ValueError(f"only {count} captures fall after regular ph4 edges")
+    if agreement < match:
+        raise ValueError(f"d16_0 matches d4 at best for {agreement:.0%} of {count} captures "
+                         f"(shift {shift}), short of {match:.0%}")
+    if ranked[1][0] >= match:
+        raise ValueError(f"d16_0 matches d4 at shifts {shift} and {ranked[1][2]} alike, so the latency is ambiguous")
+
+    # LATENCY OF THE MATCHED CAPTURES
+    source, inside = usable(shift)
+    inside[inside] &= decisions[source[inside]] == first_bits[inside]
+    delays = capture_edges[inside] - edges[source[inside]]
+    return Latency(float(np.mean(delays)), float(np.min(delays)), float(np.max(delays)),
+                   shift, float(agreement), int(delays.size))
 
 
 # REPLAYED WORDS
@@ -209,6 +317,7 @@ class LaneFigures:
     energy_window: tuple  # s, whole clk_word cycles over the compared words
     word_lag: int
     channel_delay: float  # s, first eye centre less its bit centre at the transmitter
+    latency: Latency
 
     def lines(self):
         lines = [f"prbs_errors = {self.prbs_errors}",
@@ -217,8 +326,20 @@ class LaneFigures:
                  f"eye_height_mv = {self.eye.height * 1e3:.2f}",
                  f"energy_pj_per_bit = {self.energy.pj_per_bit:.4f}"]
         for name, power in self.energy.power_mw.items():
-            lines.append(f"power_{name}_mw = {power:.4f}")
+            lines.append(f"power_{name}_mw = {power:.4g}")
+        lines.append(f"demux_latency_ps = {self.latency.value * 1e12:.1f}")
         return lines
+
+    def record(self):
+        return {"prbs_errors": self.prbs_errors,
+                "prbs_bits": self.prbs_bits,
+                "eye_width_ui": self.eye.width_ui,
+                "eye_height_mv": self.eye.height * 1e3,
+                "energy_pj_per_bit": self.energy.pj_per_bit,
+                "power_mw": self.energy.power_mw,
+                "demux_latency_ps": self.latency.value * 1e12,
+                "window_s": list(self.window),
+                "energy_window_s": list(self.energy_window)}
 
 
 def supply_currents(raw):
@@ -228,11 +349,15 @@ def supply_currents(raw):
     return names
 
 
-def lane_figures(raw_path, bits_path, transmitted_path, samples_path, vdd, skip_words, latency_ps):
+def lane_figures(raw_path, bits_path, transmitted_path, samples_path, vdd, skip_words):
     raw = read_raw(raw_path)
     ui, transmitted, start = read_transmitted(transmitted_path)
     edges, samples = read_samples(samples_path)
     words = read_replay(bits_path)
+    t = raw["time"]
+
+    # DEMUX LATENCY
+    latency = demux_latency(t, raw["ph4"], raw["d4"], edges, samples & 1, vdd / 2)
 
     # PRBS
     bits, origin = compared_bits(words, skip_words)
@@ -241,15 +366,13 @@ def lane_figures(raw_path, bits_path, transmitted_path, samples_path, vdd, skip_
 
     # SAMPLE TIMES OF THE COMPARED BITS
     lag, _ = word_lag(samples, bits, origin)
-    latency = latency_ps * 1e-12
     times = []
     for index, position in origin[compared_slice]:
         line, bit = _sample_address(index, position, lag)
-        times.append(edges[line] - latency + bit * ui / 4)
+        times.append(edges[line] - latency.value + bit * ui / 4)
     window = (min(times) - ui / 2, max(times) + ui / 2)
 
     # EYE AT THE SAMPLER INPUTS
-    t = raw["time"]
     eye = measure_eye(t, raw["vin"], ui, transmitted, *window)
     channel_delay = eye.centres[0] - (start + (eye.lag + 0.5) * ui)
 
@@ -264,7 +387,7 @@ def lane_figures(raw_path, bits_path, transmitted_path, samples_path, vdd, skip_
     supplies = {name[2:]: (vdd, raw[name]) for name in supply_currents(raw)}
     energy = energy_per_bit(t, supplies, *energy_window, ui)
 
-    return LaneFigures(errors, compared, eye, energy, window, energy_window, lag, channel_delay)
+    return LaneFigures(errors, compared, eye, energy, window, energy_window, lag, channel_delay, latency)
 
 
 # COMMAND LINE
@@ -279,14 +402,21 @@ def _samples_command(arguments):
 
 def _figures_command(arguments):
     figures = lane_figures(arguments.raw, arguments.bits, arguments.tx, arguments.samples,
-                           arguments.vdd, arguments.skip_words, arguments.latency)
-    eye = figures.eye
+                           arguments.vdd, arguments.skip_words)
+    eye, latency, energy = figures.eye, figures.latency, figures.energy
     print(f"eye window {figures.window[0] * 1e9:.4f} .. {figures.window[1] * 1e9:.4f} ns, "
           f"{eye.centres.size} bits, label lag {eye.lag}, sign agreement {eye.agreement:.3f}, "
           f"delay from the transmitter {figures.channel_delay * 1e12:.1f} ps, "
           f"replay word lag {figures.word_lag}", file=sys.stderr)
+    print(f"demux latency {latency.low * 1e12:.1f} .. {latency.high * 1e12:.1f} ps over {latency.matched} "
+          f"captures, {latency.shift} ph4 cycles back, agreement {latency.agreement:.3f}", file=sys.stderr)
+    for name in energy.absorbing:
+        print(f"supply {name} absorbs {-energy.power_mw[name] * 1e6:.3g} nW on average, within the floor "
+              f"of {energy.floor_mw * 1e6:.3g} nW", file=sys.stderr)
     for line in figures.lines():
         print(line)
+    if arguments.json:
+        Path(arguments.json).write_text(json.dumps(figures.record(), indent=1) + "\n")
     if arguments.plot:
         from measure.plots import draw_eye
         draw_eye(figures.eye, arguments.plot)
@@ -311,8 +441,7 @@ def main(argv=None):
     figures.add_argument("--samples", required=True, help="samples file written by 'samples'")
     figures.add_argument("--vdd", type=float, required=True, help="V")
     figures.add_argument("--skip-words", type=int, required=True)
-    figures.add_argument("--latency", type=float, required=True,
-                         help="ps from the sampling of d16_0 to the clk_word edge that captures it")
+    figures.add_argument("--json", help="figures and windows for the step comparison")
     figures.add_argument("--plot", help="PNG of the eye")
     figures.set_defaults(run=_figures_command)
 

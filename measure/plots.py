@@ -33,9 +33,9 @@ def draw_eye(eye, path, title="Eye at the sampler inputs"):
     plt.close(figure)
 
 
-def lane_eye(path, raw_path, bits_path, transmitted_path, samples_path, vdd, skip_words, latency_ps):
+def lane_eye(path, raw_path, bits_path, transmitted_path, samples_path, vdd, skip_words):
     from measure.lane_post import lane_figures
 
-    figures = lane_figures(raw_path, bits_path, transmitted_path, samples_path, vdd, skip_words, latency_ps)
+    figures = lane_figures(raw_path, bits_path, transmitted_path, samples_path, vdd, skip_words)
     draw_eye(figures.eye, path)
     return figures

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.energy import delivered_current, energy_per_bit, mean_power
+from measure.energy import ABSORB_FLOOR, delivered_current, energy_per_bit, mean_power
 from measure.raw import read_raw
 
 UI = 125e-12
@@ -83,3 +83,49 @@ def test_bad_window_and_data_raise():
     broken[10] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         energy_per_bit(t, {"vdd": (0.7, broken)}, 0, 1e-9, UI)
+
+
+# NEGLIGIBLE ABSORPTION
+
+def rippled_supply(capacitance, t_a, t_b):
+    """A supply with 2 mV of ripple into a capacitor, and the exact mean power over t_a..t_b."""
+    t = np.linspace(0, 1e-9, 20001)
+    omega = 2 * np.pi * 3.1e9
+    voltage = 0.7 + 2e-3 * np.sin(omega * t)
+    current = capacitance * 2e-3 * omega * np.cos(omega * t)
+    ends = 0.7 + 2e-3 * np.sin(omega * np.array([t_a, t_b]))
+    exact = capacitance * (ends[1] ** 2 - ends[0] ** 2) / 2 / (t_b - t_a)
+    return t, voltage, current, exact
+
+
+def test_displacement_within_the_floor():
+    core = 1e-3  # W
+    for t_a, t_b in ((0.1e-9, 0.85e-9), (0.25e-9, 0.95e-9)):
+        t, voltage, current, exact = rippled_supply(20e-15, t_a, t_b)
+        assert 0 < abs(exact) < ABSORB_FLOOR * core
+        supplies = {"fe": (voltage, current), "core": (0.7, np.full_like(t, core / 0.7))}
+        energy = energy_per_bit(t, supplies, t_a, t_b, UI)
+        assert energy.power_mw["fe"] == pytest.approx(exact * 1e3, rel=1e-3)
+        assert energy.floor_mw == pytest.approx(ABSORB_FLOOR * (core + max(exact, 0)) * 1e3, rel=1e-6)
+        assert energy.absorbing == (["fe"] if exact < 0 else [])
+        assert energy.pj_per_bit == pytest.approx((core + exact) * UI * 1e12, rel=1e-9)
+
+
+def test_absorption_beyond_the_floor_fails():
+    t_a, t_b = 0.1e-9, 0.85e-9
+    _, _, _, unit = rippled_supply(1e-15, t_a, t_b)
+    assert unit < 0
+    core = 1e-3
+    capacitance = 1.2 * ABSORB_FLOOR * core / -unit * 1e-15
+    t, voltage, current, exact = rippled_supply(capacitance, t_a, t_b)
+    assert exact == pytest.approx(-1.2 * ABSORB_FLOOR * core, rel=1e-9)
+    for supplies in ({"fe": (voltage, current), "core": (0.7, np.full_like(t, core / 0.7))},
+                     {"core": (0.7, np.full_like(t, core / 0.7)), "fe": (voltage, current)}):
+        with pytest.raises(ValueError, match="supply fe absorbs"):
+            energy_per_bit(t, supplies, t_a, t_b, UI)
+
+    # JUST INSIDE THE FLOOR
+    t, voltage, current, exact = rippled_supply(capacitance * 0.8 / 1.2, t_a, t_b)
+    energy = energy_per_bit(t, {"fe": (voltage, current), "core": (0.7, np.full_like(t, core / 0.7))},
+                            t_a, t_b, UI)
+    assert energy.absorbing == ["fe"]

@@ -17,6 +17,7 @@ DELAY = 0.2375e-9  # transmitter to sampler inputs
 LATENCY = 450e-12  # sampling of d16_0 to its capture edge
 FIRST_SAMPLE = 64  # sample index taken by d16_0 at the first capture
 CAPTURES = 48
+SAMPLER4_LEAD = 6  # ph4 cycles before the first capture's decision
 RESET_WORDS = 2
 SKIP_WORDS = 3
 TRANSMITTED = prbs(7, 420, seed=0x7F)
@@ -40,10 +41,23 @@ def capture_times():
     return np.array([sample_time(FIRST_SAMPLE + 16 * e) + LATENCY for e in range(CAPTURES)])
 
 
+def sampler4_points():
+    """ph4 rising at every eighth sample, d4 holding each decision from 40 ps after its edge."""
+    first = FIRST_SAMPLE - 8 * SAMPLER4_LEAD
+    cycles = (CAPTURES * 16 + 8 * SAMPLER4_LEAD) // 8 + 2
+    clock = nrz_points([0, 1] * cycles, sample_time(first) - UI, UI, 0, VDD, 20e-12)
+    decisions = [TRANSMITTED[(first + 8 * m) // 4] for m in range(cycles)]
+    data = nrz_points(decisions, sample_time(first) + 40e-12, 2 * UI, 0, VDD, 20e-12)
+    return clock, data
+
+
 def lane_deck():
     edges = capture_times()
     words = expected_words()
     lines = ["Synthetic lane outputs for the post-processing tests"]
+    clock, data = sampler4_points()
+    lines.append(pwl_source("Vsampler4_clock", "ph4", "0", clock))
+    lines.append(pwl_source("Vsampler4_out", "d4", "0", data))
     lines.append(pwl_source("Vvin", "vin", "0", nrz_points(TRANSMITTED, START + DELAY, UI, -0.14, 0.14, 20e-12)))
     clock = [1, 0] * (CAPTURES // 2 + 1)
     lines.append(pwl_source("Vclk", "clk_word", "0", nrz_points(clock, edges[0] - 500e-12, 500e-12, 0, VDD, 20e-12)))
@@ -51,10 +65,12 @@ def lane_deck():
         data = [(word >> n) & 1 for word in words]
         points = nrz_points(data, edges[0] - 250e-12, 500e-12, 0, VDD, 20e-12)
         lines.append(pwl_source(f"Vd{n}", f"d16_{n}", "0", points))
-    lines += ["Vdd vdd 0 0.7", "Rload vdd 0 700",
-              f".tran 1p {edges[-1] + 0.3e-9:.6g} 0 10p",
-              ".control", "run", "let i_vdd = -i(vdd)",
-              "write lane.raw v(vin) v(clk_word) " + " ".join(f"v(d16_{n})" for n in range(16)) + " i_vdd",
+    # A front-end supply sagging 1 mV over the run into 10 fF absorbs 0.7 nW, well inside the floor
+    tend = edges[-1] + 0.3e-9
+    lines += ["Vdd vdd 0 0.7", "Rload vdd 0 700", f"Vfe fe 0 PWL(0 0.7 {tend:.6g} 0.699)", "Cfe fe 0 10f",
+              f".tran 1p {tend:.6g} 0 10p",
+              ".control", "run", "let i_vdd = -i(vdd)", "let i_fe = -i(vfe)",
+              "write lane.raw v(vin) v(clk_word) v(ph4) v(d4) " + " ".join(f"v(d16_{n})" for n in range(16)) + " i_vdd i_fe",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -89,7 +105,7 @@ def lane(tmp_path_factory):
 def figures(folder, bits="bits.txt", extra=()):
     arguments = ["figures", str(folder / "lane.raw"), str(folder / bits), str(folder / "tx.json"),
                  "--samples", str(folder / "samples.hex"), "--vdd", "0.7",
-                 "--skip-words", str(SKIP_WORDS), "--latency", str(LATENCY * 1e12), *extra]
+                 "--skip-words", str(SKIP_WORDS), *extra]
     return lane_post.main(arguments)
 
 
@@ -107,19 +123,25 @@ def test_samples_file(lane):
 
 def test_figures(lane, capsys):
     assert figures(lane, extra=("--plot", str(lane / "eye.png"))) == 0
-    values = printed(capsys.readouterr().out)
+    output = capsys.readouterr()
+    values = printed(output.out)
     assert values["prbs_errors"] == 0
     assert values["prbs_bits"] == 127
     assert values["eye_width_ui"] == pytest.approx(1.0, abs=0.002)
     assert values["eye_height_mv"] == pytest.approx(280, abs=0.05)
     assert values["energy_pj_per_bit"] == pytest.approx(0.7**2 / 700 * UI * 1e12, rel=1e-4)
     assert values["power_vdd_mw"] == pytest.approx(0.7, rel=1e-4)
+    assert values["power_fe_mw"] == pytest.approx(-0.7 * 10e-15 * 1e-3 / (capture_times()[-1] + 0.3e-9) * 1e3, rel=0.01)
+    assert "supply fe absorbs" in output.err
+    assert values["demux_latency_ps"] == pytest.approx(LATENCY * 1e12, abs=0.1)
     assert (lane / "eye.png").stat().st_size > 1000
 
 
 def test_eye_covers_the_compared_bits(lane):
     result = lane_post.lane_figures(lane / "lane.raw", lane / "bits.txt", lane / "tx.json",
-                                    lane / "samples.hex", VDD, SKIP_WORDS, LATENCY * 1e12)
+                                    lane / "samples.hex", VDD, SKIP_WORDS)
+    assert result.latency.value == pytest.approx(LATENCY, abs=0.1e-12)
+    assert result.latency.shift == 1
     first_compared = FIRST_SAMPLE // 4 + 8 * (SKIP_WORDS - RESET_WORDS) + 7
     assert result.word_lag == -RESET_WORDS
     assert result.eye.centres.size == 127
@@ -173,3 +195,77 @@ def test_bit_positions_in_a_word():
     assert lane_post.Word(7, 0, 0).positions() == [4, 8, 12, 16, 20, 24, 28]
     assert lane_post.Word(9, 0, 3).positions() == [-1, 3, 7, 11, 15, 19, 23, 27, 31]
     assert lane_post.Word(9, 0b101000001, 3).bits() == [1, 0, 0, 0, 0, 0, 1, 0, 1]
+
+
+# DEMUX LATENCY
+
+def sampler4_run(latency, decisions=None, seed=5):
+    """ph4, d4 and the d16_0 captures of a demux that carries decision 2e + 4 to capture e."""
+    period = 250e-12
+    t = np.arange(0, 20e-9, 0.5e-12)
+    rising = 0.3e-9 + period * np.arange(80)
+    clock_points = sorted([(edge + shift, level) for edge in rising
+                           for shift, level in ((-5e-12, 0), (5e-12, VDD), (period / 2 - 5e-12, VDD),
+                                                (period / 2 + 5e-12, 0))])
+    ph4 = np.interp(t, *zip(*clock_points))
+    if decisions is None:
+        decisions = np.random.default_rng(seed).integers(0, 2, rising.size)
+    held = np.column_stack((np.roll(decisions, 1), decisions)).ravel()
+    d4 = np.interp(t, np.repeat(rising + 40e-12, 2) + np.tile([-5e-12, 5e-12], rising.size), held * VDD)
+    sources = 2 * np.arange(30) + 4
+    return t, ph4, d4, rising[sources] + latency, decisions[sources]
+
+
+def test_latency_known_answer():
+    t, ph4, d4, edges, first = sampler4_run(946e-12)
+    latency = lane_post.demux_latency(t, ph4, d4, edges, first, VDD / 2)
+    assert latency.value == pytest.approx(946e-12, abs=0.2e-12)
+    assert latency.high - latency.low < 0.2e-12
+    assert latency.shift == 3
+    assert latency.matched == 30
+
+    t, ph4, d4, edges, first = sampler4_run(473e-12)
+    assert lane_post.demux_latency(t, ph4, d4, edges, first, VDD / 2).value == pytest.approx(473e-12, abs=0.2e-12)
+
+
+def test_latency_without_a_match_fails():
+    t, ph4, d4, edges, first = sampler4_run(946e-12)
+    with pytest.raises(ValueError, match="matches d4 at best"):
+        lane_post.demux_latency(t, ph4, d4, edges, 1 - first, VDD / 2)
+    with pytest.raises(ValueError, match="matches d4 at best"):
+        lane_post.demux_latency(t, ph4, d4, edges, np.random.default_rng(9).integers(0, 2, first.size), VDD / 2)
+
+
+def test_latency_with_constant_data_is_ambiguous():
+    t, ph4, d4, edges, first = sampler4_run(946e-12, decisions=np.ones(80, dtype=int))
+    with pytest.raises(ValueError, match="ambiguous"):
+        lane_post.demux_latency(t, ph4, d4, edges, first, VDD / 2)
+
+
+def test_latency_with_garbled_inputs_fails():
+    t, ph4, d4, edges, first = sampler4_run(946e-12)
+    with pytest.raises(ValueError, match="length"):
+        lane_post.demux_latency(t, ph4, d4[:-1], edges, first, VDD / 2)
+    with pytest.raises(ValueError, match="rising edges"):
+        lane_post.demux_latency(t, np.zeros_like(t), d4, edges, first, VDD / 2)
+    with pytest.raises(ValueError, match="within"):
+        lane_post.demux_latency(t, ph4, np.full_like(t, VDD / 2), edges, first, VDD / 2)
+
+
+def test_missing_sampler4_output(lane):
+    raw = read_raw(lane / "lane.raw")
+    vectors = {name: raw[name] for name in raw if name.lower() != "v(d4)"}
+    short = RawVectors("short", "Transient Analysis", vectors)
+    with pytest.raises(ValueError, match="d4"):
+        lane_post.demux_latency(short["time"], short["ph4"], short["d4"], capture_times(), np.zeros(CAPTURES), VDD / 2)
+
+
+def test_latency_with_captures_on_both_sides_of_a_ph4_edge():
+    # Rising and falling clk_word edges 12 ps either side of a ph4 edge, as at ss with doubled wire loads
+    t, ph4, d4, edges, first = sampler4_run(1000e-12)
+    edges = edges + 12e-12 * (-1) ** np.arange(edges.size)
+    latency = lane_post.demux_latency(t, ph4, d4, edges, first, VDD / 2)
+    assert latency.value == pytest.approx(1000e-12, abs=0.5e-12)
+    assert latency.low == pytest.approx(988e-12, abs=0.2e-12)
+    assert latency.high == pytest.approx(1012e-12, abs=0.2e-12)
+    assert latency.agreement == 1.0
