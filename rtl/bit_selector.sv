@@ -6,6 +6,7 @@ module bit_selector (
   input  logic [15:0] edge_counts,   // from ospd, same word
   input  logic [1:0]  position,
   input  logic        no_edge,
+  input  logic        centre,        // loop tracking and centred, so bring the phase to sample 0
   output logic [8:0]  data,          // data[0] is the earliest bit
   output logic [3:0]  count,         // 0 until the first word with edges
   output logic [1:0]  phase          // bits are taken at samples 4i + phase
@@ -14,7 +15,8 @@ module bit_selector (
   logic       acquired;
   logic       last_sample;
   logic [1:0] next_phase;
-  logic [3:0] count_at, count_after, zone_peak;
+  logic [3:0] count_at, count_after, zone_peak, centre_peak;
+  logic       centre_ok;
   logic [8:0] word_data;
   logic [3:0] word_count;
 
@@ -30,17 +32,24 @@ module bit_selector (
     zone_peak   = class_count(phase + 2'd2);
     if (class_count(phase + 2'd3) > zone_peak)
       zone_peak = class_count(phase + 2'd3);
+    centre_peak = (class_count(2'd3) > class_count(2'd2)) ? class_count(2'd3) : class_count(2'd2);
+    centre_ok   = centre_peak >= class_count(2'd0) && centre_peak >= class_count(2'd1);
   end
 
   // PHASE RULE
   // Hold while the zone has the most edges (ties included), else step once toward the centre.
   // A tie between classes phase and phase + 1 steps to phase + 1.
+  // While the loop tracks, it centres sample 0, so phase 1 or 3 steps to 0 when the edges also
+  // suit phase 0. The hold zone alone could keep the phase 0.25 UI off centre for a whole burst.
+  // A word with no edge never moves the phase, because a 3 to 0 step there would drop a bit.
   always_comb begin
     next_phase = phase;
     if (!acquired)
       next_phase = position + 2'd2;
     else if (zone_peak < count_at || zone_peak < count_after)
       next_phase = (count_at >= count_after) ? phase + 2'd1 : phase - 2'd1;
+    else if (centre && !no_edge && phase[0] && centre_ok)
+      next_phase = 2'd0;
   end
 
   // BIT PICK

@@ -30,7 +30,8 @@ module tb_bit_selector;
   ospd detector (.clk_word, .samples, .edge_counts, .position, .no_edge);
 
   bit_selector selector (
-    .clk_word, .rst_n, .samples, .edge_counts, .position, .no_edge, .data, .count, .phase
+    .clk_word, .rst_n, .samples, .edge_counts, .position, .no_edge, .centre(1'b0), .data, .count,
+    .phase
   );
 
   // SENT STREAM AND SAMPLES
