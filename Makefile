@@ -55,12 +55,12 @@ lane: venv
 	signoff sim signoff/rx.toml lane --corner tt_0v70_25c
 
 # LANE TIME STEP
-# The deck of the last `make lane` at a 1 ps step against the candidate steps, four runs at a time. It takes
-# about an hour and is not part of CI.
+# The deck of the last `make lane` at a 1 ps step with PWL sources against the candidate steps and sources,
+# four runs at a time. It takes about half an hour and is not part of CI.
 .PHONY: lane-step
 lane-step: venv
 	$(VPY) -m measure.lane_step --source $(LANE_TT) --spiceinit build/signoff/rx.sim.lane/spice \
-		--out build/lane_step --reference sparse:1 --runs klu:1 klu:2 klu:3 klu:4 klu:5
+		--out build/lane_step --reference sparse:1 --runs klu:4 klu:3:behavioural klu:4:behavioural
 
 # PLOTS
 # The eye comes from the last `make lane`.

@@ -38,11 +38,12 @@ set settle_ns 1.5
 set skip_words 2
 set code 0                      ;# PI 0; PI k takes code + 16k
 set trim 64                     ;# no trim
-set step_ps 4                   ;# maximum, chosen against a 1 ps run (Lane time step)
+set step_ps 3                   ;# maximum, chosen against a 1 ps run (Lane time step)
 set solver klu
+set sources behavioural         ;# B sources on pwl(time, ...), or pwl: PWL and PULSE, same corners
 set bits_simulated [expr {int($tstop_ns * 1000 / $ui_ps)}]
 
-# `make lane-step` reruns the deck with other steps and solvers; signoff passes no arguments.
+# `make lane-step` reruns the deck with other steps, solvers and sources; signoff passes no arguments.
 if {[llength $argv] % 2} {
     fail "options come in pairs: $argv"
 }
@@ -50,6 +51,7 @@ foreach {flag value} $argv {
     switch -- $flag {
         -step {set step_ps $value}
         -solver {set solver $value}
+        -sources {set sources $value}
         default {fail "unknown option $flag"}
     }
 }
@@ -59,15 +61,26 @@ if {![string is double -strict $step_ps] || $step_ps <= 0} {
 if {$solver ni {klu sparse}} {
     fail "solver $solver is neither klu nor sparse"
 }
+if {$sources ni {pwl behavioural}} {
+    fail "sources $sources are neither pwl nor behavioural"
+}
 
 set ::env(PYTHONPATH) $root
 file mkdir $dir
 cd $dir
 
 # SOURCES
-run sources.log python3 -m measure.lane_sources $dir --tstop-ns $tstop_ns --code $code --trim $trim
+run sources.log python3 -m measure.lane_sources write $dir --tstop-ns $tstop_ns --code $code --trim $trim \
+    --sources $sources
 need_file $dir/sources.sp
 need_file $dir/tx.json
+
+# The B sources are run alone against the PWL form first, because ngspice evaluates pwl() in a
+# B source by its own rules (it extrapolates past the end points, for one).
+if {$sources eq "behavioural"} {
+    run source_check.log python3 -m measure.lane_sources check $dir/source_check --tstop-ns $tstop_ns \
+        --code $code --trim $trim --vdd $vdd --step-ps $step_ps
+}
 
 # DECK
 set deck [open lane.sp w]
@@ -194,7 +207,10 @@ run figures.log python3 -m measure.lane_post figures lane.raw bits.txt tx.json -
 need_file figures.json
 run count.log python3 -m measure.netlist_count $netlist $root/cells/rx_slice.sp rx_slice
 
-puts "lane deck: $solver solver, ${step_ps} ps maximum step"
+puts "lane deck: $solver solver, ${step_ps} ps maximum step, $sources sources"
+if {$sources eq "behavioural"} {
+    puts "source check: [join [split [string trim [read [open source_check.log]]] \n] {; }]"
+}
 puts [string trim [read [open figures.log]]]
 puts [string trim [read [open count.log]]]
 puts "simulated_ui = $bits_simulated"

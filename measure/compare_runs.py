@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -34,6 +35,8 @@ class Comparison:
     vin_at: float  # s
     reference: dict
     run: dict
+    time_points: int
+    iterations: int
 
 
 # BENCH OUTPUT
@@ -61,6 +64,21 @@ def read_figures(path, names=FIGURES):
     if missing:
         raise ValueError(f"{path} prints no {', '.join(missing)}")
     return found
+
+
+def read_counts(path):
+    """Time points and Newton iterations of the transient, from an ngspice log."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"ngspice log not found: {path}")
+    text = path.read_text(errors="replace")
+    counts = []
+    for label in ("Transient timepoints", "Transient iterations"):
+        found = re.findall(rf"^{label} = (\d+)\s*$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{path} gives {len(found)} '{label}' lines, expected one")
+        counts.append(int(found[0]))
+    return tuple(counts)
 
 
 def read_window(path):
@@ -158,7 +176,8 @@ def compare(reference_folder, run_folder, vdd):
     data = worst_edge_shift(DATA, reference, run, threshold, window)
     vin, vin_at = largest_difference((reference["time"], reference["vin"]), (run["time"], run["vin"]), window)
     return Comparison(window, clocks, data, vin, vin_at,
-                      read_figures(reference_folder / "lane.out"), read_figures(run_folder / "lane.out"))
+                      read_figures(reference_folder / "lane.out"), read_figures(run_folder / "lane.out"),
+                      *read_counts(run_folder / "ngspice.log"))
 
 
 def table_rows(name, comparison):
@@ -173,22 +192,32 @@ def table_rows(name, comparison):
             f"{figures['eye_width_ui']:.4f}",
             f"{figures['eye_height_mv']:.2f}",
             f"{figures['energy_pj_per_bit']:.4f}",
-            f"{figures['demux_latency_ps']:.1f}"]
+            f"{figures['demux_latency_ps']:.1f}",
+            f"{comparison.time_points:,}",
+            f"{comparison.iterations:,}"]
 
 
 HEADINGS = ["Run", "CPU s", "CPU s/bit", "Clock edge (ps)", "d16 edge (ps)", "vin (mV)", "PRBS errors",
-            "Eye width (UI)", "Eye height (mV)", "Energy (pJ/bit)", "Latency (ps)"]
+            "Eye width (UI)", "Eye height (mV)", "Energy (pJ/bit)", "Latency (ps)", "Time points", "Iterations"]
+COUNT_COLUMNS = 2  # printed as a second table, to keep the lines short
 
 
-def rst_table(rows):
-    """A simple reStructuredText table."""
-    rows = [HEADINGS] + rows
-    widths = [max(len(row[column]) for row in rows) for column in range(len(HEADINGS))]
+def simple_table(headings, rows):
+    rows = [headings] + rows
+    widths = [max(len(row[column]) for row in rows) for column in range(len(headings))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
     lines.append(rule)
     return "\n".join(lines) + "\n"
+
+
+def rst_table(rows):
+    """Figures and shifts in one reStructuredText table, time points and iterations in a second."""
+    split = len(HEADINGS) - COUNT_COLUMNS
+    figures = simple_table(HEADINGS[:split], [row[:split] for row in rows])
+    counts = simple_table(HEADINGS[:1] + HEADINGS[split:], [row[:1] + row[split:] for row in rows])
+    return figures + "\n" + counts
 
 
 # COMMAND LINE

@@ -3,10 +3,15 @@
 import argparse
 import json
 import math
+import subprocess
+import sys
 from pathlib import Path
 
-from measure.patterns import differential_sources
+import numpy as np
+
+from measure.patterns import behavioural_source, differential_sources, evaluate, held, pulse_points, read_sources
 from measure.prbs import prbs
+from measure.raw import read_raw
 
 UI = 125e-12
 CLOCK_PERIOD = 2 * UI
@@ -25,6 +30,9 @@ LANES = [
 CLOCK_DELAY = 0.0
 PI_COUNT = 4
 SAMPLER_COUNT = 8
+FORMS = ("pwl", "behavioural")
+CORNER_TIME_TOLERANCE = 1e-18   # s, PULSE timing is written to 6 digits and B corners to 12
+FOLLOW_TOLERANCE = 1e-6         # V
 
 
 def pi_code_bits(code):
@@ -45,13 +53,14 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(6, -1, -1)]
 
 
-def transmitter(name, order, seed, start, end, bit_count):
+def transmitter(name, order, seed, start, end, bit_count, form="pwl"):
     bits = prbs(order, bit_count, seed)
     source_end, load_end = ("near", "far") if end == "near" else ("far", "near")
     source = f"tx_{name}"
+    prefix = "V" if form == "pwl" else "B"
     lines = [f"* PAIR {name.upper()}, PRBS{order}, sent from the {source_end} end"]
-    lines.append(differential_sources(f"V{source}", f"{source}_p", f"{source}_n", "0", bits, start, UI,
-                                      OPEN_SWING_PP, COMMON_MODE, EDGE_20_80).rstrip())
+    lines.append(differential_sources(f"{prefix}{source}", f"{source}_p", f"{source}_n", "0", bits, start, UI,
+                                      OPEN_SWING_PP, COMMON_MODE, EDGE_20_80, form).rstrip())
     for leg in "pn":
         lines.append(f"R{source}_{leg} {source}_{leg} {source_end}_{name}{leg} 50")
         lines.append(f"C{source}_{leg} {source_end}_{name}{leg} 0 {PAD:.4g}")
@@ -62,15 +71,23 @@ def transmitter(name, order, seed, start, end, bit_count):
     return "\n".join(lines), bits
 
 
-def clocks():
+def clocks(form="pwl", stop=None):
     ramp = EDGE_20_80 / 0.6
     width = CLOCK_PERIOD / 2 - ramp
     lines = ["* QUADRATURE CLOCKS, 4 GHz rail to rail through 100 ohm"]
     for phase in (0, 90, 180, 270):
         delay = CLOCK_DELAY + (phase % 180) / 360 * CLOCK_PERIOD
         low, high = ("0", "{vdd}") if phase < 180 else ("{vdd}", "0")
-        lines.append(f"Vck{phase} ck{phase}_s 0 PULSE({low} {high} {delay:.6g} {ramp:.6g} {ramp:.6g} "
-                     f"{width:.6g} {CLOCK_PERIOD:.6g})")
+        timing = [f"{value:.6g}" for value in (delay, ramp, ramp, width, CLOCK_PERIOD)]
+        if form == "pwl":
+            lines.append(f"Vck{phase} ck{phase}_s 0 PULSE({low} {high} {' '.join(timing)})")
+        else:
+            # Corners from the PULSE timing as written, so both forms share them to the last digit
+            if stop is None:
+                raise ValueError("behavioural clocks need the stop time")
+            levels = [0.0 if level == "0" else level for level in (low, high)]
+            points = pulse_points(*levels, *(float(value) for value in timing), stop)
+            lines.append(behavioural_source(f"Bck{phase}", f"ck{phase}_s", "0", points).rstrip())
         lines.append(f"Rck{phase} ck{phase}_s ck{phase} 100")
     return "\n".join(lines)
 
@@ -87,18 +104,20 @@ def static_codes(code, trim):
     return "\n".join(lines)
 
 
-def write(folder, tstop, code, trim):
+def write(folder, tstop, code, trim, form="pwl"):
+    if form not in FORMS:
+        raise ValueError(f"source form {form!r} is neither pwl nor behavioural")
     folder = Path(folder)
     bit_count = math.ceil(tstop / UI) + 2
     blocks = []
     victim_bits = None
     for name, order, seed, start, end in LANES:
-        text, bits = transmitter(name, order, seed, start, end, bit_count)
+        text, bits = transmitter(name, order, seed, start, end, bit_count, form)
         blocks.append(text)
         if name == "v":
             victim_bits = bits
     blocks.append("Vterm_cm term_cm 0 0.45")
-    blocks.append(clocks())
+    blocks.append(clocks(form, tstop))
     blocks.append(static_codes(code, trim))
     (folder / "sources.sp").write_text("\n\n".join(blocks) + "\n")
     victim_start = LANES[0][3]
@@ -106,15 +125,112 @@ def write(folder, tstop, code, trim):
                                                 "bits": [int(bit) for bit in victim_bits]}))
 
 
+# SOURCE CHECK
+
+def stimulus(folder, vdd, tstop):
+    """Source node to corners of every time-varying source in a sources.sp."""
+    sources = read_sources((Path(folder) / "sources.sp").read_text(), {"vdd": vdd}, tstop)
+    nodes = {}
+    for name, (node_pos, node_neg, points) in sources.items():
+        if node_neg != "0" or node_pos in nodes:
+            raise ValueError(f"{folder}: {name} drives {node_pos} against {node_neg}")
+        nodes[node_pos] = points
+    return nodes
+
+
+def same_corners(reference, other):
+    """Whether two corner lists are equal, to CORNER_TIME_TOLERANCE in time and exactly in level."""
+    if len(reference) != len(other):
+        return False
+    times = np.array([[time for time, _ in points] for points in (reference, other)])
+    levels = np.array([[level for _, level in points] for points in (reference, other)])
+    return bool(np.all(np.abs(times[1] - times[0]) <= CORNER_TIME_TOLERANCE) and np.all(levels[1] == levels[0]))
+
+
+def simulate(folder, nodes, vdd, tstop, step):
+    """The sources alone in ngspice; largest deviation of each node from its corners, and the time points."""
+    folder = Path(folder)
+    saved = " ".join(f"v({node})" for node in nodes)
+    (folder / "check.sp").write_text(f"""lane sources alone
+.param vdd={vdd:g}
+.include {folder / 'sources.sp'}
+.control
+save {saved}
+tran {step:g}p {tstop * 1e9:g}n 0 {step:g}p uic
+write check.raw {saved}
+let tend = time[length(time)-1]
+echo "check_tend = $&tend"
+.endc
+.end
+""")
+    (folder / "check.raw").unlink(missing_ok=True)
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text()
+    ended = [float(value) for value in
+             (line.split("=", 1)[1] for line in text.splitlines() if line.startswith("check_tend ="))]
+    if result.returncode or len(ended) != 1 or ended[0] < tstop * 0.999:
+        raise RuntimeError(f"the source check run failed or stopped short; see {folder / 'ngspice.log'}")
+    raw = read_raw(folder / "check.raw")
+    time = raw["time"]
+    deviations = {node: float(np.max(np.abs(raw[node] - evaluate(points, time)))) for node, points in nodes.items()}
+    return deviations, time.size
+
+
+def check(folder, tstop, code, trim, vdd, step):
+    """Both forms written and run alone; every stimulus node must take the same corners in both."""
+    folder = Path(folder)
+    nodes = {}
+    for form in FORMS:
+        (folder / form).mkdir(parents=True, exist_ok=True)
+        write(folder / form, tstop, code, trim, form)
+        nodes[form] = stimulus(folder / form, vdd, tstop)
+    pwl, behavioural = nodes["pwl"], nodes["behavioural"]
+    if not pwl or sorted(pwl) != sorted(behavioural):
+        raise ValueError(f"the forms drive different nodes: {sorted(pwl)} and {sorted(behavioural)}")
+    differ = [node for node in pwl if not same_corners(held(pwl[node]), behavioural[node])]
+    if differ:
+        raise ValueError(f"the forms take different corners on {', '.join(differ)}")
+
+    report = []
+    for form in FORMS:
+        deviations, points = simulate(folder / form, nodes[form], vdd, tstop, step)
+        node, worst = max(deviations.items(), key=lambda item: item[1])
+        report.append(f"{form}: {len(deviations)} nodes, {points} time points, "
+                      f"largest deviation from the corners {worst:.3g} V ({node})")
+        if worst > FOLLOW_TOLERANCE:
+            raise ValueError(f"{form} sources leave their corners by {worst:.3g} V on {node}")
+    corners = sum(len(points) for points in pwl.values())
+    return [f"{len(pwl)} stimulus nodes, {corners} corners, the same in both forms"] + report
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder")
-    parser.add_argument("--tstop-ns", type=float, required=True)
-    parser.add_argument("--code", type=int, required=True)
-    parser.add_argument("--trim", type=int, required=True)
+    parser = argparse.ArgumentParser(prog="python3 -m measure.lane_sources", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    writer = commands.add_parser("write", help="sources.sp and tx.json of the lane")
+    checker = commands.add_parser("check", help="both source forms alone in ngspice, node by node")
+    for command in (writer, checker):
+        command.add_argument("folder")
+        command.add_argument("--tstop-ns", type=float, required=True)
+        command.add_argument("--code", type=int, required=True)
+        command.add_argument("--trim", type=int, required=True)
+    writer.add_argument("--sources", choices=FORMS, required=True)
+    checker.add_argument("--vdd", type=float, required=True)
+    checker.add_argument("--step-ps", type=float, required=True)
     arguments = parser.parse_args(argv)
-    write(arguments.folder, arguments.tstop_ns * 1e-9, arguments.code, arguments.trim)
+
+    tstop = arguments.tstop_ns * 1e-9
+    if arguments.command == "write":
+        write(arguments.folder, tstop, arguments.code, arguments.trim, arguments.sources)
+        return 0
+    try:
+        lines = check(arguments.folder, tstop, arguments.code, arguments.trim, arguments.vdd, arguments.step_ps)
+    except (ValueError, OSError, RuntimeError) as error:
+        print(f"lane_sources: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

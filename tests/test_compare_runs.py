@@ -134,7 +134,16 @@ cpu_s_per_bit = {per_bit}
 """
 
 
-def write_run(folder, vectors, errors=0, height="306.00", cpu=600.0):
+LOG = """Total analysis time (seconds) = 600.1
+
+Transient timepoints = {points}
+
+Transient iterations = {iterations}
+Note: Simulation executed from .control section
+"""
+
+
+def write_run(folder, vectors, errors=0, height="306.00", cpu=600.0, points=9149, iterations=36075):
     folder.mkdir()
     grid = vectors["time"]
     keep = {"time": grid[::2]}
@@ -142,6 +151,7 @@ def write_run(folder, vectors, errors=0, height="306.00", cpu=600.0):
     write_raw(folder / "lane.raw", keep)
     (folder / "lane.out").write_text(OUTPUT.format(errors=errors, height=height, cpu=cpu, per_bit=cpu / 176))
     (folder / "figures.json").write_text(json.dumps({"window_s": [2.1e-9, 7.9e-9], "energy_window_s": [2e-9, 8e-9]}))
+    (folder / "ngspice.log").write_text(LOG.format(points=points, iterations=iterations))
 
 
 def test_run_folders(tmp_path, capsys):
@@ -149,7 +159,8 @@ def test_run_folders(tmp_path, capsys):
     reference = lane_vectors(grid)
     write_run(tmp_path / "sparse_1ps", {name: reference[name] for name in reference})
     run = lane_vectors(grid + 0.5e-12, moved={"clk_word": {5: 1.1e-12}, "d16_9": {2: 0.5e-12}}, vin_bump=-1e-3)
-    write_run(tmp_path / "klu_3ps", {name: run[name] for name in run}, errors=1, cpu=300.0)
+    write_run(tmp_path / "klu_3ps", {name: run[name] for name in run}, errors=1, cpu=300.0, points=11313,
+              iterations=42680)
 
     comparison = compare_runs.compare(tmp_path / "sparse_1ps", tmp_path / "klu_3ps", VDD)
     assert comparison.window == (2e-9, 8e-9)
@@ -158,10 +169,15 @@ def test_run_folders(tmp_path, capsys):
     assert comparison.vin_difference == pytest.approx(-1e-3, abs=0.1e-3)
     assert comparison.run["prbs_errors"] == 1
     assert comparison.reference["cpu_s_per_bit"] == pytest.approx(600 / 176)
+    assert (comparison.time_points, comparison.iterations) == (11313, 42680)
 
     assert compare_runs.main([str(tmp_path / "sparse_1ps"), str(tmp_path / "klu_3ps"), "--vdd", "0.7"]) == 0
     table = capsys.readouterr().out
     assert "+1.10 (clk_word)" in table and "1 of 127" in table and "1.70" in table
+    counts = table.split("\n\n")[1].splitlines()
+    assert counts[1].split() == ["Run", "Time", "points", "Iterations"]
+    assert counts[3].split() == ["sparse_1ps", "9,149", "36,075"]
+    assert counts[4].split() == ["klu_3ps", "11,313", "42,680"]
 
 
 def test_missing_or_garbled_run_fails(tmp_path, capsys):
@@ -173,12 +189,29 @@ def test_missing_or_garbled_run_fails(tmp_path, capsys):
     write_run(tmp_path / "short", {name: value for name, value in vectors.items() if name != "v(ph7)"})
     write_run(tmp_path / "empty", vectors)
     (tmp_path / "empty" / "lane.raw").write_text("")
+    write_run(tmp_path / "aborted", vectors)
+    (tmp_path / "aborted" / "ngspice.log").write_text("Total analysis time (seconds) = 12.0\n")
+    write_run(tmp_path / "unlogged", vectors)
+    (tmp_path / "unlogged" / "ngspice.log").unlink()
     for name, message in (("garbled", "eye_height_mv has no number"), ("short", "ph7"),
-                          ("absent", "not found"), ("empty", "lane.raw")):
+                          ("absent", "not found"), ("empty", "lane.raw"), ("aborted", "timepoints"),
+                          ("unlogged", "ngspice log")):
         with pytest.raises((ValueError, OSError), match=message):
             compare_runs.compare(tmp_path / "reference", tmp_path / name, VDD)
         assert compare_runs.main([str(tmp_path / "reference"), str(tmp_path / name), "--vdd", "0.7"]) == 1
         assert "compare_runs:" in capsys.readouterr().err
+
+
+def test_counts(tmp_path):
+    path = tmp_path / "ngspice.log"
+    path.write_text(LOG.format(points=5511, iterations=14800))
+    assert compare_runs.read_counts(path) == (5511, 14800)
+    path.write_text(LOG.format(points=5511, iterations="1.48e4"))
+    with pytest.raises(ValueError, match="iterations"):
+        compare_runs.read_counts(path)
+    path.write_text(LOG.format(points=5511, iterations=14800) * 2)
+    with pytest.raises(ValueError, match="2 'Transient timepoints'"):
+        compare_runs.read_counts(path)
 
 
 def test_bench_output_checks(tmp_path):
