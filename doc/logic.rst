@@ -33,10 +33,51 @@ reversal in class 0 or 1 is ignored, because there sample 0 sits near the data e
 change sign without the loop being centred. The flag holds through coast and later bursts and is cleared only by
 reset and on entry to ACQUIRE.
 
-Once centred, the loop uses K1 from the estimate, and the integral moves by K2_FAST = 6 units a vote for the next
-48 words in track, then by K2. The fast words take up an estimate's error, or the whole offset when the estimate
-was small, within a first burst. The count of fast words holds through coast. gain_override replaces K1 and K2 in
-every phase, the pull-in and the fast words included.
+Once centred, the loop uses K1 from the estimate, and the integral moves by K2_FAST = 4 units a vote for the next
+32 words in track, then by K2. The fast words take up an estimate's error, or most of a small offset, within a
+first burst. The count of fast words holds through coast. gain_override replaces K1 and K2 in every phase, the
+pull-in and the fast words included.
+
+The fast gear is kept short and slow because the pull-in runs sample 0 about 0.15 UI past the centre before the
+reversal is seen, and the fast integral takes that phase error up as frequency. At -5,000 ppm the estimate's K1 of
+2 eighths cannot bring the phase back alone, so the votes keep one sign for about 30 words after centring. With 6
+units for 48 words, or 4 units for 96, the integral ends a first burst about 70 units (530 ppm) high, and the next
+burst sits up to 0.22 UI off centre at ss. A smaller gain in turn leaves more of a small offset to later
+bursts. Bursts at +1,000 ppm centre late in their first burst, and at tt the second then sits up to 0.16 UI off
+centre with 4 units a vote, against 0.11 UI with 6.
+
+An estimate can be absent, or off by more than the proportional path can follow (K1 = 3 is 0.375 code a word,
+about 1,500 ppm). Sinusoidal jitter at 100 MHz, for example, turns the edges back inside the quiet window, so a
+5,000 ppm offset reads as small. In track the loop filter therefore watches the voted edge position with a move
+detector of its own, built like the estimator's. A move is a change of the position held for two words with
+edges, and a slip is a move to a neighbouring class in the same direction as the move before it. A slip is 0.25 UI
+(16 codes, 4096 units) of phase lost since that move, so it adds the smaller of 4096 / max(N, 4) and SLIP_LIMIT
+units to I, where N is the number of track words from the move before to this one, at most 256. The sign is
+positive when the edges moved later.
+A reversal only takes the new direction, and a jump of two classes clears it. The detector is cleared at the
+estimator clear and on every entry into track, so that each burst starts afresh, and it holds through coast.
+
+Two kinds of move are not frequency, and the detector is built to ignore them.
+
+- The pull-in moves the edges in one direction, and its last move would carry that direction past the centre, so
+  that the first move after centring read as a slip. The word that centres the loop therefore clears the
+  direction, and keeps the held position, so the first slip needs two moves after centring. A slip found before
+  the loop is centred is never taken.
+- Wake is seen two words late, so the last track words of a burst carry idle line, whose random positions can
+  make a held move and a slip. A correction therefore waits two words in a two-stage register (value and valid)
+  and is added to I only if the loop still tracks in the word where it falls due. Any word outside track empties
+  the register. The delay of a frequency correction by two words does not matter.
+
+A due correction adds in the same edge as that word's vote, within the clamp of I. gain_override does not change
+the slip correction.
+
+SLIP_LIMIT is 16 units, and 4096 / 256 is 16 as well, so every slip adds 16 units (122 ppm) whatever N is, and
+synthesis removes the count of N. The wait drops a slip found in the last two track words of a burst only. In the
+model up to four track words follow the word with the burst's last bit, because of the channel delay, the
+synchroniser and the word in which wake_sync falls, which still tracks. A slip found in the first two of them
+still reaches I. At 64 units such slips at -5,000 and -1,000 ppm put a later burst up to 0.18 UI off centre at
+tt, so the limit stays at 16. The pull-in gain stays at 16 eighths, because 32 eighths overshoots further past the
+centre and the fast integral takes up the overshoot as frequency.
 
 The bit selector's centring rule acts only while the loop tracks and is centred, because before that it would move
 a good selector phase off centre.
@@ -418,8 +459,11 @@ Tests and size
 
 ``make rtl-test`` runs tb_bit_selector, tb_logic and tb_reset in Icarus, lints every module with Verilator -Wall
 and synthesises each module and rx_logic in Yosys, failing on any latch. tb_logic holds hand-made cases with known
-answers for every new module, the pull-in, the centred flag, the integral gear, the quiet window, the centring
-rule and a top-level case that checks calibration, acquisition, the latency above and the code override.
+answers for every new module, the pull-in, the centred flag, the integral gear, the slip correction (also on a
+second loop_filter with a limit of 512 units, where the correction follows N), the quiet window, the centring rule
+and a top-level case that checks calibration, acquisition, the latency above and the code override. The slip
+cases include the two-word wait of a correction, its drop when the loop leaves track before it is due, and the
+direction forgotten when the loop centres, also in a word that holds a move.
 
 The logic bench (benches/logic.tcl, run by sign-off as the command bench ``logic``) drives rx_logic in Icarus
 through cocotb (tb/test_rx_logic.py) and closes the loop around the link model of model/link.py at tt, with the
@@ -473,12 +517,12 @@ Yosys synth gives these generic cell counts.
    * - freq_estimator
      - 686
      - 39
+   * - loop_filter
+     - 505
+     - 53
    * - prbs_checker
      - 446
      - 33
-   * - loop_filter
-     - 434
-     - 41
    * - bit_selector
      - 253
      - 16
@@ -486,7 +530,7 @@ Yosys synth gives these generic cell counts.
      - 243
      - 1
    * - wake_seq
-     - 217
+     - 214
      - 24
    * - bbpd
      - 108
@@ -501,5 +545,5 @@ Yosys synth gives these generic cell counts.
      - 19
      - 7
    * - rx_logic
-     - 4663
-     - 493
+     - 4733
+     - 505

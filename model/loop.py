@@ -13,9 +13,13 @@ UNIT_PPM = 1e6 / 131072      # one unit of I a word, 1/256 code per 8 UI
 RESET_K1 = 2
 RESET_K2 = 1
 K1_PULL = 16                 # eighths of a code, until centred
-K2_FAST = 6                  # units a vote for the first FAST_WORDS track words after centring
-FAST_WORDS = 48
+K2_FAST = 4                  # units a vote for the first FAST_WORDS track words after centring
+FAST_WORDS = 32
 CENTRED_POSITIONS = (2, 3)   # edge classes of a word whose vote reversal centres the loop
+SLIP_SPAN_TRACK = 4096       # 0.25 UI (16 codes) in units, one slip of the edges in track
+SLIP_LIMIT = 16              # units added to I by one slip
+GAP_FLOOR = 4                # words
+GAP_LIMIT = 255
 
 # FREQUENCY ESTIMATOR
 AGE_LIMIT = 511
@@ -38,6 +42,11 @@ def gains(preset):
 def preset_of(span, sign):
     """Integral preset from the words between the reference move and the second slip."""
     return (1 if sign else -1) * (SLIP_SPAN // max(span, SHORTEST_SPAN))
+
+
+def slip_units(gap):
+    """Integral correction for a slip in track gap + 1 words after the held move before it."""
+    return min(SLIP_SPAN_TRACK // max(gap + 1, GAP_FLOOR), SLIP_LIMIT)
 
 
 def ppm_of(units):
@@ -106,6 +115,9 @@ class Logic:
         self.centred = 0
         self.last_vote = 0
         self.fast = 0
+        self._clear_slips()
+        self.waiting = 0             # slip corrections of the last word and of the word before, 0 for none
+        self.due = 0
 
         # bit_selector
         self.acquired = 0
@@ -141,14 +153,25 @@ class Logic:
         self.k1 = 0
         self.k2 = 0
 
+    def _clear_slips(self):
+        self.t_pos = 0
+        self.t_valid = 0
+        self.t_prev = 0
+        self.t_prev_valid = 0
+        self.t_dir = 0
+        self.t_dir_valid = 0
+        self.gap = 0
+        self.slip = 0
+
     @property
     def c(self):
         return self.P >> 8
 
     def record(self):
         return {"c": self.c, "P": self.P, "I": self.I, "K1": self.K1, "K2": self.K2, "centred": self.centred,
-                "fast": self.fast, "state": STATE_NAMES[self.state],
-                "done": self.done, "small": self.small, "preset": self.preset, "k1": self.k1, "k2": self.k2,
+                "fast": self.fast, "gap": self.gap, "slip": self.slip, "due": self.due,
+                "state": STATE_NAMES[self.state], "done": self.done, "small": self.small, "preset": self.preset,
+                "k1": self.k1, "k2": self.k2,
                 "phase": self.phase, "data": self.data, "count": self.count, "vote": self.vote,
                 "position": self.position, "no_edge": self.no_edge, "acquired": self.acquired,
                 "locked_once": self.locked_once, "acq_timeout": self.acq_timed_out}
@@ -195,6 +218,31 @@ class Logic:
             self.k1, self.k2 = gains(self.preset)
         self.done, self.small, self.span, self.sign = done, small, span, sign
 
+    # SLIPS IN TRACK
+    def _watch(self, position, no_edge):
+        """The move detector of track. Returns the signed correction of I for a slip, before the centred gate."""
+        slip = 0
+        moved = (not no_edge and self.t_valid and self.t_prev_valid and position == self.t_prev
+                 and position != self.t_pos)
+        if moved:
+            delta = (position - self.t_pos) % 4
+            self.t_pos = position
+            if delta == 1 or delta == 3:
+                direction = 1 if delta == 1 else 0
+                if self.t_dir_valid and direction == self.t_dir:
+                    slip = slip_units(self.gap) if direction else -slip_units(self.gap)
+                self.t_dir, self.t_dir_valid = direction, 1
+            else:
+                self.t_dir_valid = 0
+            self.gap = 0
+        else:
+            self.gap = min(self.gap + 1, GAP_LIMIT)
+        if not no_edge:
+            if not self.t_valid and self.t_prev_valid and position == self.t_prev:
+                self.t_pos, self.t_valid = position, 1
+            self.t_prev, self.t_prev_valid = position, 1
+        return slip
+
     # ONE WORD
     def step(self, samples, wake_sync):
         s = samples & MASK32
@@ -227,6 +275,10 @@ class Logic:
         # WAKE SEQUENCER AND LOOP FILTER
         centre = state == TRACK and self.centred
         next_state = state
+        self.slip = 0
+        if state != TRACK:
+            # a slip correction still on its way to I is dropped once the loop leaves track
+            self.waiting = self.due = 0
         if state == TRACK:
             # The integral holds until centred, then runs at K2_FAST for FAST_WORDS track words.
             k1 = self.K1 if self.centred else K1_PULL
@@ -234,7 +286,10 @@ class Logic:
             step = self.I + 32 * k1 * vote
             step = -STEP_LIMIT if step < -STEP_LIMIT else STEP_LIMIT if step > STEP_LIMIT else step
             self.P = (self.P + step) % P_WRAP
-            self.I = clamp(self.I + k2 * vote, -INTEGRAL_LIMIT, INTEGRAL_LIMIT)
+            slip = self._watch(position, no_edge)
+            self.slip = slip if self.centred else 0
+            self.I = clamp(self.I + k2 * vote + self.due, -INTEGRAL_LIMIT, INTEGRAL_LIMIT)
+            self.waiting, self.due = self.slip, self.waiting
 
             # A reversal centres only with the edges in class 2 or 3, sample 0 near the eye centre.
             centring = (vote and self.last_vote and vote != self.last_vote and not self.centred
@@ -242,7 +297,9 @@ class Logic:
             if vote:
                 self.last_vote = vote
             if centring:
+                # the pull-in's last direction is forgotten, and the held position kept
                 self.centred, self.fast = 1, FAST_WORDS
+                self.t_dir_valid = 0
             elif self.fast:
                 self.fast -= 1
             if not wake_sync:
@@ -283,6 +340,9 @@ class Logic:
             self.centred = 0
             self.last_vote = 0
             self.fast = 0
+            self._clear_slips()
+        if state != TRACK and next_state == TRACK:
+            self._clear_slips()
 
         # BIT SELECTOR
         if self.acquired or not no_edge:

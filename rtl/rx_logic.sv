@@ -23,7 +23,7 @@ module rx_logic (
   logic [1:0]         position, phase;
   logic               no_edge, up, down;
   logic               wake_sync, cal_start, cal_run, estimate_clear, estimate_run;
-  logic               load_estimate, load_default, track, coast, locked_once, cal_timed_out;
+  logic               load_estimate, load_default, track_start, track, coast, locked_once, cal_timed_out;
   logic               centred, centre;
   logic               cal_done;
   logic [7:0]         cal_fail_mask;
@@ -74,9 +74,9 @@ module rx_logic (
   );
 
   loop_filter filter (
-    .clk_word, .rst_n(rst_int_n), .clear(estimate_clear), .track, .coast, .load_estimate, .load_default,
-    .up, .down, .position, .no_edge, .preset, .k1_estimate, .k2_estimate, .gain_override, .k1_override,
-    .k2_override, .phase_acc, .integral, .k1, .k2, .centred
+    .clk_word, .rst_n(rst_int_n), .clear(estimate_clear), .track_start, .track, .coast, .load_estimate,
+    .load_default, .up, .down, .position, .no_edge, .preset, .k1_estimate, .k2_estimate, .gain_override,
+    .k1_override, .k2_override, .phase_acc, .integral, .k1, .k2, .centred
   );
 
   pi_encoder encoder (
@@ -93,7 +93,7 @@ module rx_logic (
   wake_seq sequencer (
     .clk_word, .rst_n(rst_int_n), .wake, .cal_enable, .recalibrate, .cal_done, .cal_fail,
     .estimate_done, .cal_timeout, .acq_timeout(acq_timeout_words), .state, .wake_sync, .cal_start,
-    .cal_run, .estimate_clear, .estimate_run, .load_estimate, .load_default, .track, .coast,
+    .cal_run, .estimate_clear, .estimate_run, .load_estimate, .load_default, .track_start, .track, .coast,
     .locked_once, .cal_timed_out, .acq_timed_out(acq_timeout)
   );
 

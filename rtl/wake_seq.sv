@@ -18,6 +18,7 @@ module wake_seq (
   output logic        estimate_run,
   output logic        load_estimate,
   output logic        load_default,
+  output logic        track_start,      // on the edge that enters TRACK
   output logic        track,
   output logic        coast,
   output logic        locked_once,
@@ -95,6 +96,7 @@ module wake_seq (
   assign load_estimate  = state == ACQUIRE && state_next == TRACK && estimate_done;
   assign acq_expired    = state == ACQUIRE && state_next == TRACK && !estimate_done;
   assign load_default   = acq_expired || (state == ACQUIRE && state_next == COAST);
+  assign track_start    = state != TRACK && state_next == TRACK;
   assign track          = state == TRACK;
   assign coast          = state == COAST;
 

@@ -168,7 +168,7 @@ module tb_logic;
   endtask
 
   // LOOP FILTER
-  logic               lf_rst_n = 1'b0, lf_clear = 1'b0;
+  logic               lf_rst_n = 1'b0, lf_clear = 1'b0, lf_track_start = 1'b0;
   logic               lf_track = 1'b0, lf_coast = 1'b0, lf_load_estimate = 1'b0, lf_load_default = 1'b0;
   logic               lf_up = 1'b0, lf_down = 1'b0, lf_gain_override = 1'b0, lf_no_edge = 1'b0;
   logic [1:0]         lf_position = 2'd2;
@@ -179,14 +179,26 @@ module tb_logic;
   logic signed [10:0] lf_integral;
   logic [2:0]         lf_k1, lf_k2;
   logic               lf_centred;
+  logic signed [10:0] lf_wide_integral;
 
   loop_filter filter (
-    .clk_word, .rst_n(lf_rst_n), .clear(lf_clear), .track(lf_track), .coast(lf_coast),
+    .clk_word, .rst_n(lf_rst_n), .clear(lf_clear), .track_start(lf_track_start), .track(lf_track), .coast(lf_coast),
     .load_estimate(lf_load_estimate), .load_default(lf_load_default), .up(lf_up), .down(lf_down),
     .position(lf_position), .no_edge(lf_no_edge), .preset(lf_preset), .k1_estimate(lf_k1_estimate),
     .k2_estimate(lf_k2_estimate), .gain_override(lf_gain_override), .k1_override(lf_k1_override),
     .k2_override(lf_k2_override),
     .phase_acc(lf_phase_acc), .integral(lf_integral), .k1(lf_k1), .k2(lf_k2), .centred(lf_centred)
+  );
+
+  // The same inputs with slips limited at 512 units, where the correction follows the gap.
+  localparam int WIDE_SLIP_LIMIT = 512;
+
+  loop_filter #(.SLIP_LIMIT(WIDE_SLIP_LIMIT)) wide_filter (
+    .clk_word, .rst_n(lf_rst_n), .clear(lf_clear), .track_start(lf_track_start), .track(lf_track), .coast(lf_coast),
+    .load_estimate(lf_load_estimate), .load_default(lf_load_default), .up(lf_up), .down(lf_down),
+    .position(lf_position), .no_edge(lf_no_edge), .preset(lf_preset), .k1_estimate(lf_k1_estimate),
+    .k2_estimate(lf_k2_estimate), .gain_override(lf_gain_override), .k1_override(lf_k1_override),
+    .k2_override(lf_k2_override), .phase_acc(), .integral(lf_wide_integral), .k1(), .k2(), .centred()
   );
 
   localparam int HOLD_MODE    = 0;
@@ -197,11 +209,21 @@ module tb_logic;
   localparam int CLEAR_MODE   = 5;       // a held word with the estimator clear
   localparam int K1_PULL      = 16;      // eighths of a code
   localparam int PULL         = 32 * K1_PULL;
-  localparam int K2_FAST      = 6;
-  localparam int FAST_WORDS   = 48;
+  localparam int K2_FAST      = 4;
+  localparam int FAST_WORDS   = 32;
+  localparam int SLIP_LIMIT   = 16;      // units a slip
+  localparam int GAP_FLOOR    = 4;       // words
+  localparam int RANDOM_WORDS = 24000;
 
   function automatic int clamp(input int value, input int limit);
     return (value > limit) ? limit : (value < -limit) ? -limit : value;
+  endfunction
+
+  // 0.25 UI is 16 codes, 4096 units, over the gap + 1 words from the held move before.
+  function automatic int slip_of(input int gap, input int limit = SLIP_LIMIT);
+    int units;
+    units = 4096 / ((gap + 1 < GAP_FLOOR) ? GAP_FLOOR : gap + 1);
+    return (units > limit) ? limit : units;
   endfunction
 
   task automatic loop_word(input int mode, input int vote);
@@ -214,7 +236,25 @@ module tb_logic;
     lf_down          = vote < 0;
     tick();
     lf_track = 1'b0; lf_coast = 1'b0; lf_load_estimate = 1'b0; lf_load_default = 1'b0; lf_clear = 1'b0;
+    lf_track_start = 1'b0;
   endtask
+
+  // A track word without a vote at the given edge position.
+  task automatic slip_word(input int position);
+    lf_position = 2'(position);
+    loop_word(TRACK_MODE, 0);
+  endtask
+
+  function automatic string slip_text();
+    return $sformatf("I %0d (%0d at the wide limit), t_pos %0d/%b, t_prev %0d/%b, t_dir %b/%b, gap %0d", lf_integral,
+                     lf_wide_integral, filter.t_pos, filter.t_valid, filter.t_prev, filter.t_prev_valid, filter.t_dir,
+                     filter.t_dir_valid, filter.gap);
+  endfunction
+
+  function automatic bit slips_cleared();
+    return {filter.t_pos, filter.t_valid, filter.t_prev, filter.t_prev_valid, filter.t_dir, filter.t_dir_valid,
+            filter.gap} === '0;
+  endfunction
 
   function automatic bit loop_is(input int p, input int i, input int k1, input int k2);
     return lf_phase_acc === 15'(p) && lf_integral === 11'(i) && lf_k1 === 3'(k1) && lf_k2 === 3'(k2);
@@ -227,8 +267,10 @@ module tb_logic;
 
   task automatic test_loop_filter();
     int p, i, k1, k2, k1_use, k2_use, vote, mismatches, mode, origin, fast;
-    int centrings, refused, fast_votes;
-    bit centred, last_up, last_valid, centring;
+    int centrings, refused, fast_votes, slips, slips_in_pull_in, entries, delta, slip, wide_slip, i_wide;
+    int t_pos, t_prev, gap, forgotten, dropped;
+    int waiting, due, wide_waiting, wide_due;   // slip corrections on their way to I
+    bit centred, last_up, last_valid, centring, t_valid, t_prev_valid, t_dir, t_dir_valid, start;
     begin_module("loop_filter");
     lf_rst_n = 1'b0;
     tick();
@@ -375,6 +417,7 @@ module tb_logic;
     loop_word(CLEAR_MODE, 0);
     p  = lf_phase_acc;
     i  = lf_integral;
+    i_wide = lf_wide_integral;
     k1 = lf_k1;
     k2 = lf_k2;
     centred    = 0;
@@ -385,7 +428,14 @@ module tb_logic;
     centrings  = 0;
     refused    = 0;
     fast_votes = 0;
-    for (int n = 0; n < 4000; n++) begin
+    slips      = 0;
+    entries    = 0;
+    slips_in_pull_in = 0;
+    forgotten  = 0;
+    dropped    = 0;
+    {t_pos, t_valid, t_prev, t_prev_valid, t_dir, t_dir_valid, gap} = '0;
+    {waiting, due, wide_waiting, wide_due} = '0;
+    for (int n = 0; n < RANDOM_WORDS; n++) begin
       mode             = $urandom(seed) % 5;
       if (mode == LOAD_MODE || mode == DEFAULT_MODE)
         mode = ($urandom % 8 == 0) ? mode : TRACK_MODE;
@@ -398,14 +448,58 @@ module tb_logic;
       lf_gain_override = ($urandom % 4) == 0;
       lf_k1_override   = 3'($urandom);
       lf_k2_override   = 3'($urandom);
-      lf_position      = 2'($urandom);
+      // a walk of the edges, mostly by one class, so that held moves and slips come often
+      case ($urandom % 12)
+        0, 1:    lf_position = lf_position + 2'd1;
+        2, 3:    lf_position = lf_position - 2'd1;
+        4:       lf_position = lf_position + 2'd2;
+        default: ;
+      endcase
       lf_no_edge       = ($urandom % 8) == 0;
+      start            = mode != TRACK_MODE && mode != CLEAR_MODE && $urandom % 16 == 0;
+      lf_track_start   = start;
       k1_use = lf_gain_override ? int'(lf_k1_override) : centred ? k1 : K1_PULL;
       k2_use = lf_gain_override ? int'(lf_k2_override) : !centred ? 0 : (fast != 0) ? K2_FAST : k2;
       case (mode)
         TRACK_MODE: begin
           p = (p + clamp(i + 32 * k1_use * vote, 1024) + 32768) % 32768;
-          i = clamp(i + k2_use * vote, 1023);
+          slip      = 0;
+          wide_slip = 0;
+          if (!lf_no_edge && t_valid && t_prev_valid && lf_position == t_prev && lf_position != t_pos) begin
+            delta = (int'(lf_position) - t_pos + 4) % 4;
+            if (delta % 2 == 1) begin
+              if (t_dir_valid && t_dir == (delta == 1)) begin
+                slip      = (delta == 1) ? slip_of(gap) : -slip_of(gap);
+                wide_slip = (delta == 1) ? slip_of(gap, WIDE_SLIP_LIMIT) : -slip_of(gap, WIDE_SLIP_LIMIT);
+              end
+              t_dir       = delta == 1;
+              t_dir_valid = 1;
+            end else begin
+              t_dir_valid = 0;
+            end
+            t_pos = lf_position;
+            gap   = 0;
+          end else if (gap < 255) begin
+            gap++;
+          end
+          if (!lf_no_edge) begin
+            if (!t_valid && t_prev_valid && lf_position == t_prev) begin
+              t_pos   = lf_position;
+              t_valid = 1;
+            end
+            t_prev       = lf_position;
+            t_prev_valid = 1;
+          end
+          if (slip != 0 && !centred)
+            slips_in_pull_in++;
+          if (due != 0)
+            slips++;
+          i            = clamp(i + k2_use * vote + due, 1023);
+          i_wide       = clamp(i_wide + k2_use * vote + wide_due, 1023);
+          due          = waiting;
+          wide_due     = wide_waiting;
+          waiting      = centred ? slip : 0;
+          wide_waiting = centred ? wide_slip : 0;
           centring = 0;
           if (vote != 0) begin
             if (last_valid && last_up != (vote > 0) && !centred) begin
@@ -423,6 +517,8 @@ module tb_logic;
             centred = 1;
             fast    = FAST_WORDS;
             centrings++;
+            forgotten  += t_dir_valid;
+            t_dir_valid = 0;
           end else if (fast != 0) begin
             fast--;
           end
@@ -430,14 +526,16 @@ module tb_logic;
         COAST_MODE:
           p = (p + i + 32768) % 32768;
         LOAD_MODE: begin
-          i  = clamp(int'(lf_preset), 1023);
-          k1 = lf_k1_estimate;
-          k2 = lf_k2_estimate;
+          i      = clamp(int'(lf_preset), 1023);
+          i_wide = i;
+          k1     = lf_k1_estimate;
+          k2     = lf_k2_estimate;
         end
         DEFAULT_MODE: begin
-          i  = 0;
-          k1 = 2;
-          k2 = 1;
+          i      = 0;
+          i_wide = 0;
+          k1     = 2;
+          k2     = 1;
         end
         CLEAR_MODE: begin
           centred    = 0;
@@ -446,17 +544,218 @@ module tb_logic;
         end
         default: ;
       endcase
+      if (mode != TRACK_MODE) begin
+        dropped += (waiting != 0) + (due != 0);
+        {waiting, due, wide_waiting, wide_due} = '0;
+      end
+      if (mode == CLEAR_MODE || start) begin
+        {t_pos, t_valid, t_prev, t_prev_valid, t_dir, t_dir_valid, gap} = '0;
+        entries += start;
+      end
       loop_word(mode, vote);
-      if (!loop_is(p, i, k1, k2) || lf_centred !== centred || int'(filter.fast) != fast)
+      if (!loop_is(p, i, k1, k2) || lf_centred !== centred || int'(filter.fast) != fast ||
+          filter.t_pos !== 2'(t_pos) || filter.t_valid !== t_valid || filter.t_prev !== 2'(t_prev) ||
+          filter.t_prev_valid !== t_prev_valid || filter.t_dir !== t_dir || filter.t_dir_valid !== t_dir_valid ||
+          filter.gap !== 8'(gap) || lf_wide_integral !== 11'(i_wide))
         mismatches++;
     end
-    check(mismatches == 0, $sformatf("%0d of 4000 random words off the rules", mismatches));
-    check(centrings >= 20 && refused >= 20 && fast_votes >= 100,
-          $sformatf("random words reached %0d centrings, %0d refused reversals, %0d votes at K2_FAST",
-                    centrings, refused, fast_votes));
+    check(mismatches == 0, $sformatf("%0d of %0d random words off the rules", mismatches, RANDOM_WORDS));
+    check(centrings >= 20 && refused >= 20 && fast_votes >= 100 && slips >= 20 && slips_in_pull_in >= 5 &&
+          entries >= 20 && forgotten >= 5 && dropped >= 10,
+          $sformatf({"random words reached %0d centrings, %0d refused reversals, %0d votes at K2_FAST, %0d slips ",
+                     "applied, %0d slips in the pull-in, %0d entries into track, %0d directions forgotten at ",
+                     "centring, %0d corrections dropped"}, centrings, refused, fast_votes, slips, slips_in_pull_in,
+                    entries, forgotten, dropped));
     lf_position = 2'd2;
     lf_no_edge  = 1'b0;
     lf_gain_override = 1'b0;
+    end_module();
+  endtask
+
+  // SLIP CORRECTION
+  function automatic bit integrals_are(input int shipped, input int wide);
+    return lf_integral === 11'(shipped) && lf_wide_integral === 11'(wide);
+  endfunction
+
+  // The corrections on their way to I at the shipped limit, 0 for none.
+  function automatic bit pending_is(input int waiting, input int due);
+    return filter.waiting_valid === (waiting != 0) && filter.waiting_units === 11'(waiting) &&
+           filter.due_valid === (due != 0) && filter.due_units === 11'(due);
+  endfunction
+
+  function automatic string pending_text();
+    return $sformatf("%s, waiting %b/%0d, due %b/%0d", slip_text(), filter.waiting_valid, filter.waiting_units,
+                     filter.due_valid, filter.due_units);
+  endfunction
+
+  task automatic test_slip_correction();
+    logic [15:0] kept;
+    begin_module("loop_filter slip correction");
+    check(slip_of(0) == 16 && slip_of(255) == 16 && slip_of(2, 512) == 512 && slip_of(7, 512) == 512 &&
+          slip_of(8, 512) == 455 && slip_of(31, 512) == 128 && slip_of(255, 512) == 16, "bench slip arithmetic");
+    lf_gain_override = 1'b0;
+    lf_no_edge       = 1'b0;
+
+    // centred, then the entry from acquisition with I = 0
+    loop_word(CLEAR_MODE, 0);
+    check(slips_cleared(), {"the estimator clear clears the detector: ", slip_text()});
+    lf_position = 2'd2;
+    loop_word(TRACK_MODE, -1);
+    loop_word(TRACK_MODE, 1);
+    check(lf_centred === 1'b1, "centred for the slip cases");
+    lf_preset      = 12'sd0;
+    lf_k1_estimate = 3'd2;
+    lf_k2_estimate = 3'd3;
+    lf_track_start = 1'b1;
+    loop_word(LOAD_MODE, 0);
+    check(integrals_are(0, 0) && slips_cleared() && pending_is(0, 0), {"entry from acquisition: ", pending_text()});
+
+    // the first held move takes a direction, and a slip up 32 words after it is worth 4096 / 32 units
+    slip_word(2);
+    slip_word(2);
+    slip_word(3);
+    check(filter.t_pos === 2'd2 && filter.t_valid === 1'b1 && filter.gap === 8'd3,
+          {"a move not yet held: ", slip_text()});
+    slip_word(3);
+    check(filter.t_pos === 2'd3 && filter.t_dir === 1'b1 && filter.t_dir_valid === 1'b1 && filter.gap === 8'd0 &&
+          integrals_are(0, 0), {"first move up: ", slip_text()});
+    for (int n = 0; n < 30; n++)
+      slip_word(3);
+    slip_word(0);
+    check(integrals_are(0, 0) && filter.gap === 8'd31, {"slip not yet held: ", slip_text()});
+    slip_word(0);
+    check(integrals_are(0, 0) && filter.gap === 8'd0 && pending_is(SLIP_LIMIT, 0) &&
+          wide_filter.waiting_units === 11'sd128, {"slip up after 32 words waits: ", pending_text()});
+
+    // it reaches I two track words later, here while a reversal is held
+    slip_word(3);
+    check(integrals_are(0, 0) && pending_is(0, SLIP_LIMIT), {"slip due: ", pending_text()});
+    slip_word(3);
+    check(integrals_are(SLIP_LIMIT, 128) && pending_is(0, 0) && filter.t_dir === 1'b0 &&
+          filter.t_dir_valid === 1'b1, {"slip applied, and the reversal adds nothing: ", pending_text()});
+
+    // a slip down soon after the reversal is clamped
+    slip_word(2);
+    slip_word(2);
+    check(integrals_are(SLIP_LIMIT, 128) && pending_is(-SLIP_LIMIT, 0),
+          {"slip down 2 words after the move before: ", pending_text()});
+
+    // a jump of two classes adds nothing and clears the direction, so the next move only takes one
+    slip_word(0);
+    slip_word(0);
+    check(integrals_are(0, 128 - 512) && filter.t_dir_valid === 1'b0 && filter.t_pos === 2'd0,
+          {"jump of two classes: ", slip_text()});
+    slip_word(3);
+    slip_word(3);
+    check(integrals_are(0, 128 - 512) && filter.t_dir === 1'b0 && filter.t_dir_valid === 1'b1 && pending_is(0, 0),
+          {"a move after the jump: ", pending_text()});
+
+    // words without edges count in the gap and leave the positions alone, which saturates at 255
+    lf_no_edge = 1'b1;
+    slip_word(1);
+    lf_no_edge = 1'b0;
+    check(filter.gap === 8'd1 && filter.t_prev === 2'd3, {"a word without edges: ", slip_text()});
+    for (int n = 0; n < 300; n++)
+      slip_word(3);
+    check(filter.gap === 8'd255, {"gap saturates: ", slip_text()});
+    slip_word(2);
+    slip_word(2);
+    slip_word(2);
+    slip_word(2);
+    check(integrals_are(-16, 128 - 512 - 16), {"slip after a saturated gap: ", slip_text()});
+
+    // the vote and a due slip add in one word, within the clamp of I
+    lf_preset = 12'sd0;
+    loop_word(LOAD_MODE, 0);
+    slip_word(1);
+    slip_word(1);
+    slip_word(1);
+    lf_position = 2'd1;
+    loop_word(TRACK_MODE, -1);
+    check(integrals_are(-3 - SLIP_LIMIT, -3 - 512), {"vote and slip: ", slip_text()});
+    lf_preset = -12'sd1015;
+    loop_word(LOAD_MODE, 0);
+    slip_word(0);
+    slip_word(0);
+    slip_word(0);
+    lf_position = 2'd0;
+    loop_word(TRACK_MODE, 1);
+    check(integrals_are(-1023, -1023), {"vote and slip at the clamp: ", slip_text()});
+
+    // coast holds the detector, and the entry from coast clears it
+    check(filter.t_pos === 2'd0 && filter.t_dir_valid === 1'b1 && filter.gap === 8'd2,
+          {"before coast: ", slip_text()});
+    kept = {filter.t_pos, filter.t_valid, filter.t_prev, filter.t_prev_valid, filter.t_dir, filter.t_dir_valid,
+            filter.gap};
+    for (int n = 0; n < 6; n++) begin
+      lf_position = 2'(n / 2 + 1);
+      loop_word(COAST_MODE, 1);
+    end
+    check({filter.t_pos, filter.t_valid, filter.t_prev, filter.t_prev_valid, filter.t_dir, filter.t_dir_valid,
+           filter.gap} === kept, {"held in coast: ", slip_text()});
+    lf_track_start = 1'b1;
+    loop_word(COAST_MODE, 0);
+    check(slips_cleared(), {"entry from coast: ", slip_text()});
+    lf_preset = 12'sd0;
+    loop_word(LOAD_MODE, 0);
+    slip_word(3);
+    slip_word(3);
+    slip_word(0);
+    slip_word(0);
+    check(integrals_are(0, 0) && filter.t_dir_valid === 1'b1, {"first move after the entry: ", slip_text()});
+
+    // a slip in the last track word, or the word before it, is dropped in coast
+    slip_word(1);
+    slip_word(1);
+    check(pending_is(SLIP_LIMIT, 0), {"slip in the last track word: ", pending_text()});
+    loop_word(COAST_MODE, 0);
+    check(integrals_are(0, 0) && pending_is(0, 0), {"dropped while waiting: ", pending_text()});
+    lf_track_start = 1'b1;
+    loop_word(COAST_MODE, 0);
+    for (int n = 0; n < 6; n++)
+      slip_word(n / 2 + 1);
+    slip_word(3);
+    check(integrals_are(0, 0) && pending_is(0, SLIP_LIMIT), {"slip a word before the last: ", pending_text()});
+    loop_word(COAST_MODE, 0);
+    check(integrals_are(0, 0) && pending_is(0, 0), {"dropped when due: ", pending_text()});
+    lf_track_start = 1'b1;
+    loop_word(COAST_MODE, 0);
+    for (int n = 0; n < 4; n++)
+      slip_word(3);
+    check(integrals_are(0, 0) && pending_is(0, 0), {"nothing after the next entry: ", pending_text()});
+
+    // no correction in the pull-in, although the detector runs
+    loop_word(CLEAR_MODE, 0);
+    check(lf_centred === 1'b0 && slips_cleared(), {"clear: ", slip_text()});
+    for (int n = 0; n < 6; n++)
+      slip_word((n / 2 + 2) % 4);
+    check(integrals_are(0, 0) && lf_centred === 1'b0 && filter.t_dir === 1'b1 && filter.t_dir_valid === 1'b1 &&
+          filter.gap === 8'd0 && filter.t_pos === 2'd0 && pending_is(0, 0), {"slip in the pull-in: ", pending_text()});
+
+    // Centring forgets the pull-in's direction, even in a word that holds a move, so the first slip
+    // needs two moves after it.
+    lf_position = 2'd1;
+    loop_word(TRACK_MODE, -1);
+    loop_word(TRACK_MODE, -1);
+    lf_position = 2'd2;
+    loop_word(TRACK_MODE, -1);
+    check(lf_centred === 1'b0 && filter.t_dir === 1'b1 && filter.t_dir_valid === 1'b1 && filter.t_pos === 2'd1,
+          {"pull-in moving up: ", slip_text()});
+    loop_word(TRACK_MODE, 1);
+    check(lf_centred === 1'b1 && filter.t_pos === 2'd2 && filter.t_valid === 1'b1 && filter.t_dir_valid === 1'b0 &&
+          filter.gap === 8'd0 && pending_is(0, 0) && integrals_are(0, 0),
+          {"centring with a move up: ", pending_text()});
+    slip_word(3);
+    slip_word(3);
+    check(filter.t_dir === 1'b1 && filter.t_dir_valid === 1'b1 && pending_is(0, 0),
+          {"first move after centring: ", pending_text()});
+    slip_word(0);
+    slip_word(0);
+    check(pending_is(SLIP_LIMIT, 0) && integrals_are(0, 0), {"second move after centring: ", pending_text()});
+    slip_word(0);
+    slip_word(0);
+    check(integrals_are(SLIP_LIMIT, 512), {"first slip after centring: ", pending_text()});
+    lf_position = 2'd2;
     end_module();
   endtask
 
@@ -1441,6 +1740,7 @@ module tb_logic;
     test_bbpd();
     test_pi_encoder();
     test_loop_filter();
+    test_slip_correction();
     test_freq_estimator();
     test_offset_cal();
     test_prbs_checker();

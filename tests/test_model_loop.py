@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from model.loop import (ACQUIRE, COAST, FAST_WORDS, K1_PULL, K2_FAST, QUIET_WORDS, TRACK, UNIT_PPM, Logic, decode,
-                        encode, gains, gather, pi_codes, ppm_of, preset_of)
+from model import loop
+from model.loop import (ACQUIRE, COAST, FAST_WORDS, K1_PULL, K2_FAST, QUIET_WORDS, SLIP_LIMIT, STEP_LIMIT, TRACK,
+                        UNIT_PPM, Logic, decode, encode, gains, gather, pi_codes, ppm_of, preset_of, slip_units)
 
 ALTERNATING = (0, 1)
 
@@ -157,11 +158,11 @@ def test_load_then_track_then_coast():
     assert logic.state == TRACK and logic.I == 409 and (logic.K1, logic.K2) == gains(409) and logic.P == 0
     assert not logic.centred
 
-    # class 0 edges vote early: the code rises by I + 32 K1_PULL, and I holds until centred
+    # class 0 edges vote early: the code rises by I + 32 K1_PULL up to the step limit, and I holds until centred
     before = logic.P
     feed(logic, [0])
     assert logic.vote == 1 and not logic.centred
-    assert logic.P == before + 409 + 32 * K1_PULL and logic.I == 409
+    assert logic.P == before + min(409 + 32 * K1_PULL, STEP_LIMIT) and logic.I == 409
 
     # class 1 edges vote late, but sample 0 sits near the data edge there, so the loop is not centred
     before = logic.P
@@ -173,7 +174,7 @@ def test_load_then_track_then_coast():
     before = logic.P
     feed(logic, [3])
     assert logic.vote == 1 and logic.centred and logic.fast == FAST_WORDS
-    assert logic.P == before + 409 + 32 * K1_PULL and logic.I == 409
+    assert logic.P == before + min(409 + 32 * K1_PULL, STEP_LIMIT) and logic.I == 409
     before = logic.P
     feed(logic, [0])
     assert logic.P == before + 409 + 32 * k1 and logic.I == 409 + K2_FAST and logic.fast == FAST_WORDS - 1
@@ -254,6 +255,180 @@ def test_integral_gear():
     # a later reversal does not start the fast words again
     feed(logic, [2, 3, 2])
     assert logic.centred and logic.fast == 0
+
+
+# SLIP CORRECTION IN TRACK
+WIDE_LIMIT = 512             # a limit at which the correction follows the gap
+
+
+@pytest.fixture(params=[SLIP_LIMIT, WIDE_LIMIT], ids=["shipped limit", "wide limit"])
+def limit(request, monkeypatch):
+    monkeypatch.setattr(loop, "SLIP_LIMIT", request.param)
+    return request.param
+
+
+def centred_tracking_from_small():
+    """A twin tracking and centred after a small estimate, whose track detector holds class 3 with no direction."""
+    logic = feed(small_tracking(), [2, 3, 3])
+    assert logic.centred and logic.t_valid and logic.t_pos == 3 and not logic.t_dir_valid
+    return logic
+
+
+def step_integral(logic, edge_class, wake=1):
+    """Feeds one word and returns the change of I that is not the vote's."""
+    k2 = (K2_FAST if logic.fast else logic.K2) if logic.centred and logic.state == TRACK else 0
+    before = logic.I
+    feed(logic, [edge_class], wake)
+    return logic.I - before - k2 * logic.vote
+
+
+def integral_steps(logic, classes, wake=1):
+    return [step_integral(logic, edge_class, wake) for edge_class in classes]
+
+
+def test_slip_table(limit):
+    assert SLIP_LIMIT == 16 and slip_units(0) == slip_units(6) == limit
+    expected = {7: 512, 8: 455, 31: 128, 254: 16, 255: 16}
+    assert {gap: slip_units(gap) for gap in expected} == {gap: min(units, limit) for gap, units in expected.items()}
+
+
+@pytest.mark.parametrize("classes, sign", [((0, 1), 1), ((2, 1), -1)])
+def test_a_slip_reaches_the_integral_two_words_later(limit, classes, sign):
+    logic = centred_tracking_from_small()
+    first, second = classes
+    assert step_integral(logic, first) == 0
+    assert step_integral(logic, first) == 0 and logic.t_dir == (sign > 0) and logic.gap == 0
+    assert integral_steps(logic, [first] * 30) == [0] * 30
+    assert step_integral(logic, second) == 0 and logic.gap == 31
+
+    # the move is held in its second word, 32 words after the move before it: 4096 / 32 units
+    units = sign * min(128, limit)
+    assert step_integral(logic, second) == 0 and logic.slip == units and logic.gap == 0
+    assert (logic.waiting, logic.due) == (units, 0)
+    assert step_integral(logic, second) == 0 and (logic.waiting, logic.due) == (0, units)
+    assert step_integral(logic, second) == units and (logic.waiting, logic.due) == (0, 0)
+
+
+def test_a_slip_soon_after_the_last_is_clamped(limit):
+    logic = centred_tracking_from_small()
+    feed(logic, [0, 0])
+    assert integral_steps(logic, [1] * 4) == [0, 0, 0, limit]
+
+
+def test_a_long_gap_saturates(limit):
+    logic = centred_tracking_from_small()
+    feed(logic, [2, 2] + [2] * 300)
+    assert logic.gap == 255
+    assert integral_steps(logic, [1] * 4) == [0, 0, 0, -16]
+
+
+def test_a_reversal_or_a_jump_adds_nothing(limit):
+    logic = centred_tracking_from_small()
+    feed(logic, [0, 0])
+    assert logic.t_dir == 1 and logic.t_dir_valid
+    assert integral_steps(logic, [3, 3]) == [0, 0]
+    assert logic.t_dir == 0 and logic.t_dir_valid and logic.gap == 0
+
+    # 3 to 1 is two classes: the direction is cleared, so the move after it only takes a direction
+    assert integral_steps(logic, [1, 1]) == [0, 0]
+    assert not logic.t_dir_valid and logic.t_pos == 1 and logic.gap == 0
+    assert integral_steps(logic, [2, 2]) == [0, 0]
+    assert logic.t_dir == 1 and logic.t_dir_valid
+    assert integral_steps(logic, [3] * 4) == [0, 0, 0, limit]
+
+
+def test_a_move_must_be_held_in_track(limit):
+    logic = centred_tracking_from_small()
+    feed(logic, [0, 0])
+    assert integral_steps(logic, [1, 0, 1, 0]) == [0, 0, 0, 0]
+    assert logic.t_pos == 0 and logic.gap == 4
+
+    # words without edges count in the gap and keep the last position
+    logic.step(0, 1)
+    logic.step(0, 1)
+    assert logic.no_edge and logic.gap == 6 and logic.t_prev == 0
+    assert integral_steps(logic, [1] * 4) == [0, 0, 0, min(4096 // 8, limit)]
+
+
+def test_no_slip_correction_during_pull_in(limit):
+    # the reversal comes with the edges in class 0, so the loop stays in its pull-in
+    logic = small_tracking()
+    feed(logic, [2, 2, 1, 1, 0])
+    assert not logic.centred and logic.t_dir == 0 and logic.t_dir_valid and logic.gap == 1
+    feed(logic, [0])
+    assert not logic.centred and logic.vote == 1 and logic.gap == 0
+    assert logic.slip == 0 and logic.waiting == 0 and logic.I == 0
+
+
+def test_centring_forgets_the_pull_in_direction(limit):
+    # the pull-in moves the edges up from class 1 to 2, and the reversal in class 3 centres the loop
+    logic = feed(small_tracking(), [1, 1, 2, 2])
+    assert not logic.centred and logic.t_pos == 2 and logic.t_dir == 1 and logic.t_dir_valid
+    feed(logic, [3])
+    assert logic.centred and logic.t_pos == 2 and logic.t_valid and not logic.t_dir_valid
+
+    # the next move up only takes the direction, and the one after it is the first slip
+    assert step_integral(logic, 3) == 0
+    assert logic.t_pos == 3 and logic.t_dir == 1 and logic.t_dir_valid and logic.slip == 0 and logic.waiting == 0
+    assert integral_steps(logic, [0] * 4) == [0, 0, 0, limit]
+
+
+@pytest.mark.parametrize("words_to_wake_low, reaches", [(0, False), (1, False), (2, True)])
+def test_a_pending_correction_needs_track_when_due(limit, words_to_wake_low, reaches):
+    logic = centred_tracking_from_small()
+    feed(logic, [0, 0, 1])
+    wakes = [1] * words_to_wake_low + [0] + [0] * (2 - words_to_wake_low)
+    steps = [step_integral(logic, 1, wake) for wake in wakes]
+    assert logic.state == COAST and (logic.waiting, logic.due) == (0, 0)
+    assert steps == [0, 0, limit if reaches else 0]
+
+    # nothing arrives in later coast words or after the next wake
+    integral = logic.I
+    feed(logic, [1, 1], wake=0)
+    assert logic.I == integral
+    assert integral_steps(logic, [1] * 3) == [0, 0, 0]
+
+
+def test_slip_registers_held_in_coast_and_cleared_on_entry_to_track(limit):
+    logic = centred_tracking_from_small()
+    feed(logic, [0, 0, 0, 0])
+    assert logic.t_dir_valid and logic.gap == 2
+
+    # the word in which wake falls still tracks, then coast holds everything
+    feed(logic, [1], wake=0)
+    assert logic.state == COAST and logic.gap == 3 and logic.t_prev == 1
+    feed(logic, [1, 2, 2, 3, 3], wake=0)
+    assert logic.state == COAST and logic.gap == 3 and logic.t_pos == 0 and logic.t_prev == 1 and logic.t_dir_valid
+
+    # entry into track clears them, so the first moves of a burst take no slip
+    feed(logic, [3], wake=1)
+    assert logic.state == TRACK
+    assert (logic.t_valid, logic.t_prev_valid, logic.t_dir_valid, logic.gap) == (0, 0, 0, 0)
+    assert integral_steps(logic, [0, 0, 1, 1, 2, 2, 2, 2]) == [0] * 7 + [limit]
+
+
+def test_slip_registers_cleared_on_entry_from_acquire():
+    logic = feed(acquiring(), [2] * QUIET_WORDS)
+    logic.gap, logic.t_dir_valid, logic.t_valid = 9, 1, 1
+    assert logic.state == ACQUIRE
+    feed(logic, [2])
+    assert logic.state == TRACK and (logic.gap, logic.t_dir_valid, logic.t_valid) == (0, 0, 0)
+
+
+def test_slip_and_vote_share_the_clamp(limit):
+    logic = centred_tracking_from_small()
+    feed(logic, [0, 0, 1, 1, 1])
+    assert logic.due == limit
+    logic.I = 1020
+    feed(logic, [1])
+    assert logic.vote == -1 and logic.I == 1023
+
+    # a slip up, a reversal, and a slip down
+    feed(logic, [2, 2, 1, 1, 0, 0, 0])
+    assert logic.due == -limit
+    logic.I = -1020
+    feed(logic, [0])
+    assert logic.vote == 1 and logic.I == -1023
 
 
 def test_wake_low_in_acquire_coasts_as_for_a_small_offset():
