@@ -8,7 +8,7 @@ RTL_LEAVES := $(filter-out rx_logic,$(basename $(notdir $(RTL))))
 RTL_BENCHES := tb_bit_selector tb_logic tb_reset
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv unit rtl-test lane signoff test plots clean
+.PHONY: all venv unit rtl-test lane model signoff test plots clean
 
 all: test
 
@@ -62,14 +62,26 @@ lane-step: venv
 	$(VPY) -m measure.lane_step --source $(LANE_TT) --spiceinit build/signoff/rx.sim.lane/spice \
 		--out build/lane_step --reference sparse:1 --runs klu:4 klu:3:behavioural klu:4:behavioural
 
+# MODEL AT TYPICAL
+model: venv
+	signoff sim signoff/rx.toml model --corner tt_0v70_25c
+
 # PLOTS
-# The eye comes from the last `make lane`.
+# The eye comes from the last `make lane`, and the training trace and margin scan from the block runs
+# of the last `make model`.
 LANE_TT := build/signoff/rx.sim.lane/spec/lane/tt_0v70_25c
+MODEL_TT := build/signoff/rx.sim.model/spec/model/tt_0v70_25c
 
 plots: venv
 	$(VPY) -m channel.plot
 	test -s $(LANE_TT)/eye.png
 	cp $(LANE_TT)/eye.png doc/plots/eye_tt.png
+	test -s $(MODEL_TT)/params.json
+	$(VPY) -m model.run $(MODEL_TT)/params.json --out build/model_plots --plots > build/model_plots.log
+	test -s build/model_plots/training.png
+	test -s build/model_plots/margin.png
+	cp build/model_plots/training.png doc/plots/training_tt.png
+	cp build/model_plots/margin.png doc/plots/margin_tt.png
 
 clean:
 	rm -rf build

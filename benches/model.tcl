@@ -180,7 +180,7 @@ if {![file exists $root/model/run.py]} {
     fail "model.run is missing: the link model cannot run on params.json"
 }
 cd $root
-if {[catch {exec python3 -m model.run $dir/params.json --out $dir/model 2> $dir/model.err} model_output]} {
+if {[catch {exec python3 -m model.run $dir/params.json --out $dir/model --ideal-pi-dither 2> $dir/model.err} model_output]} {
     fail "model.run failed ($model_output); see $dir/model.err"
 }
 puts [figures_of $model_output model.run {\S+}]

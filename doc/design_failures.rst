@@ -93,3 +93,156 @@ Lane bench, later runs
   less the mean offset. That run gives 999 ps, 981 to 1,013 ps between the two edges.
 - **The lane cost 7.6 CPU seconds a simulated bit (R10).** Six lane runs alone took 161 CPU minutes in CI. Fix: KLU
   and a 4 ps maximum step, checked against a 1 ps run (Lane time step).
+- **Still 4.1 to 4.8 CPU seconds a bit with six lanes at once.** The 1,250 corners of the PWL and PULSE sources cut
+  the step after each one. Fix: the same waveforms as behavioural sources, which set no breakpoints, at 3 ps.
+- **Behavioural sources ran off before their first corner.** A B source on pwl(time, ...) extrapolates past its
+  end points, where a PWL source holds its level, so ck90 and ck270 sat 1.31 V off before their first ramp. Fix:
+  each such source ends in a flat 1 ns segment, and the bench checks every source node against its PWL form
+  before the lane runs.
+
+Loop logic on the model
+-----------------------
+
+The loop was written first as planned and then changed four times on what the link model showed. The model ran
+on the block runs of the model bench at each corner, and every closed-loop case of the logic bench compared the RTL
+with the model's twin of it word by word. Figures below are from `python3 -m model.run` on those parameter files,
+run on 2026-12-21 from working trees based on commits ae0df58 and 0194c24.
+
+- **Later bursts never left acquisition (R9 again).** With the planned 1,024-UI quiet window a 600-UI first
+  burst at 0 to about 1,250 ppm ended while the estimator still waited, wake low sent the logic back to IDLE, and
+  every later burst acquired again with the PIs held. The selected sample sat 0.26 to 0.30 UI off centre in later
+  bursts (burst_placement_margin_ui -0.134 at tt). Fix: the quiet window became a register (reset 24 words, 192
+  UI), and wake low in acquisition coasts with I = 0 as after a small estimate, so every later wake tracks.
+- **Centring before the loop was centred.** The rule that brings the selector to sample 0 acted from the first
+  tracking word and moved a good phase 0.23 to 0.30 UI off for 150 to 250 UI. Fix: a centred flag, set by a vote
+  reversal in a word whose edges sit around sample 2, gates the rule. Until it is set the proportional gain is 2
+  codes a word (pull-in) and the integral does not move. A word with no edge never moves the selector, because a
+  3 to 0 step there would drop a bit.
+- **The integral learned too slowly in a short first burst.** With K2 = 1 the integral took about 90 votes to
+  correct a 13.5% estimate error at +5,000 ppm and hundreds of words where the estimate was absent, and each
+  200-UI gap then drifted the phase by up to 0.2 UI. Fix: 32 words of K2 = 4 after the loop centres.
+- **Frequency lost under jitter from wake.** With 0.3 UIpp at 100 MHz from wake at +5,000 ppm the jitter's slope
+  (0.094 UI a word) exceeds the drift (0.04 UI a word), so the estimator never saw two slips without a reversal
+  and read the offset as small. The proportional path (1,465 ppm) could not follow, the loop cycle-slipped, the
+  votes averaged out and I sat near -110 units against -655. The selector carried the data, but a bit slipped
+  after about 10^4 words (jtol_100mhz_uipp 0.25 at ss, 0.30 at tt). Fix: in tracking a separate move detector
+  counts slips of the edge position (two held moves the same way), and each slip adds 16 units to I in the
+  slip's direction.
+- **False slips.** The last pull-in move kept its direction past the centring, and the two tracked words after a
+  burst's end carry idle line, so both could read as slips. Fix: the direction is forgotten when the loop centres,
+  and a slip's correction waits two words and is dropped if tracking ends meanwhile.
+
+Attempts, with jtol (UIpp), lock dither (UI), burst placement margin (UI) and the logic bench's failures, at tt
+unless three corners (tt / ss / ff) are given. K2 is 1 outside the fast words in every row, and the first good
+word is 7 UI in every row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 12 12 14 8
+
+   * - Logic
+     - Constants
+     - jtol
+     - Dither
+     - Burst margin
+     - Bench
+   * - As planned
+     - quiet 128 words, K1 2/3/4 eighths, K2 1/2/2
+     - 0.45
+     - 0.076
+     - -0.134
+     - not built
+   * - Coast after a short first burst, centred flag, pull-in
+     - quiet 32, K1 2/2/3, pull-in 16
+     - 0.35
+     - 0.067
+     - -0.153
+     - 3
+   * - Same
+     - top-row K1 2
+     - 0.35
+     - 0.060
+     - -0.153
+     - not run
+   * - Same
+     - top-row K1 2, quiet 64
+     - 0.35
+     - 0.060
+     - -0.104
+     - not run
+   * - Tighter centring, integral gear
+     - K1 2/2/3, pull-in 16, fast K2 8 for 32 words, quiet 32
+     - 0.40
+     - 0.071
+     - -0.138
+     - 1
+   * - Same
+     - K1 4/3/2, pull-in 12, fast K2 4 for 64, quiet 32
+     - 0.40
+     - 0.066
+     - -0.034
+     - 0
+   * - Same
+     - K1 3/3/2, pull-in 16, fast K2 5 for 64, quiet 32
+     - 0.35
+     - 0.060
+     - -0.141
+     - 0
+   * - Same
+     - K1 3/3/2, pull-in 16, fast K2 6 for 48, quiet 24
+     - 0.30 / 0.25 / 0.35
+     - 0.060 / 0.089 / 0.072
+     - -0.001 / -0.017 / +0.072
+     - 0
+   * - Slip correction (K1 3/3/2, fast K2 6 for 48, quiet 24 below)
+     - pull-in 32, slip up to 512 units (4096 over the gap)
+     - 0.35 / 0.30 / 0.35
+     - 0.060 / 0.089 / 0.072
+     - -0.146 / -0.158 / -0.145
+     - 6
+   * - Same
+     - pull-in 32, slip 32
+     - 0.45 / 0.45 / 0.40
+     - same
+     - -0.162 / -0.138 / -0.081
+     - 3
+   * - Same
+     - pull-in 16, slip 32
+     - 0.45 / 0.40 / 0.40
+     - same
+     - -0.039 / -0.017 / +0.031
+     - 1
+   * - Same
+     - pull-in 16, slip 16
+     - 0.45 / 0.45 / 0.40
+     - same
+     - +0.011 / -0.017 / +0.051
+     - 1
+   * - Direction forgotten at centring, slips delayed two words
+     - pull-in 16, slip 16, fast K2 6 for 48
+     - 0.45 / 0.45 / 0.40
+     - same
+     - -0.001 / -0.017 / +0.072
+     - 0
+   * - Same
+     - fast K2 4 for 96
+     - 0.45 / 0.40 / 0.40
+     - same
+     - +0.006 / -0.005 / +0.049
+     - 0
+   * - Same (built)
+     - fast K2 4 for 32
+     - 0.40 / 0.40 / 0.45
+     - 0.060 / 0.089 / 0.072
+     - +0.006 / +0.021 / +0.040
+     - 0
+   * - Same
+     - slip 64, fast K2 4 for 32
+     - 0.40 / 0.35 / 0.40
+     - same
+     - -0.019 / +0.021 / +0.040
+     - 0
+
+The lock dither stays over its 0.06 UI budget in every attempt. Much of it at +-5,000 ppm is the measured PI
+table's INL, which the code sweeps through while tracking (see the model bench's lock_dither_ideal_pi_ui). The
+integral error at ss stays at 68 ppm in every attempt. Both rows are listed in signoff/pending.

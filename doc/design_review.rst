@@ -25,8 +25,9 @@ Findings
      - high
      - One majority vote a word, a proportional gain in eighths of a code and at most 0.5 code a word while
        tracking, at most 3 words from sample to phase. The bit selector takes fast jitter.
-     - The model bench's jitter tolerance and lock dither, and a logic-bench case on latency. Both come with the
-       loop and the model, and are pending.
+     - Rows jtol and lock_dither of the model bench at every corner, and the logic bench's latency case (3 words
+       from a word's samples to the first samples taken at the code they caused). lock_dither is over its budget
+       and pending.
    * - R2
      - A PI that takes new weights on its own output edge changes them while the lagging input is still moving. The
        runt on ph[0] toggles the divider twice, and two bits are lost or repeated with no flag.
@@ -49,34 +50,38 @@ Findings
      - medium
      - A slip is a move one step the same way as the last, held for two words. The offset is taken over two slips,
        and the estimator is frozen once the loop tracks.
-     - Logic-bench and model cases at 0 to 5,000 ppm with jitter. The estimator is not built yet and is pending.
+     - Rows estimate_error and integral_error of the model bench, and the logic bench's lock cases. integral_error
+       misses at ss and is pending.
    * - R5
      - PI INL makes the spacing of adjacent phases uneven by up to twice the INL, which biases a one-slip estimate
        and the sample placement.
      - medium
      - The two-slip estimate, a spacing budget of 0.25 UI +- 2 x INL, and PIs designed for 0.05 UI of INL at every
        corner.
-     - The pi bench's spacing error and the model's lock sweep with measured and made-up tables. Pending.
+     - Rows lock_time_uneven and estimate_error_uneven of the model bench (made-up table of 0.17 and 0.33 UI
+       spacings) and its lock sweep on the measured quadrant table. The pi bench's spacing error is pending.
    * - R6
      - A divider reset shared with the logic stops clk_word, so the logic never leaves reset or starts with its
        trims anywhere.
      - medium
      - clk_div has no reset and no illegal state. The logic reset is released through a synchroniser on clk_word.
-     - The lane starts the divider from the DC operating point with no reset and no initial condition. The Icarus
-       start-up case comes with the logic bench and is pending.
+     - tb/tb_reset.sv, run by the logic bench (row logic_reset), whose clk_word comes from a divider model that
+       runs through reset.
    * - R7
      - A StrongARM has no useful DC operating point, so .noise on the whole sampler means nothing.
      - medium
      - Noise from .noise on the integration phase alone, referred over the integration window and called an
        estimate. The budget carries 2.5 mV rms.
-     - The sampler bench's noise figure and a unit test of the conversion. Pending.
+     - The model bench's noise estimate at every corner (1.26, 1.57 and 1.12 mV at tt, ss and ff, within 1.1 of
+       the closed form) and tests/test_noise.py on an RC fixture with a known kT/C. The sampler bench's figure is
+       pending.
    * - R8
      - CI runs 35 to 52 minutes against 30 aimed, because benches redo their block runs and the slice is larger
        than planned.
      - medium
      - Benches print their FinFET count and CPU time, faults aim at short rows, and the lane measures CPU seconds
        per simulated bit.
-     - The lane prints finfets, simulated_ui and cpu_s_per_bit. The README records CI's wall time.
+     - Every bench prints its FinFET count and CPU seconds, and `.ci/run` prints its CPU minutes (R10).
 
 Cases from the second review
 ----------------------------
@@ -108,16 +113,16 @@ Cases from the second review
        it, and moves one step only beyond them. With edges centred on a sample the chosen sample is centred, and
        sinusoidal jitter under 0.25 UI of excursion does not move it. During acquisition the sample can still be
        a full interval off, so that row is rebudgeted below.
-     - tb/tb_bit_selector.sv (edges held on a sample boundary, and drifts of 5,000 ppm both ways). The budget is
-       confirmed by the model's lock and tolerance runs, which are pending.
+     - tb/tb_bit_selector.sv (edges held on a sample boundary, and drifts of 5,000 ppm both ways), and the model
+       bench's lock_time and jtol rows at every corner.
    * - C3
      - Nothing tells the receiver that a burst has ended or begun. At electrical idle the samplers resolve offset,
        the bang-bang votes all take one sign, and the integral word runs to the clamp before the next burst.
      - high
      - A wake input from the link layer. While it is low, wake_seq holds the loop filter and the PI code. On each
        rising edge it restarts the estimator and the acquisition time-out.
-     - The rule is part of the wake_seq, freq_estimator and loop_filter descriptions. A second burst after a long
-       idle is a case of the model and logic benches. All three modules are pending.
+     - The logic bench's second burst after 5,000 UI of idle at the opposite offset, and its burst cases. The rule
+       was changed by R9, and again by M1 below.
 
 Timing budget after C2
 ----------------------
@@ -162,3 +167,122 @@ placement error is the jitter's own excursion. In UI, against the plan's half-ey
 The acquisition row is thin, so the PI spacing error must stay at 0.05 UI or less at every corner. The pi bench
 will hold that figure when it comes. These budgets are arithmetic on the plan's figures, and the model's lock and
 tolerance runs are what will confirm them.
+
+Findings after the first lane
+-----------------------------
+
+The first lane was read again, with its netlists, benches and waveforms, and the parts of the plan not yet
+built were read by a reviewer who had no part in them. R9 to R16 continue the numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R9
+     - A 600-UI burst with every wake restarting the estimator never leaves acquisition below about 1,000 ppm,
+       so the PIs never move in a burst and the hold zone can keep the sample 0.25 UI off centre.
+     - high
+     - The estimator runs on the first wake after reset only. Later wakes track from the first word with the
+       integral word kept, and while wake is low the PIs turn at the integral rate with the votes frozen. The
+       model showed that this was not enough, and the logic was changed again (M1 to M3 below).
+     - Row burst_placement of the model bench at every corner, and the burst cases of the logic bench.
+   * - R10
+     - CI cannot finish on a two-core machine: the six lane runs alone took 161 CPU minutes.
+     - high
+     - The lane solves with KLU at a 3 ps maximum step, with behavioural sources that set no breakpoints, chosen
+       against a 1 ps run (doc/lane_step.rst). Each bench is costed before it is built, and `.ci/run` prints its
+       CPU minutes.
+     - The lane's cpu_s_per_bit, `.ci/run`'s CPU line, and `make lane-step`.
+   * - R11
+     - A bounded calibration search always ends, so a sampler beyond the trim range or a line carrying data
+       still reports done.
+     - medium
+     - offset_cal judges its result: a code at 0 or 127, or a count of ones that does not cross half by more
+       than twice the counting noise within 3 codes of the result, is a fail. The fail is a status bit and
+       keeps wake_seq out of TRACK.
+     - tb/tb_logic.sv, and the logic bench's cases with a sampler beyond the trim range and with PRBS on the
+       line during calibration.
+   * - R12
+     - A DC sweep of one pad shows only the clamps, so an IBIS model loses the 100 ohm termination.
+     - medium
+     - The IBIS model carries the termination as a series element between the pins.
+     - The IBIS part, pending (ibis in signoff/pending).
+   * - R13
+     - Mid-quadrant PI codes sit up to 0.074 UI off at the corners.
+     - medium
+     - The PI is to be linearised at every corner for 0.05 UI of INL and spacing error.
+     - The pi bench, pending (pi_inl, pi_monotonic, pi_codes). The model bench prints the INL of its quadrant
+       table at each corner in the meantime.
+   * - R14
+     - The front-end supply, which carries only leakage and displacement current, averaged -0.16 nW and
+       stopped the lane.
+     - medium
+     - A supply may absorb up to 1e-4 of the delivered total, and its figure is printed.
+     - tests/test_energy.py, with a capacitive supply whose window ends at another voltage, and one just over
+       the floor that must fail.
+   * - R15
+     - The eye window used the typical demux latency at every corner.
+     - low
+     - The lane measures the latency in each run from sampler 4's decisions and the d16_0 captures.
+     - The lane prints demux_latency_ps. tests/test_lane_post.py has known answers for it.
+   * - R16
+     - The measurement code and the link model shared model/.
+     - low
+     - The measurement code moved to measure/, and model/ holds the link model alone.
+     - The repository layout.
+
+Findings from the model
+-----------------------
+
+The link model, run on the block runs of each corner, showed faults of the loop as first built. Each was traced
+word by word in the model and then changed in the RTL and the model's twin of it alike. The attempts and their
+figures are in doc/design_failures.rst (Loop logic on the model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - A 600-UI first burst below about 1,250 ppm ends before the 1,024-UI quiet window does, wake low returns to
+       IDLE, and every later burst acquires again with the PIs held. Later bursts sit 0.26 to 0.30 UI off centre.
+     - high
+     - The quiet window is a register, 24 words at reset, and wake low in acquisition coasts with I = 0, so every
+       later wake tracks.
+     - Row burst_placement and the logic bench's burst cases.
+   * - M2
+     - The centring rule acts from the first tracking word, before the loop has centred sample 0, and moves a good
+       phase 0.23 to 0.30 UI off for 150 to 250 UI.
+     - medium
+     - A centred flag, set by a vote reversal in a word whose edges sit around sample 2, gates the rule. Before it
+       the proportional gain is 2 codes a word and the integral holds. The rule never acts on a word with no edge.
+     - tb/tb_logic.sv and the logic bench's burst cases.
+   * - M3
+     - With K2 at one unit a vote the integral needs about 90 votes to correct a 13.5% estimate, and hundreds of
+       words where the estimate is absent, so 200-UI gaps drift later bursts by up to 0.2 UI.
+     - medium
+     - K2 is 4 for 32 words after the loop centres.
+     - Row burst_placement.
+   * - M4
+     - With 0.3 UIpp at 100 MHz from wake at +5,000 ppm the estimator reads the offset as small, the proportional
+       path cannot follow, the loop cycle-slips with I near -110 units against -655, and a bit slips after about
+       10^4 words (0.25 UIpp at ss).
+     - high
+     - In tracking a separate move detector counts slips of the edge position, and each slip moves I by 16 units
+       its way.
+     - Row jtol at every corner, and the logic bench's jitter cases at 0 and +5,000 ppm.
+   * - M5
+     - The last pull-in move and the idle line seen in the two tracked words after a burst read as slips.
+     - medium
+     - The direction is forgotten when the loop centres, and a slip's correction waits two words and is dropped if
+       tracking ends first.
+     - tb/tb_logic.sv and the logic bench's burst cases.

@@ -200,7 +200,7 @@ def main(argv=None):
 
     # ASSUMPTIONS
     figures["rj_ui_rms"] = F.RJ_UI
-    figures["sampler_noise_mv_rms"] = params.sampler.noise * 1e3
+    figures["assumed_noise_mv_rms"] = params.sampler.noise * 1e3
 
     if arguments.plots:
         from model.plots import draw_margin, draw_training
