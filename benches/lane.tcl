@@ -1,22 +1,7 @@
 #!/usr/bin/env tclsh
 
-proc fail {message} {
-    puts stderr "lane: $message"
-    exit 1
-}
-
-proc need_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc need_file {path} {
-    if {![file exists $path] || [file size $path] == 0} {
-        fail "expected output $path is missing or empty"
-    }
-}
+set bench lane
+source [file join [file dirname [info script]] common.tcl]
 
 # Runs a command, keeps its output in a log, and fails on a non-zero exit.
 proc run {log args} {
