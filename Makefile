@@ -62,6 +62,57 @@ lane-step: venv
 	$(VPY) -m measure.lane_step --source $(LANE_TT) --spiceinit build/signoff/rx.sim.lane/spice \
 		--out build/lane_step --reference sparse:1 --runs klu:4 klu:3:behavioural klu:4:behavioural
 
+# PI CODE STEPPING, TWO TURNS
+# clk_rx, one PI, its phase buffers and the divider stepped 1 and 4 codes a word through two turns each
+# way across 127 to 0 at the slow and fast corners, against the static table of that corner's pi bench
+# run, three runs at a time. The bench runs first unless PI_TURNS_BENCH names a signoff folder that
+# holds them. It takes about 80 minutes on 3 cores and is not part of CI. Any pulse under 110 ps,
+# misplaced edge or divider slip fails the target once every run is written.
+PI_TURNS_CORNERS := ss_0v665_100c ff_0v735_0c
+PI_TURNS_BENCH ?=
+PI_TURNS_JOBS ?= 3
+.PHONY: pi-turns
+pi-turns: venv
+	mkdir -p build/pi_turns
+	bench=$(PI_TURNS_BENCH); if [ -z "$$bench" ]; then \
+		bench=build/pi_turns/signoff; \
+		signoff sim signoff/rx.toml pi -j 1 --corner ss_0v665_100c,ff_0v735_0c --out $$bench \
+			> build/pi_turns/signoff.log 2>&1; \
+	fi; \
+	status=0; for corner in $(PI_TURNS_CORNERS); do \
+		rm -rf build/pi_turns/$$corner; \
+		SPICE_USERINIT_DIR=$(CURDIR)/$$bench/spice tclsh benches/pi.tcl -mode turns -jobs $(PI_TURNS_JOBS) \
+			-like $$bench/spec/pi/$$corner -out build/pi_turns/$$corner \
+			> build/pi_turns/$$corner.log 2>&1 || { status=1; echo "pi-turns: $$corner failed"; }; \
+		cat build/pi_turns/$$corner.log; \
+	done; exit $$status
+
+# SAMPLER MISMATCH, 64 DRAWS
+# The sampler bench's flow on 64 draws at each corner, three groups of eight at a time, on the header and
+# cells of a fresh eight-draw run. A corner that fails is written into the summary. It takes about
+# 40 minutes on 3 cores and is not part of CI.
+SAMPLER_CORNERS := tt_0v70_25c ss_0v665_100c ff_0v735_0c
+.PHONY: sampler-draws
+sampler-draws: venv
+	rm -rf build/sampler_draws
+	mkdir -p build/sampler_draws
+	signoff sim signoff/rx.toml sampler -j 3 --out build/sampler_draws/signoff > build/sampler_draws/signoff.log 2>&1 || true
+	for corner in $(SAMPLER_CORNERS); do \
+		tclsh benches/sampler.tcl --draws 64 --jobs 3 --like build/sampler_draws/signoff/spec/sampler/$$corner \
+			--out build/sampler_draws/$$corner > build/sampler_draws/$$corner.log 2>&1 \
+			|| echo "sampler-draws: $$corner failed, see build/sampler_draws/$$corner.log"; \
+	done
+	$(VPY) -m measure.sampler_bench summary $(addprefix build/sampler_draws/,$(SAMPLER_CORNERS)) \
+		> build/sampler_draws/summary.json
+	cat build/sampler_draws/summary.json
+
+# CROSSED CORNERS
+# Each block's shortest bench at four crossings of process, supply, temperature and passives beyond the
+# locked corners, four runs at a time. It takes about an hour on 4 cores and is not part of CI.
+.PHONY: crossed
+crossed: venv
+	tclsh benches/crossed.tcl -jobs 4
+
 # MODEL AT TYPICAL
 model: venv
 	signoff sim signoff/rx.toml model --corner tt_0v70_25c

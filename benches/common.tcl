@@ -17,3 +17,19 @@ proc need_file {path} {
         fail "expected output $path is missing or empty"
     }
 }
+
+proc figure {text name} {
+    if {![regexp -line "^$name = (\[0-9.eE+-\]+)\$" $text -> value]} {
+        fail "no $name in the output of a step"
+    }
+    return $value
+}
+
+# User and system time of the children this shell has waited for, which takes in the simulators.
+# /proc reports a size of 0, so the file is read without need_file.
+proc children_cpu {} {
+    set handle [open /proc/[pid]/stat]
+    set fields [split [string trim [read $handle]]]
+    close $handle
+    return [expr {double([lindex $fields 15] + [lindex $fields 16]) / [exec getconf CLK_TCK]}]
+}

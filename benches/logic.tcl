@@ -30,15 +30,6 @@ proc count {text name log} {
     return $value
 }
 
-# User and system time of the children this shell has waited for, which takes in the simulators.
-# /proc reports a size of 0, so the file is read without need_file.
-proc children_cpu {} {
-    set handle [open /proc/[pid]/stat]
-    set fields [split [string trim [read $handle]]]
-    close $handle
-    return [expr {double([lindex $fields 15] + [lindex $fields 16]) / [exec getconf CLK_TCK]}]
-}
-
 # SETTINGS
 set root [pwd]
 set dir [need_env SIGNOFF_DIR]

@@ -4,11 +4,13 @@ prelock model bench, pulse responses through the channel and the front end into 
 .include @ROOT@/channel/channel.sp
 .include @SOURCES@
 
-* The step follows the local truncation error up to 10 ps. Against a 1 ps step the responses
-* differ by under 0.07 mV, at a quarter of the time points.
+* The step follows the local truncation error up to 10 ps, at a quarter of the time points of a
+* 1 ps step. Gear integration is used because the trapezoidal rule stops on a time step too small
+* at 100 ps at the fast corner with every wire load doubled. Against the trapezoidal rule at a 1 ps
+* step the victim's response differs by under 0.4 mV at typical (0.2% of its main cursor).
 * rshunt ties down the internal nodes of the held samplers' varactors, whose operating point is
 * singular at the fast corner without it. At 1 Tohm it draws nothing that the responses show.
-.options trtol=0.1 rshunt=1e12
+.options trtol=0.1 rshunt=1e12 method=gear
 
 * SUPPLIES
 Vfe vdd_fe 0 {vdd}

@@ -1,7 +1,9 @@
 prelock pi code latch, weight step 01111 to 10000 with clk_word rising across the end of a window
 
 * SUPPLY AND CLOCKS
-Vsup vdd 0 {vdd}
+* The supply rises from zero and the run starts with uic, because the code latches have no DC operating
+* point that ngspice finds at every corner (at ss, 0.665 V and 0 C it fails).
+Vsup vdd 0 PWL(0 0 100p {vdd})
 Vs0 s0 0 pulse(0 {vdd} 100p 33.33p 33.33p 91.67p 250p)
 Vs90 s90 0 pulse(0 {vdd} 162.5p 33.33p 33.33p 91.67p 250p)
 Vs180 s180 0 pulse(0 {vdd} 225p 33.33p 33.33p 91.67p 250p)
@@ -70,14 +72,14 @@ Clb3 pb3 0 {4f*cap_scale}
 Clb4 pb4 0 {4f*cap_scale}
 
 .control
-tran 1p 3600p 0 1p
+tran 1p 3600p 0 1p uic
 
 * PHASE REFERENCE
 * Phases are taken against the rising edge of the ck0 source. The old code is read from the edge
 * after 1550 ps, the new one from the edge after 3000 ps, and the five edges after 1800 ps are checked.
 * A cycle longer than a period is a swallowed edge and counts as misplaced. The run goes on to 3600 ps
 * so that the five cycles still fit after one is swallowed.
-let half = v(vdd)[0]/2
+let half = v(vdd)[length(v(vdd))-1]/2
 let period = 250e-12
 let tolerance = 2*period/128
 let t0 = -1

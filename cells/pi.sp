@@ -88,63 +88,75 @@ Nmo1_sn oddn odd_sel mo1n vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj
 Nmo1_in mo1n ck270 vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 
 * LINE DRIVERS
-* Two stages, so that the window taps lead the lines the cells see.
-Nevenp_p evenp evenn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nevenp_n evenp evenn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Noddp_p oddp oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Noddp_n oddp oddn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Neven_p even evenp vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} $ pass gates and inverters of all six cells
-Neven_n even evenp vss vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
-Nodd_p odd oddp vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
-Nodd_n odd oddp vss vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+* Two stages, so that the window taps lead the lines the cells see. The line delay grows with the
+* weight on that line, which bows mid codes early. The last stage is sized so that this bow cancels
+* part of the late bow of the mixing node at ff without dominating at ss.
+Nevenp_p evenp evenn vdd vdd pmos_slvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nevenp_n evenp evenn vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Noddp_p oddp oddn vdd vdd pmos_slvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Noddp_n oddp oddn vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Neven_p even evenp vdd vdd pmos_slvt nfin=13 asej={13*aj} adej={13*aj} psej={13*pj} pdej={13*pj} $ slvt so the loaded line rises as fast as it falls at ss
+Neven_n even evenp vss vss nmos_lvt nfin=13 asej={13*aj} adej={13*aj} psej={13*pj} pdej={13*pj}
+Nodd_p odd oddp vdd vdd pmos_slvt nfin=13 asej={13*aj} adej={13*aj} psej={13*pj} pdej={13*pj}
+Nodd_n odd oddp vss vss nmos_lvt nfin=13 asej={13*aj} adej={13*aj} psej={13*pj} pdej={13*pj}
 
 * MIXING CELLS
-* Each cell picks a line through a pass-gate pair and drives the mixing node with an inverter sized
-* by its weight. Inside a window both lines sit at the same level, so a cell that changes side keeps
-* its gate where it was and adds no charge to the node.
+* Each cell picks a line through a pass-gate pair and drives the mixing node with an inverter and a
+* resistor, both sized by its weight. Inside a window both lines sit at the same level, so a cell
+* that changes side keeps its gate where it was and adds no charge to the node.
+* The resistors make the node a linear RC network. Its time constant (about 230 ps at tt, 150 ps
+* at ff) is long against the 62.5 ps input spacing, so the node ramps nearly straight through the
+* crossing and the two inputs add in proportion to their weights. Its mean is fixed at the divider
+* level whatever the code.
 Nc0_on g0 b0 odd vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nc0_op g0 b0n odd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nc0_en g0 b0n even vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nc0_ep g0 b0 even vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nc0_d_p mix g0 vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nc0_d_n mix g0 vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc0_d_p dc0 g0 vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nc0_d_n dc0 g0 vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Rc0 dc0 mix {40k*res_scale} $ 40 kohm a unit, several times the fin's on-resistance
 
 Nc1_on g1 b1 odd vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nc1_op g1 b1n odd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nc1_en g1 b1n even vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nc1_ep g1 b1 even vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nc1_d_p mix g1 vdd vdd pmos_rvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nc1_d_n mix g1 vss vss nmos_rvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nc1_d_p dc1 g1 vdd vdd pmos_rvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nc1_d_n dc1 g1 vss vss nmos_rvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Rc1 dc1 mix {40k/2*res_scale}
 
 Nc2_on g2 b2 odd vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nc2_op g2 b2n odd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nc2_en g2 b2n even vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nc2_ep g2 b2 even vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nc2_d_p mix g2 vdd vdd pmos_rvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nc2_d_n mix g2 vss vss nmos_rvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nc2_d_p dc2 g2 vdd vdd pmos_rvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nc2_d_n dc2 g2 vss vss nmos_rvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Rc2 dc2 mix {40k/4*res_scale}
 
 Nc3_on g3 b3 odd vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nc3_op g3 b3n odd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nc3_en g3 b3n even vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nc3_ep g3 b3 even vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nc3_d_p mix g3 vdd vdd pmos_rvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Nc3_d_n mix g3 vss vss nmos_rvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nc3_d_p dc3 g3 vdd vdd pmos_rvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nc3_d_n dc3 g3 vss vss nmos_rvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Rc3 dc3 mix {40k/8*res_scale}
 
 Nc4_on g4 b4 odd vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nc4_op g4 b4n odd vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nc4_en g4 b4n even vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nc4_ep g4 b4 even vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Nc4_d_p mix g4 vdd vdd pmos_rvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
-Nc4_d_n mix g4 vss vss nmos_rvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
+Nc4_d_p dc4 g4 vdd vdd pmos_rvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
+Nc4_d_n dc4 g4 vss vss nmos_rvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
+Rc4 dc4 mix {40k/16*res_scale}
 
 Ncu_on gu par odd vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Ncu_op gu parn odd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Ncu_en gu parn even vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Ncu_ep gu par even vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Ncu_d_p mix gu vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ unit of one fin
-Ncu_d_n mix gu vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Ncu_d_p dcu gu vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ unit of one fin
+Ncu_d_n dcu gu vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Rcu dcu mix {40k*res_scale}
 
-Cmix mix vss {100f*cap_scale} $ edge spans the 62.5 ps input spacing at the fast corner
+Cmix mix vss {140f*cap_scale} $ 0.12 V swing at ss, no clipping at ff
 
 * BLEND WINDOW
 * Taken from the mux outputs and the first line stage, which lead the lines by one or two stages.
@@ -161,14 +173,20 @@ Nwin_n win winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
 * WORD CLOCK GUARD
 * clk_word passes only while the window is shut, so the load enable is a whole window or nothing.
-Nhold_tn clk_word winn hold vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_tp clk_word win hold vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nholdn_p holdn hold vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nholdn_n holdn hold vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nhold_k_p hold holdn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nhold_k_n hold holdn vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nwordn_p wordn clk_word vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nwordn_n wordn clk_word vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+* The guard stores clk_word inverted on holdn. Its pass gate is fed from the local wordn inverter and
+* its keeper is clocked off while the pass gate is on, so writing it is not a ratioed fight. A static
+* keeper fed straight from clk_word shorted the shared clk_word driver to ground in every PI whose
+* guard held a 0, and at tt with wire_scale 2 clk_word sagged to 0.44 V so that no guard could flip.
+Nwordn_p wordn clk_word vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ drives the guard and cuts the enable at the clk_word fall
+Nwordn_n wordn clk_word vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_tn wordn winn holdn vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ fed from wordn, so clk_word sees only gates
+Nhold_tp wordn win holdn vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_p hold holdn vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ drives the keeper alone
+Nhold_n hold holdn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhold_kp holdn hold hkp vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, off while the window is open
+Nhold_kpe hkp winn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhold_kn holdn hold hkn vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhold_kne hkn win vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
 * LOAD ENABLE
 * clk_word itself cuts the enable at its falling edge, before the new code is launched.
@@ -180,22 +198,35 @@ Nld_nb load holdn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj
 Nld_nc load winn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nloadn_p loadn load vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nloadn_n loadn load vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nld_nd load wordn vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ with Nld_na, pulls the latch gates down quickly after the clk_word fall
 
 * OUTPUT
-* The sharpener is AC coupled and self-biased, so it cuts the slow mixing edge at its own mean.
-* That holds out and outb near 125 ps apart while the P/N balance of the cells moves with the corner.
-Cac mix sin {5f*cap_scale}
-Rbias sin sharp {100k*res_scale} $ 500 ps with Cac, several periods
-Nsharp_p sharp sin vdd vdd pmos_slvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nsharp_n sharp sin vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nlag_p lagn sharp vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nlag_n lagn sharp vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Npass_n lead vdd sharp vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ stands in for an inverter delay
-Npass_p lead vss sharp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nout_p out lead vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nout_n out lead vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Noutb_p outb lagn vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Noutb_n outb lagn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+* The sharpener is AC coupled, and its input rests at the trip point of a replica of its first
+* stage. It therefore cuts the mixing node at its mean whatever the duty of its own output, which
+* holds out and outb 125 ps apart at every corner.
+* The replica alone settles too slowly after power-up, while the mixing node mean is still rising.
+* A weak feedback from lagn turns the bias into a duty loop with gain, so it settles within about
+* 1.5 ns at ss. Its weight against the replica is small, so the duty error it leaves is small too.
+* Two gain stages drive every code into limiting before its crossing. A single small stage acted as a
+* low-pass filter, rounded the corners of the node waveform and bowed the phase by 3 ps at ss.
+Cac mix sin {20f*cap_scale}
+Rbias sin vm {10k*res_scale} $ bias settling at ss traded against high-pass droop at ff
+Nrep_p vm vm vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ stiff enough not to slow the bias settling
+Nrep_n vm vm vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Rfb sin lagn {80k*res_scale} $ stronger feedback settles faster but offsets the threshold and bows ff
+Nsharp_p sharp sin vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ bandwidth against its light load
+Nsharp_n sharp sin vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Namp_p amp sharp vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ second gain stage, drives both output paths
+Namp_n amp sharp vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nlag_p lagn amp vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ sets out against outb at ss
+Nlag_n lagn amp vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Npass_n lead vdd amp vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ stands in for an inverter delay, one fin to match the slower lag path
+Npass_p lead vss amp vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+* amp follows sin, so out takes the two-inverter path and outb the pass gate.
+Noutb_p outb lead vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Noutb_n outb lead vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout_p out lagn vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout_n out lagn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * WIRE
 Cw_load load vss {cw}
@@ -231,12 +262,18 @@ Cw_oddp oddp vss {cw}
 Cw_even even vss {cw}
 Cw_odd odd vss {cw}
 Cw_g0 g0 vss {cw}
+Cw_dc0 dc0 vss {cw}
 Cw_mix mix vss {cw}
 Cw_g1 g1 vss {cw}
+Cw_dc1 dc1 vss {cw}
 Cw_g2 g2 vss {cw}
+Cw_dc2 dc2 vss {cw}
 Cw_g3 g3 vss {cw}
+Cw_dc3 dc3 vss {cw}
 Cw_g4 g4 vss {cw}
+Cw_dc4 dc4 vss {cw}
 Cw_gu gu vss {cw}
+Cw_dcu dcu vss {cw}
 Cw_wp wp vss {cw}
 Cw_winn winn vss {cw}
 Cw_wna wna vss {cw}
@@ -244,10 +281,14 @@ Cw_wnb wnb vss {cw}
 Cw_win win vss {cw}
 Cw_hold hold vss {cw}
 Cw_holdn holdn vss {cw}
+Cw_hkp hkp vss {cw}
+Cw_hkn hkn vss {cw}
 Cw_wordn wordn vss {cw}
 Cw_lpa lpa vss {cw}
 Cw_lpb lpb vss {cw}
 Cw_sharp sharp vss {cw}
+Cw_vm vm vss {cw}
+Cw_amp amp vss {cw}
 Cw_sin sin vss {cw}
 Cw_lagn lagn vss {cw}
 Cw_lead lead vss {cw}

@@ -58,6 +58,10 @@ Clock path
   driver, a NOR3 enable and a two-fin guard.
 - **Code-rate modulation of 1.7 ps on outb.** Weight selects held only by the weak latch node moved with the
   latch's own switching. Fix: buffered selects, which leave 0.1 ps.
+- **Mid-quadrant codes up to 9 ps off (R13).** Line delay grew with the weight each line carried, the directly
+  driven mixing node settled toward its contention level at ff and stayed near a sine at ss, and the one-fin
+  sharpener filtered the crossing. Fix: resistor-coupled mixing cells into 140 fF, 13-fin line drivers, a
+  two-stage sharpener with a replica bias and a weak duty feedback. The attempts are in doc/pi_linearity.rst.
 - **Runt enable (second review, C1).** With the enable made of clk_word and the window alone
   (tests/faults/pi_enable_unguarded.patch), `signoff sim signoff/rx.toml pi_latch` finds 13, 23 and 6 misplaced
   edges at tt, ss and ff, with pulses down to 75 ps and a swallowed edge at ss. With clk_word passed through a latch

@@ -34,17 +34,21 @@ Findings
      - high
      - Each PI loads its code through a latch that is open only while clk_word is high and both selected inputs are
        at the same level. The quadrant changes only where the leaving input has no weight.
-     - The pi cell has the latch now. The code-stepping run of the pi bench (no pulse under 110 ps, one clk_word
-       edge for four ph[0] cycles) comes with the pi bench and is pending. The lane loads a fixed code through the
-       latch at start-up.
+     - The pi bench's step runs at every corner in CI: four-code steps across each quadrant crossing and the wrap
+       with clk_word from the divider, rows pi_step_pulse, pi_step_misplaced and pi_step_slips. `make pi-turns`
+       runs two turns each way at one and four codes a word at ss and ff (doc/pi_turns.rst). No run slipped the
+       divider. At ss the downward crossing steps still make a 101 ps pulse and misplaced edges (P2 below,
+       pending).
    * - R3
      - The code bus is an untimed crossing into the PIs, and a quadrant bit taken with old weights moves a phase by
        0.5 UI.
      - medium
      - The logic launches sel and wt on the falling edge of clk_word, and the PI latches are open only in its high
        half. The SDC holds the launch inside the low half.
-     - The code-stepping run with the launch moved by 20 ps each way, and the flow's timing of those outputs. Both
-       are pending.
+     - The pi bench's step runs with the launch at about 32, 52 and 72 ps after the clk_word fall at every corner
+       (the flow is not built, so 52 ps stands for its output delay), which move the first edges by under 1 ps.
+       The flow's timing of those outputs is pending with the flow. The load enable now closes 27 ps after the fall
+       at ss (P3).
    * - R4
      - Dither and jitter flip the voted edge position, and each flip counted as a slip reads as thousands of ppm.
      - medium
@@ -59,7 +63,8 @@ Findings
      - The two-slip estimate, a spacing budget of 0.25 UI +- 2 x INL, and PIs designed for 0.05 UI of INL at every
        corner.
      - Rows lock_time_uneven and estimate_error_uneven of the model bench (made-up table of 0.17 and 0.33 UI
-       spacings) and its lock sweep on the measured quadrant table. The pi bench's spacing error is pending.
+       spacings) and its lock sweep on the measured quadrant table. The pi bench prints spacing_error_ui at every
+       corner (row pi_spacing, 0.05 UI); ff misses by about 0.012 UI and is pending.
    * - R6
      - A divider reset shared with the logic stops clk_word, so the logic never leaves reset or starts with its
        trims anywhere.
@@ -73,8 +78,8 @@ Findings
      - Noise from .noise on the integration phase alone, referred over the integration window and called an
        estimate. The budget carries 2.5 mV rms.
      - The model bench's noise estimate at every corner (1.26, 1.57 and 1.12 mV at tt, ss and ff, within 1.1 of
-       the closed form) and tests/test_noise.py on an RC fixture with a known kT/C. The sampler bench's figure is
-       pending.
+       the closed form) and tests/test_noise.py on an RC fixture with a known kT/C. The sampler bench prints its
+       estimate against the closed form at every corner, held by row sampler_noise (0.5 to 2).
    * - R8
      - CI runs 35 to 52 minutes against 30 aimed, because benches redo their block runs and the slice is larger
        than planned.
@@ -103,7 +108,8 @@ Cases from the second review
        window or nothing.
      - benches/pi_latch.sp, rows pi_latch_misplaced and pi_latch_pulse of signoff/rx.toml, at every corner. The
        fault tests/faults/pi_enable_unguarded.patch puts the unguarded enable back and must fail the first row. The
-       single-code stepping run comes with the pi bench and is pending.
+       pi bench's table run loads every code of a turn through the guard and checks the latched code behind each
+       edge.
    * - C2
      - The OSPD tells only which quarter-UI interval holds the edge. When the loop puts edges on a sample, the
        choice between the two samples near the centre flips, and the chosen one sits 0.25 UI off centre. The jitter
@@ -215,9 +221,10 @@ built were read by a reviewer who had no part in them. R9 to R16 continue the nu
    * - R13
      - Mid-quadrant PI codes sit up to 0.074 UI off at the corners.
      - medium
-     - The PI is to be linearised at every corner for 0.05 UI of INL and spacing error.
-     - The pi bench, pending (pi_inl, pi_monotonic, pi_codes). The model bench prints the INL of its quadrant
-       table at each corner in the meantime.
+     - The PI was linearised: resistor-coupled mixing cells into 140 fF, stronger line drivers, a two-stage
+       sharpener with a replica bias and a weak duty feedback (doc/pi_linearity.rst).
+     - The pi bench at every corner (rows pi_inl, pi_monotonic, pi_codes, pi_inl_all and pi_spacing), and the
+       lane's printout of the eight phase positions.
    * - R14
      - The front-end supply, which carries only leakage and displacement current, averaged -0.16 nW and
        stopped the lane.
@@ -286,3 +293,57 @@ figures are in doc/design_failures.rst (Loop logic on the model).
      - The direction is forgotten when the loop centres, and a slip's correction waits two words and is dropped if
        tracking ends first.
      - tb/tb_logic.sv and the logic bench's burst cases.
+
+Findings on the corners
+-----------------------
+
+The interpolator and sampler benches, the lane on the logic's codes and the crossed corners showed the faults
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - With every wire load doubled at tt, the load enable of PIs 2 and 3 never opened after power-up (PI 0 at
+       code 28 or 31), and PI 2 kept a code 7 codes off, 0.1 UI late. The guard latch took clk_word into its pass
+       gate against a static keeper, so each stuck PI drew current from clk_word during every window, and
+       clk_word sagged to 0.42 V.
+     - high
+     - The guard stores clk_word inverted from a local inverter, so clk_word drives gates alone, and its keeper is
+       clocked off while the pass gate is on.
+     - The lane with wire loads doubled at every corner, and the pi bench's table run, whose latch nodes are read
+       behind every edge. A load check of four PIs stepping 4 codes a word at five corners with wire loads of 1
+       and 2 (784 loads, none missed) was made in design runs and is not kept as a bench.
+   * - P2
+     - A downward four-code step across a quadrant crossing (32 to 28, 64 to 60, 96 to 92, 0 to 124) moves a mux
+       select while it puts 4 units of weight on that mux's line. The old and new clocks are complementary, so the
+       line makes an extra transition, one edge lands 4 to 11 ps late and the next pulse is about 101 ps at ss.
+     - medium
+     - None yet. The cure is in the crossing: a step across a quadrant boundary split so that the select moves
+       with no weight on its line.
+     - Rows pi_step_pulse and pi_step_misplaced, pending at ss.
+   * - P3
+     - The load enable stayed open about 38 ps after the clk_word fall at ss, against a code launched on that
+       fall with an unknown clock-to-output delay.
+     - medium
+     - The guard change closes it 27 ps after the fall at ss (31 ps with wire loads doubled). The launch must
+       stay at least about 45 ps after the fall, which the SDC of the flow must hold as a minimum output delay.
+     - The pi bench's early launch (about 32 ps), and the flow, pending.
+   * - P4
+     - The code-latch bench found its DC operating point at the locked corners but not at ss, 0.665 V and 0 C.
+     - low
+     - The bench powers up from zero with uic, as the other benches do.
+     - benches/pi_latch.sp at the crossed corners (doc/crossed_corners.rst).
+   * - P5
+     - The pi bench's 4 GHz word clock rose in the middle of the gap between windows. With the new guard, which
+       passes clk_word through one more inverter, no code loaded at ss.
+     - low
+     - The table's word clock rises 30 ps earlier and stays high for 170 ps, so the guard has settled inputs
+       through a whole shut interval. The slice's 1 GHz word clock is high for 500 ps and is not affected.
+     - The pi bench's table run, which fails when the latched codes do not follow the commanded ones.

@@ -338,6 +338,10 @@ class LaneFigures:
                 "energy_pj_per_bit": self.energy.pj_per_bit,
                 "power_mw": self.energy.power_mw,
                 "demux_latency_ps": self.latency.value * 1e12,
+                "ui_s": self.eye.ui,
+                "eye_lag": self.eye.lag,
+                "eye_bits": int(self.eye.centres.size),
+                "eye_centres_s": [float(centre) for centre in self.eye.centres],
                 "window_s": list(self.window),
                 "energy_window_s": list(self.energy_window)}
 

@@ -92,14 +92,28 @@ def clocks(form="pwl", stop=None):
     return "\n".join(lines)
 
 
+def sampler_trims(trim):
+    """Eight trim codes from one code for every sampler or a list of eight."""
+    try:
+        trims = [trim] * SAMPLER_COUNT if isinstance(trim, int) else list(trim)
+    except TypeError:
+        raise ValueError(f"trims take one integer code or {SAMPLER_COUNT}, got {trim!r}") from None
+    if len(trims) != SAMPLER_COUNT or any(isinstance(code, bool) or not isinstance(code, int) for code in trims):
+        raise ValueError(f"trims take one integer code or {SAMPLER_COUNT}, got {trim!r}")
+    for code in trims:
+        trim_bits(code)
+    return trims
+
+
 def static_codes(code, trim):
+    trims = sampler_trims(trim)
     lines = ["* STATIC CODES FROM THE LOGIC"]
     for pi in range(PI_COUNT):
         names = ["sel1", "sel0", "wt4", "wt3", "wt2", "wt1", "wt0"]
         for name, bit in zip(names, pi_code_bits((code + 16 * pi) % 128)):
             lines.append(f"Vpi{pi}_{name} pi{pi}_{name} 0 {'{vdd}' if bit else '0'}")
     for sampler in range(SAMPLER_COUNT):
-        for position, bit in zip(range(6, -1, -1), trim_bits(trim)):
+        for position, bit in zip(range(6, -1, -1), trim_bits(trims[sampler])):
             lines.append(f"Vs{sampler}_trim{position} s{sampler}_trim{position} 0 {'{vdd}' if bit else '0'}")
     return "\n".join(lines)
 
@@ -123,6 +137,27 @@ def write(folder, tstop, code, trim, form="pwl"):
     victim_start = LANES[0][3]
     (folder / "tx.json").write_text(json.dumps({"ui": UI, "t0": victim_start,
                                                 "bits": [int(bit) for bit in victim_bits]}))
+
+
+# TIMING AGAINST THE MODEL
+
+def ph0_at_code_zero(phase0):
+    """Rising edge of ph0 at PI code 0 in the lane's time, modulo one clock period.
+
+    phase0 is the delay from the ck0 source's 50% rise to ph0 at code 0, as the model bench's
+    PI run measures it with these clock sources.
+    """
+    reference = CLOCK_DELAY + EDGE_20_80 / 0.6 / 2
+    return (reference + phase0) % CLOCK_PERIOD
+
+
+def model_start(phase0):
+    """The victim's first edge in the link model's time, modulo one clock period.
+
+    The model puts PI 0's complement edge at code 0 on t = 0 and its true edge (ph0) on t = 1 UI,
+    so a transmitter started here meets the model's phases as the lane's victim meets the lane's.
+    """
+    return (LANES[0][3] + UI - ph0_at_code_zero(phase0)) % CLOCK_PERIOD
 
 
 # SOURCE CHECK
@@ -213,18 +248,26 @@ def main(argv=None):
         command.add_argument("folder")
         command.add_argument("--tstop-ns", type=float, required=True)
         command.add_argument("--code", type=int, required=True)
-        command.add_argument("--trim", type=int, required=True)
+        command.add_argument("--trim", type=int, nargs="+", required=True,
+                             help="one code for every sampler, or eight from sampler 0 on")
     writer.add_argument("--sources", choices=FORMS, required=True)
     checker.add_argument("--vdd", type=float, required=True)
     checker.add_argument("--step-ps", type=float, required=True)
     arguments = parser.parse_args(argv)
 
     tstop = arguments.tstop_ns * 1e-9
+    trim = arguments.trim[0] if len(arguments.trim) == 1 else arguments.trim
     if arguments.command == "write":
-        write(arguments.folder, tstop, arguments.code, arguments.trim, arguments.sources)
+        try:
+            sampler_trims(trim)
+            pi_code_bits(arguments.code)
+        except ValueError as error:
+            print(f"lane_sources: {error}", file=sys.stderr)
+            return 1
+        write(arguments.folder, tstop, arguments.code, trim, arguments.sources)
         return 0
     try:
-        lines = check(arguments.folder, tstop, arguments.code, arguments.trim, arguments.vdd, arguments.step_ps)
+        lines = check(arguments.folder, tstop, arguments.code, trim, arguments.vdd, arguments.step_ps)
     except (ValueError, OSError, RuntimeError) as error:
         print(f"lane_sources: {error}", file=sys.stderr)
         return 1

@@ -26,12 +26,13 @@ class Channel:
     the model's grid, after the sampling window, and the neighbours' crosstalk.
 
     The neighbours send the lane's patterns at the receiver's reference rate, from 0.37 and
-    0.71 UI after t = 0, so their crosstalk repeats exactly on the grid and is made once. At
+    0.71 UI after `reference` (the victim's first edge where it matters, t = 0 otherwise), so
+    their crosstalk repeats exactly on the grid and is made once. At
     an offset, or with another wake phase, their phase against the victim's data differs,
     which sweeps the crosstalk over the eye.
     """
 
-    def __init__(self, params, samplers=None, crosstalk=True, grid=GRID):
+    def __init__(self, params, samplers=None, crosstalk=True, grid=GRID, reference=0.0):
         self.ui = params.ui
         self.grid = grid
         self.dt = self.ui / grid
@@ -55,7 +56,7 @@ class Channel:
         # NEIGHBOURS
         self.crosstalk = []
         if crosstalk:
-            for neighbour in lane_neighbours(self.ui, 0.0):
+            for neighbour in lane_neighbours(self.ui, reference):
                 points = neighbour.pattern.size * grid
                 x = self.neighbour_levels(neighbour, self.origin - (self.length - 1), points + self.length - 1)
                 period = fftconvolve(x, self.taps[neighbour.name], mode="valid")

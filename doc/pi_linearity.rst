@@ -1,0 +1,232 @@
+Phase interpolator linearity
+============================
+
+The interpolator mixes two quadrature clocks 62.5 ps apart into one node and cuts that node
+with a sharpener. With 100 fF on the mixing node and inverter cells driving it directly, the
+phase bowed differently at each corner, and mid-quadrant codes sat up to 9 ps off in the lane
+(0.074 UI of adjacent-phase spacing error at ss). This note records why it bowed, what was tried
+and what fixed it.
+
+How it was measured
+-------------------
+
+The attempts below come from design runs on 2026-12-21 of a characterisation deck that is not kept in
+the project. It had four interpolators at codes c, c + 16, c + 32 and c + 48
+on the four clock receivers, as in the slice, each output and complement through phase_buf into
+a sampler clock pin. The codes step once a word (500 ps) through the latches, after a 2.5 ns lead-in
+at code 0, by one code in the final runs and by two while iterating. The phase of each code is read at the 50% rising crossing of out and outb on
+the last blend that started after the load and before the next clk_word rise, against the 50%
+point of the ck0 source. Out of PI k gives code c + 16k and outb gives code c + 16k + 64, so
+stepping c over 0..16 covers the whole turn on both edges. Every latch node is checked against
+the code at the start of the measured blend.
+
+The figures below are:
+
+- INL: measured phase less c/64 UI, mean removed, worst over all 128 codes, out and outb
+  together.
+- Spacing: worst |phase(c + 16) - phase(c) - 0.25 UI| over c, between PIs k and k + 1.
+- Complement: worst |phase(c + 64) - phase(c) - 1 UI|.
+
+While iterating we also used a one-interpolator version of the deck with a 3.5 ns lead-in,
+which costs a third as much and shows the shape of one quadrant on both edges.
+
+Why it bowed
+------------
+
+Four effects were found, each with its own signature.
+
+Line loading. Each mixing cell takes its input from the even or the odd line through a pass
+gate, so the load on a line follows the weight. The 6-fin line driver was about 10 ps slower
+fully loaded than unloaded at ss. The early line is loaded at code 0 and the late line at
+code 32, so both end codes are late and mid codes early, a U of depth about half the delay
+change (5 ps at ss).
+
+Node regime. With the cells driving the node directly the node current depends on the node
+voltage. At ff the 100 fF node swung rail to rail and settled toward the contention level within
+the 62.5 ps gap, so mid codes waited for the late edge (late U, S-shaped near the ends). At ss the
+node never reached the rails and was close to sinusoidal, which gives the early-then-late S of two
+added sinusoids. The ratio of cell current to node capacitance moves by a factor of about 3.4
+between ss and ff (transistor current 2.3, capacitor spread 1.5), so no single Cmix suits both.
+Larger Cmix fixed ff (INL 0.015 UI at 400 fF) and made ss worse.
+
+Sharpener bandwidth. With a clean node waveform the crossing of the node at its mean was linear
+to 0.5 ps at ss, yet the output still carried a +-3 ps S. The first sharpener stage (one fin) had
+a gain of about 2 at 4 GHz, so it acted as a low-pass filter that rounded the corners of the node
+waveform into the crossing region.
+
+Sharpener bias. The self-biased stage holds its input at the mean of its own output, not at its
+trip point. At ss the rising and falling delays of that stage differed by 12 ps, which put out and
+outb 12 ps apart from their ideal 1 UI spacing once the stage had more gain.
+
+Two further findings:
+
+- The mean of the old mixing node moved with the code (0.316 V at code 0 to 0.275 V at code 16
+  at ss). Through the AC coupling that makes a transient threshold error after every code step,
+  which is the likely cause of the first edge after a four-code step landing about 3.7 ps late
+  at ss.
+- The load enable stays open about 38 ps after clk_word falls at ss, while the bench moves the
+  bus 20 ps after that edge. One trial with stronger line drivers latched a wrong bit at ss.
+  Speeding up that close cut the enable pulses of the interpolator whose window overlaps the
+  clk_word fall to 35 ps, which then failed to flip odd_sel at ss, so the latch was left as it was.
+
+Attempts
+--------
+
+Figures are INL / spacing in UI from the four-interpolator deck unless marked (1), which is the
+one-interpolator deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss
+     - ff
+   * - As found (6-fin lines, 100 fF, direct cells)
+     - 0.034 / 0.044
+     - 0.064 / 0.086
+     - 0.039 / 0.064
+   * - 16-fin lines, 400 fF
+     - 0.018 / 0.030
+     - 0.043 / 0.062
+     - 0.015 / 0.024
+   * - 16-fin lines, 200 fF
+     - 0.014 / 0.018
+     - 0.031 / 0.054
+     - 0.028 / 0.047
+   * - 16-fin lines, lvt PMOS cells, 150 fF
+     - 0.018 / 0.029
+     - 0.030 / 0.045
+     - 0.051 / 0.090
+   * - Resistor cells, 40 kohm unit, 120 fF, old sharpener (1)
+     -
+     - 0.037 / 0.050
+     -
+   * - Two-stage sharpener, self-biased (1)
+     - 0.053 / 0.030
+     - 0.066 / 0.019
+     - 0.063 / 0.064
+   * - Replica bias, 10 kohm, 20 fF coupling (1)
+     - 0.021 / 0.031
+     - 0.024 / 0.029
+     - 0.031 / 0.048
+   * - As above, 13-fin lines, 140 fF, 2-fin second stage (1)
+     - 0.009 / 0.017
+     - 0.019 / 0.038
+     - 0.017 / 0.033
+   * - Same, four interpolators, 2.5 ns lead-in
+     - 0.009 / 0.014
+     - 0.044 / 0.068
+     - 0.019 / 0.032
+
+The last row showed that the bias of the sharpener input still settled too slowly at ss: the
+first codes after the lead-in were 5 ps off their settled phase. That row also carried the
+faster load close, which missed odd_sel at ss.
+
+A stiffer replica (3 fins) and 6 kohm bias settled ss (0.015 / 0.024) but widened the high-pass
+corner, which bowed ff to 0.031 / 0.055. At 10 kohm the two corners met at 0.025 / 0.037 (ss) and
+0.023 / 0.040 (ff).
+
+That design then failed the code-latch bench at ss (25 misplaced edges, shortest pulse 101 ps),
+while it passed at tt and ff. The bench reads the old phase 1.55 ns after the supply starts. At
+that time the mixing node mean is still rising (0.324 V at 1.5 ns, 0.336 V at 3 ns at ss) and the
+sharpener input sat 15 mV off its bias, so the phase drifted by more than two codes during the
+bench and the duty was skewed. Lowering the bias resistor to 4 kohm alone still left 10 misplaced
+edges.
+
+What fixed it
+-------------
+
+The design that went in has five changes.
+
+- Resistor cells. Each mixing inverter drives the node through its own resistor, 40 kohm for one
+  unit and scaled by the weight, with 140 fF on the node. The node is then a linear RC network
+  with a time constant of about 230 ps at tt, so its crossing is the weighted sum of the two
+  inputs, and its mean sits at the divider level for every code. The crossing of the node itself
+  is linear to about 1 ps at ss. The cell current no longer flows as contention, so the interpolator
+  draws less power.
+- Line drivers of 13 fins with slvt PMOS (4-fin first stage). The remaining load-dependent line
+  delay bows mid codes early, which offsets part of the late bow of the node at ff. The slvt PMOS
+  makes the rising line as fast as the falling one, which had given outb its own bow at ss.
+- A two-stage sharpener (2-fin first stage and a 2-fin second stage). Every code now drives the
+  second stage into limiting before its crossing. The lag inverter is 3 fins and the pass gate
+  1 fin, which sets out against outb. Because the second stage inverts, out now comes from the
+  two-inverter path and outb from the pass gate.
+- Replica bias. The sharpener input is AC coupled (20 fF) and held through 10 kohm at the trip
+  point of a 3-fin replica of the first stage, so the threshold is the mean of the node.
+- A weak duty feedback (80 kohm from lagn to the sharpener input). With the replica alone the bias
+  settled too slowly after power-up for the code-latch bench at ss. The feedback closes a duty
+  loop with gain, which settles the bias by about 1.5 ns. Stronger feedback (40 kohm) offsets the
+  threshold at ff and bowed ff to 0.081 UI of spacing error, and weaker feedback (120 kohm) left
+  5 misplaced edges at ss.
+
+The code latch is unchanged.
+
+Results
+-------
+
+Full turn (all 128 codes on out and outb), four interpolators with sampler loads, one code a
+word, 2.5 ns lead-in, in the characterisation deck. The pi bench's own figures, from the CI run, are in
+the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - INL (UI)
+     - 0.017
+     - 0.020
+     - 0.036
+   * - Adjacent spacing error (UI)
+     - 0.026
+     - 0.036
+     - 0.055
+   * - Complement error (UI)
+     - 0.013
+     - 0.023
+     - 0.012
+   * - Smallest step (LSB)
+     - 0.46
+     - 0.25
+     - 0.42
+   * - Output duty
+     - 0.492 to 0.512
+     - 0.484 to 0.521
+     - 0.493 to 0.507
+   * - Power of one interpolator (uW)
+     - 174
+     - 138
+     - 228
+
+As found, the same deck (every second code) gave INL 0.034, 0.064 and 0.039 UI and spacing
+errors of 0.044, 0.086 and 0.064 UI at tt, ss and ff, and 272 uW an interpolator at tt. The four
+interpolators now draw about 0.70 mW at tt against 1.09 mW.
+
+Code-latch bench: no misplaced edges at any corner, shortest pulse 121.5 ps (tt), 120.7 ps (ss)
+and 122.6 ps (ff).
+
+With every wire load doubled, ff gave INL 0.031 UI and a spacing error of 0.048 UI, and one
+interpolator stepped through a quadrant at ss gave INL 0.024 UI and 0.033 UI. The four-interpolator
+run at ss with doubled wires latched wrong bits, see below.
+
+After a four-code step at ss the first edge landed at most 1.2 ps from the settled phase of its
+code (0.6 ps or less below code 28), where the design as found gave up to 3.0 ps in the same
+deck. The node mean no longer moves with the code, which removes the transient threshold error.
+
+Open items
+----------
+
+- The spacing error at ff is 0.055 UI, over the 0.05 UI design target (the specification allows
+  0.1 UI). Its shape is the late mid-quadrant bow of an RC node with the high-pass of the
+  sharpener coupling and the duty feedback on top. Both a longer high-pass and weaker feedback
+  improve ff (0.032 UI without the feedback) but slow the bias settling, which the code-latch
+  bench needs by 1.55 ns at ss.
+- The load enable closes about 38 ps after clk_word falls at ss, while the characterisation deck moved
+  the bus 20 ps after that edge. With doubled wires at ss, interpolators 2 and 3, whose windows
+  straddle the clk_word fall, latched a wrong bit in 8 of their 18 loads. The design as found
+  did so in 15 of 18 in the same deck. Speeding up the close shortened the
+  enable pulses of those interpolators to 35 ps, too short to flip odd_sel at ss. The code launch
+  timing against clk_word, or a latch that flips odd_sel within a shorter pulse, needs a decision.

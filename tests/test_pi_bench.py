@@ -1,0 +1,405 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import pi_bench
+from measure.blocks import LATCH_NODES, MeasurementError, clock_reference
+from measure.pi_bench import CODES, LSB, PERIOD, TOLERANCE, UI
+
+VDD = 0.7
+PS = 1e-12
+
+
+# HELPERS
+
+def write_ascii_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for row in range(points):
+        lines.append(f" {row}\t{float(vectors[names[0]][row])!r}")
+        lines += [f"\t{float(vectors[name][row])!r}" for name in names[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def clock(t, rises, width, edge=2 * PS):
+    """Crosses VDD/2 upward at each rise and downward width later."""
+    corners = [(0.0, 0.0)]
+    for rise in rises:
+        corners += [(rise - edge, 0.0), (rise + edge, VDD), (rise + width - edge, VDD), (rise + width + edge, 0.0)]
+    times, values = zip(*corners)
+    return np.interp(t, times, values)
+
+
+def levels(t, changes, initial):
+    """Steps between rails: changes is a list of (time, value)."""
+    times, values = [0.0], [initial]
+    level = initial
+    for time, value in changes:
+        times += [time - 1 * PS, time + 1 * PS]
+        values += [level, value]
+        level = value
+    times.append(t[-1] + 1e-9)
+    values.append(level)
+    return np.interp(t, times, values)
+
+
+def ideal_turn(deviation=None):
+    """Out and outb phases of codes 0..127 and the wrap, ideal plus a deviation a code."""
+    codes = np.arange(CODES + 1)
+    phase = 20 * PS + codes * LSB
+    if deviation is not None:
+        extra = np.asarray(deviation, dtype=float)
+        phase[:CODES] += extra
+        phase[CODES] += extra[0]
+    return phase, phase + UI
+
+
+def synthetic_table_run(codes_by_word, phase_of_code, tmax):
+    """Waves of a table run: one code a period, loaded in a window after each falling blend.
+
+    Each period has a rising blend (mix rises 60 ps before the ph edge) and a falling one half
+    a period later, with a window after each. The latch takes the word's code in the window
+    after the falling blend, so the next rising blend carries it.
+    """
+    t = np.arange(0, tmax, 0.5 * PS)
+    reference = clock_reference()
+    ph_rises, mix_turns, opens, changes = [], [], [], []
+    previous = None
+    for word, code in enumerate(codes_by_word):
+        start = reference + word * PERIOD
+        fall_blend = start + PERIOD / 2 - 40 * PS
+        window = fall_blend + 30 * PS
+        opens.append(window)
+        if code != previous:
+            changes.append((window + 10 * PS, code))
+            previous = code
+        edge = start + PERIOD + phase_of_code(code)
+        ph_rises.append(edge)
+        mix_turns += [edge - 60 * PS, edge - 60 * PS + PERIOD / 2]
+        opens.append(edge - 20 * PS)
+    ph = clock(t, ph_rises, PERIOD / 2)
+    phb = clock(t, [edge + UI for edge in ph_rises], PERIOD / 2)
+    mix = clock(t, mix_turns[0::2], PERIOD / 2)
+    win = clock(t, opens, 25 * PS)
+    bits = {name: [] for name in LATCH_NODES}
+    first = pi_bench.code_bits(codes_by_word[0])
+    for time, code in changes[1:]:
+        for name, bit in zip(LATCH_NODES, pi_bench.code_bits(code)):
+            bits[name].append((time, VDD * bit))
+    latches = {name: levels(t, bits[name], VDD * bit) for name, bit in zip(LATCH_NODES, first)}
+    return t, ph, phb, mix, win, latches
+
+
+# CODES
+
+def test_code_bits_decode_back_to_every_code():
+    for code in range(CODES):
+        bits = pi_bench.code_bits(code)
+        assert pi_bench.decode([VDD * bit for bit in bits], VDD) == code
+
+
+def test_decode_refuses_a_level_between_rails():
+    levels_ = [VDD * bit for bit in pi_bench.code_bits(45)]
+    levels_[3] = 0.5 * VDD
+    assert pi_bench.decode(levels_, VDD) is None
+
+
+# PHASE READER
+
+def test_table_reads_the_phase_of_each_code():
+    def phase_of_code(code):
+        return 30 * PS + code * LSB + (1.5 * PS if code == 2 else 0.0)
+
+    words = [0] * 6 + [1, 2, 2, 3, 0]
+    t, ph, phb, mix, win, latches = synthetic_table_run(words, phase_of_code, 5e-9)
+    record = pi_bench.table(t, ph, phb, mix, win, latches, VDD, [0, 1, 2, 3, 0])
+    assert record["codes"] == [0, 1, 2, 3, 0]
+    expected = np.array([phase_of_code(code) for code in [0, 1, 2, 3, 0]])
+    expected[-1] += PERIOD
+    assert np.allclose(record["out_s"], expected, atol=0.05 * PS)
+    assert np.allclose(np.array(record["outb_s"]) - record["out_s"], UI, atol=0.05 * PS)
+
+
+def test_table_fails_when_a_code_is_missing():
+    words = [0] * 6 + [1, 2, 3]
+    t, ph, phb, mix, win, latches = synthetic_table_run(words, lambda code: 30 * PS + code * LSB, 4e-9)
+    with pytest.raises(MeasurementError, match="code runs"):
+        pi_bench.table(t, ph, phb, mix, win, latches, VDD, [0, 1, 2, 4])
+
+
+def test_edge_codes_reads_the_latch_at_the_window_opening_when_the_mix_is_late():
+    t = np.arange(0, 1e-9, 0.5 * PS)
+    edge = 600 * PS
+    mix = clock(t, [edge - 60 * PS], 200 * PS)
+    win = clock(t, [edge - 100 * PS], 80 * PS)           # open from 500 to 580 ps
+    latches = {name: levels(t, [(edge - 80 * PS, VDD * bit)], VDD * old)
+               for name, bit, old in zip(LATCH_NODES, pi_bench.code_bits(9), pi_bench.code_bits(8))}
+    assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [8]
+
+
+# LINEARITY
+
+def test_inl_of_a_sine_is_its_amplitude():
+    amplitude = 6 * PS
+    out, outb = ideal_turn(amplitude * np.sin(2 * np.pi * np.arange(CODES) / 32))
+    figures = pi_bench.linearity(out, outb)
+    assert figures["inl_out_ui"] == pytest.approx(amplitude / UI, rel=1e-3)
+    assert figures["inl_ui"] == pytest.approx(amplitude / UI, rel=1e-3)
+
+
+def test_inl_holds_the_ideal_slope_of_one_lsb_a_code():
+    codes = np.arange(CODES + 1)
+    out = 20 * PS + codes * LSB * 1.02
+    figures = pi_bench.linearity(out, out + UI)
+    assert figures["inl_out_ui"] == pytest.approx(0.02 * LSB * 63.5 / UI, rel=1e-6)
+
+
+def test_inl_takes_the_worse_of_out_and_outb():
+    bump = np.zeros(CODES)
+    bump[40] = 5 * PS
+    out, _ = ideal_turn(bump)
+    _, outb = ideal_turn(-2 * bump)
+    figures = pi_bench.linearity(out, outb)
+    assert figures["inl_out_ui"] == pytest.approx(5 * PS * (1 - 1 / CODES) / UI)
+    assert figures["inl_outb_ui"] == pytest.approx(10 * PS * (1 - 1 / CODES) / UI)
+    assert figures["inl_ui"] == figures["inl_outb_ui"]
+
+
+@pytest.mark.parametrize("out_step, outb_step", [(0.3, 0.5), (0.5, 0.3)])
+def test_step_min_is_the_smallest_step_of_either_output(out_step, outb_step):
+    out_dev = np.zeros(CODES)
+    out_dev[11:] = -(1 - out_step) * LSB
+    outb_dev = np.zeros(CODES)
+    outb_dev[21:] = -(1 - outb_step) * LSB
+    out, _ = ideal_turn(out_dev)
+    _, outb = ideal_turn(outb_dev)
+    figures = pi_bench.linearity(out, outb)
+    assert figures["step_min_lsb"] == pytest.approx(0.3)
+    assert figures["step_min_out_lsb"] == pytest.approx(out_step)
+
+
+def test_step_min_counts_the_wrap_from_127_to_0():
+    out, outb = ideal_turn()
+    out[CODES] -= 1.4 * LSB
+    figures = pi_bench.linearity(out, outb)
+    assert figures["step_min_lsb"] == pytest.approx(-0.4)
+
+
+def test_linearity_refuses_a_short_turn():
+    out, outb = ideal_turn()
+    with pytest.raises(MeasurementError):
+        pi_bench.linearity(out[:-1], outb[:-1])
+
+
+# SPACING
+
+@pytest.mark.parametrize("first, second", [(3 * PS, -5 * PS), (-5 * PS, 3 * PS)])
+def test_spacing_error_is_the_worst_adjacent_phase(first, second):
+    deviation = np.zeros(CODES)
+    deviation[16] = first
+    deviation[40] = second
+    out, outb = ideal_turn(deviation)
+    figures = pi_bench.linearity(out, outb)
+    assert figures["phase_spacing_error_ui"] == pytest.approx(5 * PS / UI)
+    assert figures["complement_error_ui"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_complement_offset_enters_the_spacing_error():
+    out, outb = ideal_turn()
+    outb = outb + 4 * PS
+    figures = pi_bench.linearity(out, outb)
+    assert figures["complement_error_ui"] == pytest.approx(4 * PS / UI)
+    assert figures["phase_spacing_error_ui"] == pytest.approx(4 * PS / UI)
+    assert figures["spacing_error_ui"] == pytest.approx(4 * PS / UI)
+
+
+def test_slice_spacing_is_zero_for_an_ideal_interpolator():
+    out, outb = ideal_turn()
+    assert pi_bench.slice_spacing_error(out[:CODES], outb[:CODES]) == pytest.approx(0.0, abs=1e-18)
+
+
+# PULSES, EDGES AND THE DIVIDER
+
+def test_shortest_pulse_finds_a_narrow_pulse_after_start():
+    t = np.arange(0, 3e-9, 0.5 * PS)
+    rises = [100 * PS + k * PERIOD for k in range(10)]
+    wave = clock(t, rises, 125 * PS)
+    narrow = clock(t, [2800 * PS], 80 * PS)
+    early = clock(t, [5 * PS], 30 * PS)
+    assert pi_bench.shortest_pulse(t, [np.maximum(wave, narrow)], VDD, 0) == pytest.approx(80 * PS, abs=0.1 * PS)
+    assert pi_bench.shortest_pulse(t, [np.maximum(wave, early)], VDD, 50 * PS) == pytest.approx(125 * PS, abs=0.1 * PS)
+
+
+def test_shortest_pulse_fails_on_a_flat_clock():
+    t = np.arange(0, 1e-9, 1 * PS)
+    with pytest.raises(MeasurementError):
+        pi_bench.shortest_pulse(t, [np.zeros_like(t)], VDD, 0)
+
+
+def static_pair():
+    return {28: 10 * PS, 32: 10 * PS + 4 * LSB}
+
+
+def test_misplaced_counts_edges_far_from_both_codes():
+    offsets = [0, 0, 4 * LSB + TOLERANCE * 0.99,                # new code, inside its tolerance
+               -TOLERANCE * 0.99,                                # back near the old code
+               4 * LSB + TOLERANCE * 1.01,                       # beyond both
+               4 * LSB]
+    codes = [28, 28, 32, 32, 32, 32]
+    edges = [k * PERIOD + 10 * PS + offset for k, offset in enumerate(offsets)]
+    count, worst = pi_bench.misplaced(edges, codes, 0.0, 28, static_pair())
+    assert count == 1
+    assert worst == pytest.approx(TOLERANCE * 1.01, rel=1e-6)
+
+
+def test_misplaced_holds_edges_to_the_latched_code_not_the_next_one():
+    edges = [k * PERIOD + 10 * PS + (4 * LSB if k == 2 else 0) for k in range(5)]
+    count, _ = pi_bench.misplaced(edges, [28] * 5, 0.0, 28, static_pair())
+    assert count == 1
+    count, _ = pi_bench.misplaced(edges, [28, 28, 32, 32, 32], 0.0, 28, static_pair())
+    assert count == 0
+
+
+def test_misplaced_counts_a_swallowed_edge_and_an_invalid_latch():
+    edges = [250 * PS + 10 * PS, 750 * PS + 10 * PS, 1000 * PS + 10 * PS]
+    count, _ = pi_bench.misplaced(edges, [28, 28, None], 0.0, 28, static_pair())
+    assert count == 2
+
+
+def test_first_edges_reports_the_new_code_against_both_positions():
+    steps = [(900 * PS, 28, 32, 50 * PS)]
+    edges = [k * PERIOD + 10 * PS + (4 * LSB + 1 * PS if k >= 4 else 0) for k in range(7)]
+    codes = [28] * 4 + [32] * 3
+    rows = pi_bench.first_edges(edges, codes, 0.0, steps, static_pair())
+    assert rows[0]["from_new_ps"] == pytest.approx([1.0, 1.0, 1.0])
+    assert rows[0]["old_from_new_ps"] == pytest.approx(-4 * LSB / PS)
+
+
+def test_held_offset_reads_the_word_before_the_first_step():
+    edges = np.array([k * PERIOD + 10 * PS for k in range(12)])
+    edges[2] += 9 * PS                                           # settling, before the last word
+    edges[7] -= 1.5 * PS
+    edges[9] += 20 * PS                                          # after the step
+    assert pi_bench.held_offset(edges, 0.0, 10 * PS, 8.5 * PERIOD) == pytest.approx(1.5 * PS, abs=1e-15)
+    edges[6] += 2.5 * PS
+    assert pi_bench.held_offset(edges, 0.0, 10 * PS, 8.5 * PERIOD) == pytest.approx(2.5 * PS, abs=1e-15)
+    assert pi_bench.held_offset(edges, 0.0, 13 * PS, 8.5 * PERIOD) == pytest.approx(4.5 * PS, abs=1e-15)
+
+
+def test_held_offset_fails_without_an_edge_before_the_step():
+    with pytest.raises(MeasurementError):
+        pi_bench.held_offset(np.array([5 * PERIOD]), 0.0, 10 * PS, 2 * PERIOD)
+
+
+def test_divider_slips():
+    phase = np.arange(40) * PERIOD + 10 * PS
+    word = np.arange(10) * 4 * PERIOD + 60 * PS
+    assert pi_bench.divider_slips(phase, word) == 0
+    assert pi_bench.divider_slips(np.delete(phase, 13), word) == 1
+    assert pi_bench.divider_slips(np.sort(np.append(phase, 13.5 * PERIOD)), word) == 1
+    with pytest.raises(MeasurementError):
+        pi_bench.divider_slips(phase, word[:1])
+
+
+def test_bus_steps_reads_codes_and_launch():
+    t = np.arange(0, 4e-9, 0.5 * PS)
+    word = clock(t, [0.5e-9, 1.5e-9, 2.5e-9], 500 * PS)
+    bus = {}
+    for name, old, mid, new in zip(pi_bench.BUS_NAMES, pi_bench.code_bits(28), pi_bench.code_bits(32),
+                                   pi_bench.code_bits(28)):
+        bus[name] = levels(t, [(1.0e-9 + 50 * PS, VDD * mid), (2.0e-9 + 30 * PS, VDD * new)], VDD * old)
+    steps = pi_bench.bus_steps(t, bus, word, VDD, 28, 0.2e-9)
+    assert [(old, new) for _, old, new, _ in steps] == [(28, 32), (32, 28)]
+    assert [launch for *_, launch in steps] == pytest.approx([50 * PS, 30 * PS], abs=0.5 * PS)
+    with pytest.raises(MeasurementError, match="start code"):
+        pi_bench.bus_steps(t, bus, word, VDD, 60, 0.2e-9)
+
+
+# PLANNING
+
+def test_word_rise_sits_in_the_widest_gap():
+    openings = [7.3 * PS, 68.0 * PS, 143.1 * PS, 202.7 * PS]
+    assert pi_bench.word_rise_phase(openings) == pytest.approx((68.0 + 75.1 / 2) * PS)
+    assert pi_bench.word_rise_phase([240 * PS, 60 * PS]) == pytest.approx(150 * PS)
+
+
+def test_table_schedule_runs_a_turn_and_back_to_code_0():
+    words = pi_bench.table_schedule()
+    assert words[:pi_bench.LEAD_WORDS] == [0] * pi_bench.LEAD_WORDS
+    assert pi_bench.expected_runs(words) == list(range(CODES)) + [0]
+    assert words.count(31) == pi_bench.DWELL and words.count(33) == pi_bench.DWELL
+    assert words.count(32) == 2 * pi_bench.DWELL
+
+
+def test_one_word_a_code_holds_the_quadrant_ends_twice():
+    words = pi_bench.table_schedule(dwell=1)
+    assert words.count(31) == 2 and words.count(32) == 2 and words.count(33) == 1
+
+
+def test_compare_tables_removes_the_mean():
+    first = {"codes": [0, 1, 2], "out_s": [0, LSB, 2 * LSB], "outb_s": [UI, UI + LSB, UI + 2 * LSB]}
+    second = {"codes": [1, 2, 3], "out_s": [LSB + 1 * PS, 2 * LSB + 3 * PS, 0], "outb_s": [UI + LSB + 1 * PS,
+                                                                                          UI + 2 * LSB + 3 * PS, 0]}
+    result = pi_bench.compare_tables(first, second)
+    assert result["codes_compared"] == 2
+    assert result["worst_phase_difference_ps"] == pytest.approx(1.0)
+
+
+# INPUTS
+
+def test_missing_raw_fails(tmp_path):
+    schedule = tmp_path / "schedule.json"
+    schedule.write_text(json.dumps({"words": [0, 1]}))
+    assert pi_bench.main(["table", str(tmp_path / "none.raw"), str(schedule), str(tmp_path / "t.json"),
+                          "--vdd", "0.7"]) == 1
+
+
+def test_garbled_raw_fails(tmp_path):
+    raw = tmp_path / "table.raw"
+    raw.write_text("Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+                   "No. Points: 3\nVariables:\n\t0\ttime\tvoltage\n\t1\tph\tvoltage\nValues:\n 0\t0\t0\n 1\t1e-12\n")
+    schedule = tmp_path / "schedule.json"
+    schedule.write_text(json.dumps({"words": [0, 1]}))
+    assert pi_bench.main(["table", str(raw), str(schedule), str(tmp_path / "t.json"), "--vdd", "0.7"]) == 1
+
+
+def test_raw_without_the_mixing_node_fails(tmp_path):
+    t = np.arange(0, 1e-9, 1 * PS)
+    vectors = {"time": t, "ph": clock(t, [100 * PS], 100 * PS), "phb": clock(t, [200 * PS], 100 * PS),
+               "win": np.zeros_like(t)}
+    vectors.update({f"latch_{name}": np.zeros_like(t) for name in LATCH_NODES})
+    raw = tmp_path / "table.raw"
+    write_ascii_raw(raw, vectors)
+    schedule = tmp_path / "schedule.json"
+    schedule.write_text(json.dumps({"words": [0, 1]}))
+    assert pi_bench.main(["table", str(raw), str(schedule), str(tmp_path / "t.json"), "--vdd", "0.7"]) == 1
+    assert not (tmp_path / "t.json").exists()
+
+
+def test_steps_fails_without_results(tmp_path):
+    assert pi_bench.main(["steps", str(tmp_path / "none.json")]) == 1
+
+
+def test_state_file_holds_the_start_code_then_one_state_a_word():
+    sequence = pi_bench.step_sequence((124, 0))
+    assert [code for code, _ in sequence] == [0, 124, 0, 124, 0, 124]
+    assert [launch for _, launch in sequence] == list(pi_bench.STEP_ORDER)
+    lines = pi_bench.state_file(124, sequence, lambda state, code: pi_bench.code_bits(code)).splitlines()
+    assert len(lines) == 7
+    assert lines[0] == "0 1s 0s 0s 0s 0s 1s 1s 0 -> 1"      # code 124: quadrant 3, weight 31 - 28
+    assert lines[1].startswith("1 0s 0s 0s 0s 0s 0s 0s ")
+    assert lines[-1].endswith("-> 6")
+
+
+def test_turn_sequence_wraps_both_ways():
+    up = pi_bench.turn_sequence(0, 4, 64)
+    down = pi_bench.turn_sequence(0, -4, 64)
+    assert [code for code, _ in up][30:34] == [124, 0, 4, 8]
+    assert [code for code, _ in down][:3] == [124, 120, 116]
+    assert [code for code, _ in up].count(0) == 2

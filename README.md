@@ -9,10 +9,10 @@ frequency-offset compensation technique for a digital CDR in MIPI Low Latency In
 "Proposed CDR architecture" and "Proposed frequency acquisition method"). The design is pre-layout.
 
 Every block of the data and clock path is on transistors, and the lane carries PRBS7 through channel, pads and
-slice at three corners. The logic (rtl/) holds the loop, the sampler calibration and the wake sequencer, and a
-link model (model/) built on block runs of the cells closes the loop around it. The lane still runs at a fixed PI
-code with the trims at 64. The interpolator and sampler benches, the lane on the logic's codes, the flow of the
-logic, IBIS, AMI and the datasheet are not built yet (see signoff/pending).
+slice at three corners on the PI code and sampler trims that the logic found on the link model. The logic (rtl/)
+holds the loop, the sampler calibration and the wake sequencer, and the link model (model/), built on block runs of
+the cells at each corner, closes the loop around it. The interpolator and the sampler have benches of their own.
+The flow of the logic, IBIS, AMI and the datasheet are not built yet (see signoff/pending).
 
 ## Block diagram
 
@@ -86,8 +86,13 @@ make lane    # the lane at the typical corner: signoff sim signoff/rx.toml lane 
 make test    # unit tests (pytest, Icarus benches, lint, synthesis), then signoff run on each configuration in signoff/
 ```
 
-`make lane` prints the lane's figures and its rows. It ends with status 1 while the model and AMI agreement rows,
-which the lane does not print yet, are not measured. `make model` runs the block runs and the link model at typical.
+`make lane` prints the lane's figures and its rows. It ends with status 1 while the AMI agreement row, which the
+lane cannot print before the AMI model exists, is not measured. `make model` runs the block runs and the link model
+at typical.
+
+Longer runs are make targets outside CI, each with its results in doc/: `make pi-turns` (two turns of code steps,
+doc/pi_turns.rst), `make sampler-draws` (64 mismatch draws, doc/sampler_draws.rst), `make crossed` (the crossed
+corners, doc/crossed_corners.rst) and `make lane-step` (doc/lane_step.rst).
 
 `signoff` judges the project and builds nothing. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `.ci/run`
@@ -99,19 +104,25 @@ installs what it uses, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 |---|---|
 | cells/ | one hand-written subcircuit a block, and rx_slice.sp, which wires the slice |
 | channel/ | the coupled RLGC channel, its generator and its checks |
-| benches/ | lane.tcl (the lane), model.tcl and its deck templates (block runs and the link model), logic.tcl (the logic bench), pi_latch.sp |
+| benches/ | lane.tcl (the lane), model.tcl and blocks.tcl with their deck templates (block runs and the link model), pi.tcl, sampler.tcl, logic.tcl, pi_latch.sp and crossed.tcl (crossed corners) |
 | rtl/ | the logic, with rx_logic at the top (doc/logic.rst) |
 | tb/ | Icarus benches of the logic, the reset test, the lane replay bench and the cocotb bench around the model |
 | model/ | the link model: pulses, peak distortion and budgets, PI table, samplers, and the word-level twin of the loop |
-| measure/ | measurement code of the benches (raw files, eye, PRBS check, energy, latency, sources, block runs, noise) |
+| measure/ | measurement code of the benches (raw files, eye, PRBS check, energy, latency, sources, block runs, noise, PI table and steps, sampler draws, phases, model eye, results table) |
 | signoff/ | rx.toml, the locked rx.limits.toml and pending |
-| doc/ | logic, lane time step, design review, design failures and plots |
+| doc/ | logic, lane time step, PI linearity, PI code stepping, sampler draws, crossed corners, design review, design failures and plots |
 | tests/ | unit tests, cases/ and faults/ |
 
 ## The lane
 
-The lane bench, benches/lane.tcl, runs as the sign-off bench `lane` with every leaf block as a cell. It writes the
-sources, builds one ngspice deck from the corner's header and cell netlist, rx_slice.sp and the channel, and runs
+The lane bench, benches/lane.tcl, runs as the sign-off bench `lane` with every leaf block as a cell. It first
+makes the block runs of the model bench (benches/blocks.tcl) and the corner's params.json. rx_logic then runs in
+Icarus through cocotb on the link model built from them, from reset through calibration and wake at 0 ppm to 600
+words of tracking (1,260 words, seed 7), with the corner's sampler offset and noise. The lane takes the PI code and
+the eight trims that the logic holds at the end, and stops unless the logic is in TRACK for the last 256 words with
+calibration done and PI 0's code within 8 codes over them. The model's transmitter is placed against the bench
+clocks from the PI block run's delay of ph0 at code 0, so that a code means the same phase in both. The lane then
+writes the sources, builds one ngspice deck from the corner's header and cell netlist, rx_slice.sp and the channel, and runs
 a 22 ns transient with KLU at a 3 ps maximum step. The sources are behavioural sources with the same corners as PWL
 sources, so that they set no breakpoints, and the bench checks them against the PWL form before the run. The step
 was chosen against a 1 ps run (doc/lane_step.rst). The slice powers up from zero in 100 ps, because the latches and
@@ -126,10 +137,12 @@ seeds itself from the first 7 selected bits after two reset words and compares t
 | Neighbour a (far-end crosstalk) | PRBS9, 0.37 UI later |
 | Neighbour b (near-end crosstalk) | PRBS11, 0.71 UI later, sent from the receiver end |
 | Clocks | 4 GHz quadrature, rail to rail, 20 ps 20-80%, through 100 ohm |
-| PI code | c = 0, so PI k holds code 16k |
-| Trim | code 64 on every sampler (no trim) |
+| PI code | c from the logic on the model, so PI k holds c + 16k |
+| Trims | the eight codes of offset_cal from the same run |
 
-The eye is read at the sampler inputs over the compared bits. Its width is the inner opening at 0 V and its height
+The lane prints the codes it used, the positions of ph1 to ph7 against ph0 and of ph0 against the eye centre, and
+model_eye_error_pct: the model's eye width over the same 127 bits, from its pulse responses, against the transistor
+eye width. The eye is read at the sampler inputs over the compared bits. Its width is the inner opening at 0 V and its height
 the largest inner opening over phase. The eye window uses the demultiplexer latency that each run measures from
 sampler 4's decisions and the d16_0 captures. Energy is taken from the five supplies of the slice over whole words of
 the compared bits.
@@ -142,6 +155,28 @@ eight sampler loads; the sampler's offset, sampling instant, aperture, clock-to-
 transient rounds, and a noise estimate from .noise on the integration phase alone; and one quadrant of the PI table
 from a single-code stepping run through clk_rx, pi and phase_buf. They write params.json, and the link model
 (`python3 -m model.run`) prints the figures of the table above. The model's loop is a word-by-word twin of the RTL.
+
+## The interpolator bench
+
+benches/pi.tcl runs as the sign-off bench `pi` at every corner. One PI sits behind the four clk_rx receivers, each
+loaded by the muxes of the other three PIs, with phase_buf on out and outb into real sampler clock pins and the
+divider on ph0. A short probe finds the PI's blend windows. The table run then loads one turn of codes with a 4 GHz
+bench word clock, each code held two words (four for the first code of a quadrant) after 3 ns of code 0, and reads
+the phase of each code at the 50% crossing against the ck0 source, with the code behind each edge read from the
+latch nodes. It prints inl_ui (the phase less 1/64 UI a code, mean removed), step_min_lsb, codes and
+spacing_error_ui. Four step runs then take clk_word from the divider and step four codes a word across each quadrant
+crossing and the wrap, with the code launched about 32, 52 and 72 ps after the clk_word fall. They print the
+shortest pulse, the misplaced edges (more than 2 codes from the static phase of both the old and the new code) and
+the divider slips. The hold and the time step were checked against long holds and a 1 ps run (doc/pi_turns.rst).
+
+## The sampler bench
+
+benches/sampler.tcl runs as the sign-off bench `sampler` at every corner. Eight samplers with delvtrand on every
+FinFET, 20 mV divided by the square root of its fin count from fixed seeds, are clocked through their own phase
+buffers in one deck. offset_cal runs in Icarus through cocotb against them: each time it applies new trims, ngspice
+runs the eight drawn samplers at those codes with 0 V at their inputs and feeds their decisions back. The residual
+offset at the final code is then read by input sweeps of 0.25 mV in both directions. The bench also prints the raw
+offset, the trim step and range, the calibration fails and the noise estimate against its closed form (R7).
 
 ## The logic bench
 
