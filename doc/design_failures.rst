@@ -62,6 +62,14 @@ Clock path
   driven mixing node settled toward its contention level at ff and stayed near a sine at ss, and the one-fin
   sharpener filtered the crossing. Fix: resistor-coupled mixing cells into 140 fF, 13-fin line drivers, a
   two-stage sharpener with a replica bias and a weak duty feedback. The attempts are in doc/pi_linearity.rst.
+- **Code latches that never loaded with wire loads doubled.** The guard latch took clk_word into its pass gate
+  against a static keeper, so every PI whose guard held a 0 drew current from clk_word during each window. clk_word
+  sagged to 0.42 V at tt and PIs 2 and 3 kept their power-up codes. Fix: the guard takes clk_word inverted from a
+  local inverter, so clk_word drives gates alone, and its keeper is clocked off while the pass gate is on.
+- **No code loaded in the pi bench's table at ss after that fix.** The 4 GHz bench word clock rose where a window
+  shut and left the guard, now one inverter slower, too little of the shut interval. Fix: the table's word clock
+  rises 30 ps earlier and stays high for 170 ps. The slice's word clock is high for 500 ps.
+- **The code-latch bench found no operating point at ss, 0.665 V and 0 C.** Fix: it powers up from zero with uic.
 - **Runt enable (second review, C1).** With the enable made of clk_word and the window alone
   (tests/faults/pi_enable_unguarded.patch), `signoff sim signoff/rx.toml pi_latch` finds 13, 23 and 6 misplaced
   edges at tt, ss and ff, with pulses down to 75 ps and a swallowed edge at ss. With clk_word passed through a latch

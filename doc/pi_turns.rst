@@ -52,8 +52,10 @@ The slice loads its code at 1 GHz. Codes 92 and 124 held for 6 ns under clk_word
 Results
 -------
 
-The runs below were made on the PI before its mixing cells were made resistor-coupled, and are to be repeated
-on the present cell.
+The runs below were made on the PI as it was before its mixing cells were made resistor-coupled and before its
+guard latch was changed (doc/pi_linearity.rst, finding P1 of the design review). A run of the target on the present
+cell was started on 2026-12-21 and stopped before it finished, so that CI had the machine. The two-turn results of
+the present cell are still to be made. Its four-code steps across each crossing are run in CI by the pi bench.
 
 Two turns are 64 steps at four codes a word and 256 at one code a word. Misplaced edges are given for ph0 and ph4,
 and the worst edge is the largest distance of any edge from the nearer of its two static phases.
@@ -105,5 +107,5 @@ The runs were made on 2026-12-21 with::
     make pi-turns PI_TURNS_BENCH=build/signoff/rx.sim.pi PI_TURNS_CORNERS=ss_0v665_100c PI_TURNS_JOBS=2
 
 against the bench runs of `signoff sim signoff/rx.toml pi -j 1 --corner ss_0v665_100c,ff_0v735_0c,tt_0v70_25c`,
-from the working tree based on commit (to be filled in at commit). `make pi-turns` alone runs the bench at both
+from the working tree based on commit 3e8dbde, with the earlier PI. `make pi-turns` alone runs the bench at both
 corners first and then all eight runs, three at a time.

@@ -105,7 +105,8 @@ time.
 Results
 -------
 
-The runs were made on 2026-12-21 from the working tree based on commit 3e8dbde. The figures come from the
+The runs were made on 2026-12-21 from the working tree that became commit 9ed4cdc, whose sampler cell and sweeps
+are the same. The figures come from the
 transistor schematic with the sampler and phase_buf cells as signoff supplies them.
 
 Eight draws (the CI bench, `signoff sim signoff/rx.toml sampler`):

@@ -44,7 +44,9 @@ def summarise(root, out, corners, benches, table):
             code = status[(corner, bench)]
             log = bench_log(root, corner, bench)
             figures = read_figures(log) if log else {}
-            if code != 0 or log is None:
+            # signoff sim exits 1 when a row misses, so a run counts as failed only when its bench printed
+            # no figure; the rows below judge the rest.
+            if not figures:
                 failures += 1
                 lines.append(f"{corner} {bench} run failed (exit {code})")
             for row in (row for row in table if row.bench == bench):

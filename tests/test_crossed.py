@@ -83,14 +83,21 @@ def test_both_sides_of_a_limit(tmp_path):
     assert any("pi_step_pulse 100 >= 110 missed" in line for line in lines)
 
 
-def test_a_failed_run_and_a_missing_figure_count(tmp_path):
+def test_a_missing_figure_counts_and_a_row_miss_is_no_failed_run(tmp_path):
     out = project(tmp_path, {
         ("cold", "pi", "command.log"): "inl_ui = 0.05\n",
     }, "cold pi 1\n")
     lines, failures = run(tmp_path, out, ["pi"])
-    assert "cold pi run failed (exit 1)" in lines
+    assert "cold pi run failed (exit 1)" not in lines
     assert "cold pi_step_pulse shortest_pulse_ps not printed" in lines
-    assert failures == 2
+    assert failures == 1
+
+
+def test_a_bench_that_printed_nothing_failed(tmp_path):
+    out = project(tmp_path, {("cold", "pi", "command.log"): "pi: ngspice aborted\n"}, "cold pi 1\n")
+    lines, failures = run(tmp_path, out, ["pi"])
+    assert "cold pi run failed (exit 1)" in lines
+    assert failures == 3
 
 
 def test_a_run_with_no_log_fails(tmp_path):

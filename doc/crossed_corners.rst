@@ -1,0 +1,148 @@
+Crossed corners
+===============
+
+The locked corners put slow devices with low supply, high temperature and high passives, and fast devices with the
+opposite. The specification's ranges also allow the crossings below, and we ran each block's shortest bench once at
+each of them, outside CI. The lane is the only bench that carries the demultiplexer, so it ran too, and its sign-off
+run adds the same lane with every wire load doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - res_scale and cap_scale
+   * - ss_0v665_0c
+     - ss
+     - 0.665 V
+     - 0 C
+     - 1.2
+   * - ff_0v665_100c
+     - ff
+     - 0.665 V
+     - 100 C
+     - 0.8
+   * - ss_0v665_100c_rc08
+     - ss
+     - 0.665 V
+     - 100 C
+     - 0.8
+   * - ff_0v735_0c_rc12
+     - ff
+     - 0.735 V
+     - 0 C
+     - 1.2
+
+`make crossed` runs benches/crossed.tcl, which writes one configuration a corner (signoff/rx.toml plus that
+corner) under build/crossed, runs `signoff sim` on the benches pi, sampler, model, pi_latch and lane at each, four
+runs at a time, and holds every row of the configuration to the figures each bench printed, whatever corners the row
+names. Rows taken at another wire load are left out of that summary. The runs below were made on 2026-12-21 on
+commit 9ed4cdc in three parts (sampler alone, the lane alone, and pi, model and pi_latch together), with
+`tclsh benches/crossed.tcl -benches ... -out ...`, while other jobs shared the machine.
+
+Results
+-------
+
+Every figure is from the transistor schematic, or from the link model on that corner's block runs where the row
+is a model row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_0v665_0c
+     - ff_0v665_100c
+     - ss_0v665_100c_rc08
+     - ff_0v735_0c_rc12
+   * - sampler: worst residual offset of 8 draws
+     - 1.875 mV
+     - 3.125 mV
+     - 2.125 mV
+     - 2.375 mV
+   * - sampler: trip point at trim codes 0 and 127
+     - -87.4 / 87.4 mV
+     - -134.3 / 133.9 mV
+     - -96.1 / 94.9 mV
+     - -129.4 / 127.6 mV
+   * - sampler: noise against its closed form
+     - 1.022
+     - 1.071
+     - 1.023
+     - 1.067
+   * - pi: INL, smallest step
+     - 0.0117 UI, 0.52 LSB
+     - 0.0289 UI, 0.42 LSB
+     - 0.0189 UI, 0.39 LSB
+     - 0.0125 UI, 0.63 LSB
+   * - pi: spacing error
+     - 0.031 UI
+     - 0.053 UI
+     - 0.041 UI
+     - 0.026 UI
+   * - pi: shortest pulse, misplaced edges, divider slips in the steps
+     - 100.8 ps, 7, 0
+     - 113.9 ps, 0, 0
+     - 110.2 ps, 6, 0
+     - 110.8 ps, 0, 0
+   * - pi_latch: misplaced edges, shortest pulse
+     - 0, 120.2 ps
+     - 0, 121.8 ps
+     - 0, 120.4 ps
+     - 0, 122.6 ps
+   * - model: first good word, jtol
+     - 7 UI, 0.45 UIpp
+     - 7 UI, 0.45 UIpp
+     - 7 UI, 0.40 UIpp
+     - pulse run aborted
+   * - model: lock dither, integral error
+     - 0.049 UI, 43.0 ppm
+     - 0.059 UI, 27.8 ppm
+     - 0.050 UI, 22.9 ppm
+     - pulse run aborted
+   * - model: burst placement margin, voltage margin
+     - 0.0045 UI, 128.7 mV
+     - 0.026 UI, 96.3 mV
+     - 0.037 UI, 95.6 mV
+     - pulse run aborted
+   * - lane: PRBS7 errors in 127 bits (wire loads 1 and 2)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - pulse run aborted; 0
+   * - lane: eye width and height
+     - 0.9657 UI, 336.3 mV
+     - 0.9663 UI, 272.3 mV
+     - 0.9661 UI, 272.2 mV
+     - 0.9657 UI, 336.1 mV (wire loads 2)
+   * - lane: PI code, phase spacing error (wire loads 1 and 2)
+     - 22, 0.023 UI; 7, 0.054 UI
+     - 113, 0.038 UI; 108, 0.018 UI
+     - 31, 0.042 UI; 21, 0.026 UI
+     - pulse run aborted; 104, 0.023 UI
+   * - lane: model eye error
+     - 0.083%
+     - 0.130%
+     - 0.154%
+     - 0.083% (wire loads 2)
+
+What failed
+-----------
+
+- The pi bench's step rows fail at the slow crossings as they do at ss (pulse 100.8 ps and 7 misplaced edges at
+  ss_0v665_0c, 6 misplaced edges at ss_0v665_100c_rc08). The cause is the downward crossing step of finding P2 in
+  the design review, and the rows stand in signoff/pending.
+- The pi bench's spacing error is 0.053 UI at ff_0v665_100c, over the 0.05 UI design target, as at ff (row
+  pi_spacing, pending).
+- The pulse run of the block runs (channel, pads and front end, Gear integration) aborted at ff_0v735_0c_rc12 with
+  the time step too small at node far_bp, 189 ps into the run. The model bench and the lane with the estimated wire
+  load share that run, so neither measured a row there. With every wire load doubled the same run finished, and
+  the lane was error-free. That is the simulator on the pulse deck, not a block that stops working, and it is
+  listed in signoff/pending (crossed_model_pulse).
+- Before these runs, the code-latch bench could not find its operating point at ss_0v665_0c. It now powers up from
+  zero (finding P4), and passes at every crossing.
+
+Nothing else missed a row, apart from ami_agreement, which no lane prints before the AMI model exists. The
+samplers, the code latch, the divider and the demultiplexer worked at every crossing, and the lane was error-free
+on the logic's codes in all seven of its runs that finished.

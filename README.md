@@ -27,53 +27,112 @@ The flow of the logic, IBIS, AMI and the datasheet are not built yet (see signof
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit acd22d7 on 2026-12-21 on 8 cores,
-whose report is build/signoff/rx/report.json. The lane figures are from the transistor schematic (no layout
-exists), over the 127 compared bits of a 176-UI run. The model figures are from the link model on the block runs
-of the same corner, with 0.018 UI rms random jitter and the measured sampler noise. Rates from the model are
-estimates. Limits are the specification's; rows marked as project rows are budgets of the architecture.
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 9ed4cdc on 2026-12-21 on 8 cores,
+whose report is build/signoff/rx/report.json. The transistor figures are from the schematic (no layout exists).
+The lane's are over the 127 compared bits of a 176-UI run, on the PI code and trims that the logic found on the
+model at that corner. The model figures are from the link model on the block runs of the same corner, with 0.018
+UI rms random jitter and the measured sampler noise, and rates from the model are estimates. Limits are the
+specification's, and rows that are not in the specification's locked limits are budgets of the architecture. The
+table is written by `python3 -m measure.results_table build/signoff/rx/spec` from that run. A figure in parentheses
+was printed at a corner where its row is not judged.
 
-| Figure | Source | tt_0v70_25c | ss_0v665_100c | ff_0v735_0c | Limit |
-|---|---|---|---|---|---|
-| PRBS7 errors, bits compared | lane | 0 of 127 | 0 of 127 | 0 of 127 | 0 errors, at least 127 bits |
-| Eye width at the sampler inputs | lane | 0.9661 UI | 0.9657 UI | 0.9661 UI | at least 0.7 UI at ss |
-| Eye height at the sampler inputs | lane | 307.65 mV | 336.36 mV | 272.26 mV | at least 200 mV at ss |
-| PRBS7 errors, every wire load doubled | lane | 0 of 127 | 0 of 127 | 0 of 127 | 0 errors |
-| Eye, every wire load doubled | lane | 0.9660 UI, 307.34 mV | 0.9656 UI, 336.17 mV | 0.9665 UI, 272.30 mV | at least 0.7 UI and 200 mV at ss |
-| Energy of the slice | lane | 0.171 pJ/bit | 0.128 pJ/bit | 0.200 pJ/bit | at most 1.0 pJ/bit at tt (stretch 0.6) |
-| Demux latency, measured in the run | lane | 953.9 ps | 981.6 ps | 933.6 ps | |
-| First good word after wake, 44 runs of 2,000 UI (92,928 bits) | model | 7 UI | 7 UI | 7 UI | at most 64 UI (stretch 16) |
-| Jitter tolerance at 100 MHz, 10^6 bits at 0 and +-5,000 ppm, estimate | model | 0.45 UIpp | 0.40 UIpp | 0.45 UIpp | at least 0.3 UIpp |
-| Lock dither, 246,096 bits | model | 0.063 UI | 0.089 UI | 0.072 UI | at most 0.06 UI (project row, pending) |
-| Lock dither with an ideal PI table | model | 0.035 UI | 0.040 UI | 0.044 UI | for comparison |
-| Offset estimate error, 6.4 x 10^6 bits (estimates absent in 6 of 8 cases) | model | 13.5% | 4.1% | 10.7% | at most 25% (project row) |
-| Integral word after 10^5 words | model | 37.6 ppm | 68.1 ppm | 33.3 ppm | at most 50 ppm (project row, pending) |
-| First good word with 0.17/0.33 UI spacings, 16,896 bits | model | 7 UI | 7 UI | 7 UI | at most 64 UI (project row) |
-| Offset estimate with 0.17/0.33 UI spacings | model | 4.1% | 4.1% | 4.1% | at most 15% (project row) |
-| Burst placement margin, bursts after the first, 34,272 bits | model | 0.0035 UI | 0.0210 UI | 0.0397 UI | at least 0 (project row) |
-| Voltage margin of the peak-distortion budget | model | 114.8 mV | 126.4 mV | 99.1 mV | at least 0 at ss (project row) |
-| Model eye over the lane's PRBS7 pattern | model | 0.967 UI, 307.3 mV | 0.967 UI, 335.9 mV | 0.968 UI, 272.1 mV | compared with the lane later |
-| Logic bench failures, cases | logic | 0 of 26 | | | 0 failures, at least 8 cases |
-| Unknown outputs after reset (Icarus) | logic | 0 | | | 0 |
-| PI code-latch load, misplaced edges | pi_latch | 0 | 0 | 0 | 0 (project row) |
-| PI code-latch load, shortest pulse | pi_latch | 121.5 ps | 121.0 ps | 121.1 ps | at least 110 ps (project row) |
+| Row | Source | tt_0v70_25c | ss_0v665_100c | ff_0v735_0c | Limit | Status |
+|---|---|---|---|---|---|---|
+| eye_width | lane, transistors | (0.9662) | 0.9657 | (0.9659) | >= 0.7 UI | met |
+| eye_height | lane, transistors | (307.6) | 336.2 | (272.2) | >= 200 mV | met |
+| prbs_tt | lane, transistors | 0 | (0) | (0) | <= 0 errors | met |
+| prbs_tt_bits | lane, transistors | 127 | (127) | (127) | >= 127 bits | met |
+| prbs | lane, transistors | 0 | 0 | 0 | <= 0 errors | met |
+| prbs_bits | lane, transistors | 127 | 127 | 127 | >= 127 bits | met |
+| energy | lane, transistors | 0.1234 | (0.1012) | (0.1597) | <= 1 pJ/bit | met |
+| energy_stretch | lane, transistors | 0.1234 | (0.1012) | (0.1597) | <= 0.6 pJ/bit | met (stretch) |
+| model_agreement | lane, transistors | 0.096 | 0.083 | 0.171 | <= 20 % | met |
+| ami_agreement | lane, transistors |  |  |  | <= 20 % | pending |
+| eye_width_wire2 at wire_scale = 2 | lane, transistors | (0.9662) | 0.9657 | (0.9663) | >= 0.7 UI | met |
+| eye_height_wire2 at wire_scale = 2 | lane, transistors | (307.5) | 336.3 | (272.4) | >= 200 mV | met |
+| prbs_wire2 at wire_scale = 2 | lane, transistors | 0 | 0 | 0 | <= 0 errors | met |
+| prbs_wire2_bits at wire_scale = 2 | lane, transistors | 127 | 127 | 127 | >= 127 bits | met |
+| sampler_offset | sampler, transistors | 3.375 | 2.375 | 2.875 | <= 15 mV | met |
+| sampler_draws | sampler, transistors | 8 | 8 | 8 | >= 8 samplers | met |
+| pi_inl | pi, transistors | (0.0153) | 0.0138 | (0.0349) | <= 0.1 UI | met |
+| pi_monotonic | pi, transistors | (0.524) | 0.372 | (0.472) | >= 0 LSB | met |
+| pi_codes | pi, transistors | (128) | 128 | (128) | >= 128 codes | met |
+| pi_inl_all | pi, transistors | 0.0153 | 0.0138 | 0.0349 | <= 0.1 UI | met (stretch) |
+| lock_time | model | 7 | 7 | 7 | <= 64 UI | met |
+| lock_time_stretch | model | 7 | 7 | 7 | <= 16 UI | met (stretch) |
+| jtol | model | 0.45 | 0.4 | 0.4 | >= 0.3 UIpp | met |
+| logic_bench | logic, RTL in Icarus | 0 |  |  | <= 0 failures | met |
+| logic_cases | logic, RTL in Icarus | 26 |  |  | >= 8 cases | met |
+| logic_reset | logic, RTL in Icarus | 0 |  |  | <= 0 outputs | met |
+| route_violations | flow |  |  |  | <= 0 violations | pending |
+| flow_derate | flow |  |  |  | >= 5 % | pending |
+| setup_slack_slow | flow |  |  |  | >= 0 ns | pending |
+| hold_slack_slow | flow |  |  |  | >= 0 ns | pending |
+| setup_slack_fast | flow |  |  |  | >= 0 ns | pending |
+| hold_slack_fast | flow |  |  |  | >= 0 ns | pending |
+| logic_energy | flow |  |  |  |  pJ/bit | not run (stretch) |
+| lock_dither | model | 0.04243 | 0.05439 | 0.06408 | <= 0.06 UI | pending |
+| estimate_error | model | 4.065 | 4.065 | 4.065 | <= 25 % | met |
+| integral_error | model | 35.4 | 15.26 | 27.77 | <= 50 ppm | met |
+| lock_time_uneven | model | 7 | 7 | 7 | <= 64 UI | met |
+| estimate_error_uneven | model | 4.065 | 4.065 | 4.065 | <= 15 % | met |
+| burst_placement | model | 0.005882 | 0.022 | 0.04228 | >= 0 UI | met |
+| voltage_margin | model | (114.6) | 126.2 | (98.9) | >= 0 mV | met |
+| pi_latch_misplaced | pi_latch, transistors | 0 | 0 | 0 | <= 0 edges | met |
+| pi_latch_pulse | pi_latch, transistors | 121.5 | 120.7 | 122.6 | >= 110 ps | met |
+| sampler_cal | sampler, transistors | 0 | 0 | 0 | <= 0 samplers | met |
+| sampler_trim_low | sampler, transistors | -111.4 | -92.31 | -129.4 | <= -80 mV | met |
+| sampler_trim_high | sampler, transistors | 109.6 | 91.56 | 130.6 | >= 80 mV | met |
+| sampler_noise | sampler, transistors | 1.044 | 1.025 | 1.067 | >= 0.5 and <= 2  | met |
+| pi_spacing | pi, transistors | 0.0323 | 0.0385 | 0.0621 | <= 0.05 UI | pending |
+| pi_step_pulse | pi, transistors | 113.4 | 100.9 | 116.6 | >= 110 ps | pending |
+| pi_step_misplaced | pi, transistors | 0 | 15 | 0 | <= 0 edges | pending |
+| pi_step_slips | pi, transistors | 0 | 0 | 0 | <= 0 slips | met |
 
-The block runs of the model bench, in the same run: sampler offset -0.25 / -0.88 / -0.38 mV, aperture 23.8 / 26.9 /
-22.5 ps, trim step 1.69 / 1.28 / 1.97 mV a code, noise estimate 1.26 / 1.57 / 1.12 mV rms, and INL of one PI
-quadrant 0.017 / 0.033 / 0.041 UI, at tt / ss / ff. Power at tt: samplers 0.157 mW, interpolators 1.065 mW, clock
-receivers and phase buffers 0.086 mW, demultiplexer and divider 0.061 mW, front end 4 nW. The slice has 1,186 FinFET
-instances (4,334 fins).
+The lane on the logic's codes, in the same run:
 
-The lock dither and the integral error miss their budgets and stand in signoff/pending. The attempts are in
-doc/design_failures.rst. Most of the dither at +-5,000 ppm is the measured PI table's INL, as the ideal-table row
-shows. The training trace at +5,000 ppm, the margin scan at typical, the eye at typical and the channel:
+| Figure | tt_0v70_25c | ss_0v665_100c | ff_0v735_0c |
+|---|---|---|---|
+| PI code c (PI k at c + 16k) | 104 | 17 | 123 |
+| Trims of samplers 0 to 7 | 63 63 64 64 64 64 64 64 | 64 64 65 64 65 64 64 64 | 64 64 64 63 64 64 64 64 |
+| ph1 to ph7 against ph0 (UI) | 0.248 0.495 0.774 0.991 1.246 1.491 1.770 | 0.247 0.491 0.777 0.983 1.238 1.483 1.767 | 0.247 0.499 0.766 0.996 1.244 1.498 1.763 |
+| Worst phase spacing error | 0.033 UI | 0.044 UI | 0.020 UI |
+| Model eye width, error against the lane | 0.9672 UI, 0.096% | 0.9665 UI, 0.083% | 0.9676 UI, 0.171% |
+| Demux latency | 947.2 ps | 975.8 ps | 930.4 ps |
+| Energy of the slice | 0.123 pJ/bit | 0.101 pJ/bit | 0.160 pJ/bit |
+| With wire loads doubled: code, spacing error, model error | 96, 0.030 UI, 0.097% | 3, 0.042 UI, 0.083% | 117, 0.050 UI, 0.133% |
+
+The bench figures behind the rows, in the same run, at tt / ss / ff:
+
+- pi: INL 0.0153 / 0.0138 / 0.0349 UI, smallest step 0.52 / 0.37 / 0.47 LSB, spacing error 0.032 / 0.039 /
+  0.062 UI, complement error 0.018 / 0.031 / 0.015 UI. Through the crossing steps the shortest pulse is 113.4 /
+  100.9 / 116.6 ps with 0 / 15 / 0 misplaced edges and no divider slip.
+- sampler (eight draws): residual 3.38 / 2.38 / 2.88 mV from raw offsets up to 21.9 / 20.8 / 21.6 mV, trim step
+  1.81 / 1.52 / 2.14 mV, trip points at codes 0 and 127 of -111 / -92 / -129 mV and +110 / +92 / +131 mV, no
+  calibration fail, noise 1.46 / 1.77 / 1.35 mV rms, 1.04 / 1.03 / 1.07 times its closed form. The 64-draw run is
+  in doc/sampler_draws.rst.
+- model block runs: sampler offset -0.25 / -0.88 / -0.38 mV, trim step 1.69 / 1.28 / 1.97 mV, INL of one PI
+  quadrant 0.014 / 0.008 / 0.034 UI. Lock dither with an ideal PI table 0.046 / 0.040 / 0.036 UI.
+- Power at tt: samplers 0.144 mW, interpolators 0.702 mW (1.065 mW before the PI was linearised), clock receivers
+  and phase buffers 0.086 mW, demultiplexer and divider 0.055 mW. The slice has 1,214 FinFET instances (4,554 fins).
+
+The integral word after 10^5 words meets its row at every corner in this run, but the row reads one word of a
+quantity that wanders. In the CI run of acd22d7 the word's mean over the run was within 1 ppm of the offset (25 ppm
+at +-5,000 ppm) while it moved by up to 45 to 104 ppm about it at every corner, with K2 at one unit (7.6 ppm) a
+vote. A finer integral step would make the row robust.
+
+Lock dither misses at ff (0.064 UI) and the PI spacing error misses its 0.05 UI design target at ff (0.062 UI). The
+downward four-code steps across a quadrant crossing make a short pulse and misplaced edges at ss (design review,
+P2). These rows stand in signoff/pending with their analysis, and the attempts are in doc/design_failures.rst and
+doc/pi_linearity.rst. The crossed corners are in doc/crossed_corners.rst.
 
 ![training at +5,000 ppm](doc/plots/training_tt.png)
 ![margin at typical](doc/plots/margin_tt.png)
 ![eye at typical](doc/plots/eye_tt.png)
 ![channel](doc/plots/channel.png)
 
-The eye, training trace and margin scan were drawn by `make plots` from the same CI run.
+The eye, training trace and margin scan were drawn by `make plots` from the same CI run (its tt lane and model
+block runs).
 
 ## Set-up on a fresh machine
 
@@ -188,7 +247,11 @@ burst, the loop latency and the code trace against the model's twin. It also run
 
 ## CI
 
-`.ci/run` took 1,318 s of wall time and 100 CPU minutes (6,012 s of user and system time) on 8 cores in the run
-above. The six lane runs take 499 to 571 CPU seconds each, 2.8 to 3.2 CPU seconds a simulated bit (3.13 at tt).
-The model bench takes 183 to 200 CPU seconds of ngspice and about 90 of the model a corner, the logic bench 85 CPU
-seconds, the PI code-latch bench about two CPU minutes a corner, and the three faults 511 s of wall time.
+`.ci/run` took 2,659 s of wall time and 149 CPU minutes (8,944 s of user and system time) on 8 cores in the run
+above, against the 200 CPU minutes allowed. The six lane runs take 647 to 748 CPU seconds each, of which 168 to 188
+are the block runs and 8 to 19 the logic on the model. The model bench takes 320 to 341 CPU seconds of ngspice and about 85 of the model a corner, the
+sampler bench 178 to 193, the logic bench about 70. The pi bench printed 911 to 1,024 s of ngspice analysis time a
+corner with 16 simulators on the 8 cores, against 391 to 448 s on a quieter machine and the 480 s aimed. The three
+faults took 583 s of wall time and were all caught: estimator_reversal_slip by logic_bench (4 failures),
+pi_enable_unguarded by pi_latch_misplaced (9 to 12 edges) and pi_msb_cell_halved by burst_placement (-0.113 to
+-0.043 UI).
