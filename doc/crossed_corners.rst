@@ -38,9 +38,10 @@ run adds the same lane with every wire load doubled.
 `make crossed` runs benches/crossed.tcl, which writes one configuration a corner (signoff/rx.toml plus that
 corner) under build/crossed, runs `signoff sim` on the benches pi, sampler, model, pi_latch and lane at each, four
 runs at a time, and holds every row of the configuration to the figures each bench printed, whatever corners the row
-names. Rows taken at another wire load are left out of that summary. The runs below were made on 2026-12-21 on
-commit 9ed4cdc in three parts (sampler alone, the lane alone, and pi, model and pi_latch together), with
-`tclsh benches/crossed.tcl -benches ... -out ...`, while other jobs shared the machine.
+names. Rows taken at another wire load are left out of that summary. The runs below were made on 2026-12-21 in three
+parts with `tclsh benches/crossed.tcl -benches ... -out ...`, while other jobs shared the machine. The lane and
+the pi, model and pi_latch part ran on commit 9ed4cdc. The sampler part ran earlier on the working tree that became
+that commit, with the same sampler cell and bench.
 
 Results
 -------
