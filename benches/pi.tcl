@@ -86,7 +86,7 @@ set root [pwd]
 set step_ps 3                    ;# maximum step; against 1 ps the phases move by 0.08 ps
 set jobs 2
 set mode bench                   ;# bench, table (a table run alone) or turns (make pi-turns)
-set codes {}                     ;# table mode: codes after the lead-in with commas, a full turn if empty
+set codes {}                     ;# table mode: codes after the run-in with commas, a full turn if empty
 set dwell {}                     ;# table mode: words of 250 ps a code, two by default
 set turn_steps {1 4}             ;# turns mode: codes a word
 set turns 2

@@ -13,7 +13,7 @@ How it was measured
 The attempts below come from design runs on 2026-12-21 of a characterisation deck that is not kept in
 the project. It had four interpolators at codes c, c + 16, c + 32 and c + 48
 on the four clock receivers, as in the slice, each output and complement through phase_buf into
-a sampler clock pin. The codes step once a word (500 ps) through the latches, after a 2.5 ns lead-in
+a sampler clock pin. The codes step once a word (500 ps) through the latches, after a 2.5 ns run-in
 at code 0, by one code in the final runs and by two while iterating. The phase of each code is read at the 50% rising crossing of out and outb on
 the last blend that started after the load and before the next clk_word rise, against the 50%
 point of the ck0 source. Out of PI k gives code c + 16k and outb gives code c + 16k + 64, so
@@ -27,7 +27,7 @@ The figures below are:
 - Spacing: worst |phase(c + 16) - phase(c) - 0.25 UI| over c, between PIs k and k + 1.
 - Complement: worst |phase(c + 64) - phase(c) - 1 UI|.
 
-While iterating we also used a one-interpolator version of the deck with a 3.5 ns lead-in,
+While iterating we also used a one-interpolator version of the deck with a 3.5 ns run-in,
 which costs a third as much and shows the shape of one quadrant on both edges.
 
 Why it bowed
@@ -114,13 +114,13 @@ one-interpolator deck.
      - 0.009 / 0.017
      - 0.019 / 0.038
      - 0.017 / 0.033
-   * - Same, four interpolators, 2.5 ns lead-in
+   * - Same, four interpolators, 2.5 ns run-in
      - 0.009 / 0.014
      - 0.044 / 0.068
      - 0.019 / 0.032
 
 The last row showed that the bias of the sharpener input still settled too slowly at ss: the
-first codes after the lead-in were 5 ps off their settled phase. That row also carried the
+first codes after the run-in were 5 ps off their settled phase. That row also carried the
 faster load close, which missed odd_sel at ss.
 
 A stiffer replica (3 fins) and 6 kohm bias settled ss (0.015 / 0.024) but widened the high-pass
@@ -166,7 +166,7 @@ Results
 -------
 
 Full turn (all 128 codes on out and outb), four interpolators with sampler loads, one code a
-word, 2.5 ns lead-in, in the characterisation deck. The pi bench's own figures, from the CI run, are in
+word, 2.5 ns run-in, in the characterisation deck. The pi bench's own figures, from the CI run, are in
 the README.
 
 .. list-table::

@@ -56,7 +56,7 @@ SAMPLER_ROUNDS = tuple(("offset", n) for n in range(len(OFFSET_ROUNDS))) + \
 LATCH_START = 0.9            # share of vdd at which a latch node is taken to start regenerating
 
 # PI RUN
-PI_LEAD_IN = 2.5e-9          # code 0 until the self-biased output stage has settled
+PI_RUN_IN = 2.5e-9          # code 0 until the self-biased output stage has settled
 WORD_PERIOD = 500e-12
 WORD_RISE = 90e-12
 WORD_HIGH = 140e-12
@@ -642,7 +642,7 @@ def noise_figures(spectrum_path, log_text, integration, kelvin):
 
 def pi_load_cycle(code_index):
     """Index of the clock cycle (from the ck0 source's first rise) whose window loads a code."""
-    first_word = int(round(PI_LEAD_IN / WORD_PERIOD))
+    first_word = int(round(PI_RUN_IN / WORD_PERIOD))
     return 2 * (first_word + code_index - 1) if code_index else None
 
 
@@ -652,7 +652,7 @@ def word_rise(word):
 
 def bus_change(code_index):
     """The bus moves BUS_DELAY after the clk_word fall that precedes the load of code_index."""
-    first_word = int(round(PI_LEAD_IN / WORD_PERIOD))
+    first_word = int(round(PI_RUN_IN / WORD_PERIOD))
     fall = word_rise(first_word + code_index - 2) + WORD_HIGH
     return fall + BUS_DELAY
 

@@ -37,10 +37,10 @@ PROBE_SETTLE = 0.35e-9
 # the code behind its settled phase. The hold was checked against a long hold at ss (see the pi bench).
 DWELL = 2
 TABLE_WORD_HIGH = 170e-12
-TABLE_WORD_LEAD = 30e-12
+TABLE_WORD_EARLY = 30e-12
 TABLE_WORD_EDGE = 15e-12
 TABLE_BUS_DELAY = 40e-12
-LEAD_WORDS = 12                          # 3 ns of code 0 while the output stage's bias settles
+RUN_IN_WORDS = 12                          # 3 ns of code 0 while the output stage's bias settles
 SETTLE = 1.5e-9                          # latches and supply are valid from here on
 
 # STEP RUNS
@@ -53,7 +53,7 @@ STEP_ORDER = ("nominal", "nominal", "early", "early", "late", "late")
 # The output stage's bias settles from power-up for about 2.5 ns at ss: a code held 6 ns there sat
 # 11 ps early 1.2 ns after power-up and within 1.1 ps of the table from 2.5 ns on. The start code is
 # therefore held for 3 ns before the steps begin.
-STEP_LEAD = 3.0e-9
+STEP_RUN_IN = 3.0e-9
 WORD = 4 * PERIOD
 # Delay from the clk_word fall at the PI pin to the digital event, and from the bridge's
 # start to the bus crossing vdd/2 at the pin (half the ramp and the 1 kohm into the pin).
@@ -172,8 +172,8 @@ def word_rise_phase(openings):
     return float(np.mod(openings[widest] + gaps[widest] / 2, PERIOD))
 
 
-def table_schedule(codes=None, dwell=DWELL, lead=LEAD_WORDS):
-    """Code of each word: code 0 through the lead-in, then each code for dwell words.
+def table_schedule(codes=None, dwell=DWELL, run_in=RUN_IN_WORDS):
+    """Code of each word: code 0 through the run-in, then each code for dwell words.
 
     The step into a new quadrant disturbs the output most, so the first code of each quadrant
     is held twice as long. With one word a code the last code of a quadrant is held for two as
@@ -181,7 +181,7 @@ def table_schedule(codes=None, dwell=DWELL, lead=LEAD_WORDS):
     replaced early in the next would make no rising blend of its own.
     """
     codes = list(range(1, CODES)) + [0] if codes is None else list(codes)
-    words = [0] * lead
+    words = [0] * run_in
     for code in codes:
         held = code % 32 == 0 or (dwell == 1 and code % 32 == 31)
         words += [code] * (2 * dwell if held else dwell)
@@ -198,7 +198,7 @@ def expected_runs(words):
 
 def table_sources(vdd, rise_phase, words):
     """Clocks, word clock and code bus of the table run, and its stop time."""
-    word_rise = rise_phase - TABLE_WORD_LEAD + clock_reference() + PERIOD
+    word_rise = rise_phase - TABLE_WORD_EARLY + clock_reference() + PERIOD
     start = word_rise - TABLE_WORD_EDGE / 2
     tstop = word_rise + (len(words) + 1) * PERIOD
     lines = [lane_sources.clocks("behavioural", tstop), "", "* WORD CLOCK AT 4 GHZ"]
@@ -363,7 +363,7 @@ def state_file(start, sequence, bits):
     return "\n".join(lines) + "\n"
 
 
-def step_sources(folder, name, start, sequence, vdd, lead=STEP_LEAD):
+def step_sources(folder, name, start, sequence, vdd, run_in=STEP_RUN_IN):
     """Clocks and the logic stand-in of a step run; returns the text and the stop time.
 
     Three state machines hold the code sequence, each launching on the clk_word fall with its
@@ -371,7 +371,7 @@ def step_sources(folder, name, start, sequence, vdd, lead=STEP_LEAD):
     while every machine still holds the old code, so the bus never glitches between words.
     """
     folder = Path(folder)
-    tstop = lead + WORD * (len(sequence) + 1) + 0.2e-9
+    tstop = run_in + WORD * (len(sequence) + 1) + 0.2e-9
     for kind in LAUNCHES:
         (folder / f"{name}_{kind}.states").write_text(
             state_file(start, sequence, lambda state, code: code_bits(code)))
@@ -383,7 +383,7 @@ def step_sources(folder, name, start, sequence, vdd, lead=STEP_LEAD):
     half = vdd / 2
     lines = [lane_sources.clocks("behavioural", tstop), "",
              "* LOGIC STAND-IN: CODE BUS LAUNCHED ON THE FALL OF CLK_WORD",
-             f"Vhold hold 0 PWL(0 {vdd:.6g} {lead:.6g} {vdd:.6g} {lead + 20e-12:.6g} 0)",
+             f"Vhold hold 0 PWL(0 {vdd:.6g} {run_in:.6g} {vdd:.6g} {run_in + 20e-12:.6g} 0)",
              "Aword [clk_word] [word_digital] bridge_in",
              "Ahold [hold] [hold_digital] bridge_in",
              "Aword_fall word_digital word_fall inverter",
@@ -411,7 +411,7 @@ def step_sources(folder, name, start, sequence, vdd, lead=STEP_LEAD):
         lines.append(f"Aor_{bus} [{' '.join(f'{kind}_{bus}_picked' for kind in kinds)}] {bus}_digital gate_or")
     lines.append(f"Abus [{' '.join(f'{bus}_digital' for bus in BUS_NAMES)}] "
                  f"[{' '.join(f'{bus}_source' for bus in BUS_NAMES)}] bus_out")
-    plan = {"start": start, "sequence": [[code, launch] for code, launch in sequence], "lead_s": lead}
+    plan = {"start": start, "sequence": [[code, launch] for code, launch in sequence], "run_in_s": run_in}
     (folder / f"{name}_plan.json").write_text(json.dumps(plan))
     return "\n".join(lines) + "\n", float(tstop)
 
@@ -550,7 +550,7 @@ def static_phases(record, name):
 def step_run(raw, record, plan, vdd):
     """Figures of one step run against the table."""
     t = raw["time"]
-    lead = plan["lead_s"]
+    run_in = plan["run_in_s"]
     bus = {name: raw[f"bus_{name}"] for name in BUS_NAMES}
     latches = {name: raw[f"latch_{name}"] for name in LATCH_NODES}
     reference = clock_reference()
@@ -559,13 +559,13 @@ def step_run(raw, record, plan, vdd):
     made = [new for _, _, new, _ in steps]
     if made != [code for code, _ in sent]:
         raise MeasurementError(f"the bus took codes {made} where {[code for code, _ in sent]} were planned")
-    if steps[0][0] < lead:
-        raise MeasurementError("the first step came before the lead-in ended")
+    if steps[0][0] < run_in:
+        raise MeasurementError("the first step came before the run-in ended")
     figures = {"steps": len(steps)}
     rows = {}
     for name, wave in (("out", raw["ph"]), ("outb", raw["phb"])):
         edges = crossings(t, wave, vdd / 2, True)
-        edges = edges[edges > lead]
+        edges = edges[edges > run_in]
         static = static_phases(record, name)
         codes = edge_codes(t, edges, raw["mix"], raw["win"], latches, vdd)
         count, worst = misplaced(edges, codes, reference, plan["start"], static)
@@ -574,10 +574,10 @@ def step_run(raw, record, plan, vdd):
         rows[name] = first_edges(edges, codes, reference, steps, static)
     figures["misplaced_edges"] = figures["misplaced_out"] + figures["misplaced_outb"]
     waves = [raw[name] for name in ("out", "outb", "ph", "phb", "word")]
-    figures["shortest_pulse_s"] = shortest_pulse(t, waves, vdd, lead)
+    figures["shortest_pulse_s"] = shortest_pulse(t, waves, vdd, run_in)
     phase_rises = crossings(t, raw["ph"], vdd / 2, True)
     word_rises = crossings(t, raw["word"], vdd / 2, True)
-    figures["divider_slips"] = divider_slips(phase_rises[phase_rises > lead], word_rises[word_rises > lead])
+    figures["divider_slips"] = divider_slips(phase_rises[phase_rises > run_in], word_rises[word_rises > run_in])
     launches = {}
     for (time, old, new, launch), (_, kind) in zip(steps, sent):
         launches.setdefault(kind, []).append(launch)
@@ -728,7 +728,7 @@ def main(argv=None):
     command.add_argument("output")
     command.add_argument("schedule")
     command.add_argument("--vdd", type=float, required=True)
-    command.add_argument("--codes", help="codes after the lead-in, with commas; a full turn by default")
+    command.add_argument("--codes", help="codes after the run-in, with commas; a full turn by default")
     command.add_argument("--dwell", type=int, default=DWELL, help="words a code")
     command.set_defaults(run=_table_sources)
 

@@ -379,7 +379,7 @@ def test_noise_figures_fail_off_bias_or_without_figures(tmp_path):
 
 def test_pi_bus_changes_only_while_clk_word_is_low():
     text, tstop = blocks.pi_sources(VDD)
-    first_word = round(blocks.PI_LEAD_IN / blocks.WORD_PERIOD)
+    first_word = round(blocks.PI_RUN_IN / blocks.WORD_PERIOD)
     buses = {name: pwl(text, f"V{name}") for name in blocks.BUS_NAMES}
     highs = [(blocks.word_rise(word) - blocks.WORD_EDGE, blocks.word_rise(word) + blocks.WORD_HIGH + blocks.WORD_EDGE)
              for word in range(int(tstop / blocks.WORD_PERIOD) + 1)]

@@ -331,7 +331,7 @@ def test_word_rise_sits_in_the_widest_gap():
 
 def test_table_schedule_runs_a_turn_and_back_to_code_0():
     words = pi_bench.table_schedule()
-    assert words[:pi_bench.LEAD_WORDS] == [0] * pi_bench.LEAD_WORDS
+    assert words[:pi_bench.RUN_IN_WORDS] == [0] * pi_bench.RUN_IN_WORDS
     assert pi_bench.expected_runs(words) == list(range(CODES)) + [0]
     assert words.count(31) == pi_bench.DWELL and words.count(33) == pi_bench.DWELL
     assert words.count(32) == 2 * pi_bench.DWELL
