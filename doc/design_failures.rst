@@ -64,7 +64,7 @@ Clock path
   two-stage sharpener with a replica bias and a weak duty feedback. The attempts are in doc/pi_linearity.rst.
 - **Code latches that never loaded with wire loads doubled.** The guard latch took clk_word into its pass gate
   against a static keeper, so every PI whose guard held a 0 drew current from clk_word during each window. clk_word
-  sagged to 0.42 V at tt and PIs 2 and 3 kept their power-up codes. Fix: the guard takes clk_word inverted from a
+  sagged to 0.42 to 0.44 V at tt and PIs 2 and 3 kept their power-up codes. Fix: the guard takes clk_word inverted from a
   local inverter, so clk_word drives gates alone, and its keeper is clocked off while the pass gate is on.
 - **No code loaded in the pi bench's table at ss after that fix.** The 4 GHz bench word clock rose where a window
   shut and left the guard, now one inverter slower, too little of the shut interval. Fix: the table's word clock

@@ -313,7 +313,7 @@ below.
      - With every wire load doubled at tt, the load enable of PIs 2 and 3 never opened after power-up (PI 0 at
        code 28 or 31), and PI 2 kept a code 7 codes off, 0.1 UI late. The guard latch took clk_word into its pass
        gate against a static keeper, so each stuck PI drew current from clk_word during every window, and
-       clk_word sagged to 0.42 V.
+       clk_word sagged to 0.42 to 0.44 V in design runs.
      - high
      - The guard stores clk_word inverted from a local inverter, so clk_word drives gates alone, and its keeper is
        clocked off while the pass gate is on.
