@@ -1,0 +1,296 @@
+prelock receiver slice
+======================
+
+prelock is an 8 Gb/s NRZ receiver slice for a chip-to-chip link in the style of MIPI LLI, on the ASAP7 0.7 V
+predictive FinFET models. It recovers data within tens of UI of wake across the offset of two unrelated reference
+clocks, with no elastic FIFO. Every bit is sampled four times by eight StrongARM samplers at half rate, from eight
+phases made by four CMOS phase interpolators. The logic finds the edges in the 32 samples of each 1 GHz word,
+estimates the frequency offset from the slips of the edge position, presets the gains and integral word of a
+second-order bang-bang loop from that estimate, and picks the sample nearest the eye centre. It hands on 7, 8 or 9
+bits a word with a valid count.
+
+The design is pre-layout. The analog and clock blocks are hand-written SPICE and are judged on their schematics
+with estimated wire loads. The logic is SystemVerilog and has been routed through the kit's OpenROAD flow. Every
+figure below names its run and says whether it comes from the schematic, the link model, the RTL or the routed
+logic. The channel is the project's own model, and no compliance with a standard is claimed.
+
+Block diagram
+-------------
+
+::
+
+   bench TX --pad--[ channel ]--pad--> rx_frontend --inp/inn--> sampler x8 --d[7:0]--> tspc_demux --d16[15:0]--> rx_logic
+                                                                 ^ ph[7:0]                ^ clk_2g      clk_word
+   ck0/90/180/270 (4 GHz) --> clk_rx x4 --> pi x4 --> phase_buf x8 ---------+-----> clk_div ------+------------> rx_logic
+                                                 ^ sel, wt (4 x 7 bits), clk_word                                   |
+   rx_logic: deser_1to2 -> ospd, bbpd -> freq_estimator -> loop_filter -> pi_encoder -----------------------------+
+             bit_selector -> data[8:0], count    prbs_checker    offset_cal -> trim codes    regs    wake_seq
+
+- rx_frontend holds the pads, the clamps and the 100 ohm differential termination, whose centre tap is held by
+  1 pF. Two 25 ohm resistors keep the pad charge off the sampler gates.
+- Each sampler is a StrongARM latch with a 7-bit capacitive offset-trim DAC, clocked at 4 GHz.
+- Each interpolator mixes two of the four quadrature clocks in 32 steps a quadrant, 128 codes a turn of 1/64 UI
+  each. PI k runs at code c + 16k, so its phases are 0.25 UI apart. A code is latched in the high half of
+  clk_word, and the logic launches it on the falling edge.
+- tspc_demux retimes the eight decisions into 16 bits at 2 GHz, and clk_div makes clk_2g and clk_word from ph0.
+- rx_logic deserialises to 32 samples a word, calibrates the samplers, runs the loop and the bit selector, checks
+  PRBS7 and holds the registers and the wake sequencer (doc/logic.rst).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Data rate
+     - 8 Gb/s NRZ (125 ps UI)
+   * - Supply
+     - 0.7 V +-5% (0.665 to 0.735 V), one supply for every block
+   * - Temperature
+     - 0 to 100 C
+   * - Corners judged
+     - tt 0.70 V 25 C, ss 0.665 V 100 C, ff 0.735 V 0 C, passives at 1.0, 1.2 and 0.8 of nominal with wire loads
+       of 0.15 fF a net, and again with wire loads doubled
+   * - Input
+     - 0.4 Vppd from a 50 ohm a side source with 20 ps 20-80% edges, through the channel
+   * - Channel
+     - coupled differential RLGC trace with skin and dielectric loss, 2 dB at 4 GHz, two neighbours switching
+   * - Termination
+     - 100 ohm differential, centre tap on 1 pF, 150 fF of pad and clamp a side
+   * - Reference clocks
+     - 4 GHz quadrature (ck0, ck90, ck180, ck270), rail to rail, 20 ps 20-80%, through 100 ohm
+   * - Frequency offset
+     - up to +-5,000 ppm between the far end and the reference clocks
+   * - Word clock
+     - clk_word at 1 GHz from the slice's divider
+
+Pins and ports
+--------------
+
+The slice (cells/rx_slice.sp) has these ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - padp, padn
+     - in
+     - the differential input at the bumps
+   * - ck0, ck90, ck180, ck270
+     - in
+     - 4 GHz quadrature reference clocks
+   * - piK_sel1, piK_sel0, piK_wt4 to piK_wt0 (K = 0 to 3)
+     - in
+     - code of PI K, quadrant select and weight, from pi_sel_wt of rx_logic
+   * - sJ_trim6 to sJ_trim0 (J = 0 to 7)
+     - in
+     - trim code of sampler J, from trim of rx_logic
+   * - d16_15 to d16_0
+     - out
+     - samples at 2 GHz; d16[n] comes from sampler (n + 4) mod 8
+   * - clk_2g, clk_word
+     - out
+     - 2 GHz and 1 GHz clocks from the divider on ph0
+   * - vdd_fe, vdd_samp, vdd_pi, vdd_clk, vdd_dig, vss
+     - supply
+     - front end, samplers, interpolators, clock receivers and phase buffers, demultiplexer and divider
+
+The logic (rtl/rx_logic.sv) has these ports, all on clk_word except where noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Meaning
+   * - clk_word
+     - 1
+     - in
+     - 1 GHz word clock from the slice
+   * - rst_n
+     - 1
+     - in
+     - reset, asynchronous assertion
+   * - wake
+     - 1
+     - in
+     - asynchronous, from the link layer; synchronised inside
+   * - d16
+     - 16
+     - in
+     - samples from tspc_demux
+   * - reg_addr, reg_wdata, reg_write
+     - 6, 16, 1
+     - in
+     - register port, written on the rising edge of clk_word
+   * - reg_rdata
+     - 16
+     - out
+     - register read data, combinational
+   * - data, count
+     - 9, 4
+     - out
+     - recovered bits (data[0] earliest) and how many of them are valid (7, 8 or 9)
+   * - pi_sel_wt
+     - 28
+     - out
+     - codes of the four PIs, PI k in [7k+6:7k], launched on the falling edge of clk_word
+   * - trim
+     - 56
+     - out
+     - trim codes, sampler j in [7j+6:7j]
+   * - state
+     - 3
+     - out
+     - wake sequencer state
+   * - cal_fail, acq_timeout
+     - 1, 1
+     - out
+     - calibration failed, acquisition timed out
+
+Register map
+------------
+
+Writes take effect on the rising edge of clk_word. Unlisted addresses read 0. The bit-level meaning of every field
+is in doc/logic.rst (Register map).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Fields
+     - Access
+     - Reset
+   * - 0x00
+     - cal_enable (0), gain_override (1), pi_override (2), trim_override (3)
+     - RW
+     - 1, 0, 0, 0
+   * - 0x01
+     - recalibrate (0), prbs_clear (1), pulses
+     - W
+     - 0
+   * - 0x02
+     - K1 (2:0), K2 (6:4), override gains
+     - RW
+     - 2, 1
+   * - 0x03
+     - pi_code (6:0), override code
+     - RW
+     - 0
+   * - 0x04
+     - cal_timeout (15:0), words allowed in calibration
+     - RW
+     - 1024
+   * - 0x05
+     - acq_timeout (15:0), words allowed in acquisition
+     - RW
+     - 512
+   * - 0x06
+     - quiet_words (7:0), words without a slip after which the offset counts as small
+     - RW
+     - 24
+   * - 0x08 to 0x0b
+     - override trims, sampler 2m in 6:0 and 2m + 1 in 14:8 at 0x08 + m
+     - RW
+     - 64, 64
+   * - 0x10
+     - status: state (2:0), cal_done (3), cal_fail (4), cal_timeout (5), acq_timeout (6), locked_once (7)
+     - R
+     - 0
+   * - 0x11
+     - calibration fail mask (7:0)
+     - R
+     - 0
+   * - 0x12
+     - offset estimate (preset, signed)
+     - R
+     - 0
+   * - 0x13
+     - integral word (signed)
+     - R
+     - 0
+   * - 0x14
+     - phase accumulator, with the PI code in 14:8
+     - R
+     - 0
+   * - 0x15
+     - gains in use, K1 (2:0) and K2 (6:4)
+     - R
+     - 2, 1
+   * - 0x16
+     - PRBS errors, saturating
+     - R
+     - 0
+   * - 0x18 to 0x1b
+     - calibration codes, packed as at 0x08
+     - R
+     - 64, 64
+
+Operation
+---------
+
+After reset the logic calibrates the eight samplers on the idle line (offset_cal, a search of each trim DAC with
+0 V at the inputs) and waits in IDLE. On wake it acquires. The PIs are held while freq_estimator watches the voted
+edge position for two slips in the same direction, and the bit selector recovers data meanwhile. The slip count
+sets the preset of the integral word and the loop gains, and the loop then tracks at up to four codes a word. With
+no slip for 24 words (register 0x06) the offset counts as small and is left to the integral path. When wake falls
+the loop coasts at its integral word, and the next burst tracks from its first word.
+
+Results
+-------
+
+Every figure in the tables below comes from one CI run, named in the generated file's first line. Transistor
+figures are from the schematic netlists with estimated wire loads, the lane's over 127 compared bits of PRBS7 at
+each corner. Model figures are from the link model on block runs of the same corner, with 0.018 UI rms random jitter
+and the measured sampler noise. An error rate from the model is an estimate. A figure in parentheses was printed
+at a corner where its row is not judged. The Bits column counts the bits simulated behind the figure at each
+judged corner.
+
+.. include:: datasheet_results.rst
+
+RESULTS_NOTES
+
+Plots
+-----
+
+.. figure:: plots/channel.png
+
+   Channel loss and pulse response.
+
+.. figure:: plots/eye_tt.png
+
+   Eye at the sampler inputs, tt 0.70 V 25 C.
+
+.. figure:: plots/eye_ss.png
+
+   Eye at the sampler inputs, ss 0.665 V 100 C.
+
+.. figure:: plots/eye_ff.png
+
+   Eye at the sampler inputs, ff 0.735 V 0 C.
+
+.. figure:: plots/margin_tt.png
+
+   Timing margin scan from the link model at typical.
+
+.. figure:: plots/training_tt.png
+
+   Training from wake at +5,000 ppm on the link model at typical.
+
+.. figure:: plots/routed_logic.png
+
+   The routed logic.
+
+IBIS_SECTION
+
+AMI_SECTION
+
+Pending
+-------
+
+PENDING_SECTION
