@@ -8,7 +8,7 @@ RTL_LEAVES := $(filter-out rx_logic,$(basename $(notdir $(RTL))))
 RTL_BENCHES := tb_bit_selector tb_logic tb_reset
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv unit rtl-test lane model signoff test plots clean
+.PHONY: all venv unit rtl-test ibis lane model signoff test plots clean
 
 all: test
 
@@ -41,7 +41,19 @@ rtl-test:
 	yosys -q -p "read_slang $(RTL); synth -top rx_logic; tee -q -o build/rtl/rx_logic.stat stat"
 	! grep -q LATCH build/rtl/rx_logic.stat
 
-unit: venv rtl-test
+# IBIS RECEIVER MODEL
+# The ibis bench at the three corners, the model written from its runs into build/ibis and read back
+# against them. The unit tests then hold the committed ibis/prelock_rx.ibs to this one.
+IBIS_CORNERS := tt_0v70_25c,ss_0v665_100c,ff_0v735_0c
+ibis: venv
+	rm -rf build/ibis
+	mkdir -p build/ibis
+	signoff sim signoff/rx.toml ibis -j 1 --corner $(IBIS_CORNERS) --out build/ibis/signoff \
+		> build/ibis/signoff.log 2>&1 || { cat build/ibis/signoff.log; exit 1; }
+	$(VPY) -m ibis.generate build/ibis/signoff/spec/ibis --out build/ibis/prelock_rx.ibs
+	$(VPY) -m ibis.reader build/ibis/prelock_rx.ibs --runs build/ibis/signoff/spec/ibis
+
+unit: venv rtl-test ibis
 	$(VPY) -m pytest -q tests
 
 # SIGN-OFF
