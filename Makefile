@@ -8,7 +8,7 @@ RTL_LEAVES := $(filter-out rx_logic,$(basename $(notdir $(RTL))))
 RTL_BENCHES := tb_bit_selector tb_logic tb_reset
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv unit rtl-test ibis lane model signoff test plots clean
+.PHONY: all venv unit rtl-test ibis ami lane model signoff test plots clean
 
 all: test
 
@@ -53,17 +53,33 @@ ibis: venv
 	$(VPY) -m ibis.generate build/ibis/signoff/spec/ibis --out build/ibis/prelock_rx.ibs
 	$(VPY) -m ibis.reader build/ibis/prelock_rx.ibs --runs build/ibis/signoff/spec/ibis
 
-unit: venv rtl-test ibis
+# AMI MODEL
+# The receiver model for pyibis-ami and channel simulators, and the driver that runs its logic on a
+# word stimulus for the check against the RTL.
+AMI_FLAGS := -O2 -std=c++17 -Wall -Wextra -Werror
+AMI_LOGIC := ami/receiver_logic.cpp ami/receiver_logic.h
+
+build/ami/prelock_rx.so: ami/prelock_ami.cpp $(AMI_LOGIC)
+	mkdir -p build/ami
+	$(CXX) $(AMI_FLAGS) -shared -fPIC -fvisibility=hidden -o $@ ami/prelock_ami.cpp ami/receiver_logic.cpp
+
+build/ami/word_driver: ami/word_driver.cpp $(AMI_LOGIC)
+	mkdir -p build/ami
+	$(CXX) $(AMI_FLAGS) -o $@ ami/word_driver.cpp ami/receiver_logic.cpp
+
+ami: build/ami/prelock_rx.so build/ami/word_driver
+
+unit: venv rtl-test ibis ami
 	$(VPY) -m pytest -q tests
 
 # SIGN-OFF
-signoff: venv
+signoff: venv ami
 	signoff run signoff/rx.toml
 
 test: unit signoff
 
 # LANE AT TYPICAL
-lane: venv
+lane: venv ami
 	signoff sim signoff/rx.toml lane --corner tt_0v70_25c
 
 # LANE TIME STEP

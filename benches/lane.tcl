@@ -246,6 +246,16 @@ set model_figures [run_figures model_eye.log python3 -m measure.model_eye params
     --pi pi.json --code $code]
 set cpu_model [expr {[children_cpu] - $cpu_start - $cpu_blocks - $cpu_logic - $cpu_lane}]
 
+# AMI MODEL AGAINST TRANSISTORS
+# The AMI model runs at the typical corner only, where its row is judged. It is built by `make ami`,
+# which `make lane` and `make test` run first.
+set ami_figures {}
+if {$corner eq "tt_0v70_25c"} {
+    need_file $root/build/ami/prelock_rx.so
+    set ami_figures [run_figures ami_eye.log python3 -m measure.ami_eye params.json figures.json tx.json \
+        --library $root/build/ami/prelock_rx.so --ami $root/ami/prelock_rx.ami]
+}
+
 puts "lane deck: $solver solver, ${step_ps} ps maximum step, $sources sources"
 if {$sources eq "behavioural"} {
     puts "source check: [join [split [string trim [read_text source_check.log]] \n] {; }]"
@@ -255,6 +265,10 @@ puts $code_figures
 puts [string trim [read_text figures.log]]
 puts $phase_figures
 puts $model_figures
+if {$ami_figures ne {}} {
+    puts "AMI eye: [string trim [read_text ami_eye.log]]"
+    puts $ami_figures
+}
 puts [string trim [read_text count.log]]
 puts $pulse_figures
 puts $block_figures
