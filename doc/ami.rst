@@ -201,10 +201,31 @@ Use in pyibis-ami
 The clock times end at the first -1. pyibis-ami copies the whole clock buffer of every call, so with more than
 one call the stale entries after each -1 must be removed, or the waveform given in one call as above.
 
-In a channel simulator the model is an Rx [Algorithmic Model] with GetWave. The IBIS file of the slice is not
-built yet, so its Executable line, which names prelock_rx.so and prelock_rx.ami for Linux with gcc on x86-64, has
-still to be written. The simulator must give a sample interval of at most a quarter of the bit time and should
-ignore the first 4,608 bits.
+Use in a channel simulator
+--------------------------
+
+In a channel simulator the model is an Rx [Algorithmic Model] with GetWave, and the IBIS receiver model
+ibis/prelock_rx.ibs names it. Its [Model] rx_input, the model of pins 1 (padp) and 2 (padn), holds the block with
+one line:
+
+.. code-block:: text
+
+   Executable  Linux_gcc_64  prelock_rx.so  prelock_rx.ami
+
+A board team receives the three files as one model and uses them as follows.
+
+- Place prelock_rx.so (build/ami/prelock_rx.so from `make ami`) and prelock_rx.ami (ami/prelock_rx.ami) in the
+  folder that holds prelock_rx.ibs, under these names, because the line gives bare file names.
+- Select prelock_rx.ibs, component prelock_rx, with pins 1 and 2 as the differential receiver. The simulator
+  loads the library through rx_input and takes the pads, termination and clamps from the same file (the note
+  IBIS receiver model).
+- Run on Linux x86-64. The library is built with g++ for 64 bits, and no Windows or 32-bit build exists.
+- Give a sample interval of at most a quarter of the bit time. The simulator takes the 4,608 bits to ignore from
+  Ignore_Bits in the .ami file.
+
+tests/test_ibis_link.py puts the three files in one folder, finds the library and the .ami file from the line
+as pyibis-ami parses it, and runs AMI_Init through AMIModel. No commercial channel simulator is on this machine,
+so the pair has been loaded through pyibis-ami only.
 
 Limits of the model
 -------------------

@@ -8,6 +8,8 @@ rails sees the clamps alone, and a model built that way shows the board an open 
 termination pad to pad and carry it as a series element between the two pins, with the clamps on each pin.
 
 ibis/prelock_rx.ibs is the model that board and package teams take. It is generated, and its header says so.
+Its receiver model rx_input also carries the AMI model of the slice's clock recovery (the note AMI receiver model),
+so the .ibs file, the shared library and the .ami file go to a board team as one model.
 
 .. list-table::
    :header-rows: 1
@@ -22,6 +24,8 @@ ibis/prelock_rx.ibs is the model that board and package teams take. It is genera
      - the series model rx_termination between pins 1 and 2
    * - [Model] rx_input
      - Model_type Input, C_comp, [GND Clamp] and [POWER Clamp] over 91 rows from -0.75 to 1.5 V
+   * - [Algorithmic Model] in rx_input
+     - one line, Executable Linux_gcc_64 prelock_rx.so prelock_rx.ami
    * - [Model] rx_termination
      - Model_type Series with [R Series]
    * - [Package]
@@ -59,12 +63,17 @@ ibis/corner.py writes corner.json in each run's folder and prints the figures. `
 three corners with `signoff sim`, writes build/ibis/prelock_rx.ibs with ibis/generate.py and reads it back with
 ibis/reader.py against the runs. To refresh the committed model, copy that file over ibis/prelock_rx.ibs.
 
+The [Algorithmic Model] block does not depend on the runs. ibis/generate.py writes the platform and the two file
+names from its constants, which are the names that `make ami` builds (build/ami/prelock_rx.so) and that the .ami
+file has in ami/.
+
 Results
 -------
 
 These figures were made by `make ibis` on 2026-12-21, on the working tree of commit 02c71d3 with this model's files
 added. The transistor impedance is the AC run at 4 GHz. The model impedance is computed from the committed file as
-pyibis-ami reads it.
+pyibis-ami reads it. `make ibis` on the working tree of commit 704e25f with the Executable line added gave the
+same figures, in a file that differs from the earlier one by the [Algorithmic Model] block alone.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +129,8 @@ Reading back with pyibis-ami
 
 pyibis-ami 10.1.0 reads the file without error or warning. It reads [IBIS Ver], [File Name], [File Rev],
 [Manufacturer], [Package], [Pin], and in each [Model] Model_type, Vinl, Vinh, C_comp, [Temperature Range],
-[Voltage Range], [GND Clamp] and [POWER Clamp]. It skips the following and keeps only their names:
+[Voltage Range], [GND Clamp], [POWER Clamp] and [Algorithmic Model]. It skips the following and keeps only their
+names:
 
 - [Diff Pin] and [Series Pin Mapping] in the [Component],
 - [R Series] in the Series model,
@@ -133,6 +143,15 @@ second parse still skips any keyword but the free text, or if the two parses dis
 impedance is then computed from the parsed file alone: the series element between the pair's pins, C_comp and the
 slope of both clamp tables at (Vinl + Vinh) / 2 on each pin, and the package, in the same pad-to-pad drive as the
 transistor run.
+
+The reader also fails on any warning of the parse. pyibis-ami does not stop on a keyword that it finds out of
+place. An [Algorithmic Model] without its [End Algorithmic Model], or with an Executable line that its grammar
+rejects, is dropped from the model with only a warning, and the file would otherwise read as one without AMI.
+
+The Executable line is then taken from the parsed rx_input. The reader requires exactly one line, for Linux, gcc
+and 64 bits, naming prelock_rx.so and prelock_rx.ami, and no [Algorithmic Model] in any other model. It parses
+the .ami file that the line names with pyibis-ami's AMI parser, from ami/ by default (--ami-folder), and fails on
+a parse error or warning or if GetWave_Exists is not True. `make ibis` prints the line it read as ``executable``.
 
 Tests
 -----
@@ -151,12 +170,20 @@ Tests
   expects 100 ohm, 158 fF, the closed-form impedance at 4 GHz and diode currents of the right sign on each rail.
   It also checks the fits on synthetic runs at 1, 2 and 0.5 times their values, and that missing or garbled run
   files fail.
+- tests/test_ibis_link.py reads the Executable line of the committed and the regenerated file and checks the
+  names against the Makefile and ami/. It copies the .ibs, build/ami/prelock_rx.so and ami/prelock_rx.ami into
+  one folder, finds the other two files from the parsed line and runs AMI_Init through pyibis-ami's AMIModel.
+  A missing block, line or end keyword, a second line, a line without bits, a 32-bit or Windows line, one file
+  name or the two swapped, another library name, a parameter file without the .ami extension, Executable_Rx, a
+  misspelt keyword and a block in the Series model must fail. So must a missing .ami file, a truncated or
+  unbalanced one and one with GetWave_Exists False.
 
 A halved C_comp moves the typical impedance by only 9.4%, inside the 10% limit, so the model test holds C_comp to
 the AC fit directly.
 
-`make ibis` took 5.2 s of user and 0.4 s of system time, and the three test files 3.3 s and 0.6 s. If `signoff
-run` also runs the bench at the three corners, that adds about 4 CPU seconds.
+`make ibis` took 5.3 s of user and 0.6 s of system time on the working tree of commit 704e25f with the
+Executable line added. The four test files took 5.4 s and 2.5 s, of which tests/test_ibis_link.py adds about
+2.2 s and 1.8 s. If `signoff run` also runs the bench at the three corners, that adds about 4 CPU seconds.
 
 Using the model
 ---------------
@@ -166,6 +193,9 @@ Using the model
 - Add the package and channel. The file's [Package] is zero, and the link's substrate trace is the channel's.
 - Set the common mode at the transmitter. The model has no DC path for it, as the cell has none.
 - Take typ, min and max as the three corners above. At min the termination is 120 ohm and each pin 178.5 fF.
+- For a channel simulation with AMI, place prelock_rx.so and prelock_rx.ami in the folder that holds
+  prelock_rx.ibs, under these names. The library is the build/ami/prelock_rx.so of `make ami`, built on Linux
+  x86-64 with g++. The simulator finds both through the Executable line of rx_input, the model of pins 1 and 2.
 
 The model holds neither the cell's common-mode return nor the samplers' kickback. For the common mode the cell
 gives 25 ohm in series with the 1 pF centre tap, which the model leaves out, so a common-mode study needs the

@@ -14,6 +14,11 @@ SERIES_MODEL = "rx_termination"
 PINS = [("1", "padp", INPUT_MODEL), ("2", "padn", INPUT_MODEL), ("3", "vdd_fe", "POWER"), ("4", "vss", "GND")]
 VDIFF = 0.015                   # V, the sampler_offset limit: the residual offset a trimmed sampler may keep
 
+# Bare file names, because a simulator looks for both in the folder of the .ibs file.
+PLATFORM = "Linux_gcc_64"
+LIBRARY_NAME = "prelock_rx.so"
+AMI_NAME = "prelock_rx.ami"
+
 
 # CORNER RESULTS
 
@@ -123,6 +128,12 @@ def write_ibis(corners):
     lines += table(corners, "gnd_clamp", "GND Clamp")
     lines += table(corners, "power_clamp", "POWER Clamp")
     lines += [
+        "|",
+        f"| The slice's clock recovery. {LIBRARY_NAME} and {AMI_NAME} are placed",
+        "| in the folder that holds this file.",
+        "[Algorithmic Model]",
+        f"Executable  {PLATFORM}  {LIBRARY_NAME}  {AMI_NAME}",
+        "[End Algorithmic Model]",
         "|",
         f"[Model]  {SERIES_MODEL}",
         "Model_type  Series",

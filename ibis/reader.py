@@ -9,9 +9,12 @@ from pathlib import Path
 
 import numpy as np
 from parsec import ParseError, regex
+from pyibisami.ami.parser import parse_ami_file_contents
 from pyibisami.ibis import parser as ibis_parser
 
-from ibis.generate import COLUMNS, ORDER
+from ibis.generate import AMI_NAME, COLUMNS, INPUT_MODEL, LIBRARY_NAME, ORDER, PLATFORM
+
+AMI_FOLDER = Path(__file__).resolve().parents[1] / "ami"
 
 SKIPPED = "(Skipped.)"
 TEXT_KEYWORDS = {"source", "notes", "disclaimer", "copyright", "date"}
@@ -52,6 +55,11 @@ def parse(text, widened):
         message, data = ibis_parser.parse_ibis_file(text)
     if message != "Success!" or not data:
         raise ValueError(f"pyibisami cannot read the file: {message}")
+
+    # pyibisami drops a keyword it finds out of place, such as an [Algorithmic Model] without its end,
+    # with no more than a warning, so every warning fails the file.
+    if data["warnings"]:
+        raise ValueError(f"pyibisami warns: {' '.join(data['warnings'])}")
     return data
 
 
@@ -222,6 +230,46 @@ def differential_impedance(ibis, frequency, column):
     return 1 / ((currents[0] - currents[1]) / 2)
 
 
+# ALGORITHMIC MODEL
+
+def executable(ibis):
+    """The one Executable line of the receiver model, as pyibis-ami parsed it."""
+    carriers = sorted(name for name, model in ibis.models.items() if model.is_ami)
+    if carriers != [INPUT_MODEL]:
+        raise ValueError(f"[Algorithmic Model] in {' '.join(carriers) or 'no model'}, {INPUT_MODEL} expected")
+
+    lines = ibis.models[INPUT_MODEL].ami_executables
+    if len(lines) != 1:
+        raise ValueError(f"{INPUT_MODEL}: {len(lines)} Executable lines, one expected")
+
+    line = lines[0]
+    system, _, bits = PLATFORM.split("_")
+    if line.direction is not None or (line.os, line.bits) != (system.lower(), bits):
+        raise ValueError(f"{INPUT_MODEL}: Executable for {line.os} {line.bits}-bit, {PLATFORM} expected")
+    if (line.dll, line.ami) != (LIBRARY_NAME, AMI_NAME):
+        raise ValueError(f"{INPUT_MODEL}: Executable names {line.dll} and {line.ami}, "
+                         f"{LIBRARY_NAME} and {AMI_NAME} expected")
+    return line
+
+
+def ami_parameters(path):
+    """Reserved and model-specific parameters of an .ami file through pyibis-ami's parser."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no AMI parameter file: {path}")
+    try:
+        errors, warnings, _, _, reserved, specific = parse_ami_file_contents(path.read_text())
+    except (RuntimeError, ParseError) as error:
+        raise ValueError(f"{path}: pyibisami cannot read it ({error})") from None
+    if errors or warnings:
+        raise ValueError(f"{path}: {' '.join(errors + warnings)}")
+
+    # An Rx model without GetWave would leave the simulator no clock times to slice at.
+    if reserved.get("GetWave_Exists") is None or reserved["GetWave_Exists"].pvalue is not True:
+        raise ValueError(f"{path}: GetWave_Exists is not True")
+    return reserved, specific
+
+
 # AGAINST THE TRANSISTORS
 
 def transistor_impedance(runs, column):
@@ -251,14 +299,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ibis.reader")
     parser.add_argument("ibis_file")
     parser.add_argument("--runs", required=True, help="folder that holds CORNER/corner.json")
+    parser.add_argument("--ami-folder", default=AMI_FOLDER, help="folder that holds the .ami file named")
     args = parser.parse_args(argv)
     try:
         ibis = read(args.ibis_file)
+        line = executable(ibis)
+        ami_parameters(Path(args.ami_folder) / line.ami)
         lines = comparison(ibis, args.runs)
     except (OSError, ValueError, np.linalg.LinAlgError) as error:
         print(f"ibis.reader: {error}", file=sys.stderr)
         return 1
     print(f"dropped_by_pyibisami = {' '.join(ibis.dropped)}")
+    print(f"executable = {line.os} {line.bits} {line.dll} {line.ami}")
     worst = 0.0
     for column, corner, frequency, model, transistor, error in lines:
         print(f"{corner} ({column}) at {frequency / 1e9:g} GHz: model {abs(model):.2f} ohm "
