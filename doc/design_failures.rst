@@ -258,3 +258,17 @@ word is 7 UI in every row:
 The lock dither stays over its 0.06 UI budget in every attempt. Much of it at +-5,000 ppm is the measured PI
 table's INL, which the code sweeps through while tracking (see the model bench's lock_dither_ideal_pi_ui). The
 integral error at ss stays at 68 ppm in every attempt. Both rows are listed in signoff/pending.
+
+PI code crossings
+-----------------
+
+- **Short pulse after a downward crossing step.** A downward four-code step across a quadrant boundary moves a
+  mux select in the same load that puts 4 units of weight on that mux's line. The line flips under those cells,
+  and at ss the next ph0 pulse is 100.9 ps with 15 misplaced edges (design review, P2). A split of the crossing
+  step in pi_encoder cured it (115.8 ps and no misplaced edge at ss in the pi bench) but was not taken, because the
+  lag of the bus after each crossing made burst_placement fail at tt (-0.017 UI against +0.006). The attempts are
+  in doc/pi_linearity.rst (Crossing split in the logic). The cure left is in the cell.
+- **Short ph4 pulse after a four-code downward step at ss.** A four-code downward step in the middle of a quadrant
+  (47 to 43) gave a 107.7 ps ph4 pulse at ss in a trial of the pi bench's step deck, where ph4 pulses are 115 to
+  116 ps under one-code steps. This is the output stage's duty at ss with a 7.8 ps step taken from one half-cycle.
+  The bench's own steps are all at the crossings, so its rows do not show it. No fix is in the design yet.

@@ -325,8 +325,9 @@ below.
        select while it puts 4 units of weight on that mux's line. The old and new clocks are complementary, so the
        line makes an extra transition, one edge lands 4 to 11 ps late and the next pulse is about 101 ps at ss.
      - medium
-     - None yet. The cure is in the crossing: a step across a quadrant boundary split so that the select moves
-       with no weight on its line.
+     - None in the design. A split of the crossing step in pi_encoder, so that the select moves with no binary
+       weight on its line, cured the crossing at every corner, but its lag of the bus made burst_placement fail at
+       tt, and it was not taken (doc/pi_linearity.rst, Crossing split in the logic). The cure left is in the cell.
      - Rows pi_step_pulse and pi_step_misplaced, pending at ss.
    * - P3
      - The load enable stayed open about 38 ps after the clk_word fall at ss, against a code launched on that

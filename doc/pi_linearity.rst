@@ -216,6 +216,86 @@ After a four-code step at ss the first edge landed at most 1.2 ps from the settl
 code (0.6 ps or less below code 28), where the design as found gave up to 3.0 ps in the same
 deck. The node mean no longer moves with the code, which removes the transient threshold error.
 
+Crossing split in the logic (attempt)
+-------------------------------------
+
+Each mux of the interpolator switches its line between two complementary clocks at a quadrant
+boundary (ck0 and ck180 on the even line, ck90 and ck270 on the odd line). The code loads inside a
+window in which both selected inputs sit at the same level, but the clock that a moving select
+brings in is at the opposite level, so the line flips during the load. A cell that joins the line in
+that load follows the flip. A downward four-code step across a boundary (32 to 28, 64 to 60, 96 to
+92, 0 to 124) moves the select and puts 4 units on the line in one load, which gives the 100.9 ps
+pulse and the 15 misplaced edges of the pi bench at ss (finding P2 of the design review).
+
+We tried the cure in pi_encoder. The encoder kept the code on the bus in its own register and moved it
+toward the loop's code by at most four codes a word. A step that would carry past a boundary stopped
+at the first code beyond it (32 going up, 31 going down), where the moved line holds no binary
+weight, and went on in the next word. The phase accumulator was not touched, so the bus lagged it by
+up to 3 codes for a word or two after each crossing. The pi bench's step sequence was made of the
+encoder's words (for example 28, 32, 31, 28), with a four-code downward step inside a quadrant (47
+to 43 and back) added, because no downward crossing was a four-code step any more. The runs were
+`signoff sim signoff/rx.toml pi -j 1 --corner ss_0v665_100c,tt_0v70_25c,ff_0v735_0c` and the same
+for the model bench, on commit 02c71d3 with the split as uncommitted changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Shortest pulse, crossing steps (ps), 9ed4cdc without the split
+     - 113.4
+     - 100.9
+     - 116.6
+   * - Shortest pulse, crossing steps (ps), with the split
+     - 114.0
+     - 115.8
+     - 117.5
+   * - Shortest pulse, 47 to 43 and back (ps), with the split
+     - 111.1
+     - 107.7
+     - 113.1
+   * - Misplaced edges, without and with the split
+     - 0, 0
+     - 15, 0
+     - 0, 0
+   * - lock_dither (UI), without and with the split
+     - 0.042, 0.055
+     - 0.054, 0.057
+     - 0.064, 0.071
+   * - burst_placement margin (UI), without and with the split
+     - +0.006, -0.017
+     - 0.022, 0.022
+     - 0.042, 0.042
+
+The split cured the crossing, but it was not taken into the design, for two reasons.
+
+- The lag of the bus after each crossing changed the loop's path through the +5,000 ppm bursts, and
+  burst_placement, a row that was met, failed at tt. The dither grew at +-5,000 ppm, where the code
+  crosses a boundary every six words or so. Over 96 burst runs at tt (seeds 1000 to 1023 at +-1,000
+  and +-5,000 ppm) the worst sample exceeded the allowance in 6 runs without the split and in 10
+  with it.
+- The four-code downward step inside a quadrant gave 107.7 ps on ph4 at ss. ph4 pulses are 115 to
+  116 ps at ss even under one-code steps, and a four-code step takes 7.8 ps from one half-cycle. That
+  part of the miss has nothing to do with the crossing and calls for more duty margin in the output
+  stage at ss.
+
+Variants of the rule, run on the model bench's block runs of the same tree (design runs, not kept):
+
+- A downward catch-up of eight codes a word kept the burst margin at +0.006 UI, but the bus then
+  steps up to seven codes a word, and a 7-code step in the pi bench's step deck gave 106.0 ps at tt.
+- A catch-up of five or six codes both ways left the burst margin at -0.017 UI.
+- A strict split, which moves a select only by a one-code step between the two codes beside the
+  boundary, gave a burst margin of -0.082 UI and a lock dither of 0.072, 0.080 and 0.153 UI.
+
+With the split, `make pi-turns` also showed that a crossing word that takes the last binary units
+off the moved line in the load that moves its select (35 to 31, for example) puts the edges of that
+half-cycle 4.05 to 4.93 ps early (doc/pi_turns.rst). The attempts on pi_step_pulse and
+pi_step_misplaced are therefore the split with the bus held to four codes a word, the split with a
+faster downward catch-up, and the strict split. What is left is a cell change: a unit cell that does
+not follow the select parity, and more duty margin at ss.
+
 Open items
 ----------
 

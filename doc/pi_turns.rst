@@ -21,7 +21,7 @@ Every run is the step deck of the pi bench (benches/pi_step.sp) at the corner's 
 - the code bus from a stand-in of the logic, state machines that launch each word's code on the clk_word fall
   (50 ps from the fall to the bus crossing vdd/2 at the PI pins) through 1 kohm, with 20 ps 20-80% edges.
 
-Each run holds code 0 for 3 ns after power-up and then steps the code on every clk_word fall: 64 words at four
+Each run holds code 0 for 3 ns after power-up and then moves the code on every clk_word fall: 64 words at four
 codes a word or 256 words at one code a word, up or down. KLU at a 3 ps maximum step, one thread a run, three runs
 at a time. The hold covers the settling of the PI's output stage bias from power-up, which at ss takes about
 2.5 ns. An edge 1.2 ns after power-up sat 11 ps early there, and every edge from 2.5 ns on lay within 1.1 ps of
@@ -52,13 +52,65 @@ The slice loads its code at 1 GHz. Codes 92 and 124 held for 6 ns under clk_word
 Results
 -------
 
-The runs below were made on the PI as it was before its mixing cells were made resistor-coupled and before its
-guard latch was changed (doc/pi_linearity.rst, finding P1 of the design review). A run of the target on the present
-cell was started on 2026-12-21 and stopped before it finished, so that CI had the machine. The two-turn results of
-the present cell are still to be made. Its four-code steps across each crossing are run in CI by the pi bench.
+The runs below are of the present PI. They were made while a crossing split in pi_encoder was tried
+(doc/pi_linearity.rst, Crossing split in the logic (attempt)), and the bus carried the words of that encoder. The
+split changes only the run at four codes a word downward. There a step that would carry past a quadrant boundary
+stopped at the first code beyond it, so the bus went from 0 to 127 and then ran 3 codes behind the loop's code
+(127, 123, 119 and so on), and every later crossing landed on the code below a boundary. The other three runs
+carry the loop's codes unchanged, as the encoder in the design does, so they stand for the design. The design's own
+downward four-code crossings are those of the pi bench, which fail at ss (finding P2). Two turns are 64 steps at four codes a word and 256 at one code a word. Misplaced edges are
+given for ph0 and ph4, and the worst edge is the largest distance of any edge from the nearer of its two static
+phases. The shortest pulse names its output where it is under 110 ps or where it decides the run.
 
-Two turns are 64 steps at four codes a word and 256 at one code a word. Misplaced edges are given for ph0 and ph4,
-and the worst edge is the largest distance of any edge from the nearer of its two static phases.
+======  ============  =========  =====  ================  ==============  ===============  =====  ======  =====
+Corner  Codes a word  Direction  Steps  Shortest pulse    Misplaced       Worst edge (ps)  Slips  Result  CPU s
+                                        (ps)              (ph0 / ph4)
+======  ============  =========  =====  ================  ==============  ===============  =====  ======  =====
+ss      4             up         64     114.84            0 / 0           3.00             0      pass    245
+ss      4             down       64     106.80 (ph4)      0 / 4           4.93             0      fail    248
+ss      1             up         256    116.36            0 / 0           2.34             0      pass    1004
+ss      1             down       256    115.26            0 / 0           2.43             0      pass    969
+ff      4             up         64     119.90            0 / 0           1.79             0      pass    278
+ff      4             down       64     111.79 (ph0)      5 / 0           4.75             0      fail    264
+ff      1             up         256    121.17            0 / 0           1.14             0      pass    1108
+ff      1             down       256    119.77            0 / 0           1.36             0      pass    1116
+======  ============  =========  =====  ================  ==============  ===============  =====  ======  =====
+
+Each run simulated 68.2 ns (four codes a word) or 260.2 ns (one code a word) with 271 FinFETs. The eight runs took
+5,233 CPU seconds, 0.014 to 0.016 CPU seconds per FinFET-nanosecond. The launch measured 51.2 to 54.3 ps after the
+clk_word fall in every run.
+
+Findings
+--------
+
+- The divider never slipped, at either corner, in either direction or at either rate.
+- One code a word passes both ways at both corners, with every edge within 2.43 ps of its old or new code. Four
+  codes a word upward passes at both corners.
+- Four codes a word downward, with the split's words, fails at both corners. The runs step inside each quadrant by
+  four codes every word, and the bus goes across each boundary in a word that takes the last binary units off the
+  moved line, moves the select and puts the unit cell on (35 to 31, for example).
+- At ss the short pulses are on ph4, 106.8 to 107.2 ps about 0.6 ns after the steps 79 to 75, 15 to 11 and 47 to
+  43, in the middle of a quadrant. ph4 pulses are 115 to 116 ps at ss even at one code a word, and a four-code
+  downward step moves the edges 7.8 ps early. A single four-code step from 47 to 43 and back in the pi bench's step
+  deck gave 107.7 ps at ss (111.1 at tt and 113.1 at ff).
+- The misplaced edges come in the high half of clk_word in which a crossing word loads. At ss they are ph4 edges of
+  codes 35 and 67 on both turns, 4.05 to 4.93 ps early of their code. At ff they are ph0 edges of codes 99 and 35
+  on both turns and of code 3 on one, 4.46 to 4.75 ps early, and the edges of code 67 land 3.8 ps early, just
+  inside the tolerance.
+
+The design review (R2) asks that steps of up to four codes a word move the outputs without a runt. The design
+passes three of the four runs at each corner. The fourth, four codes a word downward, was run only with the split's
+words. Its mid-quadrant pulse at ss would come without the split too, and the design's own crossings fail at ss in
+the pi bench, so the target stays pending.
+
+Earlier cell
+------------
+
+The runs below were made on the PI as it was before its mixing cells were made resistor-coupled and before its
+guard latch was changed (doc/pi_linearity.rst, finding P1 of the design review), with the loop's codes on the bus
+unchanged. They were made on 2026-12-21 with
+`make pi-turns PI_TURNS_BENCH=build/signoff/rx.sim.pi PI_TURNS_CORNERS=ff_0v735_0c PI_TURNS_JOBS=1` and the same
+for ss with two jobs, from the working tree based on commit 3e8dbde.
 
 ======  ============  =========  =====  ================  ==============  ===============  =====  ======  =====
 Corner  Codes a word  Direction  Steps  Shortest pulse    Misplaced       Worst edge (ps)  Slips  Result  CPU s
@@ -74,38 +126,20 @@ ff      1             up         256    119.2             0 / 0           0.65  
 ff      1             down       256    118.3             0 / 0           0.94             0      pass    1115
 ======  ============  =========  =====  ================  ==============  ===============  =====  ======  =====
 
-Each run simulated 67.2 ns (four codes a word) or 259.2 ns (one code a word) with 264 FinFETs. The eight runs took
-5,568 CPU seconds, 0.014 to 0.020 CPU seconds per FinFET-nanosecond with other jobs on the machine. The launch
-measured 51.2 to 54.2 ps after the clk_word fall in every run. clk_word never had a pulse under 484 ps.
-
-Findings
---------
-
-- The divider never slipped. Every clk_word cycle spanned exactly four ph0 cycles at both corners, in both
-  directions and at both rates, across the wrap from 127 to 0 four times a run at four codes a word.
-- At ff every run passes, with the narrowest pulse at 112.4 ps and every edge within 3.84 ps of its old or new
-  code.
-- At ss only one code a word upward passes. The narrowest pulse is 102.7 ps (ph4, four codes a word down), and
-  the misplaced edges come at the first edges of codes 0, 32, 64 and 96 going up and throughout the turn going
-  down. At one code a word down, the four misplaced edges are the first two ph4 edges after each of the two steps
-  from 0 to 127, 4.0 to 4.7 ps early of code 127.
-- The cause is the PI's output stage, not the code crossing. The AC-coupled, self-biased sharpener answers a
-  phase step with a transient. At ss the first edge after a four-code step lands within about 2.7 ps of the new
-  code, and the next edges fall back 5 to 10 ps toward the old code before they recover over about 1 ns (a time
-  constant near 400 ps), and the short pulses are the cycles that take the step and a fall-back together. At ff the
-  same transient stays under 2 ps. The launch moved 20 ps either way changes the first edges by under 1 ps.
-- When the code moves every word the output never settles, so the loop's phase steps at up to 4 codes a word
-  carry this transient into the sampling phases. The pi bench shows the same at ss with steps across each
-  crossing (101.1 ps and 59 misplaced edges), and its rows pi_step_pulse and pi_step_misplaced fail there.
+That cell's AC-coupled, self-biased sharpener answered a phase step with a transient of 5 to 10 ps at ss that
+decayed with a time constant near 400 ps, and its short pulses were the cycles that took a step and the fall-back
+together.
 
 Command
 -------
 
-The runs were made on 2026-12-21 with::
+The runs of the present PI were made with::
 
-    make pi-turns PI_TURNS_BENCH=build/signoff/rx.sim.pi PI_TURNS_CORNERS=ff_0v735_0c PI_TURNS_JOBS=1
-    make pi-turns PI_TURNS_BENCH=build/signoff/rx.sim.pi PI_TURNS_CORNERS=ss_0v665_100c PI_TURNS_JOBS=2
+    make pi-turns PI_TURNS_BENCH=build/runs/pi
 
-against the bench runs of `signoff sim signoff/rx.toml pi -j 1 --corner ss_0v665_100c,ff_0v735_0c,tt_0v70_25c`,
-from the working tree based on commit 3e8dbde, with the earlier PI. `make pi-turns` alone runs the bench at both
-corners first and then all eight runs, three at a time.
+against the bench runs of `signoff sim signoff/rx.toml pi -j 1 --corner ss_0v665_100c,tt_0v70_25c,ff_0v735_0c
+--out build/runs/pi`, on the working tree of commit 02c71d3 with the crossing split as uncommitted changes to
+pi_encoder and to the sequence generator of measure/pi_bench.py. In the project, `make pi-turns` carries the loop's
+codes unchanged in all four runs. It runs the bench at both corners first and then all eight runs, three at a time.
+The runs are taken in order, so a short run that ends early waits for the long one before it, and the two corners
+took about 23 minutes each on 3 cores.

@@ -12,7 +12,9 @@ Every block of the data and clock path is on transistors, and the lane carries P
 slice at three corners on the PI code and sampler trims that the logic found on the link model. The logic (rtl/)
 holds the loop, the sampler calibration and the wake sequencer, and the link model (model/), built on block runs of
 the cells at each corner, closes the loop around it. The interpolator and the sampler have benches of their own.
-The flow of the logic, IBIS, AMI and the datasheet are not built yet (see signoff/pending).
+For board and package teams there is an IBIS receiver model
+(ibis/prelock_rx.ibs) from transistor runs of the front end at three corners, and a C++ AMI receiver model (ami/)
+that carries the logic's estimator, loop and bit selector. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -137,17 +139,18 @@ block runs).
 ## Set-up on a fresh machine
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with its OSDI support,
-Icarus Verilog 13, Verilator, Yosys with read_slang, tclsh 8.6, GNU make and Python 3. ASAP7 must lie under
-$PDK_ROOT. Python packages come from requirements.txt into build/venv, cocotb among them.
+Icarus Verilog 13, Verilator, Yosys with read_slang, tclsh 8.6, GNU make, g++ and Python 3. ASAP7 must lie under
+$PDK_ROOT. Python packages come from requirements.txt into build/venv, cocotb and pyibis-ami among them.
 
 ```
 make lane    # the lane at the typical corner: signoff sim signoff/rx.toml lane --corner tt_0v70_25c
 make test    # unit tests (pytest, Icarus benches, lint, synthesis), then signoff run on each configuration in signoff/
 ```
 
-`make lane` prints the lane's figures and its rows. It ends with status 1 while the AMI agreement row, which the
-lane cannot print before the AMI model exists, is not measured. `make model` runs the block runs and the link model
-at typical.
+`make lane` builds the AMI model, then prints the lane's figures and its rows. `make model` runs the block runs and
+the link model at typical. `make ibis` writes the IBIS model from the ibis bench at the three corners into
+build/ibis and reads it back, and `make ami` builds the AMI model into build/ami. `make unit` runs both before
+the unit tests, which hold the committed ibis/prelock_rx.ibs to the regenerated one.
 
 Longer runs are make targets outside CI, each with its results in doc/: `make pi-turns` (two turns of code steps,
 doc/pi_turns.rst), `make sampler-draws` (64 mismatch draws, doc/sampler_draws.rst), `make crossed` (the crossed
@@ -168,8 +171,10 @@ installs what it uses, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 | tb/ | Icarus benches of the logic, the reset test, the lane replay bench and the cocotb bench around the model |
 | model/ | the link model: pulses, peak distortion and budgets, PI table, samplers, and the word-level twin of the loop |
 | measure/ | measurement code of the benches (raw files, eye, PRBS check, energy, latency, sources, block runs, noise, PI table and steps, sampler draws, phases, model eye, results table) |
+| ibis/ | the ibis bench and its decks, the IBIS generator and reader, and the generated prelock_rx.ibs (doc/ibis.rst) |
+| ami/ | the AMI receiver model in C++, its .ami file and the word driver for the check against the RTL (doc/ami.rst) |
 | signoff/ | rx.toml, the locked rx.limits.toml and pending |
-| doc/ | logic, lane time step, PI linearity, PI code stepping, sampler draws, crossed corners, design review, design failures and plots |
+| doc/ | the datasheet, logic, IBIS, AMI, lane time step, PI linearity, PI code stepping, sampler draws, crossed corners, design review, design failures and plots |
 | tests/ | unit tests, cases/ and faults/ |
 
 ## The lane
