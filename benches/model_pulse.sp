@@ -5,12 +5,14 @@ prelock model bench, pulse responses through the channel and the front end into 
 .include @SOURCES@
 
 * The step follows the local truncation error up to 10 ps, at a quarter of the time points of a
-* 1 ps step. Gear integration is used because the trapezoidal rule stops on a time step too small
-* at 100 ps at the fast corner with every wire load doubled. Against the trapezoidal rule at a 1 ps
-* step the victim's response differs by under 0.4 mV at typical (0.2% of its main cursor).
+* 1 ps step. With Gear integration the victim's response at typical stays within 0.4 mV of the
+* trapezoidal rule at a 1 ps step (0.2% of its main cursor).
 * rshunt ties down the internal nodes of the held samplers' varactors, whose operating point is
 * singular at the fast corner without it. At 1 Tohm it draws nothing that the responses show.
-.options trtol=0.1 rshunt=1e12 method=gear
+* KLU solves the deck, as it does the lane. With SPARSE the run stopped on a time step too small at
+* ff with passives at 1.2 before any source had moved, and the place and time of the stop changed
+* with settings that leave the circuit alone.
+.options trtol=0.1 rshunt=1e12 method=gear klu
 
 * SUPPLIES
 Vfe vdd_fe 0 {vdd}

@@ -43,6 +43,21 @@ parts with `tclsh benches/crossed.tcl -benches ... -out ...`, while other jobs s
 the pi, model and pi_latch part ran on commit 9ed4cdc. The sampler part ran earlier on the working tree that became
 that commit, with the same sampler cell and bench.
 
+Those runs solved the pulse deck of the block runs with SPARSE, which stopped at ff_0v735_0c_rc12 (Design
+failures, Pulse run of the block runs). The deck now solves with KLU, and the model bench and the lane at that
+corner ran again on 2026-12-21, one after the other with one ngspice thread, on the working tree of commit 02c71d3
+with that change alone::
+
+    signoff sim build/crossed_pulse/ff_0v735_0c_rc12.toml model --corner ff_0v735_0c_rc12 -j 1
+    signoff sim build/crossed_pulse/ff_0v735_0c_rc12.toml lane --corner ff_0v735_0c_rc12 -j 1
+    python3 -m measure.crossed build/crossed_pulse --corners ff_0v735_0c_rc12 --benches model,lane
+
+The configuration is the one that `tclsh benches/crossed.tcl -out crossed_pulse` writes for that corner, and the
+last command is the summary that crossed.tcl prints, for those two runs alone. It found every row met apart from
+burst_placement, and ami_agreement, which no lane prints yet. Other jobs shared the machine. The ff_0v735_0c_rc12
+column of the model and lane rows below comes from these runs. The other columns stand from the SPARSE runs, because
+KLU moves no pulse response of the other three crossed corners by more than 0.004 mV when the deck runs alone.
+
 Results
 -------
 
@@ -96,37 +111,37 @@ is a model row.
      - 7 UI, 0.45 UIpp
      - 7 UI, 0.45 UIpp
      - 7 UI, 0.40 UIpp
-     - pulse run aborted
+     - 7 UI, 0.40 UIpp
    * - model: lock dither, integral error
      - 0.049 UI, 43.0 ppm
      - 0.059 UI, 27.8 ppm
      - 0.050 UI, 22.9 ppm
-     - pulse run aborted
+     - 0.040 UI, 33.3 ppm
    * - model: burst placement margin, voltage margin
      - 0.0045 UI, 128.7 mV
      - 0.026 UI, 96.3 mV
      - 0.037 UI, 95.6 mV
-     - pulse run aborted
+     - -0.039 UI, 129.5 mV
    * - lane: PRBS7 errors in 127 bits (wire loads 1 and 2)
      - 0, 0
      - 0, 0
      - 0, 0
-     - pulse run aborted; 0
+     - 0, 0
    * - lane: eye width and height
      - 0.9657 UI, 336.3 mV
      - 0.9663 UI, 272.3 mV
      - 0.9661 UI, 272.2 mV
-     - 0.9657 UI, 336.1 mV (wire loads 2)
+     - 0.9656 UI, 335.9 mV
    * - lane: PI code, phase spacing error (wire loads 1 and 2)
      - 22, 0.023 UI; 7, 0.054 UI
      - 113, 0.038 UI; 108, 0.018 UI
      - 31, 0.042 UI; 21, 0.026 UI
-     - pulse run aborted; 104, 0.023 UI
+     - 111, 0.015 UI; 104, 0.023 UI
    * - lane: model eye error
      - 0.083%
      - 0.130%
      - 0.154%
-     - 0.083% (wire loads 2)
+     - 0.086%
 
 What failed
 -----------
@@ -136,14 +151,19 @@ What failed
   the design review, and the rows stand in signoff/pending.
 - The pi bench's spacing error is 0.053 UI at ff_0v665_100c, over the 0.05 UI design target, as at ff (row
   pi_spacing, pending).
-- The pulse run of the block runs (channel, pads and front end, Gear integration) aborted at ff_0v735_0c_rc12 with
-  the time step too small at node far_bp, 189 ps into the run. The model bench and the lane with the estimated wire
-  load share that run, so neither measured a row there. With every wire load doubled the same run finished, and
-  the lane was error-free. That is the simulator on the pulse deck, not a block that stops working, and it is
-  listed in signoff/pending (crossed_model_pulse).
+- The model bench's burst placement misses at ff_0v735_0c_rc12, with a margin of -0.039 UI. In the +1,000 ppm
+  burst case the selected sample of the second burst strays up to 0.185 UI from the eye centre, against the
+  0.146 UI allowed there (0.125 UI plus that run's PI spacing error of 0.021 UI). Every other burst of the seven
+  cases stays within 0.060 UI. The same burst sets the row at tt, at 0.145 UI against 0.151 UI, and this corner
+  adds to a margin that is already thin. `python3 -m model.run` on that corner's params.json with the pulse
+  responses of a KLU run at a 1 ps maximum step gives the same -0.039 UI. The miss therefore comes from neither
+  the solver nor the step. The row stands in signoff/pending (crossed_burst_placement).
+- In the first runs the pulse deck stopped at ff_0v735_0c_rc12 on a time step too small at node far_bp, 189 ps
+  into the run, so neither the model bench nor the lane at the estimated wire load gave a figure there. That was
+  the SPARSE solver on that deck and not a block, and the runs above with KLU replace them.
 - Before these runs, the code-latch bench could not find its operating point at ss_0v665_0c. It now powers up from
   zero (finding P4), and passes at every crossing.
 
 Nothing else missed a row, apart from ami_agreement, which no lane prints before the AMI model exists. The
 samplers, the code latch, the divider and the demultiplexer worked at every crossing, and the lane was error-free
-on the logic's codes in all seven of its runs that finished.
+on the logic's codes in all eight of its runs.

@@ -272,3 +272,93 @@ PI code crossings
   (47 to 43) gave a 107.7 ps ph4 pulse at ss in a trial of the pi bench's step deck, where ph4 pulses are 115 to
   116 ps under one-code steps. This is the output stage's duty at ss with a 7.8 ps step taken from one half-cycle.
   The bench's own steps are all at the crossings, so its rows do not show it. No fix is in the design yet.
+
+Pulse run of the block runs
+---------------------------
+
+- **The pulse run stopped at ff with passives at 1.2.** At the crossed corner ff_0v735_0c_rc12 (ff, 0.735 V, 0 C,
+  res_scale and cap_scale 1.2), ngspice stopped the pulse deck of the block runs on a time step too small 189 ps
+  into the run, with trouble at node far_bp. No source moves before 233 ps. ngspice names the first node that fails
+  its Newton convergence test, and far_bp comes second in this deck's matrix, after the node of the source that
+  drives it. The name therefore says only that the whole solution jumped. The model bench and the lane at the
+  estimated wire load both start with this run, and neither gave a figure at that corner.
+- **Cause.** The stop followed the linear solver and not the circuit or the integration. With SPARSE it moved or
+  vanished with changes that leave the circuit alone, as the table below shows. Without the eight held samplers the
+  deck ran through its first 1.5 ns. With KLU it finished at every setting we tried. The stop at 100 ps at ff with
+  wire loads doubled, the reason the deck took Gear over the trapezoidal rule, was the same fault. The trapezoidal
+  rule with SPARSE still stops there at 100.2 ps, and with KLU it finishes.
+- **Fix.** The pulse deck solves with KLU, as the lane does. Gear, trtol=0.1, the 10 ps maximum step and rshunt are
+  unchanged. With KLU the pulse run at tt takes 9,393 Newton iterations over 2,612 time points against 5,677 over
+  2,574, and 1.7 to 1.9 times the CPU seconds of SPARSE (39.5 and 45.0 s against 22.2 and 24.0 s in alternate runs
+  beside other jobs).
+
+Runs of the pulse deck alone at ff_0v735_0c_rc12, one ngspice thread each, over the deck's 9.77 ns or, where the
+table says so, over its first 1.5 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Result
+   * - SPARSE, Gear, trtol=0.1, 10 ps (the deck before the fix)
+     - stopped at 188.7 ps
+   * - SPARSE, trapezoidal rule (1.5 ns)
+     - stopped at 110.2 ps
+   * - SPARSE, Gear, trtol=7 (1.5 ns)
+     - stopped at 220 ps
+   * - SPARSE, rshunt at 1e9 or 1e15 ohm (1.5 ns)
+     - stopped at 197.5 ps and 198.1 ps
+   * - SPARSE, no rshunt (1.5 ns)
+     - finished
+   * - SPARSE, Gear, 1 ps maximum step (1.5 ns)
+     - finished
+   * - SPARSE, pivrel=0.1
+     - finished, but stopped at 180 ps at ff with wire loads doubled
+   * - KLU, Gear, trtol=0.1, 10 ps (the deck now)
+     - finished
+   * - KLU, trapezoidal rule
+     - finished
+
+With KLU the deck also finished at the three locked corners, at ff with wire loads doubled, at the other three
+crossed corners and at ff_0v735_0c_rc12 with wire loads doubled. Against SPARSE, the victim, far-end and near-end
+responses moved by at most 0.04 mV at those corners (0.02% of the victim's main cursor). At ff_0v735_0c_rc12 the
+responses lie within 0.06 mV of a KLU run at a 1 ps maximum step.
+
+At tt the model bench (`signoff sim signoff/rx.toml model --corner tt_0v70_25c -j 1`) printed every figure as it
+did with SPARSE, apart from its CPU seconds. At ss and ff we ran the bench with KLU and then `python3 -m model.run`
+on the same params.json with the responses of the SPARSE deck in their place. With SPARSE responses the ff figures
+are those of the CI run of 9ed4cdc. The figures of rows that moved, with the dither on an ideal PI table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and figure
+     - SPARSE
+     - KLU
+   * - ss: crosstalk_mv
+     - 21.03 mV
+     - 21.02 mV
+   * - ff: lock_dither_ui
+     - 0.06408 UI
+     - 0.06420 UI
+   * - ff: lock_dither_ideal_pi_ui
+     - 0.03578 UI
+     - 0.03480 UI
+   * - ff: burst_placement_margin_ui
+     - 0.04228 UI
+     - 0.04227 UI
+   * - ff: voltage_margin_mv
+     - 98.90 mV
+     - 98.91 mV
+
+Other figures at ff moved in their last digit (isi_mv from 16.08 to 16.07 mV, pda_eye_height_mv from 245.5 to
+245.6 mV), and the peak-to-peak dither on an ideal PI table from 0.0677 to 0.0658 UI. The dither figures are peaks
+over a fixed-seed run, and the largest move is 0.001 UI, under a tenth of a PI code. No row changes its verdict.
+
+The lane at ff with KLU (`signoff sim signoff/rx.toml lane --corner ff_0v735_0c -j 1`) took the logic's PI codes
+123 and 117 at wire loads 1 and 2 as in the CI run of 9ed4cdc, was error-free, and gave eyes of 0.9659 UI by
+272.2 mV and 0.9663 UI by 272.4 mV. Its model eye error was 0.173% and 0.135% against 0.171% and 0.133% in that
+run.
+
+The model bench and both lanes then ran at ff_0v735_0c_rc12. The lanes were error-free, and the model bench met
+every row but burst_placement, as Crossed corners records.
