@@ -146,6 +146,15 @@ crossed: venv
 model: venv
 	signoff sim signoff/rx.toml model --corner tt_0v70_25c
 
+# ROUTED LOGIC
+# The OpenROAD flow of rx_logic with its timing and energy, as sign-off runs it. The picture of the routed
+# logic is copied into doc/plots.
+.PHONY: flow
+flow: venv
+	signoff sim signoff/rx.toml flow
+	test -s build/signoff/rx.sim.flow/spec/flow/tt_0v70_25c/routed_logic.png
+	cp build/signoff/rx.sim.flow/spec/flow/tt_0v70_25c/routed_logic.png doc/plots/routed_logic.png
+
 # PLOTS
 # The eyes at the three corners and, from the typical model bench's block runs, the training trace and margin
 # scan, all from one sign-off run (by default the last `make test`).
