@@ -10,7 +10,7 @@ second-order bang-bang loop from that estimate, and picks the sample nearest the
 bits a word with a valid count.
 
 The design is pre-layout. The analog and clock blocks are hand-written SPICE and are judged on their schematics
-with estimated wire loads. The logic is SystemVerilog and has been routed through the kit's OpenROAD flow. Every
+with estimated wire loads. The logic is SystemVerilog and is routed through the kit's OpenROAD flow. Every
 figure below names its run and says whether it comes from the schematic, the link model, the RTL or the routed
 logic. The channel is the project's own model, and no compliance with a standard is claimed.
 
@@ -253,7 +253,15 @@ judged corner.
 
 .. include:: datasheet_results.rst
 
-RESULTS_NOTES
+The goal on receiver energy counts the slice on transistors and the routed logic at tt: 0.1234 pJ/bit from the lane
+and 0.2746 pJ/bit from the flow's power report, 0.398 pJ/bit in all against 1.0 pJ/bit. Most of the slice's power
+is in the interpolators. The logic's activity is a dump of 256 tracking words of the reset test on the
+synthesised netlist, with 92.5% of the routed pins annotated, and 0.85 of its 2.2 mW is in the clock tree.
+
+The routed logic has 5,892 cells on a die 50.7 um square. With a 5% derate it has 0.070 ns of setup slack and
+0.035 ns of hold slack at the slow Liberty, and 0.240 ns and 0.021 ns at the fast Liberty, with no routing
+violation. The code to the interpolators reaches its pins 81 ps (fast) to 137 ps (slow) after the clk_word fall,
+inside the low half of clk_word in which the SDC holds it (doc/flow.rst).
 
 Plots
 -----
@@ -337,4 +345,19 @@ compares its eye width with the transistor lane's (row ami_agreement).
 Pending
 -------
 
-PENDING_SECTION
+The rows and parts below are not met. Each stands in signoff/pending with its analysis, and the rows with three
+recorded attempts carry them as out_of_reach in signoff/rx.toml.
+
+- lock_dither, 0.064 UI at ff against the 0.06 UI budget of the architecture. With an ideal PI table the loop
+  gives 0.036 UI there, so the rest is the fast corner's PI INL.
+- pi_spacing, 0.062 UI at ff against the 0.05 UI design target (the specification allows 0.1 UI of INL).
+- pi_step_pulse and pi_step_misplaced, 100.9 ps and 15 misplaced edges at ss after a downward four-code step
+  across a quadrant crossing (design review, P2). A split of the crossing step in the logic cured it but cost
+  burst placement at tt, and the cure left is in the interpolator cell.
+- pi_turns. The two-turn code stepping of the present PI passes at one code a word both ways and at four codes a
+  word upward. Four codes a word downward was run only with the crossing split, and failed.
+- crossed_burst_placement. At ff, 0.735 V, 0 C with passives at 1.2, a corner outside the locked ones, the
+  model's burst placement misses by 0.039 UI in one burst case.
+- flow_cost. The flow takes about 48 CPU minutes against the 10 aimed, most of it in detailed routing.
+
+Every row of the specification's locked limits is met.

@@ -45,10 +45,11 @@ Findings
      - medium
      - The logic launches sel and wt on the falling edge of clk_word, and the PI latches are open only in its high
        half. The SDC holds the launch inside the low half.
-     - The pi bench's step runs with the launch at about 32, 52 and 72 ps after the clk_word fall at every corner
-       (the flow is not built, so 52 ps stands for its output delay), which move the first edges by under 1 ps.
-       The flow's timing of those outputs is pending with the flow. The load enable now closes 27 ps after the fall
-       at ss (P3).
+     - The pi bench's step runs with the launch at about 32, 52 and 72 ps after the clk_word fall at every corner,
+       which move the first edges by under 1 ps. The flow bench times pi_sel_wt against both ends of the low half
+       with a 5% derate (doc/flow.rst). In the routed logic the code reaches the port 81 ps (ff, early) to 137 ps
+       (ss, late) after the fall, later than the bench's latest launch but 360 ps or more before the latches open.
+       The load enable now closes 27 ps after the fall at ss (P3).
    * - R4
      - Dither and jitter flip the voted edge position, and each flip counted as a slip reads as thousands of ppm.
      - medium
@@ -335,7 +336,8 @@ below.
      - medium
      - The guard change closes it 27 ps after the fall at ss (31 ps with wire loads doubled). The launch must
        stay at least about 45 ps after the fall, which the SDC of the flow must hold as a minimum output delay.
-     - The pi bench's early launch (about 32 ps), and the flow, pending.
+     - The pi bench's early launch (about 32 ps), and the flow bench, whose SDC asks that pi_sel_wt move no earlier
+       than 45 ps after the fall and meets it with hold slack at ss and ff (doc/flow.rst).
    * - P4
      - The code-latch bench found its DC operating point at the locked corners but not at ss, 0.665 V and 0 C.
      - low

@@ -184,6 +184,15 @@ placement, clock tree and fill took about 345 s, and the timing, simulation, pow
 about 70 s. A lower utilisation and density did not shorten detailed routing (see Failures met), and we have not
 found a setting of the stock flow that does.
 
+Routed layout kept
+------------------
+
+The flow keeps the routed layout, the synthesised netlist and the routing log in build/flow_routed, with a stamp
+of its inputs: the MD5 sums of the RTL, flow/config.mk, the SDC, flow/post_cts.tcl and the platform's config.mk,
+the core count and the versions of OpenROAD and Yosys. A run whose stamp matches takes those files and goes
+straight to the timing, and it prints routed_in_this_run = 0. Any change to an input routes again. A clean clone
+has no build folder, so CI always routes.
+
 Failures met
 ------------
 
@@ -211,12 +220,16 @@ Fault
 tests/faults/flow_derate_fraction.patch writes the derate in flow/flow.tcl as a fraction, 0.05, where the bench
 takes percent, so the routed logic is timed with 0.05% of derate. The bench then prints derate_pct = 0.05 and the
 row flow_derate fails against its 5%. The rest of the flow is unchanged, so the slacks rise a little and no slack
-row would catch it. The fault reruns the whole flow, so it runs with ``signoff run --release`` alone.
+row would catch it. The patch leaves the routing inputs alone, so the fault's copy takes the routed layout that
+the clean run kept in build/flow_routed (its [[fault]] entry names those files under needs) and reruns only the
+timing, the power and the picture.
 
 We ran the patched flow once by hand, ``tclsh flow/flow.tcl`` in a copy of the worktree with the patch applied
 (2,838 CPU s). It printed derate_pct = 0.05, route_violations = 0, setup slack 0.0944 ns at ss and 0.2498 ns at
 ff, and hold slack 0.0376 ns at ss and 0.0223 ns at ff. The clean run printed derate_pct = 5. The fault has not
-been run through ``signoff run`` itself.
+been run through ``signoff run`` itself. With the layout kept, the same patch in a copy of the project that holds
+build/flow_routed gave routed_in_this_run = 0, derate_pct = 0.05 and the same slacks in 39 CPU s
+(``signoff sim signoff/rx.toml flow`` in the copy), and flow_derate missed.
 
 We first tried a slip on the code window itself, the lower end (-545 ps against the rising edge) referenced to the
 falling edge. It asks the code to arrive 1,045 ps after the rise, beyond the 50 ps before the next rise that the

@@ -78,6 +78,8 @@ def table(spec_folder, rows, corners, pending, bits=False):
                 verdicts.append(row.judge(value))
         if f"rx:spec:{row.name}" in pending:
             status = "pending"
+        elif verdicts and row.low is None and row.high is None:
+            status = "measured"
         elif not verdicts:
             status = "not run"
         elif "missed" in verdicts or "not printed" in verdicts:

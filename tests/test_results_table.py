@@ -162,3 +162,12 @@ def test_rst_list_table():
                                            "   * - pi", "     -  "]
     with pytest.raises(ValueError):
         results_table.as_rst([])
+
+
+def test_a_row_with_no_limit_is_measured(tmp_path):
+    spec = project(tmp_path, {("pi", "tt"): "inl_ui = 0.05\n", ("pi", "ss"): "inl_ui = 0.2\n"})
+    rows = [row for row in results_table.load_rows(tmp_path) if row.name == "pi_inl"]
+    rows[0].high = None
+    pending = results_table.read_pending(tmp_path / "signoff" / "pending")
+    line = results_table.table(spec, rows, results_table.corners_of(tmp_path), pending)[2]
+    assert line.endswith("|  UI | measured |")

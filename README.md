@@ -14,7 +14,7 @@ holds the loop, the sampler calibration and the wake sequencer, and the link mod
 the cells at each corner, closes the loop around it. The interpolator and the sampler have benches of their own.
 For board and package teams there is an IBIS receiver model
 (ibis/prelock_rx.ibs) from transistor runs of the front end at three corners, and a C++ AMI receiver model (ami/)
-that carries the logic's estimator, loop and bit selector. The datasheet is doc/datasheet.rst.
+that carries the logic's estimator, loop and bit selector. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -29,14 +29,16 @@ that carries the logic's estimator, loop and bit selector. The datasheet is doc/
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 9ed4cdc on 2026-12-21 on 8 cores,
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 655ac8f on 2026-12-21 on 8 cores,
 whose report is build/signoff/rx/report.json. The transistor figures are from the schematic (no layout exists).
 The lane's are over the 127 compared bits of a 176-UI run, on the PI code and trims that the logic found on the
 model at that corner. The model figures are from the link model on the block runs of the same corner, with 0.018
-UI rms random jitter and the measured sampler noise, and rates from the model are estimates. Limits are the
-specification's, and rows that are not in the specification's locked limits are budgets of the architecture. The
-table is written by `python3 -m measure.results_table build/signoff/rx/spec` from that run. A figure in parentheses
-was printed at a corner where its row is not judged.
+UI rms random jitter and the measured sampler noise, and rates from the model are estimates. The flow figures are
+from the routed logic. Limits are the specification's, and rows that are not in the specification's locked limits
+are budgets of the architecture. The table is written by `python3 -m measure.results_table build/signoff/rx/spec`
+from that run, and the datasheet (doc/datasheet.rst) has the same rows with the bits behind each. A figure in
+parentheses was printed at a corner where its row is not judged. The receiver energy, lane and routed logic, is
+0.398 pJ/bit at tt against the 1.0 pJ/bit goal.
 
 | Row | Source | tt_0v70_25c | ss_0v665_100c | ff_0v735_0c | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -48,8 +50,8 @@ was printed at a corner where its row is not judged.
 | prbs_bits | lane, transistors | 127 | 127 | 127 | >= 127 bits | met |
 | energy | lane, transistors | 0.1234 | (0.1012) | (0.1597) | <= 1 pJ/bit | met |
 | energy_stretch | lane, transistors | 0.1234 | (0.1012) | (0.1597) | <= 0.6 pJ/bit | met (stretch) |
-| model_agreement | lane, transistors | 0.096 | 0.083 | 0.171 | <= 20 % | met |
-| ami_agreement | lane, transistors |  |  |  | <= 20 % | pending |
+| model_agreement | lane, transistors | 0.097 | 0.083 | 0.173 | <= 20 % | met |
+| ami_agreement | lane, transistors | 1.521 |  |  | <= 20 % | met |
 | eye_width_wire2 at wire_scale = 2 | lane, transistors | (0.9662) | 0.9657 | (0.9663) | >= 0.7 UI | met |
 | eye_height_wire2 at wire_scale = 2 | lane, transistors | (307.5) | 336.3 | (272.4) | >= 200 mV | met |
 | prbs_wire2 at wire_scale = 2 | lane, transistors | 0 | 0 | 0 | <= 0 errors | met |
@@ -66,20 +68,20 @@ was printed at a corner where its row is not judged.
 | logic_bench | logic, RTL in Icarus | 0 |  |  | <= 0 failures | met |
 | logic_cases | logic, RTL in Icarus | 26 |  |  | >= 8 cases | met |
 | logic_reset | logic, RTL in Icarus | 0 |  |  | <= 0 outputs | met |
-| route_violations | flow |  |  |  | <= 0 violations | pending |
-| flow_derate | flow |  |  |  | >= 5 % | pending |
-| setup_slack_slow | flow |  |  |  | >= 0 ns | pending |
-| hold_slack_slow | flow |  |  |  | >= 0 ns | pending |
-| setup_slack_fast | flow |  |  |  | >= 0 ns | pending |
-| hold_slack_fast | flow |  |  |  | >= 0 ns | pending |
-| logic_energy | flow |  |  |  |  pJ/bit | not run (stretch) |
-| lock_dither | model | 0.04243 | 0.05439 | 0.06408 | <= 0.06 UI | pending |
+| route_violations | flow | 0 |  |  | <= 0 violations | met |
+| flow_derate | flow | 5 |  |  | >= 5 % | met |
+| setup_slack_slow | flow | 0.0697 |  |  | >= 0 ns | met |
+| hold_slack_slow | flow | 0.035 |  |  | >= 0 ns | met |
+| setup_slack_fast | flow | 0.2397 |  |  | >= 0 ns | met |
+| hold_slack_fast | flow | 0.0208 |  |  | >= 0 ns | met |
+| logic_energy | flow | 0.2746 |  |  |  pJ/bit | measured (stretch) |
+| lock_dither | model | 0.04243 | 0.05439 | 0.0642 | <= 0.06 UI | pending |
 | estimate_error | model | 4.065 | 4.065 | 4.065 | <= 25 % | met |
 | integral_error | model | 35.4 | 15.26 | 27.77 | <= 50 ppm | met |
 | lock_time_uneven | model | 7 | 7 | 7 | <= 64 UI | met |
 | estimate_error_uneven | model | 4.065 | 4.065 | 4.065 | <= 15 % | met |
-| burst_placement | model | 0.005882 | 0.022 | 0.04228 | >= 0 UI | met |
-| voltage_margin | model | (114.6) | 126.2 | (98.9) | >= 0 mV | met |
+| burst_placement | model | 0.005882 | 0.022 | 0.04227 | >= 0 UI | met |
+| voltage_margin | model | (114.6) | 126.2 | (98.91) | >= 0 mV | met |
 | pi_latch_misplaced | pi_latch, transistors | 0 | 0 | 0 | <= 0 edges | met |
 | pi_latch_pulse | pi_latch, transistors | 121.5 | 120.7 | 122.6 | >= 110 ps | met |
 | sampler_cal | sampler, transistors | 0 | 0 | 0 | <= 0 samplers | met |
@@ -99,10 +101,11 @@ The lane on the logic's codes, in the same run:
 | Trims of samplers 0 to 7 | 63 63 64 64 64 64 64 64 | 64 64 65 64 65 64 64 64 | 64 64 64 63 64 64 64 64 |
 | ph1 to ph7 against ph0 (UI) | 0.248 0.495 0.774 0.991 1.246 1.491 1.770 | 0.247 0.491 0.777 0.983 1.238 1.483 1.767 | 0.247 0.499 0.766 0.996 1.244 1.498 1.763 |
 | Worst phase spacing error | 0.033 UI | 0.044 UI | 0.020 UI |
-| Model eye width, error against the lane | 0.9672 UI, 0.096% | 0.9665 UI, 0.083% | 0.9676 UI, 0.171% |
+| Model eye width, error against the lane | 0.9672 UI, 0.097% | 0.9665 UI, 0.083% | 0.9676 UI, 0.173% |
+| AMI model eye width, error against the lane | 0.9515 UI, 1.521% | not run | not run |
 | Demux latency | 947.2 ps | 975.8 ps | 930.4 ps |
 | Energy of the slice | 0.123 pJ/bit | 0.101 pJ/bit | 0.160 pJ/bit |
-| With wire loads doubled: code, spacing error, model error | 96, 0.030 UI, 0.097% | 3, 0.042 UI, 0.083% | 117, 0.050 UI, 0.133% |
+| With wire loads doubled: code, spacing error, model error | 96, 0.030 UI, 0.097% | 3, 0.042 UI, 0.083% | 117, 0.050 UI, 0.135% |
 
 The bench figures behind the rows, in the same run, at tt / ss / ff:
 
@@ -114,7 +117,7 @@ The bench figures behind the rows, in the same run, at tt / ss / ff:
   calibration fail, noise 1.46 / 1.77 / 1.35 mV rms, 1.04 / 1.03 / 1.07 times its closed form. The 64-draw run is
   in doc/sampler_draws.rst.
 - model block runs: sampler offset -0.25 / -0.88 / -0.38 mV, trim step 1.69 / 1.28 / 1.97 mV, INL of one PI
-  quadrant 0.014 / 0.008 / 0.034 UI. Lock dither with an ideal PI table 0.046 / 0.040 / 0.036 UI.
+  quadrant 0.014 / 0.008 / 0.034 UI. Lock dither with an ideal PI table 0.046 / 0.040 / 0.035 UI.
 - Power at tt: samplers 0.144 mW, interpolators 0.702 mW (1.065 mW before the PI was linearised), clock receivers
   and phase buffers 0.086 mW, demultiplexer and divider 0.055 mW. The slice has 1,214 FinFET instances (4,554 fins).
 
@@ -125,16 +128,19 @@ vote. A finer integral step would make the row robust.
 
 Lock dither misses at ff (0.064 UI) and the PI spacing error misses its 0.05 UI design target at ff (0.062 UI). The
 downward four-code steps across a quadrant crossing make a short pulse and misplaced edges at ss (design review,
-P2). These rows stand in signoff/pending with their analysis, and the attempts are in doc/design_failures.rst and
-doc/pi_linearity.rst. The crossed corners are in doc/crossed_corners.rst.
+P2). A split of the crossing step in the logic cured the crossing but cost burst placement at tt, and it was not
+taken. These rows stand in signoff/pending with their analysis, and each carries its three recorded attempts as
+out_of_reach in signoff/rx.toml (doc/design_failures.rst, doc/pi_linearity.rst). The crossed corners are in
+doc/crossed_corners.rst.
 
 ![training at +5,000 ppm](doc/plots/training_tt.png)
 ![margin at typical](doc/plots/margin_tt.png)
 ![eye at typical](doc/plots/eye_tt.png)
+![routed logic](doc/plots/routed_logic.png)
 ![channel](doc/plots/channel.png)
 
-The eye, training trace and margin scan were drawn by `make plots` from the same CI run (its tt lane and model
-block runs).
+The eyes, training trace, margin scan and routed logic were drawn by `make plots PLOTS_RUN=...` from the same CI
+run.
 
 ## Set-up on a fresh machine
 
@@ -250,13 +256,36 @@ wake at 0, +-1,000 and +-5,000 ppm, 0.3 UIpp of sinusoidal jitter, bursts with i
 long idle at the opposite offset, calibration that succeeds and two that cannot, acquisition time-outs, reset in a
 burst, the loop latency and the code trace against the model's twin. It also runs the reset test tb/tb_reset.sv.
 
+## The flow bench
+
+flow/flow.tcl runs as the sign-off bench `flow` with no corners. It takes rx_logic through the stock
+OpenROAD-flow-scripts flow for asap7 to detailed routing (flow/config.mk, SDC flow/rx_logic.sdc in ps), with
+synthesis at the slow Liberty, repair at the slow and fast Liberty after the clock tree, SLVT cells and 30% core
+utilisation. It then times the routed logic at the slow and the fast Liberty, one at a time, with RC extraction
+and a 5% on-chip variation derate, and takes its power at the typical Liberty on activity from the reset test. The
+SDC clocks clk_word at 1 GHz, holds the launch of pi_sel_wt between 45 ps after the clk_word fall and 50 ps
+before the next rise, and gives d16 the 220 to 250 ps after each clk_word edge that the transistor lane measured.
+The routed layout is kept in build/flow_routed with a stamp of its inputs, and a later run with the same RTL,
+SDC, configuration, platform and tools takes it in place of routing again (doc/flow.rst).
+
+## The IBIS and AMI models
+
+The bench `ibis` sweeps rx_frontend with its sampler loads at each corner: the clamps with both pads together, the
+termination pad to pad, and the differential impedance in an AC run. `make ibis` writes ibis/prelock_rx.ibs from
+the three runs, with the termination as a series element between padp and padn, and reads it back through
+pyibis-ami's parser against the transistor impedance at 4 GHz (doc/ibis.rst). The AMI model (ami/, doc/ami.rst)
+is a GetWave receiver in C++ with the logic's edge detector, estimator, loop and bit selector, held to the RTL word
+by word in the unit tests and loaded through pyibis-ami. The lane at typical runs it on the corner's pulse responses
+and prints ami_eye_error_pct.
+
 ## CI
 
-`.ci/run` took 2,659 s of wall time and 149 CPU minutes (8,944 s of user and system time) on 8 cores in the run
-above, against the 200 CPU minutes allowed. The six lane runs take 647 to 748 CPU seconds each, of which 168 to 188
-are the block runs and 8 to 19 the logic on the model. The model bench takes 320 to 341 CPU seconds of ngspice and about 85 of the model a corner, the
-sampler bench 178 to 193, the logic bench about 70. The pi bench printed 911 to 1,024 s of ngspice analysis time a
-corner with 16 simulators on the 8 cores, against 391 to 448 s on a quieter machine and the 480 s aimed. The three
-faults took 583 s of wall time and were all caught: estimator_reversal_slip by logic_bench (4 failures),
-pi_enable_unguarded by pi_latch_misplaced (9 to 12 edges) and pi_msb_cell_halved by burst_placement (-0.113 to
--0.043 UI).
+`.ci/run` took 3,485 s of wall time and 209 CPU minutes (12,547 s of user and system time) on 8 cores in the run
+above, against the 200 CPU minutes allowed, which it exceeds. For 35 of its 58 minutes it shared the machine with
+a second flow run on 2 cores, which slows every job on a full machine. The flow
+bench took 2,985 CPU seconds, most of it detailed routing. The six lane runs take 692 to 788 CPU seconds each, the
+model bench 260 to 283 a corner, the pi bench 607 to 703, the sampler bench 186 to 195 and the logic bench about
+80. The three faults of that run took 562 s of wall time and were all caught: estimator_reversal_slip by
+logic_bench (4 failures), pi_enable_unguarded by pi_latch_misplaced (9 to 12 edges) and pi_msb_cell_halved by
+burst_placement (-0.113 to -0.043 UI). The fourth, flow_derate_fraction, now takes the routed layout that the flow
+bench keeps, so it reruns only the timing (about 40 CPU seconds).
