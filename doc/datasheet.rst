@@ -345,8 +345,8 @@ compares its eye width with the transistor lane's (row ami_agreement).
 Pending
 -------
 
-The rows and parts below are not met. Each stands in signoff/pending with its analysis, and the rows with three
-recorded attempts carry them as out_of_reach in signoff/rx.toml.
+The rows and parts below are not met. Each stands in signoff/pending with its analysis, and the attempts on each
+row are recorded in doc/design_failures.rst and doc/pi_linearity.rst.
 
 - lock_dither, 0.064 UI at ff against the 0.06 UI budget of the architecture. With an ideal PI table the loop
   gives 0.036 UI there, so the rest is the fast corner's PI INL.
@@ -358,6 +358,7 @@ recorded attempts carry them as out_of_reach in signoff/rx.toml.
   word upward. Four codes a word downward was run only with the crossing split, and failed.
 - crossed_burst_placement. At ff, 0.735 V, 0 C with passives at 1.2, a corner outside the locked ones, the
   model's burst placement misses by 0.039 UI in one burst case.
-- flow_cost. The flow takes about 48 CPU minutes against the 10 aimed, most of it in detailed routing.
+- flow_cost. The flow takes about 52 CPU minutes against the 10 aimed, most of it in detailed routing.
+- ci_cpu. With the flow, CI takes 214 CPU minutes against the 200 allowed.
 
 Every row of the specification's locked limits is met.

@@ -5,7 +5,7 @@ rx_logic goes from RTL to a routed layout through the stock OpenROAD-flow-script
 driven by the sign-off command bench ``flow`` (flow/flow.tcl). The bench runs the flow to detailed routing, times
 the routed logic at the platform's slow and fast Liberty with one corner loaded at a time, takes its power at the
 typical Liberty on switching activity from the reset test, and draws the routed layout. Its work and results lie
-under the run folder that sign-off gives it (build/flow when it is run by hand), never in the flow's own tree.
+under the run folder that sign-off gives it (build/flow when it is run outside sign-off), never in the flow's own tree.
 
 Set-up
 ------
@@ -182,7 +182,8 @@ routing took 2,183 CPU s of it, of which pin access was 179 s, the first two ite
 other four about 440 s. Global routing took 259 s, 191 s of them its own pin access. Synthesis, floorplan,
 placement, clock tree and fill took about 345 s, and the timing, simulation, power and picture after routing
 about 70 s. A lower utilisation and density did not shorten detailed routing (see Failures met), and we have not
-found a setting of the stock flow that does.
+found a setting of the stock flow that does. In CI the bench took 2,985 CPU s (run of 655ac8f) and 3,145 CPU s (run
+of a4941f7), which takes the whole of CI to 209 and 214 CPU minutes, over its 200.
 
 Routed layout kept
 ------------------
@@ -224,10 +225,10 @@ row would catch it. The patch leaves the routing inputs alone, so the fault's co
 the clean run kept in build/flow_routed (its [[fault]] entry names those files under needs) and reruns only the
 timing, the power and the picture.
 
-We ran the patched flow once by hand, ``tclsh flow/flow.tcl`` in a copy of the worktree with the patch applied
+The patched flow was run once outside sign-off, ``tclsh flow/flow.tcl`` in a copy of the project with the patch applied
 (2,838 CPU s). It printed derate_pct = 0.05, route_violations = 0, setup slack 0.0944 ns at ss and 0.2498 ns at
-ff, and hold slack 0.0376 ns at ss and 0.0223 ns at ff. The clean run printed derate_pct = 5. The fault has not
-been run through ``signoff run`` itself. With the layout kept, the same patch in a copy of the project that holds
+ff, and hold slack 0.0376 ns at ss and 0.0223 ns at ff. The clean run printed derate_pct = 5. In the CI run of
+a4941f7 ``signoff run`` planted the fault on the kept layout and flow_derate caught it at 0.05%. With the layout kept, the same patch in a copy of the project that holds
 build/flow_routed gave routed_in_this_run = 0, derate_pct = 0.05 and the same slacks in 39 CPU s
 (``signoff sim signoff/rx.toml flow`` in the copy), and flow_derate missed.
 

@@ -116,7 +116,7 @@ klu_5ps     539    3.06       +1.45 (ph6)      +1.30 (d16_11)  +5.91     307.51 
 
 Every run had 0 of 127 PRBS errors. KLU gives the same waveforms as SPARSE and saves 7% of the CPU time. With
 PWL sources, 5 ps saved only 7% of the iterations against 4 ps while its edge and vin errors grew by 40%, because
-the source corners cut the step. Over 6 ns of the same deck at KLU and 3 ps (runs by hand on 2026-12-20),
+the source corners cut the step. Over 6 ns of the same deck at KLU and 3 ps (runs outside sign-off on 2026-12-20),
 reltol=2e-3 saved 2% of the iterations, trtol=10 under 1%, and method=gear added 1%. None of them is used. The
 bench already saves only the vectors it writes.
 

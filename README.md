@@ -129,9 +129,8 @@ vote. A finer integral step would make the row robust.
 Lock dither misses at ff (0.064 UI) and the PI spacing error misses its 0.05 UI design target at ff (0.062 UI). The
 downward four-code steps across a quadrant crossing make a short pulse and misplaced edges at ss (design review,
 P2). A split of the crossing step in the logic cured the crossing but cost burst placement at tt, and it was not
-taken. These rows stand in signoff/pending with their analysis, and each carries its three recorded attempts as
-out_of_reach in signoff/rx.toml (doc/design_failures.rst, doc/pi_linearity.rst). The crossed corners are in
-doc/crossed_corners.rst.
+taken. These rows stand in signoff/pending with their analysis, and their attempts, three or more a row, are in
+doc/design_failures.rst and doc/pi_linearity.rst. The crossed corners are in doc/crossed_corners.rst.
 
 ![training at +5,000 ppm](doc/plots/training_tt.png)
 ![margin at typical](doc/plots/margin_tt.png)
@@ -280,12 +279,12 @@ and prints ami_eye_error_pct.
 
 ## CI
 
-`.ci/run` took 3,485 s of wall time and 209 CPU minutes (12,547 s of user and system time) on 8 cores in the run
-above, against the 200 CPU minutes allowed, which it exceeds. For 35 of its 58 minutes it shared the machine with
-a second flow run on 2 cores, which slows every job on a full machine. The flow
-bench took 2,985 CPU seconds, most of it detailed routing. The six lane runs take 692 to 788 CPU seconds each, the
-model bench 260 to 283 a corner, the pi bench 607 to 703, the sampler bench 186 to 195 and the logic bench about
-80. The three faults of that run took 562 s of wall time and were all caught: estimator_reversal_slip by
-logic_bench (4 failures), pi_enable_unguarded by pi_latch_misplaced (9 to 12 edges) and pi_msb_cell_halved by
-burst_placement (-0.113 to -0.043 UI). The fourth, flow_derate_fraction, now takes the routed layout that the flow
-bench keeps, so it reruns only the timing (about 40 CPU seconds).
+`.ci/run` on a clean clone of a4941f7 took 3,410 s of wall time and 214 CPU minutes (12,850 s of user and system
+time) on a quiet 8-core machine, over the 200 CPU minutes allowed (row ci_cpu in signoff/pending). The run of
+655ac8f above took 209 CPU minutes. The flow bench took 3,145 CPU seconds, most of it detailed routing
+(flow_cost). The six lane runs take 709 to 800 CPU seconds each, the model bench 178 to 209 a corner, the pi bench
+543 to 572, the sampler bench 187 to 200 and the logic bench about 80. The four faults took 605 s of wall time and
+were all caught: flow_derate_fraction by flow_derate (0.05%, on the layout that the flow bench kept),
+estimator_reversal_slip by logic_bench (4 failures), pi_enable_unguarded by pi_latch_misplaced (9 to 12 edges) and
+pi_msb_cell_halved by burst_placement (-0.113 to -0.043 UI). Every figure of the other benches was the same in the
+two runs.
