@@ -12,23 +12,23 @@ from model.params import ParamsError, load
 from model.pulses import pattern_wave
 
 PHASE_STEP = 0.1e-12
-LEAD_BITS = 16 * 127         # PRBS7 periods ahead of the lane's bits, for wake and lock
+RUN_IN_BITS = 16 * 127         # PRBS7 periods ahead of the lane's bits, for wake and lock
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "ami" / "prelock_rx.so"
 AMI_FILE = ROOT / "ami" / "prelock_rx.ami"
 
 
-def extended(order, seed, count, lead):
-    """count bits of a PRBS from its seed, with the lead bits that come before them in its period."""
+def extended(order, seed, count, run_in):
+    """count bits of a PRBS from its seed, with the run-in bits that come before them in its period."""
     sequence = prbs(order, period(order), seed)
-    return sequence[(np.arange(-lead, count) % period(order))]
+    return sequence[(np.arange(-run_in, count) % period(order))]
 
 
-def ami_wave(params, bits, t0, lead, stop):
-    """The lane's victim and neighbours through the block runs' pulses, lead bits early.
+def ami_wave(params, bits, t0, run_in, stop):
+    """The lane's victim and neighbours through the block runs' pulses, run-in bits early.
 
-    The wave's time is the lane's plus lead UI. The victim must be the lane's PRBS7 from its
-    seed, because the lead bits continue its period backwards.
+    The wave's time is the lane's plus run_in UI. The victim must be the lane's PRBS7 from its
+    seed, because the run-in bits continue its period backwards.
     """
     ui = params.ui
     bits = np.asarray(bits, dtype=np.uint8)
@@ -36,11 +36,11 @@ def ami_wave(params, bits, t0, lead, stop):
     sources = []
     for name, order, seed, start, _ in LANES:
         if name == "v" and not np.array_equal(bits, prbs(order, bits.size, seed)):
-            raise ValueError("the lane's victim bits are not PRBS7 from its seed, so no lead can be put ahead")
-        sources.append((responses[name], extended(order, seed, bits.size, lead), start))
+            raise ValueError("the lane's victim bits are not PRBS7 from its seed, so no run-in can be put ahead")
+        sources.append((responses[name], extended(order, seed, bits.size, run_in), start))
     if abs(t0 - LANES[0][3]) > 1e-15:
         raise ValueError(f"the lane's victim starts at {t0} s, not at {LANES[0][3]} s")
-    return pattern_wave(sources, params.pulse.dt, ui, stop + lead * ui)
+    return pattern_wave(sources, params.pulse.dt, ui, stop + run_in * ui)
 
 
 def run_ami(wave, dt, ui, settings=None, library=LIBRARY, ami_file=AMI_FILE):
@@ -144,21 +144,21 @@ def clock_eye(t, v, ui, instants, labels, step=PHASE_STEP):
     return float((right_edge - left_edge) / ui), float(opening[best]), float(offsets[best])
 
 
-def lane_ami_eye(params, bits, t0, figures, lead=LEAD_BITS, settings=None, library=LIBRARY, ami_file=AMI_FILE):
+def lane_ami_eye(params, bits, t0, figures, run_in=RUN_IN_BITS, settings=None, library=LIBRARY, ami_file=AMI_FILE):
     """The AMI model's eye over the bits of the transistor eye, at the model's own sampling instants."""
     ui = params.ui
     centres = np.asarray(figures["eye_centres_s"], dtype=float)
     lag = int(figures["eye_lag"])
     if centres.size != int(figures["eye_bits"]) or lag < 0 or lag + centres.size > len(bits):
         raise ValueError("the transistor eye's centres, lag and bit count do not agree")
-    t, wave = ami_wave(params, bits, t0, lead, float(figures["window_s"][1]) + 4 * ui)
+    t, wave = ami_wave(params, bits, t0, run_in, float(figures["window_s"][1]) + 4 * ui)
     instants, parameters = run_ami(wave, params.pulse.dt, ui, settings, library, ami_file)
-    picked = paired(instants, centres + lead * ui, ui)
+    picked = paired(instants, centres + run_in * ui, ui)
     labels = np.asarray(bits[lag:lag + centres.size])
     width, height, best = clock_eye(t, wave, ui, picked, labels)
     decisions = (np.interp(picked, t, wave) > 0).astype(np.uint8)
     errors = int(np.count_nonzero(decisions != labels))
-    offset = (picked - lead * ui - centres) / ui
+    offset = (picked - run_in * ui - centres) / ui
     return {"width_ui": width, "height": height, "best_offset_ui": best / ui, "bits": int(picked.size),
             "errors": errors, "offset_mean_ui": float(offset.mean()), "offset_pp_ui": float(np.ptp(offset)),
             "parameters": parameters}

@@ -62,10 +62,10 @@ module tb_bit_selector;
   endfunction
 
   function automatic real margin_of(input int k);
-    real lead, trail;
-    lead  = sample_time[k] - (sample_bit[k] + edge_jitter[sample_bit[k]]);
-    trail = sample_bit[k] + 1 + edge_jitter[sample_bit[k] + 1] - sample_time[k];
-    return (lead < trail) ? lead : trail;
+    real after_edge, before_edge;
+    after_edge  = sample_time[k] - (sample_bit[k] + edge_jitter[sample_bit[k]]);
+    before_edge = sample_bit[k] + 1 + edge_jitter[sample_bit[k] + 1] - sample_time[k];
+    return (after_edge < before_edge) ? after_edge : before_edge;
   endfunction
 
   function automatic logic [15:0] half_word(input int w, input int first);

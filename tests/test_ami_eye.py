@@ -79,7 +79,7 @@ def test_same_definition_as_the_transistor_eye():
     assert best == reference.best_offset
 
 
-# PAIRING AND THE LEAD
+# PAIRING AND THE RUN-IN
 def test_instants_pair_with_centres_within_half_a_ui():
     centres = np.arange(5) * UI
     instants = centres + np.array([0.1, -0.2, 0.3, 0.0, -0.4]) * UI
