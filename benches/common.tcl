@@ -18,6 +18,14 @@ proc need_file {path} {
     }
 }
 
+proc read_text {path} {
+    need_file $path
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc figure {text name} {
     if {![regexp -line "^$name = (\[0-9.eE+-\]+)\$" $text -> value]} {
         fail "no $name in the output of a step"

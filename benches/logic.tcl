@@ -3,14 +3,6 @@
 set bench logic
 source [file join [file dirname [info script]] common.tcl]
 
-proc read_text {path} {
-    need_file $path
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Runs a command and keeps its output in a log. A command that exits non-zero returns 1 for the caller
 # to judge, and one that cannot start stops the bench.
 proc run {log args} {

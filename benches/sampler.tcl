@@ -4,14 +4,6 @@ set bench sampler
 set script [file normalize [info script]]
 source [file join [file dirname $script] common.tcl]
 
-proc read_text {path} {
-    need_file $path
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc write_text {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text

@@ -3,14 +3,6 @@
 set bench flow
 source [file join [file dirname [info script]] .. benches common.tcl]
 
-proc read_text {path} {
-    need_file $path
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Runs a command with its output in a log and stops the bench if it fails.
 proc run {log args} {
     if {[catch {exec {*}$args >& $log} message]} {

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.eye import PHASE_STEP, fold
 from measure.lane_post import read_transmitted
 from measure.lane_sources import LANES
 from measure.model_eye import eye_error_pct, read_figures
@@ -11,7 +12,6 @@ from measure.prbs import period, prbs
 from model.params import ParamsError, load
 from model.pulses import pattern_wave
 
-PHASE_STEP = 0.1e-12
 RUN_IN_BITS = 16 * 127         # PRBS7 periods ahead of the lane's bits, for wake and lock
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "ami" / "prelock_rx.so"
@@ -112,35 +112,7 @@ def clock_eye(t, v, ui, instants, labels, step=PHASE_STEP):
     if instants[0] - ui < t[0] or instants[-1] + ui > t[-1]:
         raise ValueError("sampling instants reach within one UI of the end of the wave")
 
-    # OPENING OVER PHASE
-    half = int(round(ui / step))
-    offsets = np.arange(-half, half + 1) * step
-    traces = np.interp(instants[:, None] + offsets[None, :], t, v)
-    lowest_one = traces[labels == 1].min(axis=0)
-    highest_zero = traces[labels == 0].max(axis=0)
-    opening = lowest_one - highest_zero
-    best = int(np.argmax(opening))
-    plateau_end = best
-    while plateau_end + 1 < opening.size and opening[plateau_end + 1] == opening[best]:
-        plateau_end += 1
-    best = (best + plateau_end) // 2
-
-    # WIDTH AT 0 V
-    margin = np.minimum(lowest_one, -highest_zero)
-    if margin[best] <= 0:
-        return 0.0, float(opening[best]), float(offsets[best])
-    left = best
-    while left > 0 and margin[left - 1] > 0:
-        left -= 1
-    right = best
-    while right < offsets.size - 1 and margin[right + 1] > 0:
-        right += 1
-
-    def zero_between(outside, inside):
-        return offsets[outside] - margin[outside] * (offsets[inside] - offsets[outside]) / (margin[inside] - margin[outside])
-
-    left_edge = offsets[0] if left == 0 else zero_between(left - 1, left)
-    right_edge = offsets[-1] if right == offsets.size - 1 else zero_between(right + 1, right)
+    offsets, _, _, _, opening, best, left_edge, right_edge = fold(t, v, instants, labels, ui, step)
     return float((right_edge - left_edge) / ui), float(opening[best]), float(offsets[best])
 
 

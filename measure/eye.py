@@ -77,6 +77,40 @@ def _zero_between(offsets, margin, outside, inside):
     return offsets[outside] - margin[outside] * step / (margin[inside] - margin[outside])
 
 
+def fold(t, v, instants, labels, ui, step=PHASE_STEP):
+    """Traces of the wave about each instant, their inner opening over phase, its best phase and its edges at 0 V."""
+    # OPENING OVER PHASE
+    half = int(round(ui / step))
+    offsets = np.arange(-half, half + 1) * step
+    traces = np.interp(instants[:, None] + offsets[None, :], t, v)
+    lowest_one = traces[labels == 1].min(axis=0)
+    highest_zero = traces[labels == 0].max(axis=0)
+    opening = lowest_one - highest_zero
+    best = int(np.argmax(opening))
+
+    # A flat top would put argmax on its left end, so take its middle as the best phase.
+    plateau_end = best
+    while plateau_end + 1 < opening.size and opening[plateau_end + 1] == opening[best]:
+        plateau_end += 1
+    best = (best + plateau_end) // 2
+
+    # WIDTH AT 0 V
+    margin = np.minimum(lowest_one, -highest_zero)
+    if margin[best] > 0:
+        left = best
+        while left > 0 and margin[left - 1] > 0:
+            left -= 1
+        right = best
+        while right < offsets.size - 1 and margin[right + 1] > 0:
+            right += 1
+        left_edge = offsets[0] if left == 0 else _zero_between(offsets, margin, left - 1, left)
+        right_edge = offsets[-1] if right == offsets.size - 1 else _zero_between(offsets, margin, right + 1, right)
+    else:
+        left_edge = right_edge = offsets[best]
+
+    return offsets, traces, lowest_one, highest_zero, opening, best, left_edge, right_edge
+
+
 def measure_eye(t, v, ui, bits, t_start, t_stop, step=PHASE_STEP):
     """Eye of a differential waveform over the bits whose centres fall in t_start..t_stop.
 
@@ -109,34 +143,7 @@ def measure_eye(t, v, ui, bits, t_start, t_stop, step=PHASE_STEP):
     if labels.min() == labels.max():
         raise ValueError("labelled bits are all equal, so no eye can be formed")
 
-    # OPENING OVER PHASE
-    half = int(round(ui / step))
-    offsets = np.arange(-half, half + 1) * step
-    traces = np.interp(centres[:, None] + offsets[None, :], t, v)
-    lowest_one = traces[labels == 1].min(axis=0)
-    highest_zero = traces[labels == 0].max(axis=0)
-    opening = lowest_one - highest_zero
-    best = int(np.argmax(opening))
-
-    # A flat top would put argmax on its left end, so take its middle as the best phase.
-    plateau_end = best
-    while plateau_end + 1 < opening.size and opening[plateau_end + 1] == opening[best]:
-        plateau_end += 1
-    best = (best + plateau_end) // 2
-
-    # WIDTH AT 0 V
-    margin = np.minimum(lowest_one, -highest_zero)
-    if margin[best] > 0:
-        left = best
-        while left > 0 and margin[left - 1] > 0:
-            left -= 1
-        right = best
-        while right < offsets.size - 1 and margin[right + 1] > 0:
-            right += 1
-        left_edge = offsets[0] if left == 0 else _zero_between(offsets, margin, left - 1, left)
-        right_edge = offsets[-1] if right == offsets.size - 1 else _zero_between(offsets, margin, right + 1, right)
-    else:
-        left_edge = right_edge = offsets[best]
+    offsets, traces, lowest_one, highest_zero, opening, best, left_edge, right_edge = fold(t, v, centres, labels, ui, step)
 
     return Eye(
         width_ui=float((right_edge - left_edge) / ui),
