@@ -253,7 +253,8 @@ judged corner.
 
 .. include:: datasheet_results.rst
 
-The goal on receiver energy counts the slice on transistors and the routed logic at tt: 0.1234 pJ/bit from the lane
+The figures of the next two paragraphs come from the same CI run. The goal on receiver energy counts the slice on
+transistors and the routed logic at tt: 0.1234 pJ/bit from the lane
 and 0.2746 pJ/bit from the flow's power report, 0.398 pJ/bit in all against 1.0 pJ/bit. Most of the slice's power
 is in the interpolators. The logic's activity is a dump of 256 tracking words of the reset test on the
 synthesised netlist, with 92.5% of the routed pins annotated, and 0.85 of its 2.2 mW is in the clock tree.
@@ -324,7 +325,8 @@ the rails would see only the clamps. A simulator that ignores series models show
      - 115.88 ohm at -15.07 deg
      - 79.42 ohm at -6.88 deg
 
-The unit tests read the file back with pyibis-ami's parser and hold the model's impedance at 4 GHz to the
+The figures are from `make ibis` in the CI runs of 655ac8f and a4941f7, which gave the same file. The unit tests
+read the file back with pyibis-ami's parser and hold the model's impedance at 4 GHz to the
 transistor front end's within 10% at each corner. The two agree within 0.004%. The package section is zero,
 because the pads are the die's own and the package trace belongs to the channel. The common mode must come from
 the transmitter. The details are in doc/ibis.rst.
@@ -340,7 +342,7 @@ the first 4,608 bits. The model has ideal PI steps and ideal slicers, and it lea
 calibration (doc/ami.rst).
 
 The lane at typical runs the AMI model on that corner's pulse responses of channel, pads and front end and
-compares its eye width with the transistor lane's (row ami_agreement).
+compares its eye width with the transistor lane's (row ami_agreement, 1.521% in the CI run of 655ac8f).
 
 Pending
 -------
@@ -358,7 +360,7 @@ row are recorded in doc/design_failures.rst and doc/pi_linearity.rst.
   word upward. Four codes a word downward was run only with the crossing split, and failed.
 - crossed_burst_placement. At ff, 0.735 V, 0 C with passives at 1.2, a corner outside the locked ones, the
   model's burst placement misses by 0.039 UI in one burst case.
-- flow_cost. The flow takes about 52 CPU minutes against the 10 aimed, most of it in detailed routing.
-- ci_cpu. With the flow, CI takes 214 CPU minutes against the 200 allowed.
+- flow_cost. The flow took 52 CPU minutes in the CI run of a4941f7 against the 10 aimed, most of it in detailed routing.
+- ci_cpu. With the flow, the CI run of a4941f7 took 214 CPU minutes against the 200 allowed.
 
 Every row of the specification's locked limits is met.
