@@ -48,43 +48,18 @@ file mkdir $dir
 cd $dir
 
 # RTL TO ROUTED LAYOUT
-# The routed layout depends only on the inputs in the stamp below. A run whose stamp matches that of the
-# layout kept in build/flow_routed takes that layout and goes straight to timing, which saves the 40 CPU
-# minutes of routing. Any change to the RTL, the SDC, the configuration, the platform or the tools
-# routes again.
-set kept $root/build/flow_routed
-set kept_files [list $results/5_route.odb $results/1_2_yosys.v $logs/5_2_route.log]
-set stamp "cores $cores\nopenroad [exec openroad -version]\nyosys [exec yosys -V]\n"
-foreach path [concat [lsort [glob $root/rtl/*.sv]] [list $root/flow/config.mk $root/flow/rx_logic.sdc \
-        $root/flow/post_cts.tcl $platform_dir/config.mk]] {
-    need_file $path
-    append stamp "[lindex [exec md5sum $path] 0] [file tail $path]\n"
-}
-set routed_here 1
-if {[file exists $kept/stamp] && [read_text $kept/stamp] eq $stamp} {
-    set routed_here 0
-    file delete -force $work
-    file mkdir $results $logs
-    foreach path $kept_files {
-        need_file $kept/[file tail $path]
-        file copy $kept/[file tail $path] $path
-    }
-    puts stderr "route: the stamp matches build/flow_routed, so its routed layout is taken"
-} else {
-    file delete -force $work
-    run make.log make -C $flow_home -f $flow_home/Makefile DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work \
-        PROJECT_ROOT=$root NUM_CORES=$cores route
-    file delete -force $kept
-    file mkdir $kept
-    foreach path $kept_files {
-        need_file $path
-        file copy $path $kept/[file tail $path]
-    }
-    set handle [open $kept/stamp w]
-    puts -nonewline $handle $stamp
-    close $handle
-}
+file delete -force $work
+run make.log make -C $flow_home -f $flow_home/Makefile DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work \
+    PROJECT_ROOT=$root NUM_CORES=$cores route
 need_file $results/5_route.odb
+
+# CPU BY STEP
+# Each step's log ends with the user and system time of its own tool run.
+foreach log [lsort [glob $logs/*.log]] {
+    if {[regexp {CPU time: user ([0-9.]+) sys ([0-9.]+)} [read_text $log] -> user system]} {
+        puts stderr [format "cpu: %-24s %7.1f s" [file rootname [file tail $log]] [expr {$user + $system}]]
+    }
+}
 
 # ROUTE VIOLATIONS
 # Detailed routing's own count after its last iteration, and the antenna check after it.
@@ -178,7 +153,6 @@ run picture.log $plot_python $root/flow/picture.py $dir/rx_logic_routed.def $dir
 need_file $dir/routed_logic.png
 
 # FIGURES
-puts "routed_in_this_run = $routed_here"
 puts "route_violations = [expr {$drc_violations + $antenna_violations}]"
 puts "derate_pct = $derate_pct"
 foreach corner {ss ff} {
