@@ -4,25 +4,42 @@ Flow of the logic
 rx_logic goes from RTL to a routed layout through the stock OpenROAD-flow-scripts flow of the asap7 platform,
 driven by the sign-off command bench ``flow`` (flow/flow.tcl). The bench runs the flow to detailed routing, times
 the routed logic at the platform's slow and fast Liberty with one corner loaded at a time, takes its power at the
-typical Liberty on switching activity from the reset test, and draws the routed layout. Its work and results lie
-under the run folder that sign-off gives it (build/flow when it is run outside sign-off), never in the flow's own tree.
+typical Liberty on switching activity from the reset test, and draws the routed layout. Every run synthesises,
+places and routes afresh, and nothing is kept between runs. Its work and results lie under the run folder that
+sign-off gives it (build/flow when it is run outside sign-off), never in the flow's own tree.
 
 Set-up
 ------
 
 The flow reads flow/config.mk and the SDC flow/rx_logic.sdc, which is in ps and fF as the platform asks.
 
-- Yosys reads the SystemVerilog through read_slang (``SYNTH_HDL_FRONTEND = slang``). The loop filter's two slip
-  tables are constants that Yosys first reports as memories, so the memory limit is raised to 8,192 bits.
+- Yosys reads the SystemVerilog through read_slang (``SYNTH_HDL_FRONTEND = slang``). The loop filter's slip
+  table and the estimator's reciprocal table are constants that Yosys first reports as memories, so the memory
+  limit is raised to 8,192 bits.
+- Before the flow maps the design, flow/clock_gate.tcl has Yosys put an integrated clock gate (ICGx1) in front
+  of every group of four or more flops that share an enable, in place of their hold multiplexers. 21 gates
+  cover 312 of the 505 flops, so calibration once it is done, the estimator outside acquisition and the
+  registers between writes take no clock. The RTL is unchanged.
+- ABC maps for area (``ABC_AREA = 1``), which leaves out the buffer trees of its delay script, and the unused
+  set pins of the asynchronous flops share one tie net (``SKIP_REPAIR_TIE_FANOUT = 1``) in place of 440 tie
+  cells.
 - Synthesis maps at the slow Liberty (``CORNER = WC``), and every repair step sees the slow and the fast Liberty
   (``CORNERS = slow fast``).
 - The cells are SLVT, and the adders are left to ABC (``ADDER_MAP_FILE`` empty). Before any repair at the slow
   corner the worst path arrived at 2.07 ns in RVT and 1.26 ns in SLVT with the platform's full-adder map, both
   from the samples register through ospd and the loop filter to phase_acc. Without the map it arrived at 1.48 ns
   in RVT and 1.00 ns in SLVT, both at the bit selector's registers.
-- The floorplan is square at 30% core utilisation with a placement density of 0.40 and a 2 um margin.
+- The floorplan is square at 30% core utilisation with a placement density of 0.40 and a 2 um margin. Two empty
+  sites are kept on either side of every cell in placement (``CELL_PAD_IN_SITES_*_PLACEMENT = 2``), and the
+  placer is neither timing nor routability driven.
+- The power grid (flow/pdn.tcl) ties the M1 rails to the M5 stripes, 5.4 um apart, with via stacks at their
+  crossings. The platform's grid doubles every rail on M2 and joins the two with a via array along the row. No
+  IR drop analysis was run on either grid.
+- The clock tree is built from BUFx4, BUFx6f and BUFx8 with a BUFx8 root and no dummy loads (``CTS_ARGS``).
 - Timing repair after the clock tree runs in flow/post_cts.tcl, once the tree is built and the SDC has switched
-  to propagated clocks (``SKIP_CTS_REPAIR_TIMING = 1``), with 20 ps of setup and hold margin.
+  to propagated clocks (``SKIP_CTS_REPAIR_TIMING = 1``), with 20 ps of setup and hold margin. Nothing is
+  repaired after global routing (``SKIP_INCREMENTAL_REPAIR = 1``), so detailed routing takes its pin access
+  from global routing's (``-no_pin_access``).
 
 Constraints
 -----------
@@ -99,12 +116,17 @@ met). Net names survive from synthesis, and OpenSTA propagates activity through 
 added later. The bench prints the share of pins that the dump annotates. Energy per bit is the total power over 8
 Gb/s.
 
+The synthesised netlist carries the clock gates, which Icarus runs on the kit's ICGx1 model, so the dump holds
+the gated clocks themselves. Over the first 300 words in TRACK of the reset test the gated netlist gave the same
+pi_sel_wt, data, count, state, trim and reg_rdata word for word as the netlist synthesised without gates (a
+trace of both netlists in Icarus on the worktree at commit 278d16c). No idle-power figure is taken, because the
+reset test holds the link in TRACK through the window.
+
 Results
 -------
 
-Every figure below is from one run of ``signoff sim signoff/rx.toml flow`` on the worktree at commit 02c71d3 with
-the flow files of this note, on 2 cores of a shared 8-core machine. An earlier run with the same configuration
-gave the same figures to the last digit.
+Every figure below is from one run of ``signoff sim signoff/rx.toml flow --out build/flowrun -j 1`` on the
+worktree at commit 7c473bb, on 2 cores of a shared 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -114,28 +136,28 @@ gave the same figures to the last digit.
      - Fast (FF)
      - Limit
    * - Worst setup slack
-     - 0.0697 ns
-     - 0.2397 ns
+     - 0.0504 ns
+     - 0.2211 ns
      - >= 0 ns
    * - Worst hold slack
-     - 0.0350 ns
-     - 0.0208 ns
+     - 0.0331 ns
+     - 0.0160 ns
      - >= 0 ns
    * - Setup slack to pi_sel_wt
-     - 0.2611 ns
-     - 0.3278 ns
+     - 0.1889 ns
+     - 0.2899 ns
      -
    * - Hold slack to pi_sel_wt
-     - 0.0922 ns
-     - 0.0358 ns
+     - 0.1407 ns
+     - 0.0607 ns
      -
    * - Setup slack from d16
-     - 0.2565 ns
-     - 0.2473 ns
+     - 0.2980 ns
+     - 0.2728 ns
      -
    * - Hold slack from d16
-     - 0.1446 ns
-     - 0.1729 ns
+     - 0.0875 ns
+     - 0.1434 ns
      -
 
 .. list-table::
@@ -151,55 +173,155 @@ gave the same figures to the last digit.
      - 5%
      - >= 5%
    * - Power of the routed logic at tt
-     - 2.197 mW
+     - 1.168 mW
      -
    * - Energy of the logic
-     - 0.2746 pJ/bit
+     - 0.146 pJ/bit
      -
    * - Energy of the receiver (lane 0.1234 pJ/bit at tt in the CI run of 9ed4cdc, and the logic)
-     - 0.398 pJ/bit
+     - 0.269 pJ/bit
      - <= 1.0 pJ/bit
    * - Pins annotated by the dump
-     - 92.5% (18,839 of 20,365)
+     - 92.9% (15,777 of 16,977)
      - >= 90% (the bench's own check)
+   * - CPU time of the bench (user and system, children included)
+     - 1,902 s
+     - 600 s aimed
 
-The routed logic holds 5,892 cells (505 flops and 499 buffers), 712 um^2 of cell area on a die of 50.7 um square.
-Of the power, 0.91 mW is in the flops, 0.85 mW in the clock tree and 0.44 mW in the other logic. The worst setup
-path at ss runs from the samples register to the bit selector's data register, and the worst hold path at both
-corners ends at the wake synchroniser's second flop. The code reaches pi_sel_wt 137 ps after the clk_word fall at
-ss on the late path and 81 ps after it at ff on the early path, which is inside the window at both corners.
+The routed logic has 5,450 placed instances: 5,049 cells and 401 tap cells. They include 505 flops, 21 clock
+gates, 97 clock tree buffers and 272 hold buffers, 635 um^2 of cell area on a die of 47.4 um square. Of the
+power, 0.47 mW is in the flops, 0.31 mW in the clock tree and gates and 0.39 mW in the other logic, and 0.07 mW
+of the total is leakage. The worst setup path at ss runs from the calibration step counter to the trim port,
+the worst hold path at both corners from reg_addr to the trim code register, both with the port budgets of the
+SDC. The code reaches pi_sel_wt 186 ps after the clk_word fall at ss on the early path and 236 ps on the late
+path, and 106 ps and 135 ps at ff, which is inside the window at both corners.
 
 .. image:: plots/routed_logic.png
 
 The picture shows the routing layers M1 to M7 of the routed DEF, drawn by flow/picture.py with the klayout
 module.
 
+Energy
+------
+
+At commit 45e6edd the routed logic took 2.197 mW (0.2746 pJ/bit): 0.91 mW in the flops, 0.85 mW in the clock
+tree and 0.44 mW in the other logic. In the tracking window of the reset test calibration is over, the
+estimator is done and the registers are only read, but every flop took every clock edge. Two changes halve it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Power at tt
+     - Run
+   * - Stock flow, as at 45e6edd
+     - 2.197 mW routed, 2.40 mW on placement parasitics
+     - flow bench at 02c71d3, and the placed design of a make route at 278d16c
+   * - Clock gating in synthesis, area mapping, one tie net, the grid without M2 rails
+     - 1.74 mW on placement parasitics
+     - make route at 278d16c with those settings and the platform's tree
+   * - And two empty sites beside each cell
+     - 1.631 mW routed (tree 0.77 mW)
+     - the same, run to detailed routing and timed as the bench does
+   * - And the small clock tree (the bench now)
+     - 1.168 mW routed (tree 0.31 mW)
+     - flow bench at 7c473bb
+
+The clock gates stop the clock of most of the 312 gated flops in the window. The flops then take 0.47 mW in place of 0.91
+mW. The platform's tree has a BUFx16f root, BUFx24 sink buffers and dummy loads for balance. A tree of BUFx4 to
+BUFx8 with no dummy loads takes 0.31 mW, and the hold repair after it reported 43 insertions against 42 with the
+platform's tree. A tree of BUFx4 and BUFx6f alone took 0.35 mW on placement parasitics, but the hold repair
+reported 257 insertions, so we kept BUFx8 in it. The cells
+stay SLVT, because the loop path did not fit the word in RVT (see Failures met), and leakage is 6% of the
+total. The rest of the power is in the flops that must toggle every word (samples, the loop filter, the bit
+selector, the PRBS checker and the PI code register on the falling edge) and in their logic.
+
 Cost
 ----
 
-The run took 2,858 CPU s (47.6 minutes) and 27.4 minutes of wall time, against 10 CPU minutes aimed. Detailed
-routing took 2,183 CPU s of it, of which pin access was 179 s, the first two iterations 700 s and 822 s and the
-other four about 440 s. Global routing took 259 s, 191 s of them its own pin access. Synthesis, floorplan,
-placement, clock tree and fill took about 345 s, and the timing, simulation, power and picture after routing
-about 70 s. A lower utilisation and density did not shorten detailed routing (see Failures met), and we have not
-found a setting of the stock flow that does. In CI the bench took 2,985 CPU s (run of 655ac8f) and 3,145 CPU s (run
-of a4941f7), which takes the whole of CI to 209 and 214 CPU minutes, over its 200.
+The run took 1,902 CPU s (31.7 minutes) and about 18 minutes of wall time, against the 600 CPU s aimed. At 45e6edd
+the bench took 2,858 CPU s, and in CI 2,985 and 3,145 CPU s.
 
-Routed layout kept
-------------------
+.. list-table::
+   :header-rows: 1
 
-The flow keeps the routed layout, the synthesised netlist and the routing log in build/flow_routed, with a stamp
-of its inputs: the MD5 sums of the RTL, flow/config.mk, the SDC, flow/post_cts.tcl and the platform's config.mk,
-the core count and the versions of OpenROAD and Yosys. A run whose stamp matches takes those files and goes
-straight to the timing, and it prints routed_in_this_run = 0. Any change to an input routes again. A clean clone
-has no build folder, so CI always routes.
+   * - Step
+     - CPU s
+   * - Synthesis (three steps)
+     - 18
+   * - Floorplan, taps and grid
+     - 28
+   * - Placement
+     - 58
+   * - Clock tree and timing repair
+     - 59
+   * - Global routing with pin access
+     - 43
+   * - Detailed routing
+     - 1,646
+   * - Fill
+     - 6
+   * - Timing at ss and ff, simulation, power, picture
+     - 44
+
+Detailed routing took 418 CPU s in its first pass, which left 938 violations, 544 s and 137 s in the two passes
+that reroute every net (down to 55 and 22), 14 s in two passes over the guides (down to 5) and 496 s in a pass
+over the stubborn tiles that cleared the last 5. The bench prints the CPU of every step of the flow to its
+error stream.
+
+What the routing costs
+----------------------
+
+Each row is one ``make route`` of the flow on 2 cores, on the worktree at commit 278d16c with the settings
+named, each adding to the row above unless it says otherwise, and the CPU figures are from the step logs.
+Detailed routing's first pass costs about 360 to 470 CPU s whatever we did, and the passes after it cost as much
+again or more, so the violations that the first pass leaves set the cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Instances
+     - Pin access (CPU s)
+     - First pass (CPU s)
+     - Violations after it
+   * - Stock, 30% and 0.40 (as at 45e6edd)
+     - 6,322
+     - 97 in global and 102 in detailed routing
+     - 408
+     - 1,100
+   * - Clock gating, 50% and 0.65, placement neither timing nor routability driven
+     - 6,299
+     - 136
+     - 673
+     - 1,507
+   * - And area mapping, one tie net, 20% and 0.30
+     - 5,699
+     - 94
+     - 544
+     - 699
+   * - The same at 30% and 0.40, grid without M2 rails
+     - 5,463
+     - 96
+     - 470
+     - 1,092
+   * - And two empty sites beside each cell
+     - 5,523
+     - 28
+     - 361
+     - 822
+
+The last row routed clean in 1,075 CPU s of detailed routing and 1,356 s for the whole flow. Its timing met at
+ss and ff, and it took 1.631 mW at tt. The grid without M2 rails took the router's V1 shapes from 234,000 to
+13,800, but did not shorten the first pass by itself. The padding halved the first pass's M2 end-of-line
+violations (447 to 261) and cut pin access to 28 s.
 
 Failures met
 ------------
 
-- **Synthesis stopped on memories.** Yosys reports the loop filter's constant slip tables (256 x 10 and 512 x 11)
-  as memories before it folds them into logic, and the flow's default limit of 4,096 bits stopped synthesis. Fix:
-  SYNTH_MEMORY_MAX_BITS of 8,192.
+- **Synthesis stopped on memories.** Yosys reports the loop filter's constant slip table (256 x 10) and the
+  estimator's reciprocal table (512 x 11) as memories before it folds them into logic, and the flow's default
+  limit of 4,096 bits stopped synthesis. Fix: SYNTH_MEMORY_MAX_BITS of 8,192.
 - **The loop path did not fit the word at the slow corner.** In RVT with the platform's full-adder map the path
   from the samples register through ospd and the loop filter to phase_acc took 2.07 ns before repair, and after
   150 iterations of the floorplan's repair it still missed by 1.13 ns. The map builds ripple chains of full-adder
@@ -210,10 +332,24 @@ Failures met
 - **The routed netlist left TRACK in simulation.** Run in Icarus without delays, the routed netlist of an earlier
   run left TRACK in the first word of the window. We put it down to the clock tree buffers racing the flops and
   did not chase it further. Fix: the activity comes from the synthesised netlist, whose flops share one clock
-  net.
-- **Detailed routing was slow.** At 45% utilisation and a placement density of 0.60 the first routing iteration
-  took 644 CPU s and left 1,412 violations. At 30% and 0.40 it left 1,100 and took about as long, and the flow
-  stayed at about 47 CPU minutes. This is not mended (see Cost).
+  net, or one gated clock a group.
+- **Detailed routing was slow, and still is.** At 45% utilisation and a placement density of 0.60 the first
+  routing pass took 644 CPU s and left 1,412 violations, and at 50% and 0.65 it took 673 s and left 1,507. At
+  30% and 0.40 it left 1,100 and the flow took about 47 CPU minutes. The table above has what brought it to
+  1,902 CPU s. Not mended: the 600 CPU s aimed.
+- **No route from M1 with M3 as the lowest layer.** With MIN_ROUTING_LAYER = M3, to keep signal wires off M2,
+  detailed routing stopped with DRT-0255, no path from the M1 pins. Not kept.
+- **Passes that reroute only the nets at a violation did not save time.** We replaced the router's two passes
+  that reroute every net by passes that reroute only the nets at a violation (``-single_step_dr`` and step_dr,
+  with M5 as the top layer and the small clock tree). The first such pass took 636 CPU s to go from 963 to 52
+  violations, and detailed routing took 1,087 s in all against 1,075 s for the router's own schedule. Not kept.
+- **Three empty sites beside each cell, M5 as the top layer.** The first pass took 415 CPU s (on one core) and
+  left 884 violations, no better than two sites and M7. Not kept.
+- **The logic's tables.** The slip table of the loop filter is 16 units for every gap at a SLIP_LIMIT of 16, and
+  Yosys already folds it: the synthesised netlist has no flop of the gap counter, and the loop filter maps to
+  600 cells with the table written as the constant against 606 with the table. The estimator's reciprocal table
+  is about 330 of its 666 cells, but no exact form of 8192 / span that we found is smaller, so the RTL is
+  unchanged.
 
 Fault
 -----
@@ -221,16 +357,10 @@ Fault
 tests/faults/flow_derate_fraction.patch writes the derate in flow/flow.tcl as a fraction, 0.05, where the bench
 takes percent, so the routed logic is timed with 0.05% of derate. The bench then prints derate_pct = 0.05 and the
 row flow_derate fails against its 5%. The rest of the flow is unchanged, so the slacks rise a little and no slack
-row would catch it. The patch leaves the routing inputs alone, so the fault's copy takes the routed layout that
-the clean run kept in build/flow_routed (its [[fault]] entry names those files under needs) and reruns only the
-timing, the power and the picture.
+row would catch it. The fault's copy synthesises, places and routes afresh, as every run of the bench does.
 
-The patched flow was run once outside sign-off, ``tclsh flow/flow.tcl`` in a copy of the project with the patch applied
-(2,838 CPU s). It printed derate_pct = 0.05, route_violations = 0, setup slack 0.0944 ns at ss and 0.2498 ns at
-ff, and hold slack 0.0376 ns at ss and 0.0223 ns at ff. The clean run printed derate_pct = 5. In the CI run of
-a4941f7 ``signoff run`` planted the fault on the kept layout and flow_derate caught it at 0.05%. With the layout kept, the same patch in a copy of the project that holds
-build/flow_routed gave routed_in_this_run = 0, derate_pct = 0.05 and the same slacks in 39 CPU s
-(``signoff sim signoff/rx.toml flow`` in the copy), and flow_derate missed.
+The patch was applied to a copy of the worktree at commit 7c473bb (a git worktree with no build folder), and
+``signoff sim signoff/rx.toml flow --out build/flowrun -j 1`` was run there. It printed FAULT_RESULT.
 
 We first tried a slip on the code window itself, the lower end (-545 ps against the rising edge) referenced to the
 falling edge. It asks the code to arrive 1,045 ps after the rise, beyond the 50 ps before the next rise that the
