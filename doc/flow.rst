@@ -227,14 +227,14 @@ estimator is done and the registers are only read, but every flop took every clo
      - 1.168 mW routed (tree 0.31 mW)
      - flow bench at 7c473bb
 
-The clock gates stop the clock of most of the 312 gated flops in the window. The flops then take 0.47 mW in place of 0.91
-mW. The platform's tree has a BUFx16f root, BUFx24 sink buffers and dummy loads for balance. A tree of BUFx4 to
-BUFx8 with no dummy loads takes 0.31 mW, and the hold repair after it reported 43 insertions against 42 with the
-platform's tree. A tree of BUFx4 and BUFx6f alone took 0.35 mW on placement parasitics, but the hold repair
-reported 257 insertions, so we kept BUFx8 in it. The cells
-stay SLVT, because the loop path did not fit the word in RVT (see Failures met), and leakage is 6% of the
-total. The rest of the power is in the flops that must toggle every word (samples, the loop filter, the bit
-selector, the PRBS checker and the PI code register on the falling edge) and in their logic.
+The clock gates stop the clock of most of the 312 gated flops in the window. The flops then take 0.47 mW in place
+of 0.91 mW. The platform's tree has a BUFx16f root, BUFx24 sink buffers and dummy loads for balance. A tree of
+BUFx4 to BUFx8 with no dummy loads takes 0.31 mW, and the hold repair after it reported 43 insertions against 42
+with the platform's tree. A tree of BUFx4 and BUFx6f alone took 0.35 mW on placement parasitics, but the hold
+repair reported 257 insertions, so we kept BUFx8 in it. The cells stay SLVT, because the loop path did not fit the
+word in RVT (see Failures met), and leakage is 6% of the total. The rest of the power is in the flops that must
+toggle every word (samples, the loop filter, the bit selector, the PRBS checker and the PI code register on the
+falling edge) and in their logic.
 
 Cost
 ----
