@@ -360,7 +360,10 @@ row flow_derate fails against its 5%. The rest of the flow is unchanged, so the 
 row would catch it. The fault's copy synthesises, places and routes afresh, as every run of the bench does.
 
 The patch was applied to a copy of the worktree at commit 7c473bb (a git worktree with no build folder), and
-``signoff sim signoff/rx.toml flow --out build/flowrun -j 1`` was run there. It printed FAULT_RESULT.
+``signoff sim signoff/rx.toml flow --out build/flowrun -j 1`` was run there (2,024 CPU s). It printed
+derate_pct = 0.05, and flow_derate missed at 0.05% against its 5%. The routing was the same as in the clean
+run (938 violations after the first pass, 0 at the end), and the slacks rose by the derate, to 0.0705 ns
+(setup) and 0.0374 ns (hold) at ss and 0.2331 ns and 0.0223 ns at ff, so every slack row was met.
 
 We first tried a slip on the code window itself, the lower end (-545 ps against the rising edge) referenced to the
 falling edge. It asks the code to arrive 1,045 ps after the rise, beyond the 50 ps before the next rise that the
