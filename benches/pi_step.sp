@@ -45,7 +45,9 @@ xpi c0 c90 c180 c270 clk_word sel1 sel0 wt4 wt3 wt2 wt1 wt0 out outb vdd 0 pi
 xbuf out ph vdd 0 phase_buf
 xbufb outb phb vdd 0 phase_buf
 
-* LOADS OF PH0 AND PH4 IN THE SLICE
+* LOADS OF PI 0 IN THE SLICE
+* A sampler clock pin on each phase, and the divider behind its own buffer on out beside a dummy
+* buffer on outb.
 Vinp sampler_inp 0 0.46
 Vinn sampler_inn 0 0.44
 Vtrim_high trim_high 0 {vdd}
@@ -56,7 +58,9 @@ xsb sampler_inp sampler_inn phb trim_high trim_low trim_low trim_low trim_low tr
 * DIVIDER
 * clk_word also reaches the input inverters of the three other PIs' code latches, here one
 * inverter with their fins, and the logic as capacitance.
-xdiv ph clk_2g clk_2gb clk_word vdd 0 clk_div
+xbuf_div out ph_div vdd 0 phase_buf
+xbufb_dummy outb dummy vdd 0 phase_buf
+xdiv ph_div clk_2g clk_2gb clk_word vdd 0 clk_div
 C2g clk_2g 0 {5f*cap_scale}
 C2gb clk_2gb 0 {2.5f*cap_scale}
 Nword_p word_other clk_word vdd vdd pmos_lvt nfin=3 asej=6.3e-16 adej=6.3e-16 psej=237n pdej=237n

@@ -46,16 +46,19 @@ xpi c0 c90 c180 c270 word sel1 sel0 wt4 wt3 wt2 wt1 wt0 out outb vdd 0 pi
 xbuf out ph vdd 0 phase_buf
 xbufb outb phb vdd 0 phase_buf
 
-* LOADS OF PH0 AND PH4 IN THE SLICE
-* Sampler clock pins with static inputs, and the divider on ph0. The divider's own outputs
-* carry the demux flops and the logic as capacitance, because only its clock pin is of interest here.
+* LOADS OF PI 0 IN THE SLICE
+* A sampler clock pin on each phase, with static inputs, and the divider behind its own buffer on
+* out beside a dummy buffer on outb. The divider's own outputs carry the demux flops and the logic
+* as capacitance, because only its clock pin is of interest here.
 Vinp sampler_inp 0 0.46
 Vinn sampler_inn 0 0.44
 Vtrim_high trim_high 0 {vdd}
 Vtrim_low trim_low 0 0
 xs sampler_inp sampler_inn ph trim_high trim_low trim_low trim_low trim_low trim_low trim_low d0 dn0 vdd 0 sampler
 xsb sampler_inp sampler_inn phb trim_high trim_low trim_low trim_low trim_low trim_low trim_low d4 dn4 vdd 0 sampler
-xdiv ph clk_2g clk_2gb div_word vdd 0 clk_div
+xbuf_div out ph_div vdd 0 phase_buf
+xbufb_dummy outb dummy vdd 0 phase_buf
+xdiv ph_div clk_2g clk_2gb div_word vdd 0 clk_div
 C2g clk_2g 0 {5f*cap_scale}
 C2gb clk_2gb 0 {2.5f*cap_scale}
 Cdiv_word div_word 0 {3f*cap_scale}

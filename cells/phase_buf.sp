@@ -6,7 +6,7 @@ Nfirst_p mid in vdd vdd pmos_slvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nfirst_n mid in vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
 * DRIVER
-Nout_p out mid vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ about 20 ps edges into 4 fF of sampler, flops and wire
+Nout_p out mid vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ about 20 ps edges into one sampler clock pin or four retime flops, with wire
 Nout_n out mid vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 
 * WIRE

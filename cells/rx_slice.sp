@@ -30,6 +30,7 @@ xpi2 c0 c90 c180 c270 clk_word pi2_sel1 pi2_sel0 pi2_wt4 pi2_wt3 pi2_wt2 pi2_wt1
 xpi3 c0 c90 c180 c270 clk_word pi3_sel1 pi3_sel0 pi3_wt4 pi3_wt3 pi3_wt2 pi3_wt1 pi3_wt0 pout3 poutb3 vdd_pi vss pi
 
 * PHASE BUFFERS
+* Each phase carries one sampler clock pin and nothing else.
 xph0 pout0 ph0 vdd_clk vss phase_buf
 xph1 pout1 ph1 vdd_clk vss phase_buf
 xph2 pout2 ph2 vdd_clk vss phase_buf
@@ -38,6 +39,20 @@ xph4 poutb0 ph4 vdd_clk vss phase_buf
 xph5 poutb1 ph5 vdd_clk vss phase_buf
 xph6 poutb2 ph6 vdd_clk vss phase_buf
 xph7 poutb3 ph7 vdd_clk vss phase_buf
+
+* CLOCK BUFFERS OF THE DIVIDER AND RETIME FLOPS
+* The retime flops (24 clock fins) and the divider (6) sit behind buffers of their own, and the other
+* five interpolator outputs drive dummy buffers. Every interpolator output then sees two buffer inputs
+* and every phase the same load. On the phase buffers themselves the flops had put ph3 and ph7 up to
+* 3.3 ps late at ss, and 24 dummy fins on the other phases would have slowed every sampler clock.
+xck_div pout0 ph0_div vdd_clk vss phase_buf
+xck_retime3 pout3 ph3_retime vdd_clk vss phase_buf
+xck_retime7 poutb3 ph7_retime vdd_clk vss phase_buf
+xck_dummy1 pout1 dummy1 vdd_clk vss phase_buf
+xck_dummy2 pout2 dummy2 vdd_clk vss phase_buf
+xck_dummy4 poutb0 dummy4 vdd_clk vss phase_buf
+xck_dummy5 poutb1 dummy5 vdd_clk vss phase_buf
+xck_dummy6 poutb2 dummy6 vdd_clk vss phase_buf
 
 * SAMPLERS
 xs0 inp inn ph0 s0_trim6 s0_trim5 s0_trim4 s0_trim3 s0_trim2 s0_trim1 s0_trim0 d0 dn0 vdd_samp vss sampler
@@ -50,7 +65,7 @@ xs6 inp inn ph6 s6_trim6 s6_trim5 s6_trim4 s6_trim3 s6_trim2 s6_trim1 s6_trim0 d
 xs7 inp inn ph7 s7_trim6 s7_trim5 s7_trim4 s7_trim3 s7_trim2 s7_trim1 s7_trim0 d7 dn7 vdd_samp vss sampler
 
 * DIVIDER AND DEMULTIPLEXER
-xdiv ph0 clk_2g clk_2gb clk_word vdd_dig vss clk_div
-xdmx d7 d6 d5 d4 d3 d2 d1 d0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
+xdiv ph0_div clk_2g clk_2gb clk_word vdd_dig vss clk_div
+xdmx d7 d6 d5 d4 d3 d2 d1 d0 ph7_retime ph6 ph5 ph4 ph3_retime ph2 ph1 ph0
 + clk_2g clk_2gb d16_15 d16_14 d16_13 d16_12 d16_11 d16_10 d16_9 d16_8 d16_7 d16_6 d16_5 d16_4 d16_3 d16_2 d16_1 d16_0 vdd_dig vss tspc_demux
 .ends rx_slice
