@@ -41,14 +41,13 @@ xph6 poutb2 ph6 vdd_clk vss phase_buf
 xph7 poutb3 ph7 vdd_clk vss phase_buf
 
 * CLOCK BUFFERS OF THE DIVIDER AND RETIME FLOPS
-* The retime flops (24 clock fins) and the divider (6) sit behind buffers of their own, and the other
-* five interpolator outputs drive dummy buffers. Every interpolator output then sees two buffer inputs
-* and every phase the same load. On the phase buffers themselves the flops had put ph3 and ph7 up to
-* 3.3 ps late at ss, and 24 dummy fins on the other phases would have slowed every sampler clock.
-xck_div pout0 ph0_div vdd_clk vss phase_buf
-xck_retime3 pout3 ph3_retime vdd_clk vss phase_buf
-xck_retime7 poutb3 ph7_retime vdd_clk vss phase_buf
-xck_dummy1 pout1 dummy1 vdd_clk vss phase_buf
+* The flops and the divider sit behind buffers of their own, so that every phase carries the same load.
+* On the phase buffers the flops had put ph3 and ph7 up to 3.3 ps late at ss. Dummy fins on the other
+* phases would have cost a little less energy but slowed every sampler clock.
+xck_div pout0 ph0_div vdd_clk vss phase_buf $ the divider's 6 clock fins
+xck_retime3 pout3 ph3_retime vdd_clk vss phase_buf $ 24 clock fins of the flops of samplers 4 to 7
+xck_retime7 poutb3 ph7_retime vdd_clk vss phase_buf $ 24 clock fins of the flops of samplers 0 to 3
+xck_dummy1 pout1 dummy1 vdd_clk vss phase_buf $ dummy: every PI output drives two buffer inputs
 xck_dummy2 pout2 dummy2 vdd_clk vss phase_buf
 xck_dummy4 poutb0 dummy4 vdd_clk vss phase_buf
 xck_dummy5 poutb1 dummy5 vdd_clk vss phase_buf

@@ -41,6 +41,14 @@ Divider and demultiplexer
   Fix: three-fin evaluate and foot devices, which keep the dip near 0.5 V.
 - **clk_2gb 27 ps ahead of clk_2g.** That left 28 ps of setup for samplers 0 to 3. Fix: three driver stages on
   clk_2gb against two on clk_2g.
+- **ph3 and ph7 late under the retime flops (R18).** The eight retime flops clock from ph3 and ph7, which put
+  24 clock fins on each beside the sampler's 30, behind the same phase buffer as the other phases. The divider
+  put 6 more on ph0. In the lane at ss (CI run of 655ac8f) ph3 sat 3.3 ps and ph7 2.2 ps late while ph4 sat
+  2.2 ps early, so ph3 to ph4 was 0.206 UI, a spacing error of 0.044 UI. The pi bench and the model bench load
+  every phase alike and could not see it. Fix: the retime flops and the divider take their clocks from phase
+  buffers of their own, and the other five interpolator outputs drive dummy buffers. Every phase now carries
+  one sampler clock pin and every interpolator output two buffer inputs, and the pi bench loads PI 0 the same
+  way. The lane on 69813f4 gives a spacing error of 0.012 UI at ss and 0.004 UI at ff.
 
 Clock path
 ----------
