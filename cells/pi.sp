@@ -89,16 +89,16 @@ Nmo1_in mo1n ck270 vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} p
 
 * LINE DRIVERS
 * Two stages, so that the window taps lead the lines the cells see. The line delay grows with the
-* weight on that line, which bows mid codes early. The last stage is sized so that this bow cancels
-* part of the late bow of the mixing node at ff without dominating at ss.
+* weight on that line, which bows mid codes early and brings the lightly loaded later line ahead at a
+* quadrant's low codes. That cancels part of the S of the mixing node at ff, whose low codes cross first.
 Nevenp_p evenp evenn vdd vdd pmos_slvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nevenp_n evenp evenn vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Noddp_p oddp oddn vdd vdd pmos_slvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Noddp_n oddp oddn vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Neven_p even evenp vdd vdd pmos_slvt nfin=13 asej={13*aj} adej={13*aj} psej={13*pj} pdej={13*pj} $ slvt so the loaded line rises as fast as it falls at ss
-Neven_n even evenp vss vss nmos_lvt nfin=13 asej={13*aj} adej={13*aj} psej={13*pj} pdej={13*pj}
-Nodd_p odd oddp vdd vdd pmos_slvt nfin=13 asej={13*aj} adej={13*aj} psej={13*pj} pdej={13*pj}
-Nodd_n odd oddp vss vss nmos_lvt nfin=13 asej={13*aj} adej={13*aj} psej={13*pj} pdej={13*pj}
+Neven_p even evenp vdd vdd pmos_slvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ 8 fins: ff spacing under 0.05 UI, ss still under it; slvt so the loaded line rises as fast as it falls at ss
+Neven_n even evenp vss vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nodd_p odd oddp vdd vdd pmos_slvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nodd_n odd oddp vss vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 
 * MIXING CELLS
 * Each cell picks a line through a pass-gate pair and drives the mixing node with an inverter and a
