@@ -147,7 +147,8 @@ The design that went in has five changes.
   draws less power.
 - Line drivers of 13 fins with slvt PMOS (4-fin first stage). The remaining load-dependent line
   delay bows mid codes early, which offsets part of the late bow of the node at ff. The slvt PMOS
-  makes the rising line as fast as the falling one, which had given outb its own bow at ss.
+  makes the rising line as fast as the falling one, which had given outb its own bow at ss. The
+  last stage has since been cut to 8 fins (Spacing at the fast corner, below).
 - A two-stage sharpener (2-fin first stage and a 2-fin second stage). Every code now drives the
   second stage into limiting before its crossing. The lag inverter is 3 fins and the pass gate
   1 fin, which sets out against outb. Because the second stage inverts, out now comes from the
@@ -296,14 +297,89 @@ pi_step_misplaced are therefore the split with the bus held to four codes a word
 faster downward catch-up, and the strict split. What is left is a cell change: a unit cell that does
 not follow the select parity, and more duty margin at ss.
 
+Spacing at the fast corner
+--------------------------
+
+With the phases equally loaded (the retime flops and the divider on buffers of their own), the pi
+bench at ff gave an INL of 0.034 UI and a spacing error of 0.057 UI (0.062 UI before, with the
+divider on out), and at ss 0.014 and 0.030 UI. The ff spacing error is not the late bow alone.
+Each quadrant at ff is an S: codes 4 to 8 sit 2.4 to 3.6 ps early and codes 16 to 20 about 3 ps
+late. The four PIs sit 16 codes apart, so two neighbouring phases can land on the two extremes (code
+35, ph2 to ph3).
+
+We read the S as follows. For a code with little weight on the later line, the node crosses its mean
+before the later line's edge has reached it, so the later input moves the crossing only once it
+arrives. Everything that brings the crossing forward against the input edges widens that band of
+codes: a short node time constant, the lead of the sharpener coupling's high-pass (20 fF into
+10 kohm) and the ripple of the duty feedback, which helps each transition of the sharpener. All
+three are passive time constants, and ff has its passives at 0.8, so ff is hit hardest. A weaker
+line driver works the other way, because the lightly loaded later line then arrives earlier at
+exactly those codes.
+
+The attempts were design runs of benches/pi.tcl on netlists that differed from ca33d32 in the PI
+only, with the lane's corner headers: a full table turn at ff (``-mode table``, no steps) and the
+whole bench at ss (``-mode bench``, table and step runs). The lock dither comes from
+benches/model.tcl on the same netlists. Figures are INL / spacing error in UI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PI variant
+     - ff
+     - ss
+     - ss steps: shortest pulse, misplaced edges
+     - lock_dither ff / ss (UI)
+   * - ca33d32: 13-fin lines, 20 fF coupling, 80 kohm feedback
+     - 0.034 / 0.057
+     - 0.014 / 0.030
+     - 101.1 ps, 19
+     - 0.064 / 0.054 (CI run of 655ac8f)
+   * - Feedback through a low-pass (2 x 40 kohm, 10 fF)
+     - 0.032 / 0.052
+     - 0.016 / 0.038
+     - 96.2 ps, 33
+     -
+   * - 30 fF coupling
+     - 0.027 / 0.043
+     - 0.016 / 0.035
+     - 96.3 ps, 32
+     -
+   * - 30 fF coupling and the low-pass feedback
+     - 0.025 / 0.040
+     -
+     -
+     - 0.057 / -
+   * - 24 fF coupling and the low-pass feedback
+     - 0.029 / 0.045
+     - 0.017 / 0.040
+     - 94.1 ps, 41
+     -
+   * - 10-fin line drivers
+     - 0.033 / 0.052
+     - 0.019 / 0.036
+     - 101.2 ps, 17
+     - 0.061 / -
+   * - 8-fin line drivers (taken)
+     - 0.031 / 0.048
+     - 0.024 / 0.046
+     - 101.2 ps, 16
+     - 0.058 / 0.066
+
+A longer high-pass and a filtered feedback both cut the S at ff, as the reading above expects, but
+both slow the duty loop, and the downward crossing steps at ss then leave more misplaced edges and
+a shorter pulse. They were not taken. The 8-fin line drivers bring the ff spacing under 0.05 UI
+and leave the ss steps as they were, so they went in. They deepen the ss bow (ends late, middle
+early), which moves the quadrant table's INL at ss from 0.008 to 0.015 UI and the lock dither at ss
+from 0.054 to 0.066 UI, while at ff the table's INL falls from 0.034 to 0.029 UI and the dither
+from 0.064 to 0.058 UI. The lock dither row therefore stays open, now at ss.
+
 Open items
 ----------
 
-- The spacing error at ff is 0.055 UI, over the 0.05 UI design target (the specification allows
-  0.1 UI). Its shape is the late mid-quadrant bow of an RC node with the high-pass of the
-  sharpener coupling and the duty feedback on top. Both a longer high-pass and weaker feedback
-  improve ff (0.032 UI without the feedback) but slow the bias settling, which the code-latch
-  bench needs by 1.55 ns at ss.
+- The lock dither of the link model follows the INL of the quadrant table. With 8-fin line drivers it
+  is met at ff and missed at ss (Spacing at the fast corner). Meeting it at both corners needs the
+  fast corner's S cut in the mixing node or the sharpener without the slow corner's duty settling
+  getting worse.
 - The load enable closes about 38 ps after clk_word falls at ss, while the characterisation deck moved
   the bus 20 ps after that edge. With doubled wires at ss, interpolators 2 and 3, whose windows
   straddle the clk_word fall, latched a wrong bit in 8 of their 18 loads. The design as found
