@@ -48,7 +48,11 @@ Divider and demultiplexer
   every phase alike and could not see it. Fix: the retime flops and the divider take their clocks from phase
   buffers of their own, and the other five interpolator outputs drive dummy buffers. Every phase now carries
   one sampler clock pin and every interpolator output two buffer inputs, and the pi bench loads PI 0 the same
-  way. The lane on 69813f4 gives a spacing error of 0.012 UI at ss and 0.004 UI at ff.
+  way. The lane on 69813f4 gives a spacing error of 0.012 UI at ss and 0.004 UI at ff, where ph3 and ph7 sit
+  within 0.5 ps of their places. The buffers cost about 2.5 fJ/bit in the lane at ss. We weighed 24 dummy fins
+  on each other phase instead in a design deck at ss (not kept). They would have cost about 1.6 fJ/bit, but a
+  phase buffer into a sampler and 24 such fins was 7.6 ps slower than into the sampler alone, and every sampler
+  clock would then have differed from the one that the sampler and model benches simulate.
 
 Clock path
 ----------

@@ -373,6 +373,45 @@ early), which moves the quadrant table's INL at ss from 0.008 to 0.015 UI and th
 from 0.054 to 0.066 UI, while at ff the table's INL falls from 0.034 to 0.029 UI and the dither
 from 0.064 to 0.058 UI. The lock dither row therefore stays open, now at ss.
 
+The pi bench on f8e7a05 (`signoff sim signoff/rx.toml pi --corner NAME -j 1`, the ss figures from the
+design run of the same netlist):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - INL (UI)
+     - 0.012
+     - 0.024
+     - 0.031
+   * - Spacing error (UI)
+     - 0.021
+     - 0.046
+     - 0.048
+   * - Complement error (UI)
+     - 0.009
+     - 0.020
+     - 0.008
+   * - Smallest step (LSB)
+     - 0.44
+     - 0.18
+     - 0.34
+   * - Shortest pulse, crossing steps (ps)
+     - 113.8
+     - 101.2
+     - 116.4
+   * - Misplaced edges, divider slips
+     - 0, 0
+     - 16, 0
+     - 0, 0
+
+In the lane on the logic's codes the worst spacing error is 0.029 UI at ss (code 17) and 0.025 UI at
+ff (code 121), against 0.012 and 0.004 UI with the 13-fin drivers (codes 17 and 123), because the
+four PIs now sit on the deeper ss bow and the remaining ff S.
+
 Open items
 ----------
 
