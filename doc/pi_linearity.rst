@@ -408,9 +408,9 @@ design run of the same netlist):
      - 16, 0
      - 0, 0
 
-In the lane on the logic's codes the worst spacing error is 0.029 UI at ss (code 17) and 0.025 UI at
-ff (code 121), against 0.012 and 0.004 UI with the 13-fin drivers (codes 17 and 123), because the
-four PIs now sit on the deeper ss bow and the remaining ff S.
+In the lane on f8e7a05, on the logic's codes, the worst spacing error is 0.029 UI at ss (code
+17) and 0.025 UI at ff (code 121), against 0.012 and 0.004 UI with the 13-fin drivers (codes 17
+and 123), because the four PIs now sit on the deeper ss bow and the remaining ff S.
 
 Open items
 ----------
