@@ -359,6 +359,11 @@ benches/model.tcl on the same netlists. Figures are INL / spacing error in UI.
      - 0.019 / 0.036
      - 101.2 ps, 17
      - 0.061 / -
+   * - 9-fin line drivers
+     - 0.032 / 0.050
+     -
+     -
+     - 0.062 / 0.059
    * - 8-fin line drivers (taken)
      - 0.031 / 0.048
      - 0.024 / 0.046
@@ -371,7 +376,9 @@ a shorter pulse. They were not taken. The 8-fin line drivers bring the ff spacin
 and leave the ss steps as they were, so they went in. They deepen the ss bow (ends late, middle
 early), which moves the quadrant table's INL at ss from 0.008 to 0.015 UI and the lock dither at ss
 from 0.054 to 0.066 UI, while at ff the table's INL falls from 0.034 to 0.029 UI and the dither
-from 0.064 to 0.058 UI. The lock dither row therefore stays open, now at ss.
+from 0.064 to 0.058 UI. The lock dither row therefore stays open, now at ss. No line driver size
+meets the dither at both corners: 9 fins gives 0.062 UI at ff and 0.059 UI at ss, and puts the ff
+spacing error on its limit (0.04998 UI).
 
 The pi bench on f8e7a05 (`signoff sim signoff/rx.toml pi --corner NAME -j 1`, the ss figures from the
 design run of the same netlist):
