@@ -92,12 +92,13 @@ lane-step: venv
 		--out build/lane_step --reference sparse:1 --runs klu:4 klu:3:behavioural klu:4:behavioural
 
 # PI CODE STEPPING, TWO TURNS
-# clk_rx, one PI, its phase buffers and the divider stepped 1 and 4 codes a word through two turns each
-# way across 127 to 0 at the slow and fast corners, against the static table of that corner's pi bench
-# run, three runs at a time. The bench runs first unless PI_TURNS_BENCH names a signoff folder that
-# holds them. It takes about 80 minutes on 3 cores and is not part of CI. Any pulse under 110 ps,
-# misplaced edge or divider slip fails the target once every run is written.
+# clk_rx, one PI, its phase buffers and the divider stepped 1, 2, 3 and 4 codes a word through two turns
+# each way across 127 to 0 at the slow and fast corners, against the static table of that corner's pi
+# bench run, three runs at a time. The bench runs first unless PI_TURNS_BENCH names a signoff folder that
+# holds them. It takes about two hours on 3 cores and is not part of CI. Any pulse under 110 ps,
+# misplaced edge, edge off its code or divider slip fails the target once every run is written.
 PI_TURNS_CORNERS := ss_0v665_100c ff_0v735_0c
+PI_TURNS_STEPS ?= 1 2 3 4
 PI_TURNS_BENCH ?=
 PI_TURNS_JOBS ?= 3
 .PHONY: pi-turns
@@ -110,7 +111,7 @@ pi-turns: venv
 	fi; \
 	status=0; for corner in $(PI_TURNS_CORNERS); do \
 		rm -rf build/pi_turns/$$corner; \
-		SPICE_USERINIT_DIR=$(CURDIR)/$$bench/spice tclsh benches/pi.tcl -mode turns -jobs $(PI_TURNS_JOBS) \
+		SPICE_USERINIT_DIR=$(CURDIR)/$$bench/spice tclsh benches/pi.tcl -mode turns -jobs $(PI_TURNS_JOBS) -turn-steps "$(PI_TURNS_STEPS)" \
 			-like $$bench/spec/pi/$$corner -out build/pi_turns/$$corner \
 			> build/pi_turns/$$corner.log 2>&1 || { status=1; echo "pi-turns: $$corner failed"; }; \
 		cat build/pi_turns/$$corner.log; \

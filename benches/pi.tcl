@@ -88,11 +88,11 @@ set jobs 2
 set mode bench                   ;# bench, table (a table run alone) or turns (make pi-turns)
 set codes {}                     ;# table mode: codes after the run-in with commas, a full turn if empty
 set dwell {}                     ;# table mode: words of 250 ps a code, two by default
-set turn_steps {1 4}             ;# turns mode: codes a word
+set turn_steps {1 2 3 4}         ;# turns mode: codes a word
 set turns 2
 set like {}                      ;# turns mode: a bench run folder of the same corner
 set out {}
-set pairs {{28 32} {60 64} {92 96} {124 0}}
+set crossing_runs {cross_32_64 cross_0_96}
 
 if {[llength $argv] % 2} {
     fail "options come in pairs: $argv"
@@ -154,7 +154,7 @@ if {$mode eq "turns"} {
     set runs {}
     set names {}
     foreach codes_a_word $turn_steps {
-        set words [expr {$turns * 128 / $codes_a_word}]
+        set words [expr {($turns * 128 + $codes_a_word - 1) / $codes_a_word}]
         foreach direction {up down} {
             set step [expr {$direction eq "up" ? $codes_a_word : -$codes_a_word}]
             set name turn${codes_a_word}_$direction
@@ -175,7 +175,7 @@ if {$mode eq "turns"} {
         puts "run $name"
         puts [figures_of $text "the $name figures"]
         if {[figure $text shortest_pulse_ps] < 110 || [figure $text misplaced_edges] > 0
-            || [figure $text divider_slips] > 0} {
+            || [figure $text off_code_edges] > 0 || [figure $text divider_slips] > 0} {
             puts "$name: FAIL"
             set failed 1
         } else {
@@ -210,13 +210,11 @@ set runs [list [list table $tstop]]
 set names {probe table}
 
 # STEP RUNS
-# Four-code steps up and down across each quadrant crossing and the wrap, launched early,
-# nominally and late.
+# Steps of 1 to 4 codes down and up across each quadrant crossing and the wrap, and four-code steps
+# inside the quadrants between them, launched at both ends of the code bus window and in between.
 if {$mode eq "bench"} {
-    foreach pair $pairs {
-        lassign $pair old new
-        set name step_$new
-        set tstop [figure [measure $name.sources.log step-sources $dir $name --vdd $vdd --pair $old,$new] tstop]
+    foreach name $crossing_runs {
+        set tstop [figure [measure $name.sources.log step-sources $dir $name --vdd $vdd --crossings $name] tstop]
         deck pi_step.sp $name [concat $paths [list @SOURCES@ $dir/${name}_sources.sp @TSTOP@ $tstop @RAW@ $name.raw]]
         lappend runs [list $name $tstop]
         lappend names $name

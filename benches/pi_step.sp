@@ -65,7 +65,7 @@ Cw_word_other word_other 0 {0.15f*wire_scale*cap_scale}
 Cword_logic clk_word 0 {3f*cap_scale}
 
 .control
-save v(ph) v(phb) v(out) v(outb) v(clk_word) v(xpi.mix) v(xpi.win) v(xpi.odd_sel) v(xpi.even_sel) v(xpi.b4) v(xpi.b3) v(xpi.b2) v(xpi.b1) v(xpi.b0) v(sel1) v(sel0) v(wt4) v(wt3) v(wt2) v(wt1) v(wt0)
+save v(ph) v(phb) v(out) v(outb) v(clk_word) v(xpi.mix) v(xpi.win) v(xpi.odd_sel) v(xpi.even_sel) v(xpi.b4) v(xpi.b3) v(xpi.b2) v(xpi.b1) v(xpi.b0) v(xpi.par) v(sel1) v(sel0) v(wt4) v(wt3) v(wt2) v(wt1) v(wt0)
 tran 1p @TSTOP@ 0 @STEP@ uic
 let ph = v(ph)
 let phb = v(phb)
@@ -81,6 +81,7 @@ let latch_b3 = v(xpi.b3)
 let latch_b2 = v(xpi.b2)
 let latch_b1 = v(xpi.b1)
 let latch_b0 = v(xpi.b0)
+let latch_par = v(xpi.par)
 let bus_sel1 = v(sel1)
 let bus_sel0 = v(sel0)
 let bus_wt4 = v(wt4)
@@ -88,8 +89,8 @@ let bus_wt3 = v(wt3)
 let bus_wt2 = v(wt2)
 let bus_wt1 = v(wt1)
 let bus_wt0 = v(wt0)
-settype notype ph phb out outb word mix win latch_odd_sel latch_even_sel latch_b4 latch_b3 latch_b2 latch_b1 latch_b0 bus_sel1 bus_sel0 bus_wt4 bus_wt3 bus_wt2 bus_wt1 bus_wt0
-write @RAW@ ph phb out outb word mix win latch_odd_sel latch_even_sel latch_b4 latch_b3 latch_b2 latch_b1 latch_b0 bus_sel1 bus_sel0 bus_wt4 bus_wt3 bus_wt2 bus_wt1 bus_wt0
+settype notype ph phb out outb word mix win latch_odd_sel latch_even_sel latch_b4 latch_b3 latch_b2 latch_b1 latch_b0 latch_par bus_sel1 bus_sel0 bus_wt4 bus_wt3 bus_wt2 bus_wt1 bus_wt0
+write @RAW@ ph phb out outb word mix win latch_odd_sel latch_even_sel latch_b4 latch_b3 latch_b2 latch_b1 latch_b0 latch_par bus_sel1 bus_sel0 bus_wt4 bus_wt3 bus_wt2 bus_wt1 bus_wt0
 let tend = time[length(time)-1]
 echo "run_tend = $&tend"
 rusage time tranpoints

@@ -61,7 +61,7 @@ C2gb clk_2gb 0 {2.5f*cap_scale}
 Cdiv_word div_word 0 {3f*cap_scale}
 
 .control
-save v(ph) v(phb) v(xpi.mix) v(xpi.win) v(xpi.odd_sel) v(xpi.even_sel) v(xpi.b4) v(xpi.b3) v(xpi.b2) v(xpi.b1) v(xpi.b0)
+save v(ph) v(phb) v(xpi.mix) v(xpi.win) v(xpi.odd_sel) v(xpi.even_sel) v(xpi.b4) v(xpi.b3) v(xpi.b2) v(xpi.b1) v(xpi.b0) v(xpi.par)
 tran 1p @TSTOP@ 0 @STEP@ uic
 let ph = v(ph)
 let phb = v(phb)
@@ -74,8 +74,9 @@ let latch_b3 = v(xpi.b3)
 let latch_b2 = v(xpi.b2)
 let latch_b1 = v(xpi.b1)
 let latch_b0 = v(xpi.b0)
-settype notype ph phb mix win latch_odd_sel latch_even_sel latch_b4 latch_b3 latch_b2 latch_b1 latch_b0
-write @RAW@ ph phb mix win latch_odd_sel latch_even_sel latch_b4 latch_b3 latch_b2 latch_b1 latch_b0
+let latch_par = v(xpi.par)
+settype notype ph phb mix win latch_odd_sel latch_even_sel latch_b4 latch_b3 latch_b2 latch_b1 latch_b0 latch_par
+write @RAW@ ph phb mix win latch_odd_sel latch_even_sel latch_b4 latch_b3 latch_b2 latch_b1 latch_b0 latch_par
 let tend = time[length(time)-1]
 echo "run_tend = $&tend"
 rusage time tranpoints

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import lane_sources
-from measure.blocks import LATCH_NODES, MeasurementError, clock_reference, crossings
+from measure.blocks import MeasurementError, clock_reference, crossings
 from measure.patterns import behavioural_source, pulse_points, ramp_time
 from measure.raw import read_raw
 
@@ -44,12 +44,13 @@ RUN_IN_WORDS = 12                          # 3 ns of code 0 while the output sta
 SETTLE = 1.5e-9                          # latches and supply are valid from here on
 
 # STEP RUNS
-# clk_word comes from the divider and the bus from state machines on its falling edge. The
-# logic's flow is not built yet, so the nominal launch is taken as a flop's clock to output,
-# 50 ps from the clk_word fall to the bus crossing vdd/2 at the PI pins, and moved 20 ps each way.
-STEP_PAIRS = ((28, 32), (60, 64), (92, 96), (124, 0))
-LAUNCHES = {"early": 30e-12, "nominal": 50e-12, "late": 70e-12}
-STEP_ORDER = ("nominal", "nominal", "early", "early", "late", "late")
+# clk_word comes from the divider and the bus from state machines on its falling edge. The launch is
+# the bus crossing vdd/2 at the PI pins after the clk_word fall. The code bus window of the logic's
+# constraints runs from 45 ps after the fall to 50 ps before the next rise (450 ps), and the routed
+# logic launches 81 ps (ff, early path) to 137 ps (ss, late path) after the fall. The bench launches at
+# both ends of the window and in the middle of the routed range.
+LAUNCHES = {"early": 45e-12, "nominal": 110e-12, "late": 430e-12}
+LAUNCH_KINDS = ("early", "nominal", "late")
 # The output stage's bias settles from power-up for about 2.5 ns at ss: a code held 6 ns there sat
 # 11 ps early 1.2 ns after power-up and within 1.1 ps of the table from 2.5 ns on. The start code is
 # therefore held for 3 ns before the steps begin.
@@ -67,11 +68,31 @@ def code_bits(code):
     return lane_sources.pi_code_bits(code % CODES)
 
 
-CODE_OF_BITS = {tuple(code_bits(code)): code for code in range(CODES)}
+# Latch nodes behind the phase: the slaves that drive the muxes, the weights and the unit cell's side.
+LATCH_NODES = ("odd_sel", "even_sel", "b4", "b3", "b2", "b1", "b0", "par")
+
+
+def code_of_state(sel1, sel0, weight, unit):
+    """Code whose phase the muxes and cells make: the units on the odd line place it in its quadrant.
+
+    Every state between two codes of a crossing is a code of its own, for example the even mux at ck0
+    with all 32 units on ck90, which is code 32 as well.
+    """
+    odd_units = weight + unit
+    if (sel1, sel0) == (0, 0):
+        return odd_units
+    if (sel1, sel0) == (0, 1):
+        return 64 - odd_units
+    if (sel1, sel0) == (1, 1):
+        return 64 + odd_units
+    return (128 - odd_units) % CODES
 
 
 def decode(levels, vdd):
-    """Code held by the seven latch (or bus) levels; each must sit near a rail."""
+    """Code held by the latch levels (sel1, sel0, wt4..wt0 and the unit side) or by the seven bus
+    levels, whose unit side is sel1 ^ sel0; each level must sit near a rail."""
+    if len(levels) not in (7, 8):
+        raise MeasurementError(f"{len(levels)} latch levels where 7 or 8 were expected")
     bits = []
     for level in levels:
         if level > 0.8 * vdd:
@@ -80,7 +101,10 @@ def decode(levels, vdd):
             bits.append(0)
         else:
             return None
-    return CODE_OF_BITS[tuple(bits)]
+    sel1, sel0 = bits[:2]
+    weight = sum(bit << position for position, bit in zip(range(4, -1, -1), bits[2:7]))
+    unit = bits[7] if len(bits) == 8 else sel1 ^ sel0
+    return code_of_state(sel1, sel0, weight, unit)
 
 
 def phase_of(times, reference):
@@ -343,9 +367,37 @@ def compare_tables(first, second):
 
 # STEP RUNS
 
-def step_sequence(pair):
-    old, new = pair
-    return [(new if index % 2 == 0 else old, launch) for index, launch in enumerate(STEP_ORDER)]
+def zigzag(boundary, index):
+    """Steps of 1, 2 and 3 codes down from a quadrant's first code and back, each at one launch
+    turned with the crossing's index, then 4 codes down and back at every launch."""
+    words = []
+    for size in (1, 2, 3):
+        launch = LAUNCH_KINDS[(index + size) % len(LAUNCH_KINDS)]
+        words += [((boundary - size) % CODES, launch), (boundary % CODES, launch)]
+    for launch in LAUNCH_KINDS:
+        words += [((boundary - 4) % CODES, launch), (boundary % CODES, launch)]
+    return words
+
+
+def traverse(start, direction):
+    """From one quadrant's first code to the next one's, four codes a word inside the quadrant.
+
+    The walk starts two codes off the boundary, so it crosses the next one in the middle of a
+    four-code step (30 to 34 going up, for example), with weight both leaving and joining, and
+    then takes two codes back onto the boundary.
+    """
+    codes = [start + 2 * direction]
+    codes += [codes[0] + 4 * direction * step for step in range(1, 9)]
+    codes.append(start + 32 * direction)
+    return [(code % CODES, LAUNCH_KINDS[index % len(LAUNCH_KINDS)]) for index, code in enumerate(codes)]
+
+
+# Each run starts on a quadrant's first code, takes the steps across it, walks to the next crossing
+# and takes the steps across that one: the crossings 32 and 64 going up, the wrap and 96 going down.
+CROSSING_RUNS = {
+    "cross_32_64": (32, zigzag(32, 0) + traverse(32, 1) + zigzag(64, 1)),
+    "cross_0_96": (0, zigzag(0, 2) + traverse(0, -1) + zigzag(96, 3)),
+}
 
 
 def turn_sequence(start, step, words):
@@ -489,6 +541,29 @@ def misplaced(edges, codes, reference, start, static):
     return count, worst
 
 
+def off_code(edges, codes, reference, static):
+    """Edges more than one code (1/64 UI) from the static phase of the code latched behind them,
+    and the worst such distance.
+
+    The static phase already holds the code's own error from the table, so this asks that a step
+    moves every edge onto the table with at most one code of transient. An edge with no valid code
+    behind it counts as well.
+    """
+    if len(codes) != len(edges):
+        raise MeasurementError("every edge needs its latched code")
+    count = 0
+    worst = 0.0
+    for edge, code in zip(edges, codes):
+        if code is None:
+            count += 1
+            continue
+        distance = float(circular_distance(phase_of(edge, reference), static[code]))
+        worst = max(worst, distance)
+        if distance > LSB:
+            count += 1
+    return count, worst
+
+
 def pulse_widths(t, wave, vdd, start):
     """Widths of the complete high and low pulses after start, between 50% crossings."""
     rises = crossings(t, wave, vdd / 2, True)
@@ -571,8 +646,12 @@ def step_run(raw, record, plan, vdd):
         count, worst = misplaced(edges, codes, reference, plan["start"], static)
         figures[f"misplaced_{name}"] = count
         figures[f"worst_edge_{name}_ps"] = worst * 1e12
+        count, worst = off_code(edges, codes, reference, static)
+        figures[f"off_code_{name}"] = count
+        figures[f"off_code_worst_{name}_ps"] = worst * 1e12
         rows[name] = first_edges(edges, codes, reference, steps, static)
     figures["misplaced_edges"] = figures["misplaced_out"] + figures["misplaced_outb"]
+    figures["off_code_edges"] = figures["off_code_out"] + figures["off_code_outb"]
     waves = [raw[name] for name in ("out", "outb", "ph", "phb", "word")]
     figures["shortest_pulse_s"] = shortest_pulse(t, waves, vdd, run_in)
     phase_rises = crossings(t, raw["ph"], vdd / 2, True)
@@ -610,6 +689,9 @@ def combine(results):
             "misplaced_edges": sum(result["misplaced_edges"] for result in results),
             "divider_slips": sum(result["divider_slips"] for result in results),
             "worst_edge_ps": max(max(result["worst_edge_out_ps"], result["worst_edge_outb_ps"]) for result in results),
+            "off_code_edges": sum(result["off_code_edges"] for result in results),
+            "off_code_worst_ps": max(max(result["off_code_worst_out_ps"], result["off_code_worst_outb_ps"])
+                                     for result in results),
             "static_offset_ps": max(result["static_offset_s"] for result in results) * 1e12,
             "steps": sum(result["steps"] for result in results),
             "launch_ps": {kind: [value * 1e12 for value in pair] for kind, pair in launches.items()}}
@@ -671,9 +753,10 @@ def _compare(arguments):
 
 
 def _step_sources(arguments):
-    if arguments.pair is not None:
-        old, new = (int(code) for code in arguments.pair.split(","))
-        start, sequence = old, step_sequence((old, new))
+    if arguments.crossings is not None:
+        if arguments.crossings not in CROSSING_RUNS:
+            raise MeasurementError(f"no crossing run {arguments.crossings}")
+        start, sequence = CROSSING_RUNS[arguments.crossings]
     else:
         start = arguments.start
         sequence = turn_sequence(start, arguments.step, arguments.words)
@@ -698,6 +781,8 @@ def _steps(arguments):
     print(f"misplaced_edges = {total['misplaced_edges']}")
     print(f"divider_slips = {total['divider_slips']}")
     print(f"step_worst_edge_ps = {total['worst_edge_ps']:.2f}")
+    print(f"off_code_edges = {total['off_code_edges']}")
+    print(f"off_code_worst_ps = {total['off_code_worst_ps']:.2f}")
     print(f"step_static_offset_ps = {total['static_offset_ps']:.2f}")
     print(f"steps = {total['steps']}")
     for kind, (low, high) in sorted(total["launch_ps"].items()):
@@ -749,7 +834,7 @@ def main(argv=None):
     command.add_argument("folder")
     command.add_argument("name")
     command.add_argument("--vdd", type=float, required=True)
-    command.add_argument("--pair", help="old,new: steps across one crossing at every launch")
+    command.add_argument("--crossings", help="a crossing run: " + ", ".join(CROSSING_RUNS))
     command.add_argument("--start", type=int, default=0)
     command.add_argument("--step", type=int, default=4, help="codes a word through the turns")
     command.add_argument("--words", type=int, default=64)

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from measure import pi_bench
-from measure.blocks import LATCH_NODES, MeasurementError, clock_reference
-from measure.pi_bench import CODES, LSB, PERIOD, TOLERANCE, UI
+from measure.blocks import MeasurementError, clock_reference
+from measure.pi_bench import CODES, LATCH_NODES, LSB, PERIOD, TOLERANCE, UI
 
 VDD = 0.7
 PS = 1e-12
@@ -49,6 +49,12 @@ def levels(t, changes, initial):
     return np.interp(t, times, values)
 
 
+def latch_bits(code):
+    """Latch levels of a code as loaded: the unit cell's side is sel1 ^ sel0."""
+    bits = pi_bench.code_bits(code)
+    return bits + [bits[0] ^ bits[1]]
+
+
 def ideal_turn(deviation=None):
     """Out and outb phases of codes 0..127 and the wrap, ideal plus a deviation a code."""
     codes = np.arange(CODES + 1)
@@ -88,9 +94,9 @@ def synthetic_table_run(codes_by_word, phase_of_code, tmax):
     mix = clock(t, mix_turns[0::2], PERIOD / 2)
     win = clock(t, opens, 25 * PS)
     bits = {name: [] for name in LATCH_NODES}
-    first = pi_bench.code_bits(codes_by_word[0])
+    first = latch_bits(codes_by_word[0])
     for time, code in changes[1:]:
-        for name, bit in zip(LATCH_NODES, pi_bench.code_bits(code)):
+        for name, bit in zip(LATCH_NODES, latch_bits(code)):
             bits[name].append((time, VDD * bit))
     latches = {name: levels(t, bits[name], VDD * bit) for name, bit in zip(LATCH_NODES, first)}
     return t, ph, phb, mix, win, latches
@@ -102,6 +108,30 @@ def test_code_bits_decode_back_to_every_code():
     for code in range(CODES):
         bits = pi_bench.code_bits(code)
         assert pi_bench.decode([VDD * bit for bit in bits], VDD) == code
+
+
+def test_latch_levels_with_the_unit_side_decode_back_to_every_code():
+    for code in range(CODES):
+        assert pi_bench.decode([VDD * bit for bit in latch_bits(code)], VDD) == code
+
+
+def test_states_inside_a_crossing_decode_to_the_boundary_code():
+    all_odd = [1, 1, 1, 1, 1, 1]
+    all_even = [0, 0, 0, 0, 0, 0]
+    assert pi_bench.decode([VDD * bit for bit in [0, 0] + all_odd], VDD) == 32      # even mux at ck0
+    assert pi_bench.decode([VDD * bit for bit in [0, 1] + all_odd], VDD) == 32      # even mux at ck180
+    assert pi_bench.decode([VDD * bit for bit in [1, 1] + all_even], VDD) == 64
+    assert pi_bench.decode([VDD * bit for bit in [0, 1] + all_even], VDD) == 64
+    assert pi_bench.decode([VDD * bit for bit in [1, 0] + all_odd], VDD) == 96
+    assert pi_bench.decode([VDD * bit for bit in [1, 0] + all_even], VDD) == 0
+    assert pi_bench.decode([VDD * bit for bit in [0, 0] + all_even], VDD) == 0
+    assert pi_bench.decode([VDD * bit for bit in [0, 0, 0, 0, 0, 0, 1, 1]], VDD) == 2
+    assert pi_bench.decode([VDD * bit for bit in [1, 0, 0, 0, 0, 0, 1, 1]], VDD) == 126
+
+
+def test_decode_refuses_a_wrong_number_of_levels():
+    with pytest.raises(MeasurementError):
+        pi_bench.decode([0.0] * 6, VDD)
 
 
 def test_decode_refuses_a_level_between_rails():
@@ -139,7 +169,7 @@ def test_edge_codes_reads_the_latch_at_the_window_opening_when_the_mix_is_late()
     mix = clock(t, [edge - 60 * PS], 200 * PS)
     win = clock(t, [edge - 100 * PS], 80 * PS)           # open from 500 to 580 ps
     latches = {name: levels(t, [(edge - 80 * PS, VDD * bit)], VDD * old)
-               for name, bit, old in zip(LATCH_NODES, pi_bench.code_bits(9), pi_bench.code_bits(8))}
+               for name, bit, old in zip(LATCH_NODES, latch_bits(9), latch_bits(8))}
     assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [8]
 
 
@@ -272,6 +302,39 @@ def test_misplaced_counts_a_swallowed_edge_and_an_invalid_latch():
     assert count == 2
 
 
+def test_off_code_counts_edges_beyond_one_code_of_their_own_static_phase():
+    static = {28: 10 * PS, 32: 10 * PS + 4 * LSB}
+    offsets = [0.0, 0.9 * LSB, 4 * LSB - 0.9 * LSB, 4 * LSB + 1.2 * LSB, 4 * LSB]
+    codes = [28, 28, 32, 32, 32]
+    edges = [k * PERIOD + 10 * PS + offset for k, offset in enumerate(offsets)]
+    count, worst = pi_bench.off_code(edges, codes, 0.0, static)
+    assert count == 1
+    assert worst == pytest.approx(1.2 * LSB, rel=1e-6)
+
+
+@pytest.mark.parametrize("late, early", [(1.5, -2.5), (2.5, -1.5)])
+def test_off_code_takes_the_worst_edge_in_either_order_and_sign(late, early):
+    static = {40: 30 * PS}
+    edges = [PERIOD + 30 * PS + late * LSB, 2 * PERIOD + 30 * PS + early * LSB]
+    count, worst = pi_bench.off_code(edges, [40, 40], 0.0, static)
+    assert count == 2
+    assert worst == pytest.approx(2.5 * LSB, rel=1e-6)
+
+
+def test_off_code_holds_an_edge_to_its_own_code_not_the_one_it_left():
+    static = {28: 10 * PS, 32: 10 * PS + 4 * LSB}
+    edges = [PERIOD + 10 * PS]                                   # at code 28 with code 32 latched
+    assert pi_bench.off_code(edges, [32], 0.0, static)[0] == 1
+    assert pi_bench.off_code(edges, [28], 0.0, static)[0] == 0
+
+
+def test_off_code_counts_an_edge_without_a_code_and_refuses_unequal_lists():
+    static = {28: 10 * PS}
+    assert pi_bench.off_code([PERIOD + 10 * PS], [None], 0.0, static)[0] == 1
+    with pytest.raises(MeasurementError):
+        pi_bench.off_code([PERIOD, 2 * PERIOD], [28], 0.0, static)
+
+
 def test_first_edges_reports_the_new_code_against_both_positions():
     steps = [(900 * PS, 28, 32, 50 * PS)]
     edges = [k * PERIOD + 10 * PS + (4 * LSB + 1 * PS if k >= 4 else 0) for k in range(7)]
@@ -387,14 +450,61 @@ def test_steps_fails_without_results(tmp_path):
 
 
 def test_state_file_holds_the_start_code_then_one_state_a_word():
-    sequence = pi_bench.step_sequence((124, 0))
-    assert [code for code, _ in sequence] == [0, 124, 0, 124, 0, 124]
-    assert [launch for _, launch in sequence] == list(pi_bench.STEP_ORDER)
-    lines = pi_bench.state_file(124, sequence, lambda state, code: pi_bench.code_bits(code)).splitlines()
+    start, sequence = pi_bench.CROSSING_RUNS["cross_0_96"]
+    assert start == 0 and [code for code, _ in sequence][:4] == [127, 0, 126, 0]
+    lines = pi_bench.state_file(124, sequence[:6], lambda state, code: pi_bench.code_bits(code)).splitlines()
     assert len(lines) == 7
     assert lines[0] == "0 1s 0s 0s 0s 0s 1s 1s 0 -> 1"      # code 124: quadrant 3, weight 31 - 28
-    assert lines[1].startswith("1 0s 0s 0s 0s 0s 0s 0s ")
+    assert lines[1].startswith("1 1s 0s 0s 0s 0s 0s 0s ")      # code 127
+    assert lines[2].startswith("2 0s 0s 0s 0s 0s 0s 0s ")      # code 0
     assert lines[-1].endswith("-> 6")
+
+
+def crossing_steps():
+    """(boundary, size, direction, launch) of every step of the crossing runs that crosses a boundary."""
+    found = []
+    for start, sequence in pi_bench.CROSSING_RUNS.values():
+        old = start
+        for code, launch in sequence:
+            for boundary in (0, 32, 64, 96):
+                below = (code - boundary) % CODES >= 64 and (old - boundary) % CODES < 64
+                above = (old - boundary) % CODES >= 64 and (code - boundary) % CODES < 64
+                if below or above:
+                    size = min((code - old) % CODES, (old - code) % CODES)
+                    found.append((boundary, size, "down" if below else "up", launch))
+            old = code
+    return found
+
+
+def test_crossing_runs_step_every_size_both_ways_across_every_crossing():
+    found = crossing_steps()
+    for boundary in (0, 32, 64, 96):
+        for size in (1, 2, 3, 4):
+            for direction in ("up", "down"):
+                assert any(step[:3] == (boundary, size, direction) for step in found), (boundary, size, direction)
+        for direction in ("up", "down"):
+            launches = {step[3] for step in found if step[:3] == (boundary, 4, direction)}
+            assert launches == set(pi_bench.LAUNCH_KINDS)
+    for size in (1, 2, 3):
+        assert {step[3] for step in found if step[1] == size} == set(pi_bench.LAUNCH_KINDS)
+
+
+def test_crossing_runs_move_at_most_four_codes_a_word_and_step_inside_a_quadrant():
+    inside = set()
+    for start, sequence in pi_bench.CROSSING_RUNS.values():
+        old = start
+        for code, _ in sequence:
+            step = (code - old) % CODES
+            assert step != 0 and min(step, CODES - step) <= 4
+            if code // 32 == old // 32 and min(step, CODES - step) == 4:
+                inside.add("up" if step == 4 else "down")
+            old = code
+    assert inside == {"up", "down"}
+
+
+def test_launches_stay_in_the_code_bus_window():
+    assert min(pi_bench.LAUNCHES.values()) >= 45 * PS
+    assert max(pi_bench.LAUNCHES.values()) <= 450 * PS
 
 
 def test_turn_sequence_wraps_both_ways():
