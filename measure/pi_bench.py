@@ -72,6 +72,9 @@ def code_bits(code):
 LATCH_NODES = ("odd_sel", "even_sel", "b4", "b3", "b2", "b1", "b0", "par")
 
 
+SLAVE_FLIP = 50e-12
+
+
 def code_of_state(sel1, sel0, weight, unit):
     """Code whose phase the muxes and cells make: the units on the odd line place it in its quadrant.
 
@@ -124,6 +127,10 @@ def edge_codes(t, edges, mix, window, latches, vdd):
     latch is closed during a blend, so it is read at that crossing. The slow mixing node can
     still be crossing when the next window has opened and a load has begun, and then the latch
     is read as that window opens.
+
+    A sel slave may still be flipping as a window opens. It moves only while its line carries no
+    weight, so the code is the same on both sides of the flip, and a latch caught between rails is
+    read again up to SLAVE_FLIP earlier.
     """
     t = np.asarray(t, dtype=float)
     turns = np.sort(np.concatenate((crossings(t, mix, vdd / 2, True), crossings(t, mix, vdd / 2, False))))
@@ -139,7 +146,12 @@ def edge_codes(t, edges, mix, window, latches, vdd):
             if opened.size == 0:
                 raise MeasurementError(f"the window behind the blend at {at:.5g} s never opened")
             at = opened[-1]
-        codes.append(decode([float(np.interp(at, t, latches[name])) for name in LATCH_NODES], vdd))
+        code = decode([float(np.interp(at, t, latches[name])) for name in LATCH_NODES], vdd)
+        for earlier in np.arange(1, 1 + round(SLAVE_FLIP / 1e-12)) * 1e-12:
+            if code is not None:
+                break
+            code = decode([float(np.interp(at - earlier, t, latches[name])) for name in LATCH_NODES], vdd)
+        codes.append(code)
     return codes
 
 

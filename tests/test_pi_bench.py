@@ -513,3 +513,44 @@ def test_turn_sequence_wraps_both_ways():
     assert [code for code, _ in up][30:34] == [124, 0, 4, 8]
     assert [code for code, _ in down][:3] == [124, 120, 116]
     assert [code for code, _ in up].count(0) == 2
+
+
+def step_result(pulse_ps, off_code, off_worst_ps, misplaced=0):
+    return {"shortest_pulse_s": pulse_ps * PS, "misplaced_edges": misplaced, "divider_slips": 0,
+            "worst_edge_out_ps": 1.0, "worst_edge_outb_ps": 2.0, "off_code_edges": off_code,
+            "off_code_worst_out_ps": off_worst_ps, "off_code_worst_outb_ps": 0.5, "static_offset_s": 0.4 * PS,
+            "steps": 34, "launch_s": {"early": [45 * PS, 47 * PS], "late": [430 * PS, 431 * PS]}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combine_sums_the_counts_and_takes_the_worst_of_either_run(order):
+    results = [step_result(112.0, 0, 1.5), step_result(108.5, 3, 4.2, misplaced=1)][::order]
+    total = pi_bench.combine(results)
+    assert total["shortest_pulse_ps"] == pytest.approx(108.5)
+    assert total["off_code_edges"] == 3
+    assert total["off_code_worst_ps"] == pytest.approx(4.2)
+    assert total["misplaced_edges"] == 1
+    assert total["steps"] == 68
+    assert total["launch_ps"]["early"] == pytest.approx([45, 47])
+
+
+def test_combine_refuses_a_result_without_the_off_code_count():
+    result = step_result(112.0, 0, 1.5)
+    del result["off_code_edges"]
+    with pytest.raises(KeyError):
+        pi_bench.combine([result])
+
+
+def test_edge_codes_reads_a_flipping_slave_just_before_the_window_opens():
+    t = np.arange(0, 1e-9, 0.5 * PS)
+    edge = 600 * PS
+    mix = clock(t, [edge - 60 * PS], 200 * PS)
+    win = clock(t, [edge - 100 * PS], 80 * PS)           # opens at 500 ps
+    before = [0, 1, 1, 1, 1, 1, 1, 1]                     # code 32 with the even mux at ck180
+    after = [0, 0, 1, 1, 1, 1, 1, 1]                      # code 32 with it at ck0
+    latches = {name: levels(t, [(500 * PS, VDD * new)], VDD * old)
+               for name, old, new in zip(LATCH_NODES, before, after)}
+    latches["even_sel"] = np.interp(t, [0, 495 * PS, 510 * PS, 1e-9], [VDD, VDD, 0, 0])
+    assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [32]
+    latches["even_sel"] = np.interp(t, [0, 470 * PS, 530 * PS, 1e-9], [VDD, 0.5 * VDD, 0.5 * VDD, 0])
+    assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [None]
