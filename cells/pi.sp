@@ -36,32 +36,37 @@ Nl5_k_n even_next even_nextn vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={p
 * sel slaves
 * Open between windows, so a mux moves only while the enables are shut. A slave must flip in the
 * 30 to 60 ps between two windows at ss, so its pass gate is strong against its keeper. Both outputs
-* are driven, because they feed the pending gates as data as well as the muxes.
-Nso_tn odd_nextn slave_open odd_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nso_tp odd_nextn loadnn odd_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nso_i_p odd_sel odd_slave vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nso_i_n odd_sel odd_slave vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nso_k_p odd_slave odd_sel vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nso_k_n odd_slave odd_sel vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nso_b_p odd_seln odd_sel vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nso_b_n odd_seln odd_sel vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+* are driven, because they feed the pending gates as data as well as the muxes. The storage node has
+* the polarity of sel, so that the slice powers up in quadrant 0 like the masters.
+Nso_d_p odd_nextb odd_nextn vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nso_d_n odd_nextb odd_nextn vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nso_tn odd_nextb slave_open odd_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nso_tp odd_nextb loadnn odd_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nso_i_p odd_seln odd_slave vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nso_i_n odd_seln odd_slave vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nso_k_p odd_slave odd_seln vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nso_k_n odd_slave odd_seln vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nso_b_p odd_sel odd_seln vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nso_b_n odd_sel odd_seln vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nse_tn even_nextn slave_open even_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nse_tp even_nextn loadnn even_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nse_i_p even_sel even_slave vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nse_i_n even_sel even_slave vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nse_k_p even_slave even_sel vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nse_k_n even_slave even_sel vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nse_b_p even_seln even_sel vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nse_b_n even_seln even_sel vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nse_d_p even_nextb even_nextn vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nse_d_n even_nextb even_nextn vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nse_tn even_nextb slave_open even_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nse_tp even_nextb loadnn even_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nse_i_p even_seln even_slave vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nse_i_n even_seln even_slave vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nse_k_p even_slave even_seln vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nse_k_n even_slave even_seln vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nse_b_p even_sel even_seln vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nse_b_n even_sel even_seln vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * weight latches
 * The bus data passes only while no sel bit is pending. Otherwise the boundary devices pull each input
 * off the moving line and the window loads that. The latches themselves are as they were: an enable
 * through a pass gate, or set devices on the latch nodes, slowed the 16-unit latch against the others
 * at ss.
-Nl4_gn wt4 same b4_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Nl4_gp wt4 samen b4_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl4_gn wt4 same b4_in vss nmos_lvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
+Nl4_gp wt4 samen b4_in vdd pmos_lvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
 Nl4_tn b4_in load b4 vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nl4_tp b4_in loadn b4 vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nl4_i_p b4n b4 vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} $ pass gates of the 16-unit cell
@@ -71,8 +76,8 @@ Nl4_k_n b4 b4n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl4_s_p b4_in boundary_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl4_s_n b4_in boundary_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl3_gn wt3 same b3_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl3_gp wt3 samen b3_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl3_gn wt3 same b3_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl3_gp wt3 samen b3_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nl3_tn b3_in load b3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl3_tp b3_in loadn b3 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl3_i_p b3n b3 vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
@@ -82,8 +87,8 @@ Nl3_k_n b3 b3n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl3_s_p b3_in boundary_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl3_s_n b3_in boundary_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl2_gn wt2 same b2_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl2_gp wt2 samen b2_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl2_gn wt2 same b2_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl2_gp wt2 samen b2_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nl2_tn b2_in load b2 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_tp b2_in loadn b2 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_i_p b2n b2 vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
@@ -93,8 +98,8 @@ Nl2_k_n b2 b2n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl2_s_p b2_in boundary_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_s_n b2_in boundary_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl1_gn wt1 same b1_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl1_gp wt1 samen b1_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl1_gn wt1 same b1_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl1_gp wt1 samen b1_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nl1_tn b1_in load b1 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl1_tp b1_in loadn b1 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl1_i_p b1n b1 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
@@ -104,8 +109,8 @@ Nl1_k_n b1 b1n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl1_s_p b1_in boundary_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl1_s_n b1_in boundary_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl0_gn wt0 same b0_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl0_gp wt0 samen b0_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl0_gn wt0 same b0_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl0_gp wt0 samen b0_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nl0_tn b0_in load b0 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl0_tp b0_in loadn b0 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl0_i_p b0n b0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
@@ -348,6 +353,8 @@ Cw_odd_nextn odd_nextn vss {cw}
 Cw_even_next even_next vss {cw}
 Cw_even_nextn even_nextn vss {cw}
 Cw_odd_slave odd_slave vss {cw}
+Cw_odd_nextb odd_nextb vss {cw}
+Cw_even_nextb even_nextb vss {cw}
 Cw_even_slave even_slave vss {cw}
 Cw_p0 p0 vss {cw}
 Cw_p1 p1 vss {cw}
