@@ -36,89 +36,83 @@ Nl5_k_n even_next even_nextn vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={p
 * sel slaves
 * Open between windows, so a mux moves only while the enables are shut. A slave must flip in the
 * 30 to 60 ps between two windows at ss, so its pass gate is strong against its keeper. Both outputs
-* are driven, because they feed the pending gates as data as well as the muxes. The storage node has
-* the polarity of sel, so that the slice powers up in quadrant 0 like the masters.
-Nso_d_p odd_nextb odd_nextn vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nso_d_n odd_nextb odd_nextn vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nso_tn odd_nextb slave_open odd_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nso_tp odd_nextb loadnn odd_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nso_i_p odd_seln odd_slave vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nso_i_n odd_seln odd_slave vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nso_k_p odd_slave odd_seln vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nso_k_n odd_slave odd_seln vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nso_b_p odd_sel odd_seln vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nso_b_n odd_sel odd_seln vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+* are driven, because they feed the pending gates as data as well as the muxes.
+Nso_tn odd_nextn loadn odd_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nso_tp odd_nextn loadnn odd_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nso_i_p odd_sel odd_slave vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nso_i_n odd_sel odd_slave vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nso_k_p odd_slave odd_sel vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nso_k_n odd_slave odd_sel vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nso_b_p odd_seln odd_sel vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nso_b_n odd_seln odd_sel vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nse_d_p even_nextb even_nextn vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nse_d_n even_nextb even_nextn vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nse_tn even_nextb slave_open even_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nse_tp even_nextb loadnn even_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nse_i_p even_seln even_slave vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nse_i_n even_seln even_slave vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nse_k_p even_slave even_seln vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nse_k_n even_slave even_seln vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nse_b_p even_sel even_seln vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nse_b_n even_sel even_seln vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nse_tn even_nextn loadn even_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nse_tp even_nextn loadnn even_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nse_i_p even_sel even_slave vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nse_i_n even_sel even_slave vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nse_k_p even_slave even_sel vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nse_k_n even_slave even_sel vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nse_b_p even_seln even_sel vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nse_b_n even_seln even_sel vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * weight latches
-* The bus data passes only while no sel bit is pending. Otherwise the boundary devices pull each input
-* off the moving line and the window loads that. The latches themselves are as they were: an enable
-* through a pass gate, or set devices on the latch nodes, slowed the 16-unit latch against the others
-* at ss.
-Nl4_gn wt4 same b4_in vss nmos_lvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
-Nl4_gp wt4 samen b4_in vdd pmos_lvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
+* The bus data passes only while no sel bit is pending, and then a set or a clear device, stronger than
+* the keeper, holds the weight off the moving line. The enable itself is the sel masters', because a
+* pass gate between them slowed the 16-unit latch past the end of its window at ss.
+Nl4_gn wt4 same b4_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl4_gp wt4 samen b4_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nl4_tn b4_in load b4 vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nl4_tp b4_in loadn b4 vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nl4_i_p b4n b4 vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} $ pass gates of the 16-unit cell
 Nl4_i_n b4n b4 vss vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
 Nl4_k_p b4 b4n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl4_k_n b4 b4n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl4_s_p b4_in boundary_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl4_s_n b4_in boundary_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl4_s_p b4 set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl4_s_n b4 set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl3_gn wt3 same b3_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Nl3_gp wt3 samen b3_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl3_gn wt3 same b3_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl3_gp wt3 samen b3_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nl3_tn b3_in load b3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl3_tp b3_in loadn b3 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl3_i_p b3n b3 vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nl3_i_n b3n b3 vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nl3_k_p b3 b3n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl3_k_n b3 b3n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl3_s_p b3_in boundary_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl3_s_n b3_in boundary_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl3_s_p b3 set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl3_s_n b3 set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl2_gn wt2 same b2_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Nl2_gp wt2 samen b2_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl2_gn wt2 same b2_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl2_gp wt2 samen b2_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nl2_tn b2_in load b2 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_tp b2_in loadn b2 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_i_p b2n b2 vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_i_n b2n b2 vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_k_p b2 b2n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl2_k_n b2 b2n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl2_s_p b2_in boundary_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl2_s_n b2_in boundary_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl2_s_p b2 set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl2_s_n b2 set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl1_gn wt1 same b1_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Nl1_gp wt1 samen b1_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl1_gn wt1 same b1_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl1_gp wt1 samen b1_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nl1_tn b1_in load b1 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl1_tp b1_in loadn b1 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl1_i_p b1n b1 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl1_i_n b1n b1 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl1_k_p b1 b1n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl1_k_n b1 b1n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl1_s_p b1_in boundary_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl1_s_n b1_in boundary_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl1_s_p b1 set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl1_s_n b1 set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl0_gn wt0 same b0_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Nl0_gp wt0 samen b0_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl0_gn wt0 same b0_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl0_gp wt0 samen b0_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nl0_tn b0_in load b0 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl0_tp b0_in loadn b0 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl0_i_p b0n b0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl0_i_n b0n b0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl0_k_p b0 b0n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl0_k_n b0 b0n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl0_s_p b0_in boundary_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl0_s_n b0_in boundary_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl0_s_p b0 set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl0_s_n b0 set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * pending sel bits, bus against slave
 * Taken from the bus, which settles in the low half, so that the first window already holds the weights
@@ -162,8 +156,8 @@ Nparn_p parn par vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nparn_n parn par vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nu_k_p par parn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nu_k_n par parn vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nu_s_p par_in boundary_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nu_s_n par_in boundary_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nu_s_p par set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nu_s_n par set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * QUADRANT MUXES
 Nme0_ip me0p ck0 vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ same gate load on every clock, whatever the code
@@ -295,23 +289,26 @@ Nld_nc load winn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pde
 Nloadn_p loadn load vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nloadn_n loadn load vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nld_nd load wordn vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ with Nld_na, pulls the latch gates down quickly after the clk_word fall
-* boundary data
-* While sel0 is pending every weight input is pulled to the odd line, and while sel1 alone is pending to the
-* even line. The pass gates on the bus side are shut then, and the load of the window writes the boundary.
-Nbodd_p boundary_oddn p0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nbodd_n boundary_oddn p0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nbeven_pa beven p0 vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nbeven_pb boundary_even p1n beven vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nbeven_na boundary_even p0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nbeven_nb boundary_even p1n vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+* set toward the odd line, sel0 pending
+* The set and clear act in any window, as the weights may move there, and start with the window rather
+* than with the slower enable, so that the first window already holds the weights off the moving line.
+Nsodd_pa set_oddn win vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nsodd_pb set_oddn p0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nsodd_na set_oddn win sodd vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nsodd_nb sodd p0 vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+
+* clear toward the even line, sel1 pending alone
+Nsev_pa seva winn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nsev_pb sevb p0 seva vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nsev_pc set_even p1n sevb vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nsev_na set_even winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nsev_nb set_even p0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nsev_nc set_even p1n vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
 * slave enable
-* The slaves open only once slave_open, a copy of loadn, has risen. It has an inverter of its own
-* because loadn, which the pass gates of every latch take, must stay as light as it was.
-Nopen_p slave_open load vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nopen_n slave_open load vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nloadnn_p loadnn slave_open vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nloadnn_n loadnn slave_open vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+* The slaves open only once loadn, a clean copy of the enable, has risen.
+Nloadnn_p loadnn loadn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nloadnn_n loadnn loadn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * OUTPUT
 * The sharpener is AC coupled, and its input rests at the trip point of a replica of its first
@@ -353,8 +350,6 @@ Cw_odd_nextn odd_nextn vss {cw}
 Cw_even_next even_next vss {cw}
 Cw_even_nextn even_nextn vss {cw}
 Cw_odd_slave odd_slave vss {cw}
-Cw_odd_nextb odd_nextb vss {cw}
-Cw_even_nextb even_nextb vss {cw}
 Cw_even_slave even_slave vss {cw}
 Cw_p0 p0 vss {cw}
 Cw_p1 p1 vss {cw}
@@ -367,11 +362,12 @@ Cw_par_in par_in vss {cw}
 Cw_sel1n sel1n vss {cw}
 Cw_sel0n sel0n vss {cw}
 Cw_p1n p1n vss {cw}
-Cw_boundary_oddn boundary_oddn vss {cw}
-Cw_boundary_even boundary_even vss {cw}
-Cw_beven beven vss {cw}
+Cw_set_oddn set_oddn vss {cw}
+Cw_sodd sodd vss {cw}
+Cw_set_even set_even vss {cw}
+Cw_seva seva vss {cw}
+Cw_sevb sevb vss {cw}
 Cw_loadnn loadnn vss {cw}
-Cw_slave_open slave_open vss {cw}
 Cw_b4 b4 vss {cw}
 Cw_b4n b4n vss {cw}
 Cw_b4_in b4_in vss {cw}

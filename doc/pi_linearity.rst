@@ -293,8 +293,98 @@ With the split, `make pi-turns` also showed that a crossing word that takes the 
 off the moved line in the load that moves its select (35 to 31, for example) puts the edges of that
 half-cycle 4.05 to 4.93 ps early (doc/pi_turns.rst). The attempts on pi_step_pulse and
 pi_step_misplaced are therefore the split with the bus held to four codes a word, the split with a
-faster downward catch-up, and the strict split. What is left is a cell change: a unit cell that does
-not follow the select parity, and more duty margin at ss.
+faster downward catch-up, and the strict split. What was left was a cell change, which follows.
+
+Crossing in two windows
+-----------------------
+
+The cell now loads a code that moves a sel bit in two windows of one clk_word high phase, so that no
+mux moves a line that carries weight. The encoder and the bus are unchanged.
+
+- The sel latches are master and slave. The masters load in the window as before. The slaves drive
+  the muxes and open only between windows, once loadn has risen, so a mux moves while every enable is
+  shut.
+- A sel bit is pending while the bus differs from its slave. The bus settles in the low half of
+  clk_word, so the pending bits are ready before the first window opens.
+- While sel0 is pending, the bus side of every weight input is shut and a set device pulls each weight
+  latch and the unit cell's side to the odd line in every window. While sel1 alone is pending, a clear
+  device pulls them to the even line. The first window therefore holds the boundary code (32, 64, 96
+  or 0) on the old pair of clocks.
+- The slave then moves its mux between that window and the next, with no weight on the moved line. The
+  pending bit clears, and a later window of the same high phase, which opens on the new pair, loads the
+  code itself.
+- The unit cell's side is latched with the weights, instead of following sel1 ^ sel0, so that it moves
+  only in a window.
+
+Going down from 32 to 28, for example, the latches hold code 32 with the even mux at ck180, then code 32
+with it at ck0, then code 28. The cell grew from 151 to 229 FinFET instances.
+
+The pi bench now steps 1, 2, 3 and 4 codes down from each quadrant's first code and back, with the four-code
+steps at every launch, and walks four codes a word through the quadrants between two crossings
+(doc/pi_turns.rst). It also counts the edges more than one code from the static phase of the code latched
+behind them (row pi_step_off_code).
+
+.. list-table:: pi bench at ss_0v665_100c, the cell of commit 45e6edd against the two-window cell
+   :header-rows: 1
+
+   * - Figure
+     - 45e6edd cell
+     - Two-window cell
+   * - Shortest pulse (ps)
+     - 101.1
+     - @V9_PULSE@
+   * - Misplaced edges
+     - 20
+     - @V9_MIS@
+   * - Edges more than one code off their code
+     - 124
+     - @V9_OFF@
+   * - Worst edge off its code (ps)
+     - 19.1
+     - @V9_OFFW@
+   * - INL (UI), smallest step (LSB), spacing error (UI)
+     - 0.0138, 0.372, 0.0385
+     - @V9_TABLE@
+
+Both columns are `signoff sim signoff/rx.toml pi --corner ss_0v665_100c -j 1` with the bench of this note,
+the first on the cell of commit 45e6edd and the second on the working tree that became the commit which
+records this note.
+
+Attempts, each a design run at ss on the pi bench or the code-latch deck of the pi_latch bench:
+
+- Pending bits taken from the masters, and the set devices gated by the enable. At ss the enable rose
+  to about 0.5 V over 50 ps, a master finished flipping only after its window had shut, and the slave
+  moved the even mux with the unit cell still on it. The unit cell's latch, fed from the pass-gate XOR
+  through two 2-fin pass gates, never flipped.
+- Pending bits from the bus, set devices gated by the window, and the weight enable passed through a
+  pass gate that the pending bits shut. The 16-unit latch then finished after its window: the table
+  gave an INL of 0.034 UI and a smallest step of -0.52 LSB, with codes 16, 48 and 112 off by 3.6 to
+  4.2 ps, and the steps 101.6 ps, 9 misplaced edges and 56 edges off their code.
+- The enable straight from load, with pass gates on the bus side of the weight inputs and the set
+  devices on the latch nodes. The table came back (0.022 UI, 0.11 LSB, 0.046 UI) and the steps gave
+  105.4 ps, 4 misplaced edges and 44 off their code, the worst a ph4 edge 10.6 ps late after 46 to 50,
+  a four-code step across bit 4 inside a quadrant.
+- The boundary pulled onto the weight inputs instead of the latch nodes, so that the window's own load
+  writes it, with the latches exactly as before. The table matched the old cell (0.0175 UI, 0.378 LSB,
+  0.039 UI) but the steps fell back to 98.8 ps, 10 misplaced edges and 61 off their code. The slave
+  could not finish in the 20 ps gap after the first window and moved inside the next one.
+
+The third of these is the cell that went in. @V9_VERDICT@
+
+What is left
+------------
+
+- ph4's low half is 118.8 ps at ss in steady state and ph0's high half 126 ps, so a four-code step
+  down, which moves an edge 7.8 ps earlier, leaves about 111 ps in the half it lands in before any
+  transient. Loading the weights only in the windows where both clocks are low would put every step
+  into the blend that ends ph0's low half and ph4's high half, the long ones at ss (124 and 131 ps).
+  That halves the windows, and was not tried.
+- The first edge after a four-code step carries 2 to 4 ps of the old code at ss, because the mixing
+  node's time constant (about 230 ps) holds part of the previous blend. This alone exceeds the one-code
+  rule of pi_step_off_code on many steps, crossing or not.
+- The slave must flip in the gap between two windows, 20 to 60 ps at ss. Where it spills into the next
+  window the mux moves in a window of the old pair and the window does not shut, and the load that
+  follows at once is where the remaining short pulses come from.
 
 Open items
 ----------

@@ -2,12 +2,36 @@ PI code stepping over two turns
 ===============================
 
 Each PI loads its code through a latch that is open only while clk_word is high and both selected inputs sit at
-the same level, and the logic launches the code bus on the falling edge of clk_word. A step of up to four codes a
+the same level, and the logic launches the code bus on the falling edge of clk_word. A code that moves a sel bit
+loads in two windows: the first holds the boundary code on the old pair of clocks, the mux moves between windows,
+and a later window loads the code (doc/pi_linearity.rst, Crossing in two windows). A step of up to four codes a
 word should therefore move the phase outputs from the old code's position to the new one without a runt, so that
-the divider on ph0 keeps exactly one clk_word cycle per four ph0 cycles. The pi bench checks this in CI with
-four-code steps across the three quadrant crossings and the wrap. `make pi-turns` runs the longer case of the
-design review (R2): the phase turned one and four codes a word through two full turns each way, across 127 to 0
-twice, at the slow and fast corners.
+the divider on ph0 keeps exactly one clk_word cycle per four ph0 cycles. `make pi-turns` runs the longer case of
+the design review (R2): the phase turned 1, 2, 3 and 4 codes a word through two full turns each way, across 127
+to 0 at least twice, at the slow and fast corners.
+
+The pi bench
+------------
+
+The pi bench checks the steps in CI in two step runs after its table. cross_32_64 starts on code 32 and
+cross_0_96 on code 0. Each takes steps of 1, 2 and 3 codes down from the quadrant's first code and back up, then
+4 codes down and back at each launch, walks four codes a word to the next crossing (34, 38, ... 62, 66, 64 going
+up, 126, 122, ... 98, 94, 96 going down) and repeats the steps at 64 or 96. That is 34 words and 68 steps a run,
+every crossing stepped 1 to 4 codes both ways, and four-code steps inside the quadrants both ways.
+
+The code is launched 45, 110 and 430 ps after the clk_word fall, measured where the bus crosses vdd/2 at the PI
+pins. The logic's constraints hold the code bus between 45 ps after the fall and 50 ps before the next rise, so
+the early and late launches sit at the two ends of that window, and the routed logic launches 81 ps (ff, early
+path) to 137 ps (ss, late path) after the fall, around the nominal 110 ps. The steps of 1 to 3 codes take one
+launch each, turned from crossing to crossing so that every size meets every launch.
+
+The bench prints the shortest pulse, the misplaced edges, the divider slips and off_code_edges: rising edges of
+ph0 and ph4 more than one code (1.95 ps) from the static phase of the code latched behind them. The static phase
+already holds that code's error in the table, so this asks that a step lands every edge on the table within one
+code. The latched code is read from the sel slaves, the weight latches and the unit cell's side, so a state
+inside a crossing counts as the boundary code it makes.
+
+@BENCH_CPU@
 
 Runs
 ----
@@ -21,8 +45,8 @@ Every run is the step deck of the pi bench (benches/pi_step.sp) at the corner's 
 - the code bus from a stand-in of the logic, state machines that launch each word's code on the clk_word fall
   (50 ps from the fall to the bus crossing vdd/2 at the PI pins) through 1 kohm, with 20 ps 20-80% edges.
 
-Each run holds code 0 for 3 ns after power-up and then moves the code on every clk_word fall: 64 words at four
-codes a word or 256 words at one code a word, up or down. KLU at a 3 ps maximum step, one thread a run, three runs
+Each run holds code 0 for 3 ns after power-up and then moves the code on every clk_word fall: 256, 128, 86 or
+64 words at 1, 2, 3 or 4 codes a word, up or down. KLU at a 3 ps maximum step, one thread a run, three runs
 at a time. The hold covers the settling of the PI's output stage bias from power-up, which at ss takes about
 2.5 ns. An edge 1.2 ns after power-up sat 11 ps early there, and every edge from 2.5 ns on lay within 1.1 ps of
 the table.
