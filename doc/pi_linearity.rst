@@ -332,19 +332,19 @@ behind them (row pi_step_off_code).
      - Two-window cell
    * - Shortest pulse (ps)
      - 101.1
-     - @V9_PULSE@
+     - 105.4
    * - Misplaced edges
      - 20
-     - @V9_MIS@
+     - 4
    * - Edges more than one code off their code
      - 124
-     - @V9_OFF@
+     - 44
    * - Worst edge off its code (ps)
      - 19.1
-     - @V9_OFFW@
+     - 10.6
    * - INL (UI), smallest step (LSB), spacing error (UI)
      - 0.0138, 0.372, 0.0385
-     - @V9_TABLE@
+     - 0.0222, 0.110, 0.0458
 
 Both columns are `signoff sim signoff/rx.toml pi --corner ss_0v665_100c -j 1` with the bench of this note,
 the first on the cell of commit 45e6edd and the second on the working tree that became the commit which
@@ -369,7 +369,12 @@ Attempts, each a design run at ss on the pi bench or the code-latch deck of the 
   0.039 UI) but the steps fell back to 98.8 ps, 10 misplaced edges and 61 off their code. The slave
   could not finish in the 20 ps gap after the first window and moved inside the next one.
 
-The third of these is the cell that went in. @V9_VERDICT@
+The third of these is the cell that went in. It removes the extra line transition at the
+crossings: the first ph0 edges after a crossing step lie within 2.6 ps of the new code going down and
+4.2 ps going up, and the shortest pulses, 105.4 to 106.4 ps on ph4 after the four-code steps down from 0
+and 64, are within 2.3 ps of the same step inside a quadrant on the old cell (107.7 ps). The worst edge
+off its code, 10.6 ps on ph4, follows 46 to 50, a step inside a quadrant. It does not meet pi_step_pulse, pi_step_misplaced or pi_step_off_code at ss, for the
+reasons below, and it costs the table some linearity at ss (smallest step 0.11 LSB against 0.37).
 
 What is left
 ------------

@@ -31,7 +31,11 @@ already holds that code's error in the table, so this asks that a step lands eve
 code. The latched code is read from the sel slaves, the weight latches and the unit cell's side, so a state
 inside a crossing counts as the boundary code it makes.
 
-@BENCH_CPU@
+The whole pi bench, probe, table and both step runs with two ngspice runs at a time, took 461 CPU seconds of user
+and system time at ss_0v665_100c, 473 at tt_0v70_25c and 505 at ff_0v735_0c (`signoff sim signoff/rx.toml pi
+--corner NAME -j 1`, one corner at a time, on the working tree that became the commit which records these figures).
+The table run is about half of it and each step run about a quarter. The same bench on the cell of commit 45e6edd
+took 374 CPU seconds at ss, so the larger cell costs about a quarter more.
 
 Runs
 ----
@@ -76,7 +80,17 @@ The slice loads its code at 1 GHz. Codes 92 and 124 held for 6 ns under clk_word
 Results
 -------
 
-The runs below are of the present PI. They were made while a crossing split in pi_encoder was tried
+The two-window cell ran at ss only, at 2 and 3 codes a word both ways, the steps of the tracking case of the design
+review (R21), with the same command line as `make pi-turns` but with `-turn-steps "2 3"` against the bench run of
+the pi bench's figures at ss. Time did not allow the runs at 1 and 4 codes a word or at ff, and the target stays
+pending for them.
+
+@TURNS_TABLE@
+
+Cell before the two-window crossing
+-----------------------------------
+
+The runs below are of the PI before its crossing load took two windows. They were made while a crossing split in pi_encoder was tried
 (doc/pi_linearity.rst, Crossing split in the logic (attempt)), and the bus carried the words of that encoder. The
 split changes only the run at four codes a word downward. There a step that would carry past a quadrant boundary
 stopped at the first code beyond it, so the bus went from 0 to 127 and then ran 3 codes behind the loop's code
@@ -122,8 +136,8 @@ Findings
   on both turns and of code 3 on one, 4.46 to 4.75 ps early, and the edges of code 67 land 3.8 ps early, just
   inside the tolerance.
 
-The design review (R2) asks that steps of up to four codes a word move the outputs without a runt. The design
-passes three of the four runs at each corner. The fourth, four codes a word downward, was run only with the split's
+The design review (R2) asks that steps of up to four codes a word move the outputs without a runt. That cell
+passed three of the four runs at each corner. The fourth, four codes a word downward, was run only with the split's
 words. Its mid-quadrant pulse at ss would come without the split too, and the design's own crossings fail at ss in
 the pi bench, so the target stays pending.
 
