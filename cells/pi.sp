@@ -35,7 +35,7 @@ Nl5_k_n even_next even_nextn vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={p
 
 * sel slaves
 * Open between windows, so a mux moves only while the enables are shut. A slave must flip in the
-* 30 to 60 ps between two windows at ss, so its pass gate is strong against its keeper. Both outputs
+* 20 to 60 ps between two windows at ss, so its pass gate is strong against its keeper. Both outputs
 * are driven, because they feed the pending gates as data as well as the muxes.
 Nso_tn odd_nextn loadn odd_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nso_tp odd_nextn loadnn odd_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}

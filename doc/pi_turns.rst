@@ -85,7 +85,29 @@ review (R21), with the same command line as `make pi-turns` but with `-turn-step
 the pi bench's figures at ss. Time did not allow the runs at 1 and 4 codes a word or at ff, and the target stays
 pending for them.
 
-@TURNS_TABLE@
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+Corner  Codes a word  Direction  Steps  Shortest pulse    Misplaced       Off their code     Slips  Result
+                                        (ps)              edges           (edges, worst ps)
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+ss      2             up         128    112.79            14              63, 11.78          0      fail
+ss      2             down       128    110.98            0               42, 5.05           0      fail
+ss      3             up         86     not read                                                  fail
+ss      3             down       86     108.42            0               26, 6.76           0      fail
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+
+The four runs took 1,379 s of user and system time on 3 cores (analysis 425, 438, 343 and 282 s), 0.0097 CPU s per
+FinFET-nanosecond. The launch lay 112 to 116 ps after the clk_word fall.
+
+- No run slipped the divider, and the downward runs, the tracking case of the review, made no misplaced edge.
+  Their edges still lie up to 5.1 ps (2 codes) and 6.8 ps (3 codes) off their code, and 3 codes a word down gives
+  108.4 ps, which is the short ph4 half at ss less the 5.9 ps of the step.
+- Two codes a word up misplaced 14 edges, up to 11.8 ps off their code. The worst are ph4 edges after the steps
+  into codes 48, 112 and 16 (11.8, 7.8 and 6.0 ps) and 40 and 120 (4.6 and 4.5 ps), inside quadrants, where bit 4
+  or bit 3 of the weight moves. No crossing step is among them. The weight latches of 16 and 8 units finish after
+  their window at ss, as in the second attempt of doc/pi_linearity.rst, Crossing in two windows.
+- The run at 3 codes a word up simulated to the end, but its last step (127 to 2, across the wrap) loaded in the
+  last window of the run and made no edge before the stop time, so the measurement stopped. The step runs now hold
+  one more word after the last step; this run was not repeated.
 
 Cell before the two-window crossing
 -----------------------------------

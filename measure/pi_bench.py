@@ -435,7 +435,8 @@ def step_sources(folder, name, start, sequence, vdd, run_in=STEP_RUN_IN):
     while every machine still holds the old code, so the bus never glitches between words.
     """
     folder = Path(folder)
-    tstop = run_in + WORD * (len(sequence) + 1) + 0.2e-9
+    # A word after the last step, so that a crossing loaded in its last window still makes edges.
+    tstop = run_in + WORD * (len(sequence) + 2) + 0.2e-9
     for kind in LAUNCHES:
         (folder / f"{name}_{kind}.states").write_text(
             state_file(start, sequence, lambda state, code: code_bits(code)))
