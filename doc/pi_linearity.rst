@@ -387,6 +387,14 @@ What is left
 - The first edge after a four-code step carries 2 to 4 ps of the old code at ss, because the mixing
   node's time constant (about 230 ps) holds part of the previous blend. This alone exceeds the one-code
   rule of pi_step_off_code on many steps, crossing or not.
+- Steps inside a quadrant that move bit 4 or bit 3 of the weight put ph4 edges up to 11.8 ps off their code at
+  ss (doc/pi_turns.rst, two codes a word up), because the latches of 16 and 8 units finish after their window
+  while the enable rises to about 0.5 V at ss. A stronger enable needs the load enable's own stack, whose lines the
+  code-latch fault patches, or a buffer after it, which closes later than the 45 ps launch allows.
+- The code-latch bench (pi_latch) now finds 5 misplaced edges at ss, where the old cell had none. Its first
+  edges after 1.8 ns lie 4.4 ps from the old code and 3.9 ps from the new one, against 3.6 ps for the old cell,
+  because the output stage is still settling from power-up when the bench reads the old phase at 1.55 ns and the
+  new cell settles about 0.4 ps differently. tt and ff give 0 misplaced edges.
 - The slave must flip in the gap between two windows, 20 to 60 ps at ss. Where it spills into the next
   window the mux moves in a window of the old pair and the window does not shut, and the load that
   follows at once is where the remaining short pulses come from.
