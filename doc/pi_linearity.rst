@@ -347,8 +347,7 @@ behind them (row pi_step_off_code).
      - 0.0222, 0.110, 0.0458
 
 Both columns are `signoff sim signoff/rx.toml pi --corner ss_0v665_100c -j 1` with the bench of this note,
-the first on the cell of commit 45e6edd and the second on the working tree that became the commit which
-records this note.
+the first on the cell of commit 45e6edd and the second on the cell of commit 05b7d0a.
 
 Attempts, each a design run at ss on the pi bench or the code-latch deck of the pi_latch bench:
 

@@ -33,7 +33,8 @@ inside a crossing counts as the boundary code it makes.
 
 The whole pi bench, probe, table and both step runs with two ngspice runs at a time, took 461 CPU seconds of user
 and system time at ss_0v665_100c, 473 at tt_0v70_25c and 505 at ff_0v735_0c (`signoff sim signoff/rx.toml pi
---corner NAME -j 1`, one corner at a time, on the working tree that became the commit which records these figures).
+--corner NAME -j 1`, one corner at a time, on the cell of commit 05b7d0a, before the step runs held one more word
+after their last step, which adds about 1 ns to each).
 The table run is about half of it and each step run about a quarter. The same bench on the cell of commit 45e6edd
 took 374 CPU seconds at ss, so the larger cell costs about a quarter more.
 
