@@ -349,6 +349,14 @@ behind them (row pi_step_off_code).
 Both columns are `signoff sim signoff/rx.toml pi --corner ss_0v665_100c -j 1` with the bench of this note,
 the first on the cell of commit 45e6edd and the second on the cell of commit 05b7d0a.
 
+At tt and ff the same bench on the same cell gives a shortest pulse of 110.3 and 112.9 ps, no misplaced edge, no
+slip, and 0 and 1 edges off their code (a ph4 edge 1.96 ps off at ff, after 38 to 42). The table gives an INL of
+0.0146 and 0.0341 UI, a smallest step of 0.51 and 0.47 LSB and a spacing error of 0.031 and 0.061 UI. The model
+bench on this cell gives lock dither 0.044, 0.058 and 0.064 UI, burst placement margins of +0.006, +0.030 and
++0.043 UI and jtol 0.45, 0.45 and 0.40 UIpp at tt, ss and ff (`signoff sim signoff/rx.toml model --corner NAME
+-j 1`), against 0.042, 0.054 and 0.064 UI, +0.006, +0.022 and +0.042 UI and 0.45, 0.40 and 0.40 UIpp for the
+old cell in the CI run of commit 655ac8f.
+
 Attempts, each a design run at ss on the pi bench or the code-latch deck of the pi_latch bench:
 
 - Pending bits taken from the masters, and the set devices gated by the enable. At ss the enable rose
