@@ -294,8 +294,118 @@ With the split, `make pi-turns` also showed that a crossing word that takes the 
 off the moved line in the load that moves its select (35 to 31, for example) puts the edges of that
 half-cycle 4.05 to 4.93 ps early (doc/pi_turns.rst). The attempts on pi_step_pulse and
 pi_step_misplaced are therefore the split with the bus held to four codes a word, the split with a
-faster downward catch-up, and the strict split. What is left is a cell change: a unit cell that does
-not follow the select parity, and more duty margin at ss.
+faster downward catch-up, and the strict split. What was left was a cell change, which follows.
+
+Crossing in two windows
+-----------------------
+
+The cell now loads a code that moves a sel bit in two windows of one clk_word high phase, so that no
+mux moves a line that carries weight. The encoder and the bus are unchanged.
+
+- The sel latches are master and slave. The masters load in the window as before. The slaves drive
+  the muxes and open only between windows, once loadn has risen, so a mux moves while every enable is
+  shut.
+- A sel bit is pending while the bus differs from its slave. The bus settles in the low half of
+  clk_word, so the pending bits are ready before the first window opens.
+- While sel0 is pending, the bus side of every weight input is shut and a set device pulls each weight
+  latch and the unit cell's side to the odd line in every window. While sel1 alone is pending, a clear
+  device pulls them to the even line. The first window therefore holds the boundary code (32, 64, 96
+  or 0) on the old pair of clocks.
+- The slave then moves its mux between that window and the next, with no weight on the moved line. The
+  pending bit clears, and a later window of the same high phase, which opens on the new pair, loads the
+  code itself.
+- The unit cell's side is latched with the weights, instead of following sel1 ^ sel0, so that it moves
+  only in a window.
+
+Going down from 32 to 28, for example, the latches hold code 32 with the even mux at ck180, then code 32
+with it at ck0, then code 28. The cell grew from 151 to 229 FinFET instances.
+
+The pi bench now steps 1, 2, 3 and 4 codes down from each quadrant's first code and back, with the four-code
+steps at every launch, and walks four codes a word through the quadrants between two crossings
+(doc/pi_turns.rst). It also counts the edges more than one code from the static phase of the code latched
+behind them (row pi_step_off_code).
+
+.. list-table:: pi bench at ss_0v665_100c, the cell of commit 45e6edd against the two-window cell
+   :header-rows: 1
+
+   * - Figure
+     - 45e6edd cell
+     - Two-window cell
+   * - Shortest pulse (ps)
+     - 101.1
+     - 105.4
+   * - Misplaced edges
+     - 20
+     - 4
+   * - Edges more than one code off their code
+     - 124
+     - 44
+   * - Worst edge off its code (ps)
+     - 19.1
+     - 10.6
+   * - INL (UI), smallest step (LSB), spacing error (UI)
+     - 0.0138, 0.372, 0.0385
+     - 0.0222, 0.110, 0.0458
+
+Both columns are `signoff sim signoff/rx.toml pi --corner ss_0v665_100c -j 1` with the bench of this note,
+the first on the cell of commit 45e6edd and the second on the cell of commit 05b7d0a.
+
+At tt and ff the same bench on the same cell gives a shortest pulse of 110.3 and 112.9 ps, no misplaced edge, no
+slip, and 0 and 1 edges off their code (a ph4 edge 1.96 ps off at ff, after 38 to 42). The table gives an INL of
+0.0146 and 0.0341 UI, a smallest step of 0.51 and 0.47 LSB and a spacing error of 0.031 and 0.061 UI. The model
+bench on this cell gives lock dither 0.044, 0.058 and 0.064 UI, burst placement margins of +0.006, +0.030 and
++0.043 UI and jtol 0.45, 0.45 and 0.40 UIpp at tt, ss and ff (`signoff sim signoff/rx.toml model --corner NAME
+-j 1`), against 0.042, 0.054 and 0.064 UI, +0.006, +0.022 and +0.042 UI and 0.45, 0.40 and 0.40 UIpp for the
+old cell in the CI run of commit 655ac8f.
+
+Attempts, each a design run at ss on the pi bench or the code-latch deck of the pi_latch bench:
+
+- Pending bits taken from the masters, and the set devices gated by the enable. At ss the enable rose
+  to about 0.5 V over 50 ps, a master finished flipping only after its window had shut, and the slave
+  moved the even mux with the unit cell still on it. The unit cell's latch, fed from the pass-gate XOR
+  through two 2-fin pass gates, never flipped.
+- Pending bits from the bus, set devices gated by the window, and the weight enable passed through a
+  pass gate that the pending bits shut. The 16-unit latch then finished after its window: the table
+  gave an INL of 0.034 UI and a smallest step of -0.52 LSB, with codes 16, 48 and 112 off by 3.6 to
+  4.2 ps, and the steps 101.6 ps, 9 misplaced edges and 56 edges off their code.
+- The enable straight from load, with pass gates on the bus side of the weight inputs and the set
+  devices on the latch nodes. The table came back (0.022 UI, 0.11 LSB, 0.046 UI) and the steps gave
+  105.4 ps, 4 misplaced edges and 44 off their code, the worst a ph4 edge 10.6 ps late after 46 to 50,
+  a four-code step across bit 4 inside a quadrant.
+- The boundary pulled onto the weight inputs instead of the latch nodes, so that the window's own load
+  writes it, with the latches exactly as before. The table matched the old cell (0.0175 UI, 0.378 LSB,
+  0.039 UI) but the steps fell back to 98.8 ps, 10 misplaced edges and 61 off their code. The slave
+  could not finish in the 20 ps gap after the first window and moved inside the next one.
+
+The third of these is the cell that went in. It removes the extra line transition at the
+crossings: the first ph0 edges after a crossing step lie within 2.6 ps of the new code going down and
+4.2 ps going up, and the shortest pulses, 105.4 to 106.4 ps on ph4 after the four-code steps down from 0
+and 64, are within 2.3 ps of the same step inside a quadrant on the old cell (107.7 ps). The worst edge
+off its code, 10.6 ps on ph4, follows 46 to 50, a step inside a quadrant. It does not meet pi_step_pulse, pi_step_misplaced or pi_step_off_code at ss, for the
+reasons below, and it costs the table some linearity at ss (smallest step 0.11 LSB against 0.37).
+
+What is left
+------------
+
+- ph4's low half is 118.8 ps at ss in steady state and ph0's high half 126 ps, so a four-code step
+  down, which moves an edge 7.8 ps earlier, leaves about 111 ps in the half it lands in before any
+  transient. Loading the weights only in the windows where both clocks are low would put every step
+  into the blend that ends ph0's low half and ph4's high half, the long ones at ss (124 and 131 ps).
+  That halves the windows, and was not tried.
+- The first edge after a four-code step carries 2 to 4 ps of the old code at ss, because the mixing
+  node's time constant (about 230 ps) holds part of the previous blend. This alone exceeds the one-code
+  rule of pi_step_off_code on many steps, crossing or not.
+- Steps inside a quadrant that move bit 4 or bit 3 of the weight put ph4 edges up to 11.8 ps off their code at
+  ss (doc/pi_turns.rst, two codes a word up), because the latches of 16 and 8 units finish after their window
+  while the enable rises to about 0.5 V at ss. A stronger enable needs the load enable's own stack, whose lines the
+  code-latch fault patches, or a buffer after it, which closes later than the 45 ps launch allows.
+- The code-latch bench (pi_latch) now finds 5 misplaced edges at ss, where the old cell had none. Its first
+  edges after 1.8 ns lie 4.4 ps from the old code and 3.9 ps from the new one, against 3.6 ps for the old cell,
+  because the output stage is still settling from power-up when the bench reads the old phase at 1.55 ns and the
+  new cell settles about 0.4 ps differently. tt and ff give 0 misplaced edges.
+- The slave must flip in the gap between two windows, 20 to 60 ps at ss. Where it spills into the next
+  window the mux moves in a window of the old pair and the window does not shut, and the load that
+  follows at once is where the remaining short pulses come from.
 
 Spacing at the fast corner
 --------------------------

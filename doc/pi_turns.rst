@@ -2,12 +2,41 @@ PI code stepping over two turns
 ===============================
 
 Each PI loads its code through a latch that is open only while clk_word is high and both selected inputs sit at
-the same level, and the logic launches the code bus on the falling edge of clk_word. A step of up to four codes a
+the same level, and the logic launches the code bus on the falling edge of clk_word. A code that moves a sel bit
+loads in two windows: the first holds the boundary code on the old pair of clocks, the mux moves between windows,
+and a later window loads the code (doc/pi_linearity.rst, Crossing in two windows). A step of up to four codes a
 word should therefore move the phase outputs from the old code's position to the new one without a runt, so that
-the divider on ph0 keeps exactly one clk_word cycle per four ph0 cycles. The pi bench checks this in CI with
-four-code steps across the three quadrant crossings and the wrap. `make pi-turns` runs the longer case of the
-design review (R2): the phase turned one and four codes a word through two full turns each way, across 127 to 0
-twice, at the slow and fast corners.
+the divider on ph0 keeps exactly one clk_word cycle per four ph0 cycles. `make pi-turns` runs the longer case of
+the design review (R2): the phase turned 1, 2, 3 and 4 codes a word through two full turns each way, across 127
+to 0 at least twice, at the slow and fast corners.
+
+The pi bench
+------------
+
+The pi bench checks the steps in CI in two step runs after its table. cross_32_64 starts on code 32 and
+cross_0_96 on code 0. Each takes steps of 1, 2 and 3 codes down from the quadrant's first code and back up, then
+4 codes down and back at each launch, walks four codes a word to the next crossing (34, 38, ... 62, 66, 64 going
+up, 126, 122, ... 98, 94, 96 going down) and repeats the steps at 64 or 96. That is 34 words and 68 steps a run,
+every crossing stepped 1 to 4 codes both ways, and four-code steps inside the quadrants both ways.
+
+The code is launched 45, 110 and 430 ps after the clk_word fall, measured where the bus crosses vdd/2 at the PI
+pins. The logic's constraints hold the code bus between 45 ps after the fall and 50 ps before the next rise, so
+the early and late launches sit at the two ends of that window, and the routed logic launches 81 ps (ff, early
+path) to 137 ps (ss, late path) after the fall, around the nominal 110 ps. The steps of 1 to 3 codes take one
+launch each, turned from crossing to crossing so that every size meets every launch.
+
+The bench prints the shortest pulse, the misplaced edges, the divider slips and off_code_edges: rising edges of
+ph0 and ph4 more than one code (1.95 ps) from the static phase of the code latched behind them. The static phase
+already holds that code's error in the table, so this asks that a step lands every edge on the table within one
+code. The latched code is read from the sel slaves, the weight latches and the unit cell's side, so a state
+inside a crossing counts as the boundary code it makes.
+
+The whole pi bench, probe, table and both step runs with two ngspice runs at a time, took 461 CPU seconds of user
+and system time at ss_0v665_100c, 473 at tt_0v70_25c and 505 at ff_0v735_0c (`signoff sim signoff/rx.toml pi
+--corner NAME -j 1`, one corner at a time, on the cell of commit 05b7d0a, before the step runs held one more word
+after their last step, which adds about 1 ns to each).
+The table run is about half of it and each step run about a quarter. The same bench on the cell of commit 45e6edd
+took 374 CPU seconds at ss, so the larger cell costs about a quarter more.
 
 Runs
 ----
@@ -21,8 +50,8 @@ Every run is the step deck of the pi bench (benches/pi_step.sp) at the corner's 
 - the code bus from a stand-in of the logic, state machines that launch each word's code on the clk_word fall
   (50 ps from the fall to the bus crossing vdd/2 at the PI pins) through 1 kohm, with 20 ps 20-80% edges.
 
-Each run holds code 0 for 3 ns after power-up and then moves the code on every clk_word fall: 64 words at four
-codes a word or 256 words at one code a word, up or down. KLU at a 3 ps maximum step, one thread a run, three runs
+Each run holds code 0 for 3 ns after power-up and then moves the code on every clk_word fall: 256, 128, 86 or
+64 words at 1, 2, 3 or 4 codes a word, up or down. KLU at a 3 ps maximum step, one thread a run, three runs
 at a time. The hold covers the settling of the PI's output stage bias from power-up, which at ss takes about
 2.5 ns. An edge 1.2 ns after power-up sat 11 ps early there, and every edge from 2.5 ns on lay within 1.1 ps of
 the table.
@@ -52,7 +81,39 @@ The slice loads its code at 1 GHz. Codes 92 and 124 held for 6 ns under clk_word
 Results
 -------
 
-The runs below are of the present PI. They were made while a crossing split in pi_encoder was tried
+The two-window cell ran at ss only, at 2 and 3 codes a word both ways, the steps of the tracking case of the design
+review (R21), with the same command line as `make pi-turns` but with `-turn-steps "2 3"` against the bench run of
+the pi bench's figures at ss. Time did not allow the runs at 1 and 4 codes a word or at ff, and the target stays
+pending for them.
+
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+Corner  Codes a word  Direction  Steps  Shortest pulse    Misplaced       Off their code     Slips  Result
+                                        (ps)              edges           (edges, worst ps)
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+ss      2             up         128    112.79            14              63, 11.78          0      fail
+ss      2             down       128    110.98            0               42, 5.05           0      fail
+ss      3             up         86     not read                                                  fail
+ss      3             down       86     108.42            0               26, 6.76           0      fail
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+
+The four runs took 1,379 s of user and system time on 3 cores (analysis 425, 438, 343 and 282 s), 0.0097 CPU s per
+FinFET-nanosecond. The launch lay 112 to 116 ps after the clk_word fall.
+
+- No run slipped the divider, and the downward runs, the tracking case of the review, made no misplaced edge.
+  Their edges still lie up to 5.1 ps (2 codes) and 6.8 ps (3 codes) off their code, and 3 codes a word down gives
+  108.4 ps, which is the short ph4 half at ss less the 5.9 ps of the step.
+- Two codes a word up misplaced 14 edges, up to 11.8 ps off their code. The worst are ph4 edges after the steps
+  into codes 48, 112 and 16 (11.8, 7.8 and 6.0 ps) and 40 and 120 (4.6 and 4.5 ps), inside quadrants, where bit 4
+  or bit 3 of the weight moves. No crossing step is among them. The weight latches of 16 and 8 units finish after
+  their window at ss, as in the second attempt of doc/pi_linearity.rst, Crossing in two windows.
+- The run at 3 codes a word up simulated to the end, but its last step (127 to 2, across the wrap) loaded in the
+  last window of the run and made no edge before the stop time, so the measurement stopped. The step runs now hold
+  one more word after the last step; this run was not repeated.
+
+Cell before the two-window crossing
+-----------------------------------
+
+The runs below are of the PI before its crossing load took two windows. They were made while a crossing split in pi_encoder was tried
 (doc/pi_linearity.rst, Crossing split in the logic (attempt)), and the bus carried the words of that encoder. The
 split changes only the run at four codes a word downward. There a step that would carry past a quadrant boundary
 stopped at the first code beyond it, so the bus went from 0 to 127 and then ran 3 codes behind the loop's code
@@ -98,8 +159,8 @@ Findings
   on both turns and of code 3 on one, 4.46 to 4.75 ps early, and the edges of code 67 land 3.8 ps early, just
   inside the tolerance.
 
-The design review (R2) asks that steps of up to four codes a word move the outputs without a runt. The design
-passes three of the four runs at each corner. The fourth, four codes a word downward, was run only with the split's
+The design review (R2) asks that steps of up to four codes a word move the outputs without a runt. That cell
+passed three of the four runs at each corner. The fourth, four codes a word downward, was run only with the split's
 words. Its mid-quadrant pulse at ss would come without the split too, and the design's own crossings fail at ss in
 the pi bench, so the target stays pending.
 
