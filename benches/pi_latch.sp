@@ -1,4 +1,4 @@
-prelock pi code latch, weight step 01111 to 10000 with clk_word rising across the end of a window
+prelock pi code latch, clk_word rising across the opening and the closing edges of the blend windows
 
 * SUPPLY AND CLOCKS
 * The supply rises from zero and the run starts with uic, because the code latches have no DC operating
@@ -17,146 +17,179 @@ Xrx90 i90 c90 vdd 0 clk_rx
 Xrx180 i180 c180 vdd 0 clk_rx
 Xrx270 i270 c270 vdd 0 clk_rx
 
+* SWEEP
+* A cycle is two words and one step, so each of the two word trains of a PI lands one step later
+* against the windows in each cycle. The control section sets these parameters.
+.param words=8 open_cycle=1251.5p close_cycle=1253.5p cycle=1252.5p
+.param even0=1.8n odd0=2.3n even1=1.8n odd1=2.3n even2=1.8n odd2=2.3n even3=1.8n odd3=2.3n
+
 * CODE BUS
-* Code 15 until 1 ns, then code 16, both in the first quadrant (sel = 00).
-Vsel1 sel1 0 0
-Vsel0 sel0 0 0
-Vwt4 wt4 0 pwl(0 0 1000p 0 1020p {vdd})
-Vwt3 wt3 0 pwl(0 {vdd} 1000p {vdd} 1020p 0)
-Vwt2 wt2 0 pwl(0 {vdd} 1000p {vdd} 1020p 0)
-Vwt1 wt1 0 pwl(0 {vdd} 1000p {vdd} 1020p 0)
-Vwt0 wt0 0 pwl(0 {vdd} 1000p {vdd} 1020p 0)
+* PI k holds code 16 + 16k (up) or 15 + 16k (dn) as in the slice: 16/15 and 48/47 flip every weight bit,
+* 32/31 flips sel0 and 64/63 sel1. Power-up loads the up codes. The bus moves to the dn codes before
+* each even word and back before each odd word, in the low part of every clk_word.
+Vup up 0 pulse({vdd} 0 2741.67p 20p 20p {cycle/2-20p} {cycle} {words+1})
+Edn dn 0 vdd up 1
 
 * WORD CLOCKS
-* The first high phase loads code 15. The second rising edge is stepped in 1 to 1.5 ps steps from 51 to
-* 46 ps before the window that closes near 1921 ps at typical. An enable made of clk_word and the window
-* alone is then a few ps long and loads only some bits.
-Vw0 dw0 0 pwl(0 0 141.5p 0 156.5p {vdd} 641.5p {vdd} 656.5p 0 1862.5p 0 1877.5p {vdd})
-Vw1 dw1 0 pwl(0 0 143p 0 158p {vdd} 643p {vdd} 658p 0 1864p 0 1879p {vdd})
-Vw2 dw2 0 pwl(0 0 144p 0 159p {vdd} 644p {vdd} 659p 0 1865p 0 1880p {vdd})
-Vw3 dw3 0 pwl(0 0 145p 0 160p {vdd} 645p {vdd} 660p 0 1866p 0 1881p {vdd})
-Vw4 dw4 0 pwl(0 0 146.5p 0 161.5p {vdd} 646.5p {vdd} 661.5p 0 1867.5p 0 1882.5p {vdd})
+* One a PI: the first high half loads the power-up code, then an even train (dn loads) and an odd
+* train (up loads) each place a rise lead before one window edge of that PI. A word is 625 ps, high
+* for 350 ps, because the guard may pass a rise only to the second window after it, and the guard
+* must see a low clk_word through a whole window before the next rise. The odd words therefore meet
+* the windows half a period later than the even ones, on the other window of each quadrant:
+*   PI 0  even: q0 closing (ck0 rise)    odd: q0 opening (ck90 rise)
+*   PI 1  even: q1 closing (ck90 fall)   odd: q0 opening (ck90 rise)
+*   PI 2  even: q1 opening (ck0 rise)    odd: q1 closing (ck90 rise)
+*   PI 3  even: q2 opening (ck90 fall)   odd: q1 closing (ck90 rise)
+* Across PIs 0 and 2 the weight bits load at both edges in both directions, and across PIs 1 and 3
+* the quadrant selects do.
+Vwa0 dw0 xa0 pwl(0 0 141.5p 0 156.5p {vdd} 641.5p {vdd} 656.5p 0)
+Vwb0 xa0 xb0 pulse(0 {vdd} {even0} 15p 15p 335p {close_cycle} {words+1})
+Vwc0 xb0 0 pulse(0 {vdd} {odd0} 15p 15p 335p {open_cycle} {words})
+Vwa1 dw1 xa1 pwl(0 0 141.5p 0 156.5p {vdd} 641.5p {vdd} 656.5p 0)
+Vwb1 xa1 xb1 pulse(0 {vdd} {even1} 15p 15p 335p {close_cycle} {words+1})
+Vwc1 xb1 0 pulse(0 {vdd} {odd1} 15p 15p 335p {open_cycle} {words})
+Vwa2 dw2 xa2 pwl(0 0 141.5p 0 156.5p {vdd} 641.5p {vdd} 656.5p 0)
+Vwb2 xa2 xb2 pulse(0 {vdd} {even2} 15p 15p 335p {open_cycle} {words+1})
+Vwc2 xb2 0 pulse(0 {vdd} {odd2} 15p 15p 335p {close_cycle} {words})
+Vwa3 dw3 xa3 pwl(0 0 141.5p 0 156.5p {vdd} 641.5p {vdd} 656.5p 0)
+Vwb3 xa3 xb3 pulse(0 {vdd} {even3} 15p 15p 335p {open_cycle} {words+1})
+Vwc3 xb3 0 pulse(0 {vdd} {odd3} 15p 15p 335p {close_cycle} {words})
 Rw0 dw0 w0 {500*res_scale}
 Rw1 dw1 w1 {500*res_scale}
 Rw2 dw2 w2 {500*res_scale}
 Rw3 dw3 w3 {500*res_scale}
-Rw4 dw4 w4 {500*res_scale}
 
 * INTERPOLATORS
-Xpi0 c0 c90 c180 c270 w0 sel1 sel0 wt4 wt3 wt2 wt1 wt0 o0 ob0 vdd 0 pi
-Xpi1 c0 c90 c180 c270 w1 sel1 sel0 wt4 wt3 wt2 wt1 wt0 o1 ob1 vdd 0 pi
-Xpi2 c0 c90 c180 c270 w2 sel1 sel0 wt4 wt3 wt2 wt1 wt0 o2 ob2 vdd 0 pi
-Xpi3 c0 c90 c180 c270 w3 sel1 sel0 wt4 wt3 wt2 wt1 wt0 o3 ob3 vdd 0 pi
-Xpi4 c0 c90 c180 c270 w4 sel1 sel0 wt4 wt3 wt2 wt1 wt0 o4 ob4 vdd 0 pi
+*          ck             clk_word sel1 sel0 wt4 wt3 wt2 wt1 wt0
+Xpi0 c0 c90 c180 c270 w0  0    0    up  dn  dn  dn  dn  o0 ob0 vdd 0 pi
+Xpi1 c0 c90 c180 c270 w1  0    up   vdd vdd vdd vdd vdd o1 ob1 vdd 0 pi
+Xpi2 c0 c90 c180 c270 w2  0    vdd  dn  up  up  up  up  o2 ob2 vdd 0 pi
+Xpi3 c0 c90 c180 c270 w3  up   vdd  0   0   0   0   0   o3 ob3 vdd 0 pi
 
 * PHASE BUFFERS AND SAMPLER LOADS
 Xb0 o0 p0 vdd 0 phase_buf
 Xb1 o1 p1 vdd 0 phase_buf
 Xb2 o2 p2 vdd 0 phase_buf
 Xb3 o3 p3 vdd 0 phase_buf
-Xb4 o4 p4 vdd 0 phase_buf
 Xbb0 ob0 pb0 vdd 0 phase_buf
 Xbb1 ob1 pb1 vdd 0 phase_buf
 Xbb2 ob2 pb2 vdd 0 phase_buf
 Xbb3 ob3 pb3 vdd 0 phase_buf
-Xbb4 ob4 pb4 vdd 0 phase_buf
 Cl0 p0 0 {4f*cap_scale}
 Cl1 p1 0 {4f*cap_scale}
 Cl2 p2 0 {4f*cap_scale}
 Cl3 p3 0 {4f*cap_scale}
-Cl4 p4 0 {4f*cap_scale}
 Clb0 pb0 0 {4f*cap_scale}
 Clb1 pb1 0 {4f*cap_scale}
 Clb2 pb2 0 {4f*cap_scale}
 Clb3 pb3 0 {4f*cap_scale}
-Clb4 pb4 0 {4f*cap_scale}
 
 .control
-tran 1p 3600p 0 1p uic
+* SWEEP SETTINGS
+* lead is the time from the clk_word source's 50% rise to the targeted window edge, one step less in
+* each cycle. Ahead of an opening edge it runs from 36.5 to 24.5 ps in 1.5 ps steps, across the 1 ps
+* where a single guard latch that closed at the opening failed at tt. Ahead of a closing edge it runs
+* from 38 to 10 ps in 3.5 ps steps, across the point where the master of the guard latches clk_word at
+* tt (18 ps) and ss (32 ps).
+let words = 8
+let open_step = 1.5e-12
+let close_step = 3.5e-12
+let lead_open = 36.5e-12
+let lead_close = 38e-12
+let open_cycle = 1250e-12 + open_step
+let close_cycle = 1250e-12 + close_step
+let cycle = (open_cycle + close_cycle)/2
 
-* PHASE REFERENCE
-* Phases are taken against the rising edge of the ck0 source. The old code is read from the edge
-* after 1550 ps, the new one from the edge after 3000 ps, and the five edges after 1800 ps are checked.
-* A cycle longer than a period is a swallowed edge and counts as misplaced. The run goes on to 3600 ps
-* so that the five cycles still fit after one is swallowed.
+* CALIBRATION
+* A short run on the power-up codes (quadrants 0, 1, 1 and 2) times each targeted window edge at this
+* corner against the source edge that makes it: the ck90 rise at 429.17 ps, the ck90 fall at 554.17 ps
+* or the ck0 rise at 616.67 ps.
+tran 1p 750p 0 1p uic
 let half = v(vdd)[length(v(vdd))-1]/2
-let period = 250e-12
-let tolerance = 2*period/128
-let t0 = -1
-meas tran t0 when v(s0)=$&half rise=1
-let failed = 0
-if t0 < 0
-  let failed = 1
+let q0close = -1
+let q1close = -1
+let q1open = -1
+let q2open = -1
+let q0open_late = -1
+let q1close_late = -1
+meas tran q0close when v(xpi0.win)=$&half fall=1 td=616.67p
+meas tran q1close when v(xpi2.win)=$&half fall=1 td=554.17p
+meas tran q1open when v(xpi2.win)=$&half rise=1 td=616.67p
+meas tran q2open when v(xpi3.win)=$&half rise=1 td=554.17p
+meas tran q0open_late when v(xpi0.win)=$&half rise=1 td=429.17p
+meas tran q1close_late when v(xpi2.win)=$&half fall=1 td=429.17p
+let found = 1
+if q0close < 616.67e-12
+  let found = 0
 end
-let misplaced = 0
-let shortest = period
-
-foreach node p0 pb0 p1 pb1 p2 pb2 p3 pb3 p4 pb4
-  let told = -1
-  let tnew = -1
-  meas tran told when v($node)=$&half rise=1 td=1550p
-  meas tran tnew when v($node)=$&half rise=1 td=3000p
-  if told < 0
-    let failed = 1
-  end
-  if tnew < 0
-    let failed = 1
-  end
-  let old = told - t0 - period*floor((told - t0)/period)
-  let new = tnew - t0 - period*floor((tnew - t0)/period)
-  let edge = 1800e-12
-  let n = 0
-  while n < 5
-    let tr = -1
-    let tf = -1
-    let tnext = -1
-    meas tran tr when v($node)=$&half rise=1 td=$&edge
-    meas tran tf when v($node)=$&half fall=1 td=$&tr
-    meas tran tnext when v($node)=$&half rise=1 td=$&tf
-    if tr < 0
-      let failed = 1
-    end
-    if tf < tr
-      let failed = 1
-    end
-    if tnext < tf
-      let failed = 1
-    end
-    let phase = tr - t0 - period*floor((tr - t0)/period)
-    let dold = abs(phase - old)
-    if dold > period/2
-      let dold = period - dold
-    end
-    let dnew = abs(phase - new)
-    if dnew > period/2
-      let dnew = period - dnew
-    end
-    if dold > tolerance
-      if dnew > tolerance
-        let misplaced = misplaced + 1
-      end
-    end
-    if tnext - tr > period + tolerance
-      let misplaced = misplaced + 1
-    end
-    if tf - tr < shortest
-      let shortest = tf - tr
-    end
-    if tnext - tf < shortest
-      let shortest = tnext - tf
-    end
-    let edge = tr + 1e-12
-    let n = n + 1
-  end
+if q1close < 554.17e-12
+  let found = 0
 end
-
-* FIGURES
-if failed > 0
-  echo "pi_latch: a measure failed, no figures"
+if q1open < 616.67e-12
+  let found = 0
+end
+if q2open < 554.17e-12
+  let found = 0
+end
+if q0open_late < 429.17e-12
+  let found = 0
+end
+if q1close_late < 429.17e-12
+  let found = 0
+end
+if found = 0
+  echo "pi_latch: a window edge was not found in the calibration run"
   quit 1
 end
-let shortest_ps = shortest*1e12
-echo "misplaced_edges = $&misplaced"
-echo "shortest_pulse_ps = $&shortest_ps"
+
+* Even word 0 is timed from the ck90 fall at 2804.17 ps or the ck0 rise at 2866.67 ps, odd word 1 from
+* the ck90 rise at 3429.17 ps, so that the output stage's bias has settled (about 2.5 ns at ss). The
+* trains start half their 15 ps ramp before the 50% point.
+let open = -lead_open - 7.5e-12
+let close = -lead_close - 7.5e-12
+let e0 = q0close - 616.67e-12 + 2866.67e-12 + close
+let o0 = q0open_late - 429.17e-12 + 3429.17e-12 + open
+let e1 = q1close - 554.17e-12 + 2804.17e-12 + close
+let o1 = o0
+let e2 = q1open - 616.67e-12 + 2866.67e-12 + open
+let o2 = q1close_late - 429.17e-12 + 3429.17e-12 + close
+let e3 = q2open - 554.17e-12 + 2804.17e-12 + open
+let o3 = o2
+alterparam even0 = $&e0
+alterparam odd0 = $&o0
+alterparam even1 = $&e1
+alterparam odd1 = $&o1
+alterparam even2 = $&e2
+alterparam odd2 = $&o2
+alterparam even3 = $&e3
+alterparam odd3 = $&o3
+alterparam words = $&words
+alterparam open_cycle = $&open_cycle
+alterparam close_cycle = $&close_cycle
+alterparam cycle = $&cycle
+reset
+
+* SWEEP RUN
+* The bus moves at the mean cycle of the two trains. The run ends 950 ps after the last word, which
+* loads the dn codes, so that their phase can be read.
+let latest = e0
+if e1 > latest
+  let latest = e1
+end
+if e2 > latest
+  let latest = e2
+end
+if e3 > latest
+  let latest = e3
+end
+let tstop = latest + words*close_cycle + 950e-12
+save v(s0) v(up) v(w0) v(w1) v(w2) v(w3) v(p0) v(p1) v(p2) v(p3) v(pb0) v(pb1) v(pb2) v(pb3)
+save v(xpi0.load) v(xpi1.load) v(xpi2.load) v(xpi3.load)
+save v(xpi0.odd_sel) v(xpi0.even_sel) v(xpi0.b4) v(xpi0.b3) v(xpi0.b2) v(xpi0.b1) v(xpi0.b0)
+save v(xpi1.odd_sel) v(xpi1.even_sel) v(xpi1.b4) v(xpi1.b3) v(xpi1.b2) v(xpi1.b1) v(xpi1.b0)
+save v(xpi2.odd_sel) v(xpi2.even_sel) v(xpi2.b4) v(xpi2.b3) v(xpi2.b2) v(xpi2.b1) v(xpi2.b0)
+save v(xpi3.odd_sel) v(xpi3.even_sel) v(xpi3.b4) v(xpi3.b3) v(xpi3.b2) v(xpi3.b1) v(xpi3.b0)
+tran 1p $&tstop 0 1p uic
+write pi_latch.raw
 .endc
 .end
