@@ -33,9 +33,8 @@ Edn dn 0 vdd up 1
 * WORD CLOCKS
 * One a PI: the first high half loads the power-up code, then an even train (dn loads) and an odd
 * train (up loads) each place a rise lead before one window edge of that PI. A word is 625 ps, high
-* for 350 ps, because the guard may pass a rise only to the second window after it, and the guard
-* must see a low clk_word through a whole window before the next rise. The odd words therefore meet
-* the windows half a period later than the even ones, on the other window of each quadrant:
+* for 350 ps, so that the odd words meet the windows half a period later than the even ones, on the
+* other window of each quadrant, and every word spans two whole windows of its PI:
 *   PI 0  even: q0 closing (ck0 rise)    odd: q0 opening (ck90 rise)
 *   PI 1  even: q1 closing (ck90 fall)   odd: q0 opening (ck90 rise)
 *   PI 2  even: q1 opening (ck0 rise)    odd: q1 closing (ck90 rise)
@@ -87,10 +86,9 @@ Clb3 pb3 0 {4f*cap_scale}
 .control
 * SWEEP SETTINGS
 * lead is the time from the clk_word source's 50% rise to the targeted window edge, one step less in
-* each cycle. Ahead of an opening edge it runs from 36.5 to 24.5 ps in 1.5 ps steps, across the 1 ps
-* where a single guard latch that closed at the opening failed at tt. Ahead of a closing edge it runs
-* from 38 to 10 ps in 3.5 ps steps, across the point where the master of the guard latches clk_word at
-* tt (18 ps) and ss (32 ps).
+* each cycle. Ahead of an opening edge it runs from 36.5 to 24.5 ps in 1.5 ps steps, across the point
+* where the guard closes on a rising clk_word (28 to 31 ps at tt). Ahead of a closing edge it runs from
+* 38 to 10 ps in 3.5 ps steps, where an enable made of clk_word and the window alone would be a runt.
 let words = 8
 let open_step = 1.5e-12
 let close_step = 3.5e-12

@@ -172,34 +172,27 @@ Nwin_p win winn vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nwin_n win winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
 * WORD CLOCK GUARD
-* clk_word passes only as it stood when the last window shut, so the load enable is a whole window or
-* nothing. A master follows wordn while a window is open and the slave takes it over while the window is
-* shut. A clk_word edge that meets a window edge leaves the master a whole shut interval to settle before
-* the enable uses it. A single latch that closed as the window opened was caught mid-swing by a clk_word
-* rise about 30 ps ahead of the opening, and its one-fin keeper left the enable partly open for the
-* whole window.
-* The master is fed from the local wordn inverter and both keepers are clocked off while their stage
-* is written, so clk_word sees only gates and no write is a ratioed fight. A static keeper fed straight from
-* clk_word shorted the shared clk_word driver to ground in every PI whose guard held a 0, and at tt with
-* wire_scale 2 clk_word sagged to 0.44 V so that no guard could flip.
+* clk_word passes only while the window is shut, so the load enable is a whole window or nothing.
+* The guard stores clk_word inverted on hlat. Its pass gate is fed from the local wordn inverter and
+* its keeper is clocked off while the pass gate is on, so writing it is not a ratioed fight. A static
+* keeper fed straight from clk_word shorted the shared clk_word driver to ground in every PI whose
+* guard held a 0, and at tt with wire_scale 2 clk_word sagged to 0.44 V so that no guard could flip.
+* A clk_word rise about 30 ps ahead of a window opening catches hlat mid-swing as the guard closes.
+* With a one-fin rvt keeper and hlat itself on the enable, the enable then stood partly open for the
+* whole window over a 1.2 ps band of rise times at tt. The two-fin lvt loop settles hlat within the
+* first 25 ps of the window, and holdn, buffered from it, starts the enable late or not at all.
 Nwordn_p wordn clk_word vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ drives the guard and cuts the enable at the clk_word fall
 Nwordn_n wordn clk_word vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nmst_tn wordn win mlat vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ master, open while the window is open
-Nmst_tp wordn winn mlat vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nmst_p mout mlat vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ drives the slave and the master keeper
-Nmst_n mout mlat vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nmst_kp mlat mout mkp vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, lvt so that a master caught mid-swing settles early in the shut interval
-Nmst_kpe mkp win vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nmst_kn mlat mout mkn vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nmst_kne mkn winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nhold_tn mout winn hold vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ slave, open while the window is shut
-Nhold_tp mout win hold vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_p holdn hold vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ drives the enable and the slave keeper
-Nhold_n holdn hold vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_kp hold holdn hkp vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, off while the slave is open
-Nhold_kpe hkp winn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nhold_kn hold holdn hkn vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nhold_kne hkn win vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhold_tn wordn winn hlat vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ fed from wordn, so clk_word sees only gates
+Nhold_tp wordn win hlat vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_p hold hlat vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_n hold hlat vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_kp hlat hold hkp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ keeper, off while the window is shut
+Nhold_kpe hkp winn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_kn hlat hold hkn vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_kne hkn win vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nholdn_p holdn hold vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ the enable sees hlat only through two gains
+Nholdn_n holdn hold vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * LOAD ENABLE
 * clk_word itself cuts the enable at its falling edge, before the new code is launched.
@@ -296,10 +289,7 @@ Cw_hold hold vss {cw}
 Cw_holdn holdn vss {cw}
 Cw_hkp hkp vss {cw}
 Cw_hkn hkn vss {cw}
-Cw_mlat mlat vss {cw}
-Cw_mout mout vss {cw}
-Cw_mkp mkp vss {cw}
-Cw_mkn mkn vss {cw}
+Cw_hlat hlat vss {cw}
 Cw_wordn wordn vss {cw}
 Cw_lpa lpa vss {cw}
 Cw_lpb lpb vss {cw}
