@@ -86,17 +86,13 @@ Clb3 pb3 0 {4f*cap_scale}
 .control
 * SWEEP SETTINGS
 * lead is the time from the clk_word source's 50% rise to the targeted window edge, one step less in
-* each cycle. Ahead of an opening edge it runs from 36.5 to 24.5 ps in 1.5 ps steps, across the point
-* where the guard closes on a rising clk_word (28 to 31 ps at tt). Ahead of a closing edge it runs from
-* 38 to 10 ps in 3.5 ps steps, where an enable made of clk_word and the window alone would be a runt.
+* each cycle. Both ranges scale with the window's own delay, 55 ps at tt from the ck0 source rise to the
+* quadrant 1 opening, because the guard and the latches slow down with it. Ahead of an opening edge the
+* lead must cross the point where the guard closes on a rising clk_word (31 to 35 ps at tt), so it runs
+* from 0.7 to 0.48 times the delay (38.5 to 26.4 ps at tt). Ahead of a closing edge it runs from 1.0 to
+* 0.16 times the delay (55 to 9 ps at tt), where an enable made of clk_word and the window alone would
+* be a runt.
 let words = 8
-let open_step = 1.5e-12
-let close_step = 3.5e-12
-let lead_open = 36.5e-12
-let lead_close = 38e-12
-let open_cycle = 1250e-12 + open_step
-let close_cycle = 1250e-12 + close_step
-let cycle = (open_cycle + close_cycle)/2
 
 * CALIBRATION
 * A short run on the power-up codes (quadrants 0, 1, 1 and 2) times each targeted window edge at this
@@ -139,6 +135,15 @@ if found = 0
   echo "pi_latch: a window edge was not found in the calibration run"
   quit 1
 end
+
+let delay = q1open - 616.67e-12
+let lead_open = 0.7*delay
+let open_step = 0.0275*delay
+let open_cycle = 1250e-12 + open_step
+let lead_close = delay
+let close_step = 0.105*delay
+let close_cycle = 1250e-12 + close_step
+let cycle = (open_cycle + close_cycle)/2
 
 * Even word 0 is timed from the ck90 fall at 2804.17 ps or the ck0 rise at 2866.67 ps, odd word 1 from
 * the ck90 rise at 3429.17 ps, so that the output stage's bias has settled (about 2.5 ns at ss). The
