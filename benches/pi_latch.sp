@@ -88,7 +88,7 @@ Clb3 pb3 0 {4f*cap_scale}
 * lead is the time from the clk_word source's 50% rise to the targeted window edge, one step less in
 * each cycle. Both ranges scale with the window's own delay, 55 ps at tt from the ck0 source rise to the
 * quadrant 1 opening, because the guard and the latches slow down with it. Ahead of an opening edge the
-* lead must cross the point where the guard closes on a rising clk_word (31 to 35 ps at tt), so it runs
+* lead must cross the point where the guard closes on a rising clk_word (about 30 ps at tt), so it runs
 * from 0.7 to 0.48 times the delay (38.5 to 26.4 ps at tt). Ahead of a closing edge it runs from 1.0 to
 * 0.16 times the delay (55 to 9 ps at tt), where an enable made of clk_word and the window alone would
 * be a runt.

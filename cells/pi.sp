@@ -173,26 +173,20 @@ Nwin_n win winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
 * WORD CLOCK GUARD
 * clk_word passes only while the window is shut, so the load enable is a whole window or nothing.
-* The guard stores clk_word inverted on hlat. Its pass gate is fed from the local wordn inverter and
+* The guard stores clk_word inverted on holdn. Its pass gate is fed from the local wordn inverter and
 * its keeper is clocked off while the pass gate is on, so writing it is not a ratioed fight. A static
 * keeper fed straight from clk_word shorted the shared clk_word driver to ground in every PI whose
 * guard held a 0, and at tt with wire_scale 2 clk_word sagged to 0.44 V so that no guard could flip.
-* A clk_word rise about 30 ps ahead of a window opening catches hlat mid-swing as the guard closes.
-* With a one-fin rvt keeper and hlat itself on the enable, the enable then stood partly open for the
-* whole window over a 1.2 ps band of rise times at tt. The two-fin lvt loop settles hlat within the
-* first 25 ps of the window, and holdn, buffered from it, starts the enable late or not at all.
 Nwordn_p wordn clk_word vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ drives the guard and cuts the enable at the clk_word fall
 Nwordn_n wordn clk_word vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_tn wordn winn hlat vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ fed from wordn, so clk_word sees only gates
-Nhold_tp wordn win hlat vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_p hold hlat vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_n hold hlat vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_kp hlat hold hkp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ keeper, off while the window is shut
-Nhold_kpe hkp winn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_kn hlat hold hkn vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_kne hkn win vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nholdn_p holdn hold vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ the enable sees hlat only through two gains
-Nholdn_n holdn hold vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_tn wordn winn holdn vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ fed from wordn, so clk_word sees only gates
+Nhold_tp wordn win holdn vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_p hold holdn vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ drives the keeper alone
+Nhold_n hold holdn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhold_kp holdn hold hkp vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, off while the window is open
+Nhold_kpe hkp winn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhold_kn holdn hold hkn vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhold_kne hkn win vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
 * LOAD ENABLE
 * clk_word itself cuts the enable at its falling edge, before the new code is launched.
@@ -289,7 +283,6 @@ Cw_hold hold vss {cw}
 Cw_holdn holdn vss {cw}
 Cw_hkp hkp vss {cw}
 Cw_hkn hkn vss {cw}
-Cw_hlat hlat vss {cw}
 Cw_wordn wordn vss {cw}
 Cw_lpa lpa vss {cw}
 Cw_lpb lpb vss {cw}

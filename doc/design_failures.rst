@@ -77,14 +77,14 @@ Clock path
 - **The latch bench aborted on a swallowed edge.** Under that fault at ss, the output lost a whole pulse, the five
   checked cycles ran past the end of the run and a measure failed, so the bench gave no figure instead of a fail.
   Fix: a cycle longer than a period counts as misplaced, and the run goes on to 3600 ps.
-- **Partial enable at the window opening (R19).** A clk_word rise about 30 ps ahead of a window opening caught the
-  guard node mid-swing as the guard closed, and its one-fin rvt keeper left the enable partly open (up to 0.48 V
-  for the whole window) over a band of about 1 ps of rise times at tt, with two misplaced edges. The latch bench
-  then probed only a load inside an open window. Fix: the bench sweeps the rise ahead of both edges of every PI's
-  windows, and the guard has a two-fin lvt loop with holdn buffered from its node, so that the enable starts late
-  or not at all. A master-slave guard also passed the latch bench but loaded only the second window after a rise
-  in a shut interval, past the short word clocks of the pi and model benches. Figures and runs are in
-  doc/pi_latch.rst.
+- **Partial enable at the window opening (R19), open.** A clk_word rise about 30 ps ahead of a window opening
+  catches the guard node mid-swing as the guard closes, and its one-fin rvt keeper leaves the enable partly open
+  (up to 0.48 V for the whole window) over a band of about 1 ps of rise times at tt. The latch bench probed only a
+  load inside an open window. It now sweeps the rise ahead of both edges of every PI's windows and finds two
+  misplaced edges at ss. A faster single latch still left three at ss. A master-slave guard passed all three
+  corners but loads only the second window after a rise in a shut interval, past the short word clocks of the pi
+  and model benches. The fix is that guard with longer word clocks in those benches. Runs are in the note "PI
+  code latch and word clock guard".
 
 Channel
 -------

@@ -53,37 +53,78 @@ ahead of the next rise). A gap of more than one and a half periods is a swallowe
 the latches do not hold the loaded code at the rails counts too. Local references keep the output stage's own
 settling after a step, which the pi bench measures, out of this count.
 
-The bench costs about 300 CPU s a corner, against 90 s for the one it replaced, which loaded one code step with
+The bench costs 250 to 300 CPU s a corner, against 90 s for the one it replaced, which loaded one code step with
 clk_word rising inside an open window.
 
 Partial enable at the window opening
 ------------------------------------
 
 A clk_word rise about 30 ps ahead of a window opening reaches the guard as it closes. The guard's node is then
-caught mid-swing. With a one-fin rvt keeper and the node itself on the enable, the enable stood partly open. An
-exploratory sweep at tt in 1 ps steps (four PIs on one clk_word, design of 45e6edd, deck not kept) found the
-enable of the PI at 47/48 at 0.48 V and 0.33 V for the whole window with the rise 31 ps ahead of the opening and
-a runt of 0.08 V at 30 ps, and the load to 48 misplaced two edges. A single-PI deck in 0.25 ps steps put the band
-of partial enables between 27.5 and 28.6 ps ahead of the opening, with peaks of 0.08 to 0.24 V.
+caught mid-swing, and with its one-fin rvt keeper and the node itself on the enable, the enable stands partly
+open. An exploratory sweep at tt in 1 ps steps (four PIs on one clk_word, design of 45e6edd, deck not kept) found
+the enable of the PI at 47/48 at 0.48 V and 0.33 V for the whole window with the rise 31 ps ahead of the opening
+and a runt of 0.08 V at 30 ps, and the load to 48 misplaced two edges. A single-PI deck in 0.25 ps steps put the
+band of partial enables between 27.5 and 28.6 ps ahead of the opening, with peaks of 0.08 to 0.24 V. At ss the
+code-latch bench finds two misplaced edges after loads at an opening edge (PI 0 loading 16 and PI 2 loading 47),
+and at tt its grid meets the band only as a 0.14 V runt that flips nothing. The guard is still the one of 45e6edd,
+and the finding stays open.
 
-The guard node (hlat) now has a two-fin lvt inverter and a two-fin lvt keeper, and the enable takes holdn
-through a further two-fin inverter. In the same single-PI deck the guard either skips the window or starts the
-enable late: at 30.9 ps the enable opened 25 ps into the window and stayed open for the rest of it (0.63 V), and
-at 30.89 ps it stayed shut. The change adds ten fins a PI, one fin of gate on win and on winn, and nothing on
-clk_word. From that gate load we estimate under 2 uW for the four PIs at tt, against 702 uW for the
-interpolators.
+Two mends were tried.
 
-The faster loop does not close the finding at ss. There the code-latch bench still finds two misplaced outb
-edges of PI 0 (5 to 6 ps late) after loads whose enable started a few ps late and peaked at 0.57 to 0.60 V
-against 0.64 V.
+- Master-slave guard (b67d09b): the master is open in the window and the slave in the shut interval, so the
+  master has the whole shut interval to settle before the enable uses it. It passed the code-latch bench at tt, ss
+  and ff. It passes a rise in a shut interval only to the second window after it, though, and the pi bench's table
+  run, whose 4 GHz word clock is high for 170 ps, then loaded no code at all (`signoff sim signoff/rx.toml pi
+  --corner ss_0v665_100c`). The model bench's word clock is high for only 140 ps. The slice's 500 ps would serve.
+- Faster single latch (487510e): a two-fin lvt inverter and keeper on the guard node and holdn buffered from it
+  by a further two-fin inverter, ten fins more a PI and nothing on clk_word. In the single-PI deck at tt the guard
+  then either skipped the window or started the enable late (25 ps into the window at 30.9 ps, shut at 30.89 ps),
+  a band below 10 fs against 1.1 ps. The code-latch bench at ss still found three misplaced edges after loads at
+  an opening edge, whose enables started a few ps late and peaked at 0.57 to 0.60 V against 0.64 V. It was not
+  kept. Through the pi bench at ss its table and step figures came within one edge and 0.2 ps of the CI run of
+  655ac8f.
 
-A master-slave guard was tried first, with the master open in the window and the slave in the shut interval.
-Its master has the whole shut interval to settle, and it passed the code-latch bench at tt, ss and ff. It
-passes a rise in a shut interval only to the second window after it, though. The pi bench's table run, whose
-4 GHz word clock is high for 170 ps, then loaded no code at all, and the model bench's word clock is high for only
-140 ps. It can go in once both give clk_word a high phase of at least 300 ps and a low phase of at least 200 ps.
+The master-slave guard is the fix to take, together with a word clock in the pi and model benches that is high
+for at least 300 ps and low for at least 200 ps, so that every rise reaches a load and the guard sees clk_word low
+through a whole window before the next rise.
 
 Results
 -------
 
-RESULTS_TABLE
+Every run is `signoff sim signoff/rx.toml pi_latch --corner CORNER -j 1` with the bench of 9e671e7 unless
+marked, on 2026-12-21. Figures are misplaced edges (with the word trains that made them) and the shortest pulse.
+CPU is user and system time of the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt_0v70_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Guard of 45e6edd (the design)
+     - 0, 119.74 ps (one enable of 0.14 V for 27 ps), 253 CPU s
+     - 2 (PI 0 odd: 1, PI 2 even: 1), 114.34 ps, 263 CPU s
+     - 0, 121.65 ps, 273 CPU s
+   * - Unguarded enable (the fault)
+     - 2 (PI 2 odd), 98.83 ps, 299 CPU s
+     - 2 (PI 2 odd), 65.74 ps, 258 CPU s (on the guard of 487510e)
+     - not run
+   * - Faster single latch of 487510e
+     - 0, 119.67 ps, 298 CPU s
+     - 3 (PI 0 odd: 2, PI 2 even: 1), 115.28 ps, 296 CPU s
+     - 0, 121.65 ps, 276 CPU s
+   * - Master-slave guard of b67d09b, bench of 82297c9 (opening leads 36.5 to 24.5 ps, closing 38 to 10 ps)
+     - 0, 119.73 ps, 314 CPU s
+     - 0, 115.32 ps, 308 CPU s
+     - 0, 121.65 ps, 289 CPU s
+
+Every misplaced edge of either single latch at ss follows a load at an opening edge. The unguarded enable
+misplaces edges after loads at a closing edge, and its shortest pulse gives it away at every corner where it was
+run. The run on the fault with the guard of 487510e differs from the design only in gate load on win and winn, since
+the fault takes the guard off the enable.
+
+The pi bench at ss with the guard of 487510e (`signoff sim signoff/rx.toml pi --corner ss_0v665_100c`, 254 CPU s)
+gave INL 0.0138 UI, smallest step 0.37 LSB, 128 codes, spacing error 0.0382 UI, and through the crossing steps a
+shortest pulse of 100.73 ps with 16 misplaced edges and no divider slip, against 0.0138, 0.372, 128, 0.0385,
+100.9, 15 and 0 in the CI run of 655ac8f.
