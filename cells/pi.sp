@@ -9,155 +9,65 @@
 *   wt[4:0] = c[4:0] ^ {5{c[5]}}
 * sel1 picks ck270 and sel0 picks ck180. The unit cell sits on the odd input when sel1 ^ sel0 is set.
 * Only one sel bit moves at a quadrant crossing, and wt does not move there.
-* A mux that moves swaps its line between complementary clocks, so the line flips whenever it moves.
-* A load that changes a sel bit therefore goes in two windows. The first puts every cell on the line
-* that stays (all weight bits and the unit set for a moving sel0, all clear for a moving sel1) and
-* the mux follows once that window has shut. A later window of the same clk_word high phase, which
-* opens on the new mux pair, loads the code itself. Going down 32 to 28, for example, the latches
-* hold code 32 with the even mux at ck180, then code 32 with it at ck0, then code 28.
 
 * CODE LATCHES
-* Open only while clk_word is high and both selected inputs are at the same level. The sel masters
-* and the weight latches load in the window, the sel slaves once the enable has closed.
-Nl6_tn sel1 load odd_next vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl6_tp sel1 loadn odd_next vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl6_i_p odd_nextn odd_next vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ drives the slave's pass gate against its keeper
-Nl6_i_n odd_nextn odd_next vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl6_k_p odd_next odd_nextn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, weaker than the pass gate
-Nl6_k_n odd_next odd_nextn vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+* Open only while clk_word is high and both selected inputs are at the same level.
+Nl6_tn sel1 load odd_sel vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl6_tp sel1 loadn odd_sel vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl6_i_p odd_seln odd_sel vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl6_i_n odd_seln odd_sel vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl6_k_p odd_sel odd_seln vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, weaker than the pass gate
+Nl6_k_n odd_sel odd_seln vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
-Nl5_tn sel0 load even_next vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl5_tp sel0 loadn even_next vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl5_i_p even_nextn even_next vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl5_i_n even_nextn even_next vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl5_k_p even_next even_nextn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl5_k_n even_next even_nextn vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl5_tn sel0 load even_sel vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl5_tp sel0 loadn even_sel vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl5_i_p even_seln even_sel vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl5_i_n even_seln even_sel vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl5_k_p even_sel even_seln vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl5_k_n even_sel even_seln vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
-* sel slaves
-* Open between windows, so a mux moves only while the enables are shut. A slave must flip in the
-* 20 to 60 ps between two windows at ss, so its pass gate is strong against its keeper. Both outputs
-* are driven, because they feed the pending gates as data as well as the muxes.
-Nso_tn odd_nextn loadn odd_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nso_tp odd_nextn loadnn odd_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nso_i_p odd_sel odd_slave vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nso_i_n odd_sel odd_slave vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nso_k_p odd_slave odd_sel vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nso_k_n odd_slave odd_sel vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nso_b_p odd_seln odd_sel vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nso_b_n odd_seln odd_sel vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-
-Nse_tn even_nextn loadn even_slave vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nse_tp even_nextn loadnn even_slave vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nse_i_p even_sel even_slave vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nse_i_n even_sel even_slave vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nse_k_p even_slave even_sel vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nse_k_n even_slave even_sel vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nse_b_p even_seln even_sel vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nse_b_n even_seln even_sel vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-
-* weight latches
-* The bus data passes only while no sel bit is pending, and then a set or a clear device, stronger than
-* the keeper, holds the weight off the moving line. The enable itself is the sel masters', because a
-* pass gate between them slowed the 16-unit latch past the end of its window at ss.
-Nl4_gn wt4 same b4_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Nl4_gp wt4 samen b4_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-Nl4_tn b4_in load b4 vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl4_tp b4_in loadn b4 vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl4_tn wt4 load b4 vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl4_tp wt4 loadn b4 vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nl4_i_p b4n b4 vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} $ pass gates of the 16-unit cell
 Nl4_i_n b4n b4 vss vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
 Nl4_k_p b4 b4n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl4_k_n b4 b4n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl4_s_p b4 set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl4_s_n b4 set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl3_gn wt3 same b3_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl3_gp wt3 samen b3_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl3_tn b3_in load b3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl3_tp b3_in loadn b3 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl3_tn wt3 load b3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl3_tp wt3 loadn b3 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl3_i_p b3n b3 vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nl3_i_n b3n b3 vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nl3_k_p b3 b3n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl3_k_n b3 b3n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl3_s_p b3 set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl3_s_n b3 set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl2_gn wt2 same b2_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl2_gp wt2 samen b2_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl2_tn b2_in load b2 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl2_tp b2_in loadn b2 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl2_tn wt2 load b2 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl2_tp wt2 loadn b2 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_i_p b2n b2 vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_i_n b2n b2 vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_k_p b2 b2n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl2_k_n b2 b2n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl2_s_p b2 set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl2_s_n b2 set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl1_gn wt1 same b1_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl1_gp wt1 samen b1_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl1_tn b1_in load b1 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl1_tp b1_in loadn b1 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl1_tn wt1 load b1 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl1_tp wt1 loadn b1 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl1_i_p b1n b1 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl1_i_n b1n b1 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl1_k_p b1 b1n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl1_k_n b1 b1n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl1_s_p b1 set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl1_s_n b1 set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
-Nl0_gn wt0 same b0_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl0_gp wt0 samen b0_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl0_tn b0_in load b0 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl0_tp b0_in loadn b0 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl0_tn wt0 load b0 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl0_tp wt0 loadn b0 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl0_i_p b0n b0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl0_i_n b0n b0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl0_k_p b0 b0n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl0_k_n b0 b0n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl0_s_p b0 set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl0_s_n b0 set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-
-* pending sel bits, bus against slave
-* Taken from the bus, which settles in the low half, so that the first window already holds the weights
-* off the moving line, however slowly the enable opens at ss.
-Nbus1_p sel1n sel1 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nbus1_n sel1n sel1 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nbus0_p sel0n sel0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nbus0_n sel0n sel0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Np1_an odd_seln sel1 p1 vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Np1_ap odd_seln sel1n p1 vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Np1_bn odd_sel sel1n p1 vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Np1_bp odd_sel sel1 p1 vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Np0_an even_seln sel0 p0 vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Np0_ap even_seln sel0n p0 vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Np0_bn even_sel sel0n p0 vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Np0_bp even_sel sel0 p0 vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Np1n_p p1n p1 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Np1n_n p1n p1 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nsame_pa samea p0 vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nsame_pb same p1 samea vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nsame_na same p0 vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nsame_nb same p1 vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nsamen_p samen same vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nsamen_n samen same vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 
 * UNIT CELL PARITY
-* The unit cell's side is latched with the weights, so it moves in a window and never with a mux.
-* The pass-gate XNOR of the slaves is buffered and the data path is wide, because two pass gates in
-* series at 2 fins did not overcome the keeper at ss.
-Npar_an odd_sel even_sel par_nextn vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Npar_ap odd_sel even_seln par_nextn vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Npar_bn odd_seln even_seln par_nextn vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Npar_bp odd_seln even_sel par_nextn vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Npar_p par_next par_nextn vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
-Npar_n par_next par_nextn vss vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
-Nu_gn par_next same par_in vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
-Nu_gp par_next samen par_in vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
-Nu_tn par_in load par vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nu_tp par_in loadn par vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Npar_an odd_seln even_sel par vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npar_ap odd_seln even_seln par vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npar_bn odd_sel even_seln par vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npar_bp odd_sel even_sel par vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nparn_p parn par vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nparn_n parn par vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nu_k_p par parn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nu_k_n par parn vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nu_s_p par set_oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nu_s_n par set_even vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * QUADRANT MUXES
 Nme0_ip me0p ck0 vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ same gate load on every clock, whatever the code
@@ -289,26 +199,6 @@ Nld_nc load winn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pde
 Nloadn_p loadn load vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nloadn_n loadn load vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nld_nd load wordn vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ with Nld_na, pulls the latch gates down quickly after the clk_word fall
-* set toward the odd line, sel0 pending
-* The set and clear act in any window, as the weights may move there, and start with the window rather
-* than with the slower enable, so that the first window already holds the weights off the moving line.
-Nsodd_pa set_oddn win vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nsodd_pb set_oddn p0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nsodd_na set_oddn win sodd vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nsodd_nb sodd p0 vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-
-* clear toward the even line, sel1 pending alone
-Nsev_pa seva winn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nsev_pb sevb p0 seva vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nsev_pc set_even p1n sevb vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nsev_na set_even winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nsev_nb set_even p0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nsev_nc set_even p1n vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-
-* slave enable
-* The slaves open only once loadn, a clean copy of the enable, has risen.
-Nloadnn_p loadnn loadn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nloadnn_n loadnn loadn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * OUTPUT
 * The sharpener is AC coupled, and its input rests at the trip point of a replica of its first
@@ -345,44 +235,16 @@ Cw_loadn loadn vss {cw}
 Cw_odd_seln odd_seln vss {cw}
 Cw_even_sel even_sel vss {cw}
 Cw_even_seln even_seln vss {cw}
-Cw_odd_next odd_next vss {cw}
-Cw_odd_nextn odd_nextn vss {cw}
-Cw_even_next even_next vss {cw}
-Cw_even_nextn even_nextn vss {cw}
-Cw_odd_slave odd_slave vss {cw}
-Cw_even_slave even_slave vss {cw}
-Cw_p0 p0 vss {cw}
-Cw_p1 p1 vss {cw}
-Cw_same same vss {cw}
-Cw_samen samen vss {cw}
-Cw_samea samea vss {cw}
-Cw_par_next par_next vss {cw}
-Cw_par_nextn par_nextn vss {cw}
-Cw_par_in par_in vss {cw}
-Cw_sel1n sel1n vss {cw}
-Cw_sel0n sel0n vss {cw}
-Cw_p1n p1n vss {cw}
-Cw_set_oddn set_oddn vss {cw}
-Cw_sodd sodd vss {cw}
-Cw_set_even set_even vss {cw}
-Cw_seva seva vss {cw}
-Cw_sevb sevb vss {cw}
-Cw_loadnn loadnn vss {cw}
 Cw_b4 b4 vss {cw}
 Cw_b4n b4n vss {cw}
-Cw_b4_in b4_in vss {cw}
 Cw_b3 b3 vss {cw}
 Cw_b3n b3n vss {cw}
-Cw_b3_in b3_in vss {cw}
 Cw_b2 b2 vss {cw}
 Cw_b2n b2n vss {cw}
-Cw_b2_in b2_in vss {cw}
 Cw_b1 b1 vss {cw}
 Cw_b1n b1n vss {cw}
-Cw_b1_in b1_in vss {cw}
 Cw_b0 b0 vss {cw}
 Cw_b0n b0n vss {cw}
-Cw_b0_in b0_in vss {cw}
 Cw_par par vss {cw}
 Cw_parn parn vss {cw}
 Cw_me0p me0p vss {cw}

@@ -148,9 +148,8 @@ What failed
 
 - The pi bench's step rows fail at the slow crossings as they do at ss (pulse 100.8 ps and 7 misplaced edges at
   ss_0v665_0c, 6 misplaced edges at ss_0v665_100c_rc08). The cause is the downward crossing step of finding P2 in
-  the design review, and the rows stand in signoff/pending. These runs are of the cell before its two-window
-  crossing load and of the pi bench before its steps of 1 to 4 codes (doc/pi_linearity.rst, Crossing in two
-  windows). The pi part was not run again on the present cell and bench.
+  the design review, and the rows stand in signoff/pending. These runs are of the PI before its line drivers went to 8 fins and of the
+  pi bench before its steps of 1 to 4 codes. The pi part was not run again on the present cell and bench.
 - The pi bench's spacing error is 0.053 UI at ff_0v665_100c, over the 0.05 UI design target, as at ff (row
   pi_spacing, pending).
 - The model bench's burst placement misses at ff_0v735_0c_rc12, with a margin of -0.039 UI. In the +1,000 ppm

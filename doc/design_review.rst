@@ -350,3 +350,121 @@ below.
      - The table's word clock rises 30 ps earlier and stays high for 170 ps, so the guard has settled inputs
        through a whole shut interval. The slice's 1 GHz word clock is high for 500 ps and is not affected.
      - The pi bench's table run, which fails when the latched codes do not follow the commanded ones.
+
+Findings after the specification was built
+------------------------------------------
+
+With every locked row met, the design was read again by a reviewer who had no part in it, with a clean-clone CI
+run, the lane's waveforms at ss and runs on cases that the project had not used. R17 to R29 continue the numbering
+above. The rows below that name no run are taken up by later parts of the project and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R17
+     - Each d16 bit is a TSPC output that floats through the low half of clk_2g, when the logic takes it. At ss
+       held highs reach 0.679 V and dip to 0.46 V mid-word with 0.5 fF on them.
+     - medium
+     - Open. A static last stage or a keeper on every d16 comes with the closed-loop lane.
+     - Not yet covered.
+   * - R18
+     - The retime flops put 24 clock fins on ph3 and ph7 beside the sampler's 30, so at ss ph3 sat 3.3 ps late and
+       ph4 2.2 ps early, a 0.044 UI spacing error in the lane.
+     - medium
+     - The retime flops and the divider take their clocks from phase buffers of their own, and the five other PI
+       outputs drive dummy buffers, so every phase drives one sampler clock pin and every PI output two buffer
+       inputs (cells/rx_slice.sp). Dummy fins would have cost less energy but slowed each phase buffer by 7.6 ps
+       against the sampler and model benches. With the loads equal the lane's spacing error at ss fell to 0.012
+       UI, and with the 8-fin line drivers below it is 0.029 UI. The PI's line drivers went from 13 to 8 fins,
+       which cuts the fast corner's S in the quadrant table and meets pi_spacing at every corner
+       (doc/pi_linearity.rst, Spacing at the fast corner).
+     - The lane prints the eight phase positions at every corner, and the pi bench loads PI 0 as the slice does
+       (a sampler clock pin on each phase, the divider behind its own buffer, a dummy buffer). Row pi_spacing is
+       met at every corner. lock_dither moved from ff to ss and is pending.
+   * - R19
+     - The clk_word guard passes clk_word only while the window is shut, and the code-latch bench probed only the
+       closing edge. A clk_word rise just before a window opens catches the guard mid-swing.
+     - high
+     - The code-latch bench now sweeps the clk_word rise across the opening and closing edges of the windows of
+       four PIs at codes c + 16k, at every corner (doc/pi_latch.rst). A design sweep at tt in 1 ps steps found a
+       partial enable about 1 ps wide, 28 to 31 ps ahead of an opening, and the bench misplaced 2 edges at ss on
+       the PI with 13-fin line drivers. On the present PI it finds none at any corner. A master-slave guard passed
+       the bench at every corner but delays a load by a window, so the pi and model benches' short word clocks
+       loaded nothing, and a faster single latch left 3 edges at ss. Neither was taken, and the guard is that of
+       P1.
+     - Rows pi_latch_misplaced and pi_latch_pulse at every corner, and the fault pi_enable_unguarded, which the
+       new bench catches.
+   * - R20
+     - At -1,700, +1,700 and +2,500 ppm the estimator often sees no slip in its quiet window and later bursts sit
+       0.25 to 0.30 UI from the eye centre.
+     - high
+     - Open. It comes with the model on the slice's own measurements.
+     - Not yet covered.
+   * - R21
+     - At -5,000 ppm the loop steps 2 or 3 codes down every word in tracking, so every PI crosses a quadrant
+       downward about every 12 words. A downward crossing step moves a mux while it puts weight on its line, and at
+       ss the next pulse is 101 to 116 ps with edges up to 0.11 UI late.
+     - high
+     - Not mended. A cell that loads a crossing in two windows of one clk_word high phase, the first on the
+       boundary code and the second on the new clock pair, removed the extra line transition (4 misplaced edges at
+       ss against 20 on the same bench) but, together with the 8-fin line drivers, left the pi table non-monotonic
+       at ss, and it was not taken (doc/pi_linearity.rst, Crossing in two windows). The crossing split in
+       pi_encoder had been tried before.
+     - The pi bench steps 1, 2, 3 and 4 codes both ways across every crossing and the wrap, and 4 codes inside the
+       quadrants, launched 45, 110 and 430 ps after the clk_word fall, and prints off_code_edges beside the
+       misplaced edges. Rows pi_step_pulse and pi_step_misplaced are pending, and so is `make pi-turns`.
+   * - R22
+     - The burst figure and the logic bench's error window leave out the word in which a burst ends.
+     - medium
+     - Open. It comes with the bursts at every offset.
+     - Not yet covered.
+   * - R23
+     - The model copies one PI quadrant to every PI, applies each code at once and has no sampler offset or skew
+       and no receive-clock jitter.
+     - medium
+     - Open. It comes with the model on the slice's own measurements.
+     - Not yet covered.
+   * - R24
+     - Stock IBIS readers skip [Diff Pin], [Series Pin Mapping] and [R Series] and see no termination.
+     - high
+     - Open. It comes with the board models for stock tools.
+     - Not yet covered.
+   * - R25
+     - The AMI model fails quietly on bad input, and on a 12 dB channel the loop jumps by 0.25 UI.
+     - medium
+     - Open. It comes with the board models for stock tools.
+     - Not yet covered.
+   * - R26
+     - CI took 182 to 214 CPU minutes on 8 cores and 90.5 of the 120 minutes on two, and the flow bench kept its
+       routed layout between runs, which is a cache.
+     - high
+     - The flow bench routes afresh on every run, and so does the fault's copy. Clock gating in synthesis, area
+       mapping, a padded placement, a power grid without M2 rails and detailed routing on global routing's pin
+       access took the bench from about 2,900 to 1,902 CPU s in a design run (doc/flow.rst). Detailed routing is
+       still 1,646 s of it, and the flow and its fault now route twice, so the aim of 600 CPU s a flow run and
+       150 CPU minutes of CI is not met.
+     - The flow bench prints its CPU seconds and `.ci/run` its CPU minutes. Rows flow_cost and ci_cpu are pending.
+   * - R27
+     - No transistor run moves the PI code.
+     - high
+     - Open. It comes with the closed-loop lane.
+     - Not yet covered.
+   * - R28
+     - The routed logic took 0.275 pJ/bit at tt, twice the whole transistor slice.
+     - medium
+     - Yosys gates the clocks of every group of four or more flops that share an enable (21 gates over 312 of
+       505 flops), and the clock tree is built of BUFx4 to BUFx8 with no dummy loads. The logic took 1.168 mW,
+       0.146 pJ/bit, in the design run of the flow (doc/flow.rst), against the aim of half of 0.275. The cells stay
+       SLVT for the one-word loop path, and there is no idle mode yet.
+     - Figure logic_energy of the flow bench. An idle-power row is not built.
+   * - R29
+     - The lane's cpu_s_per_bit divides ngspice's analysis time, which is wall time.
+     - low
+     - Open. It comes with the closed-loop lane.
+     - Not yet covered.

@@ -299,8 +299,9 @@ faster downward catch-up, and the strict split. What was left was a cell change,
 Crossing in two windows
 -----------------------
 
-The cell now loads a code that moves a sel bit in two windows of one clk_word high phase, so that no
-mux moves a line that carries weight. The encoder and the bus are unchanged.
+A cell was built that loads a code that moves a sel bit in two windows of one clk_word high phase, so
+that no mux moves a line that carries weight, with the encoder and the bus unchanged. It was not taken, for the
+reasons at the end of this section, and the PI keeps the single-window load of commit 45e6edd.
 
 - The sel latches are master and slave. The masters load in the window as before. The slaves drive
   the muxes and open only between windows, once loadn has risen, so a mux moves while every enable is
@@ -320,10 +321,10 @@ mux moves a line that carries weight. The encoder and the bus are unchanged.
 Going down from 32 to 28, for example, the latches hold code 32 with the even mux at ck180, then code 32
 with it at ck0, then code 28. The cell grew from 151 to 229 FinFET instances.
 
-The pi bench now steps 1, 2, 3 and 4 codes down from each quadrant's first code and back, with the four-code
+The pi bench was extended with the cell, and keeps the extension. It now steps 1, 2, 3 and 4 codes down from each quadrant's first code and back, with the four-code
 steps at every launch, and walks four codes a word through the quadrants between two crossings
 (doc/pi_turns.rst). It also counts the edges more than one code from the static phase of the code latched
-behind them (row pi_step_off_code).
+behind them (figure off_code_edges, printed and not yet a row).
 
 .. list-table:: pi bench at ss_0v665_100c, the cell of commit 45e6edd against the two-window cell
    :header-rows: 1
@@ -377,15 +378,15 @@ Attempts, each a design run at ss on the pi bench or the code-latch deck of the 
   0.039 UI) but the steps fell back to 98.8 ps, 10 misplaced edges and 61 off their code. The slave
   could not finish in the 20 ps gap after the first window and moved inside the next one.
 
-The third of these is the cell that went in. It removes the extra line transition at the
+The third of these was the best of the four. It removes the extra line transition at the
 crossings: the first ph0 edges after a crossing step lie within 2.6 ps of the new code going down and
 4.2 ps going up, and the shortest pulses, 105.4 to 106.4 ps on ph4 after the four-code steps down from 0
 and 64, are within 2.3 ps of the same step inside a quadrant on the old cell (107.7 ps). The worst edge
-off its code, 10.6 ps on ph4, follows 46 to 50, a step inside a quadrant. It does not meet pi_step_pulse, pi_step_misplaced or pi_step_off_code at ss, for the
+off its code, 10.6 ps on ph4, follows 46 to 50, a step inside a quadrant. It does not meet pi_step_pulse or pi_step_misplaced at ss, and leaves edges off their code, for the
 reasons below, and it costs the table some linearity at ss (smallest step 0.11 LSB against 0.37).
 
-What is left
-------------
+What the two-window cell left
+-----------------------------
 
 - ph4's low half is 118.8 ps at ss in steady state and ph0's high half 126 ps, so a four-code step
   down, which moves an edge 7.8 ps earlier, leaves about 111 ps in the half it lands in before any
@@ -394,18 +395,34 @@ What is left
   That halves the windows, and was not tried.
 - The first edge after a four-code step carries 2 to 4 ps of the old code at ss, because the mixing
   node's time constant (about 230 ps) holds part of the previous blend. This alone exceeds the one-code
-  rule of pi_step_off_code on many steps, crossing or not.
+  rule of off_code_edges on many steps, crossing or not.
 - Steps inside a quadrant that move bit 4 or bit 3 of the weight put ph4 edges up to 11.8 ps off their code at
   ss (doc/pi_turns.rst, two codes a word up), because the latches of 16 and 8 units finish after their window
   while the enable rises to about 0.5 V at ss. A stronger enable needs the load enable's own stack, whose lines the
   code-latch fault patches, or a buffer after it, which closes later than the 45 ps launch allows.
-- The code-latch bench (pi_latch) now finds 5 misplaced edges at ss, where the old cell had none. Its first
+- The earlier code-latch bench (pi_latch) found 5 misplaced edges at ss on it, where the old cell had none. Its first
   edges after 1.8 ns lie 4.4 ps from the old code and 3.9 ps from the new one, against 3.6 ps for the old cell,
   because the output stage is still settling from power-up when the bench reads the old phase at 1.55 ns and the
   new cell settles about 0.4 ps differently. tt and ff give 0 misplaced edges.
 - The slave must flip in the gap between two windows, 20 to 60 ps at ss. Where it spills into the next
   window the mux moves in a window of the old pair and the window does not shut, and the load that
   follows at once is where the remaining short pulses come from.
+
+Why it was not taken
+--------------------
+
+The cell was built beside the 8-fin line drivers of the next section, which meet pi_spacing at every corner, and
+the two were run together only once they were both done. On that netlist, the third attempt above with the 8-fin
+drivers and the phases loaded as in the slice, the pi bench at ss_0v665_100c gave an INL of 0.031 UI but a
+smallest step of -0.025 LSB, so the table was no longer monotonic at the slow corner, where the specification's
+binding row asks for it. The step runs gave 96.8 ps, 14 misplaced edges and 78 edges off their code, worse than
+either change alone, and the code-latch bench at ss misplaced 18 edges. The model bench's quadrant table at ss had
+a smallest step of -0.36 LSB and its lock dither rose to 0.070 UI (`signoff sim signoff/rx.toml pi --corner
+ss_0v665_100c -j 1`, and likewise pi_latch and model, on the merge of both changes). The cell also made every PI half
+as large again, which costs the lane about a quarter more CPU time. The 8-fin drivers and the single-window load
+were kept, and the steps stay pending at ss (signoff/pending) with these four attempts and the crossing split
+before them on record. What is left to try in the cell is a load of the weights only in the windows where both
+clocks are low, and a latch for the 16- and 8-unit weights that finishes inside its window at ss.
 
 Spacing at the fast corner
 --------------------------

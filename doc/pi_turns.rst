@@ -2,9 +2,7 @@ PI code stepping over two turns
 ===============================
 
 Each PI loads its code through a latch that is open only while clk_word is high and both selected inputs sit at
-the same level, and the logic launches the code bus on the falling edge of clk_word. A code that moves a sel bit
-loads in two windows: the first holds the boundary code on the old pair of clocks, the mux moves between windows,
-and a later window loads the code (doc/pi_linearity.rst, Crossing in two windows). A step of up to four codes a
+the same level, and the logic launches the code bus on the falling edge of clk_word. A step of up to four codes a
 word should therefore move the phase outputs from the old code's position to the new one without a runt, so that
 the divider on ph0 keeps exactly one clk_word cycle per four ph0 cycles. `make pi-turns` runs the longer case of
 the design review (R2): the phase turned 1, 2, 3 and 4 codes a word through two full turns each way, across 127
@@ -28,7 +26,7 @@ launch each, turned from crossing to crossing so that every size meets every lau
 The bench prints the shortest pulse, the misplaced edges, the divider slips and off_code_edges: rising edges of
 ph0 and ph4 more than one code (1.95 ps) from the static phase of the code latched behind them. The static phase
 already holds that code's error in the table, so this asks that a step lands every edge on the table within one
-code. The latched code is read from the sel slaves, the weight latches and the unit cell's side, so a state
+code. The latched code is read from the sel latches, the weight latches and the unit cell's side, so a state
 inside a crossing counts as the boundary code it makes.
 
 The whole pi bench, probe, table and both step runs with two ngspice runs at a time, took 461 CPU seconds of user
@@ -81,10 +79,10 @@ The slice loads its code at 1 GHz. Codes 92 and 124 held for 6 ns under clk_word
 Results
 -------
 
-The two-window cell ran at ss only, at 2 and 3 codes a word both ways, the steps of the tracking case of the design
+The two-window cell of doc/pi_linearity.rst (Crossing in two windows), which was tried and not taken, ran at ss only, at 2 and 3 codes a word both ways, the steps of the tracking case of the design
 review (R21), with the same command line as `make pi-turns` but with `-turn-steps "2 3"` against the bench run of
-the pi bench's figures at ss. Time did not allow the runs at 1 and 4 codes a word or at ff, and the target stays
-pending for them.
+the pi bench's figures at ss. Time did not allow the runs at 1 and 4 codes a word or at ff, and `make pi-turns` was not run on the present
+cell, so the target stays pending.
 
 ======  ============  =========  =====  ================  ==============  =================  =====  ======
 Corner  Codes a word  Direction  Steps  Shortest pulse    Misplaced       Off their code     Slips  Result
@@ -110,10 +108,10 @@ FinFET-nanosecond. The launch lay 112 to 116 ps after the clk_word fall.
   last window of the run and made no edge before the stop time, so the measurement stopped. The step runs now hold
   one more word after the last step; this run was not repeated.
 
-Cell before the two-window crossing
------------------------------------
+Cell before the 8-fin line drivers
+----------------------------------
 
-The runs below are of the PI before its crossing load took two windows. They were made while a crossing split in pi_encoder was tried
+The runs below are of the PI before its line drivers went to 8 fins. They were made while a crossing split in pi_encoder was tried
 (doc/pi_linearity.rst, Crossing split in the logic (attempt)), and the bus carried the words of that encoder. The
 split changes only the run at four codes a word downward. There a step that would carry past a quadrant boundary
 stopped at the first code beyond it, so the bus went from 0 to 127 and then ran 3 codes behind the loop's code

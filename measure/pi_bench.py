@@ -68,7 +68,7 @@ def code_bits(code):
     return lane_sources.pi_code_bits(code % CODES)
 
 
-# Latch nodes behind the phase: the slaves that drive the muxes, the weights and the unit cell's side.
+# Latch nodes behind the phase: the sel latches that drive the muxes, the weights and the unit cell's side.
 LATCH_NODES = ("odd_sel", "even_sel", "b4", "b3", "b2", "b1", "b0", "par")
 
 

@@ -21,11 +21,15 @@ that carries the logic's estimator, loop and bit selector. The datasheet is [doc
 ```
  bench TX --pad--[ channel: RLGC, 2 neighbours ]--pad--> rx_frontend --inp/inn--> sampler x8 --d[7:0]--> tspc_demux --d16[15:0]--> RTL
                                                                                     ^ ph[7:0]                 ^ clk_2g        clk_word
- bench ck0/90/180/270 (4 GHz) --> clk_rx x4 --> pi x4 --> phase_buf x8 ------------+------> clk_div --------+------------------> RTL
+ bench ck0/90/180/270 (4 GHz) --> clk_rx x4 --> pi x4 --> phase_buf x16 -----------+------> clk_div --------+------------------> RTL
                                                      ^ sel, wt (4 x 7 bits), clk_word                                               |
  RTL: deser_1to2 -> ospd, bbpd -> freq_estimator -> loop_filter -> pi_encoder ----------------------------------------------------+
       bit_selector -> data[8:0], count     prbs_checker   offset_cal -> trim codes   regs   wake_seq
 ```
+
+Each PI output drives two phase buffers, so that every phase carries the same load: one into its sampler's clock
+pin, and one for the divider (PI 0's out), for the retime flops of the demultiplexer (PI 3's out and outb) or as a
+dummy.
 
 ## Results
 
@@ -233,10 +237,23 @@ divider on ph0. A short probe finds the PI's blend windows. The table run then l
 bench word clock, each code held two words (four for the first code of a quadrant) after 3 ns of code 0, and reads
 the phase of each code at the 50% crossing against the ck0 source, with the code behind each edge read from the
 latch nodes. It prints inl_ui (the phase less 1/64 UI a code, mean removed), step_min_lsb, codes and
-spacing_error_ui. Four step runs then take clk_word from the divider and step four codes a word across each quadrant
-crossing and the wrap, with the code launched about 32, 52 and 72 ps after the clk_word fall. They print the
-shortest pulse, the misplaced edges (more than 2 codes from the static phase of both the old and the new code) and
-the divider slips. The hold and the time step were checked against long holds and a 1 ps run (doc/pi_turns.rst).
+spacing_error_ui. Two step runs then take clk_word from the divider and step 1, 2, 3 and 4 codes down and up
+across each quadrant crossing and the wrap, with four-code steps inside the quadrants between them, the code
+launched 45, 110 and 430 ps after the clk_word fall (the two ends and the middle of the window that the SDC holds).
+They print the shortest pulse, the misplaced edges (more than 2 codes from the static phase of both the old and the
+new code), off_code_edges (more than 1 code from the static phase of the code latched behind them) and the divider
+slips. The PI's out drives a sampler clock pin and the divider's own phase buffer, and outb a sampler clock pin
+and a dummy buffer, as in the slice. The hold and the time step were checked against long holds and a 1 ps run
+(doc/pi_turns.rst).
+
+## The code-latch bench
+
+benches/pi_latch.sp runs as the sign-off bench `pi_latch` at every corner. Four PIs sit on codes 16 + 16k and
+15 + 16k, as in the slice, so that the weight bits and both selects load in both directions, each PI on a clk_word
+of its own. A short run first times the window edges at the corner, and the sweep then places each clk_word rise
+a lead ahead of an opening or a closing edge of one PI's window, across the point where the guard decides
+(doc/pi_latch.rst). measure/pi_latch.py counts the edges more than 2 codes from both the code before and after
+their word, swallowed edges and wrong latched codes, and the shortest pulse at the phase buffers.
 
 ## The sampler bench
 
@@ -264,8 +281,9 @@ utilisation. It then times the routed logic at the slow and the fast Liberty, on
 and a 5% on-chip variation derate, and takes its power at the typical Liberty on activity from the reset test. The
 SDC clocks clk_word at 1 GHz, holds the launch of pi_sel_wt between 45 ps after the clk_word fall and 50 ps
 before the next rise, and gives d16 the 220 to 250 ps after each clk_word edge that the transistor lane measured.
-The routed layout is kept in build/flow_routed with a stamp of its inputs, and a later run with the same RTL,
-SDC, configuration, platform and tools takes it in place of routing again (doc/flow.rst).
+Every run synthesises, places and routes afresh, and nothing is kept between runs. Yosys gates the clocks of
+flop groups that share an enable, the placement is padded by two sites, the power grid has no M2 rails, and
+detailed routing takes global routing's pin access (doc/flow.rst).
 
 ## The IBIS and AMI models
 
