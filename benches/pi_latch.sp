@@ -32,7 +32,7 @@ Edn dn 0 vdd up 1
 
 * WORD CLOCKS
 * One a PI: the first high half loads the power-up code, then an even train (dn loads) and an odd
-* train (up loads) each place a rise lead before one window edge of that PI. A word is 625 ps, high
+* train (up loads) each place a rise some time before one window edge of that PI. A word is 625 ps, high
 * for 350 ps, so that the odd words meet the windows half a period later than the even ones, on the
 * other window of each quadrant, and every word spans two whole windows of its PI:
 *   PI 0  even: q0 closing (ck0 rise)    odd: q0 opening (ck90 rise)
@@ -85,10 +85,10 @@ Clb3 pb3 0 {4f*cap_scale}
 
 .control
 * SWEEP SETTINGS
-* lead is the time from the clk_word source's 50% rise to the targeted window edge, one step less in
+* The advance is the time from the clk_word source's 50% rise to the targeted window edge, one step less in
 * each cycle. Both ranges scale with the window's own delay, 55 ps at tt from the ck0 source rise to the
 * quadrant 1 opening, because the guard and the latches slow down with it. Ahead of an opening edge the
-* lead must cross the point where the guard closes on a rising clk_word (about 30 ps at tt), so it runs
+* advance must cross the point where the guard closes on a rising clk_word (about 30 ps at tt), so it runs
 * from 0.7 to 0.48 times the delay (38.5 to 26.4 ps at tt). Ahead of a closing edge it runs from 1.0 to
 * 0.16 times the delay (55 to 9 ps at tt), where an enable made of clk_word and the window alone would
 * be a runt.
@@ -137,10 +137,10 @@ if found = 0
 end
 
 let delay = q1open - 616.67e-12
-let lead_open = 0.7*delay
+let advance_open = 0.7*delay
 let open_step = 0.0275*delay
 let open_cycle = 1250e-12 + open_step
-let lead_close = delay
+let advance_close = delay
 let close_step = 0.105*delay
 let close_cycle = 1250e-12 + close_step
 let cycle = (open_cycle + close_cycle)/2
@@ -148,8 +148,8 @@ let cycle = (open_cycle + close_cycle)/2
 * Even word 0 is timed from the ck90 fall at 2804.17 ps or the ck0 rise at 2866.67 ps, odd word 1 from
 * the ck90 rise at 3429.17 ps, so that the output stage's bias has settled (about 2.5 ns at ss). The
 * trains start half their 15 ps ramp before the 50% point.
-let open = -lead_open - 7.5e-12
-let close = -lead_close - 7.5e-12
+let open = -advance_open - 7.5e-12
+let close = -advance_close - 7.5e-12
 let e0 = q0close - 616.67e-12 + 2866.67e-12 + close
 let o0 = q0open_late - 429.17e-12 + 3429.17e-12 + open
 let e1 = q1close - 554.17e-12 + 2804.17e-12 + close

@@ -17,7 +17,7 @@ The code-latch bench
 benches/pi_latch.sp runs the four PIs on codes 16 + 16k and 15 + 16k, k = 0..3, as in the slice. 16/15 and
 48/47 flip every weight bit, 32/31 flips sel0 and 64/63 sel1. Each PI has its own clk_word, and each word
 loads the other code. A short calibration run first times the targeted window edges at the corner, and the sweep
-run then places each clk_word rise a lead ahead of one of them:
+run then places each clk_word rise some time ahead of one of them:
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +39,9 @@ run then places each clk_word rise a lead ahead of one of them:
      - quadrant 1 closing
 
 Across PIs 0 and 2 the weight bits load at both edges in both directions, and across PIs 1 and 3 the selects
-do. A word is 625 ps, high for 350 ps, so the odd words meet the other window of each quadrant. Both lead ranges
+do. A word is 625 ps, high for 350 ps, so the odd words meet the other window of each quadrant. Both ranges of advance
 scale with the window's own delay (the ck0 source rise to the quadrant 1 opening, 55 ps at tt, 69 ps at ss and
-46 ps at ff), because the guard and the latches slow down with it. Ahead of an opening edge the lead runs from
+46 ps at ff), because the guard and the latches slow down with it. Ahead of an opening edge the advance runs from
 0.7 to 0.48 times that delay, across the point where the guard closes on a rising clk_word. Ahead of a closing
 edge it runs from 1.0 to 0.16 times the delay, where an enable made of clk_word and the window alone is a runt.
 Each PI gets nine even and eight odd words, and the sweep starts at 2.8 ns, once the output stage's bias has
@@ -114,7 +114,7 @@ CPU is user and system time of the whole run.
      - 0, 119.67 ps, 298 CPU s
      - 3 (PI 0 odd: 2, PI 2 even: 1), 115.28 ps, 296 CPU s
      - 0, 121.65 ps, 276 CPU s
-   * - Master-slave guard of b67d09b, bench of 82297c9 (opening leads 36.5 to 24.5 ps, closing 38 to 10 ps)
+   * - Master-slave guard of b67d09b, bench of 82297c9 (opening advances 36.5 to 24.5 ps, closing 38 to 10 ps)
      - 0, 119.73 ps, 314 CPU s
      - 0, 115.32 ps, 308 CPU s
      - 0, 121.65 ps, 289 CPU s

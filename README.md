@@ -251,7 +251,7 @@ and a dummy buffer, as in the slice. The hold and the time step were checked aga
 benches/pi_latch.sp runs as the sign-off bench `pi_latch` at every corner. Four PIs sit on codes 16 + 16k and
 15 + 16k, as in the slice, so that the weight bits and both selects load in both directions, each PI on a clk_word
 of its own. A short run first times the window edges at the corner, and the sweep then places each clk_word rise
-a lead ahead of an opening or a closing edge of one PI's window, across the point where the guard decides
+some time ahead of an opening or a closing edge of one PI's window, across the point where the guard decides
 (doc/pi_latch.rst). measure/pi_latch.py counts the edges more than 2 codes from both the code before and after
 their word, swallowed edges and wrong latched codes, and the shortest pulse at the phase buffers.
 
