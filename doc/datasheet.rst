@@ -21,7 +21,7 @@ Block diagram
 
    bench TX --pad--[ channel ]--pad--> rx_frontend --inp/inn--> sampler x8 --d[7:0]--> tspc_demux --d16[15:0]--> rx_logic
                                                                  ^ ph[7:0]                ^ clk_2g      clk_word
-   ck0/90/180/270 (4 GHz) --> clk_rx x4 --> pi x4 --> phase_buf x8 ---------+-----> clk_div ------+------------> rx_logic
+   ck0/90/180/270 (4 GHz) --> clk_rx x4 --> pi x4 --> phase_buf x16 --------+-----> clk_div ------+------------> rx_logic
                                                  ^ sel, wt (4 x 7 bits), clk_word                                   |
    rx_logic: deser_1to2 -> ospd, bbpd -> freq_estimator -> loop_filter -> pi_encoder -----------------------------+
              bit_selector -> data[8:0], count    prbs_checker    offset_cal -> trim codes    regs    wake_seq
@@ -33,6 +33,8 @@ Block diagram
   each. PI k runs at code c + 16k, so its phases are 0.25 UI apart. A code is latched in the high half of
   clk_word, and the logic launches it on the falling edge.
 - tspc_demux retimes the eight decisions into 16 bits at 2 GHz, and clk_div makes clk_2g and clk_word from ph0.
+- Each PI output drives two phase buffers, one into its sampler's clock pin and one for the divider (PI 0's out),
+  for the retime flops of tspc_demux (PI 3's out and outb) or as a dummy, so every phase carries the same load.
 - rx_logic deserialises to 32 samples a word, calibrates the samplers, runs the loop and the bit selector, checks
   PRBS7 and holds the registers and the wake sequencer (doc/logic.rst).
 
@@ -254,15 +256,16 @@ judged corner.
 .. include:: datasheet_results.rst
 
 The figures of the next two paragraphs come from the same CI run. The goal on receiver energy counts the slice on
-transistors and the routed logic at tt: 0.1234 pJ/bit from the lane
-and 0.2746 pJ/bit from the flow's power report, 0.398 pJ/bit in all against 1.0 pJ/bit. Most of the slice's power
-is in the interpolators. The logic's activity is a dump of 256 tracking words of the reset test on the
-synthesised netlist, with 92.5% of the routed pins annotated, and 0.85 of its 2.2 mW is in the clock tree.
+transistors and the routed logic at tt: 0.1230 pJ/bit from the lane and 0.1460 pJ/bit from the flow's power
+report, 0.269 pJ/bit in all against 1.0 pJ/bit. Most of the slice's power is in the interpolators. The logic's
+activity is a dump of 256 tracking words of the reset test on the synthesised netlist, with 92.9% of the routed
+pins annotated. Yosys gates the clocks of flop groups that share an enable, and 0.31 of the logic's 1.17 mW is in
+the clock tree and gates.
 
-The routed logic has 5,892 cells on a die 50.7 um square. With a 5% derate it has 0.070 ns of setup slack and
-0.035 ns of hold slack at the slow Liberty, and 0.240 ns and 0.021 ns at the fast Liberty, with no routing
-violation. The code to the interpolators reaches its pins 81 ps (fast) to 137 ps (slow) after the clk_word fall,
-inside the low half of clk_word in which the SDC holds it (doc/flow.rst).
+The routed logic has 5,450 placed instances (5,049 cells and 401 tap cells) on a die 47.4 um square. With a 5%
+derate it has 0.050 ns of setup slack and 0.033 ns of hold slack at the slow Liberty, and 0.221 ns and 0.016 ns
+at the fast Liberty, with no routing violation. The code to the interpolators reaches its pins 106 ps (fast) to
+236 ps (slow) after the clk_word fall, inside the low half of clk_word in which the SDC holds it (doc/flow.rst).
 
 Plots
 -----
@@ -325,7 +328,7 @@ the rails would see only the clamps. A simulator that ignores series models show
      - 115.88 ohm at -15.07 deg
      - 79.42 ohm at -6.88 deg
 
-The figures are from `make ibis` in the CI runs of 655ac8f and a4941f7, which gave the same file. The unit tests
+The figures are from `make ibis` in the CI runs of 655ac8f, a4941f7 and 54c2fd9, which gave the same file. The unit tests
 read the file back with pyibis-ami's parser and hold the model's impedance at 4 GHz to the
 transistor front end's within 10% at each corner. The two agree within 0.004%. The package section is zero,
 because the pads are the die's own and the package trace belongs to the channel. The common mode must come from
@@ -342,7 +345,7 @@ the first 4,608 bits. The model has ideal PI steps and ideal slicers, and it lea
 calibration (doc/ami.rst).
 
 The lane at typical runs the AMI model on that corner's pulse responses of channel, pads and front end and
-compares its eye width with the transistor lane's (row ami_agreement, 1.521% in the CI run of 655ac8f).
+compares its eye width with the transistor lane's (row ami_agreement, 1.490% in the CI run of 54c2fd9).
 
 Pending
 -------
@@ -350,17 +353,17 @@ Pending
 The rows and parts below are not met. Each stands in signoff/pending with its analysis, and the attempts on each
 row are recorded in doc/design_failures.rst and doc/pi_linearity.rst.
 
-- lock_dither, 0.064 UI at ff against the 0.06 UI budget of the architecture. With an ideal PI table the loop
-  gives 0.036 UI there, so the rest is the fast corner's PI INL.
-- pi_spacing, 0.062 UI at ff against the 0.05 UI design target (the specification allows 0.1 UI of INL).
-- pi_step_pulse and pi_step_misplaced, 100.9 ps and 15 misplaced edges at ss after a downward four-code step
-  across a quadrant crossing (design review, P2). A split of the crossing step in the logic cured it but cost
-  burst placement at tt, and the cure left is in the interpolator cell.
-- pi_turns. The two-turn code stepping of the present PI passes at one code a word both ways and at four codes a
-  word upward. Four codes a word downward was run only with the crossing split, and failed.
+- lock_dither, 0.066 UI at ss against the 0.06 UI budget of the architecture (0.058 UI at ff). The PI's line
+  drivers trade the fast corner's quadrant INL against the slow corner's, and with an ideal PI table the loop
+  gives 0.040 UI at ss.
+- pi_step_pulse and pi_step_misplaced, 101.5 ps and 22 misplaced edges at ss (1 at ff) after downward steps across
+  a quadrant crossing (design review, R21). A split of the crossing step in the logic and a cell that loads a
+  crossing in two windows were tried and not taken.
+- pi_turns. The code stepping of `make pi-turns` at 1 to 4 codes a word passes six of eight runs at ff. At ss the
+  downward runs at 2 to 4 codes a word misplace edges and every run leaves edges off their code.
 - crossed_burst_placement. At ff, 0.735 V, 0 C with passives at 1.2, a corner outside the locked ones, the
   model's burst placement misses by 0.039 UI in one burst case.
-- flow_cost. The flow took 52 CPU minutes in the CI run of a4941f7 against the 10 aimed, most of it in detailed routing.
-- ci_cpu. With the flow, the CI run of a4941f7 took 214 CPU minutes against the 200 allowed.
+- flow_cost. The flow took 1,305 CPU s in the CI run of 54c2fd9 against the 600 aimed, most of it in detailed
+  routing.
 
 Every row of the specification's locked limits is met.

@@ -446,10 +446,10 @@ above. The rows below that name no run are taken up by later parts of the projec
      - high
      - The flow bench routes afresh on every run, and so does the fault's copy. Clock gating in synthesis, area
        mapping, a padded placement, a power grid without M2 rails and detailed routing on global routing's pin
-       access took the bench from about 2,900 to 1,902 CPU s in a design run (doc/flow.rst). Detailed routing is
-       still 1,646 s of it, and the flow and its fault now route twice, so the aim of 600 CPU s a flow run and
-       150 CPU minutes of CI is not met.
-     - The flow bench prints its CPU seconds and `.ci/run` its CPU minutes. Rows flow_cost and ci_cpu are pending.
+       access took the bench from about 2,900 CPU s to 1,305 in the CI run of 54c2fd9 (1,902 in a design run,
+       doc/flow.rst). Detailed routing is still 1,128 s of it, over the 600 s aimed for the whole bench. That CI
+       run took 122 CPU minutes with the flow and its fault each routed afresh, within the 150 aimed.
+     - The flow bench prints its CPU seconds and `.ci/run` its CPU minutes. Row flow_cost is pending.
    * - R27
      - No transistor run moves the PI code.
      - high
@@ -460,7 +460,7 @@ above. The rows below that name no run are taken up by later parts of the projec
      - medium
      - Yosys gates the clocks of every group of four or more flops that share an enable (21 gates over 312 of
        505 flops), and the clock tree is built of BUFx4 to BUFx8 with no dummy loads. The logic took 1.168 mW,
-       0.146 pJ/bit, in the design run of the flow (doc/flow.rst), against the aim of half of 0.275. The cells stay
+       0.146 pJ/bit, in the CI run of 54c2fd9 (doc/flow.rst), against the aim of half of 0.275. The cells stay
        SLVT for the one-word loop path, and there is no idle mode yet.
      - Figure logic_energy of the flow bench. An idle-power row is not built.
    * - R29

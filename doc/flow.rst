@@ -178,14 +178,14 @@ worktree at commit 7c473bb, on 2 cores of a shared 8-core machine.
    * - Energy of the logic
      - 0.146 pJ/bit
      -
-   * - Energy of the receiver (lane 0.1234 pJ/bit at tt in the CI run of 9ed4cdc, and the logic)
+   * - Energy of the receiver (lane 0.1230 pJ/bit at tt in the CI run of 54c2fd9, and the logic)
      - 0.269 pJ/bit
      - <= 1.0 pJ/bit
    * - Pins annotated by the dump
      - 92.9% (15,777 of 16,977)
      - >= 90% (the bench's own check)
    * - CPU time of the bench (user and system, children included)
-     - 1,902 s
+     - 1,902 s (1,305 s in the CI run of 54c2fd9, with every other figure of this table the same)
      - 600 s aimed
 
 The routed logic has 5,450 placed instances: 5,049 cells and 401 tap cells. They include 505 flops, 21 clock

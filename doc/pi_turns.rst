@@ -19,22 +19,19 @@ every crossing stepped 1 to 4 codes both ways, and four-code steps inside the qu
 
 The code is launched 45, 110 and 430 ps after the clk_word fall, measured where the bus crosses vdd/2 at the PI
 pins. The logic's constraints hold the code bus between 45 ps after the fall and 50 ps before the next rise, so
-the early and late launches sit at the two ends of that window, and the routed logic launches 81 ps (ff, early
-path) to 137 ps (ss, late path) after the fall, around the nominal 110 ps. The steps of 1 to 3 codes take one
+the early and late launches sit at the two ends of that window, and the routed logic launches 106 ps (ff, early
+path) to 236 ps (ss, late path) after the fall (doc/flow.rst), between the nominal and the late launch. The steps of 1 to 3 codes take one
 launch each, turned from crossing to crossing so that every size meets every launch.
 
 The bench prints the shortest pulse, the misplaced edges, the divider slips and off_code_edges: rising edges of
 ph0 and ph4 more than one code (1.95 ps) from the static phase of the code latched behind them. The static phase
 already holds that code's error in the table, so this asks that a step lands every edge on the table within one
-code. The latched code is read from the sel latches, the weight latches and the unit cell's side, so a state
-inside a crossing counts as the boundary code it makes.
+code. The latched code is read from the sel latches, the weight latches and the unit cell's side.
 
-The whole pi bench, probe, table and both step runs with two ngspice runs at a time, took 461 CPU seconds of user
-and system time at ss_0v665_100c, 473 at tt_0v70_25c and 505 at ff_0v735_0c (`signoff sim signoff/rx.toml pi
---corner NAME -j 1`, one corner at a time, on the cell of commit 05b7d0a, before the step runs held one more word
-after their last step, which adds about 1 ns to each).
-The table run is about half of it and each step run about a quarter. The same bench on the cell of commit 45e6edd
-took 374 CPU seconds at ss, so the larger cell costs about a quarter more.
+The whole pi bench, probe, table and both step runs with two ngspice runs at a time, took 322.8, 309.1 and 303.1
+CPU seconds of user and system time at tt, ss and ff as it printed them in the CI run of 54c2fd9. The table run
+is about half of it and each step run about a quarter. On the two-window cell that was tried the same bench took
+461 to 505 CPU seconds a corner in design runs.
 
 Runs
 ----
@@ -78,6 +75,38 @@ The slice loads its code at 1 GHz. Codes 92 and 124 held for 6 ns under clk_word
 
 Results
 -------
+
+The present PI, with 8-fin line drivers and the phases loaded as in the slice, ran all sixteen turns:
+`make pi-turns PI_TURNS_BENCH=... PI_TURNS_JOBS=5` on commit 54c2fd9, against the static tables of the pi bench
+runs of the CI run of that commit at ss and ff. The launch lay 111 to 114 ps after the clk_word fall.
+
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+Corner  Codes a word  Direction  Steps  Shortest pulse    Misplaced       Off their code     Slips  Result
+                                        (ps)              edges           (edges, worst ps)
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+ss      1             up         256    116.43            0               1, 1.95            0      fail
+ss      1             down       256    115.06            0               8, 3.96            0      fail
+ss      2             up         128    115.93            0               4, 2.31            0      fail
+ss      2             down       128    112.70            2               21, 8.68           0      fail
+ss      3             up         86     115.51            0               23, 3.79           0      fail
+ss      3             down       86     108.98            1               33, 12.85          0      fail
+ss      4             up         64     114.91            0               46, 3.15           0      fail
+ss      4             down       64     102.38            10              83, 18.17          0      fail
+ff      1             up         256    121.12            0               0, 0.80            0      pass
+ff      1             down       256    119.85            0               0, 1.08            0      pass
+ff      2             up         128    120.70            0               0, 1.04            0      pass
+ff      2             down       128    118.21            0               0, 1.84            0      pass
+ff      3             up         86     120.15            0               0, 1.47            0      pass
+ff      3             down       86     115.40            0               6, 3.31            0      fail
+ff      4             up         64     119.71            0               0, 1.73            0      pass
+ff      4             down       64     113.11            0               6, 3.10            0      fail
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+
+The two corners took 1,637 and 1,811 CPU s of user and system time. No run slipped the divider. At ff every
+pulse is over 110 ps and no edge is misplaced, but the downward runs at 3 and 4 codes a word put 6 edges more than
+one code off their code. At ss the downward runs at 2, 3 and 4 codes a word misplace edges and shorten the pulse to
+102.4 ps at 4 codes a word, which is the crossing glitch of the design review (R21) in the tracking case, and every
+run at ss leaves edges off their code. The target stays pending.
 
 The two-window cell of doc/pi_linearity.rst (Crossing in two windows), which was tried and not taken, ran at ss only, at 2 and 3 codes a word both ways, the steps of the tracking case of the design
 review (R21), with the same command line as `make pi-turns` but with `-turn-steps "2 3"` against the bench run of

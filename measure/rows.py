@@ -78,8 +78,9 @@ def read_figures(path):
 
 
 def bench_log(folder):
-    """The printout in a run folder: command.log for a command bench, run.log for a deck."""
-    for name in ("command.log", "run.log"):
+    """The printout in a run folder: command.log for a command bench, and for a deck post.log, where its
+    post script prints the figures, or else run.log."""
+    for name in ("command.log", "post.log", "run.log"):
         if (Path(folder) / name).is_file():
             return Path(folder) / name
     return None

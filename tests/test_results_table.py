@@ -171,3 +171,14 @@ def test_a_row_with_no_limit_is_measured(tmp_path):
     pending = results_table.read_pending(tmp_path / "signoff" / "pending")
     line = results_table.table(spec, rows, results_table.corners_of(tmp_path), pending)[2]
     assert line.endswith("|  UI | measured |")
+
+
+def test_a_deck_figure_comes_from_its_post_script(tmp_path):
+    spec = project(tmp_path, {("pi", "tt"): "inl_ui = 0.05\n"})
+    deck = spec / "pi" / "ss"
+    deck.mkdir()
+    (deck / "run.log").write_text("inl_ui = 0.01\n")
+    (deck / "post.log").write_text("inl_ui = 0.2\n")
+    assert lines_of(tmp_path, spec)[4] == "| pi_inl | pi, transistors | 0.05 | 0.2 | <= 0.1 UI | missed |"
+    (deck / "post.log").unlink()
+    assert lines_of(tmp_path, spec)[4] == "| pi_inl | pi, transistors | 0.05 | 0.01 | <= 0.1 UI | met |"
