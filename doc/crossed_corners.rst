@@ -40,7 +40,9 @@ corner) under build/crossed, runs `signoff sim` on the benches pi, sampler, mode
 runs at a time, and holds every row of the configuration to the figures each bench printed, whatever corners the row
 names. Rows taken at another wire load are left out of that summary. The runs below were made on 2026-12-21 in three
 parts with `tclsh benches/crossed.tcl -benches ... -out ...`, while other jobs shared the machine. The lane and
-the pi, model and pi_latch part ran on commit 9ed4cdc. The sampler part ran earlier on the working tree that became
+the model part ran on commit 9ed4cdc. The pi and pi_latch rows of the table below are from a later run on commit
+54c2fd9, with the 8-fin line drivers, the phases loaded as in the slice and the present pi and pi_latch benches
+(`tclsh benches/crossed.tcl -jobs 6 -benches "pi pi_latch"`). The sampler part ran earlier on the working tree that became
 that commit, with the same sampler cell and bench.
 
 Those runs solved the pulse deck of the block runs with SPARSE, which stopped at ff_0v735_0c_rc12 (Design
@@ -88,25 +90,25 @@ is a model row.
      - 1.023
      - 1.067
    * - pi: INL, smallest step
-     - 0.0117 UI, 0.52 LSB
-     - 0.0289 UI, 0.42 LSB
-     - 0.0189 UI, 0.39 LSB
-     - 0.0125 UI, 0.63 LSB
+     - 0.0199 UI, 0.37 LSB
+     - 0.0249 UI, 0.35 LSB
+     - 0.0189 UI, 0.29 LSB
+     - 0.0097 UI, 0.56 LSB
    * - pi: spacing error
-     - 0.031 UI
-     - 0.053 UI
-     - 0.041 UI
-     - 0.026 UI
+     - 0.038 UI
+     - 0.039 UI
+     - 0.028 UI
+     - 0.015 UI
    * - pi: shortest pulse, misplaced edges, divider slips in the steps
-     - 100.8 ps, 7, 0
-     - 113.9 ps, 0, 0
-     - 110.2 ps, 6, 0
-     - 110.8 ps, 0, 0
+     - 101.2 ps, 13, 0
+     - 111.9 ps, 1, 0
+     - 110.3 ps, 6, 0
+     - 110.8 ps, 1, 0
    * - pi_latch: misplaced edges, shortest pulse
-     - 0, 120.2 ps
-     - 0, 121.8 ps
+     - 1, 114.2 ps
+     - 0, 120.8 ps
+     - 0, 117.6 ps
      - 0, 120.4 ps
-     - 0, 122.6 ps
    * - model: first good word, jtol
      - 7 UI, 0.45 UIpp
      - 7 UI, 0.45 UIpp
@@ -146,12 +148,19 @@ is a model row.
 What failed
 -----------
 
-- The pi bench's step rows fail at the slow crossings as they do at ss (pulse 100.8 ps and 7 misplaced edges at
-  ss_0v665_0c, 6 misplaced edges at ss_0v665_100c_rc08). The cause is the downward crossing step of finding P2 in
-  the design review, and the rows stand in signoff/pending. These runs are of the PI before its line drivers went to 8 fins and of the
-  pi bench before its steps of 1 to 4 codes. The pi part was not run again on the present cell and bench.
-- The pi bench's spacing error is 0.053 UI at ff_0v665_100c, over the 0.05 UI design target, as at ff (row
-  pi_spacing, pending).
+- The pi bench's step rows fail at the crossings as they do at ss and ff. On the present PI (8-fin line drivers,
+  phases loaded as in the slice) with the bench's steps of 1 to 4 codes, `tclsh benches/crossed.tcl -jobs 6
+  -benches "pi pi_latch"` on commit 54c2fd9 gave a shortest pulse of 101.2 ps and 13 misplaced edges at
+  ss_0v665_0c, and 6, 1 and 1 misplaced edges at ss_0v665_100c_rc08, ff_0v665_100c and ff_0v735_0c_rc12, whose
+  pulses were 110.3, 111.9 and 110.8 ps. The cause is the downward crossing step of findings P2 and R21 in the
+  design review, and the rows stand in signoff/pending. In the same runs the table met every row at every
+  crossing, with INL 0.020, 0.025, 0.019 and 0.010 UI and spacing errors 0.038, 0.039, 0.028 and 0.015 UI.
+- The code-latch bench, which now sweeps clk_word across the opening and closing edges of four PIs' windows,
+  misplaces 1 edge at ss_0v665_0c (shortest pulse 114.2 ps), in the same runs. That is the partial enable at a
+  window opening of finding R19, which the bench finds at none of the locked corners on this PI. It stands in
+  signoff/pending (crossed_pi_latch). The other three crossings pass, with shortest pulses of 120.8, 117.6 and
+  120.4 ps. The summary of these runs was read again with the present measure/crossed.py, because the one of
+  54c2fd9 looked for the code-latch figures in the deck's run log and not in its post script's.
 - The model bench's burst placement misses at ff_0v735_0c_rc12, with a margin of -0.039 UI. In the +1,000 ppm
   burst case the selected sample of the second burst strays up to 0.185 UI from the eye centre, against the
   0.146 UI allowed there (0.125 UI plus that run's PI spacing error of 0.021 UI). Every other burst of the seven
@@ -163,8 +172,8 @@ What failed
   into the run, so neither the model bench nor the lane at the estimated wire load gave a figure there. That was
   the SPARSE solver on that deck and not a block, and the runs above with KLU replace them.
 - Before these runs, the code-latch bench could not find its operating point at ss_0v665_0c. It now powers up from
-  zero (finding P4), and passes at every crossing.
+  zero (finding P4).
 
 Nothing else missed a row, apart from ami_agreement, which no lane prints before the AMI model exists. The
-samplers, the code latch, the divider and the demultiplexer worked at every crossing, and the lane was error-free
+samplers, the divider and the demultiplexer worked at every crossing, and the lane was error-free
 on the logic's codes in all eight of its runs.

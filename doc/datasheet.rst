@@ -363,6 +363,8 @@ row are recorded in doc/design_failures.rst and doc/pi_linearity.rst.
   downward runs at 2 to 4 codes a word misplace edges and every run leaves edges off their code.
 - crossed_burst_placement. At ff, 0.735 V, 0 C with passives at 1.2, a corner outside the locked ones, the
   model's burst placement misses by 0.039 UI in one burst case.
+- crossed_pi_latch. At ss, 0.665 V, 0 C, a corner outside the locked ones, the code-latch bench misplaces one edge
+  after a load at a window opening (design review, R19).
 - flow_cost. The flow took 1,305 CPU s in the CI run of 54c2fd9 against the 600 aimed, most of it in detailed
   routing.
 

@@ -394,7 +394,7 @@ above. The rows below that name no run are taken up by later parts of the projec
      - The code-latch bench now sweeps the clk_word rise across the opening and closing edges of the windows of
        four PIs at codes c + 16k, at every corner (doc/pi_latch.rst). A design sweep at tt in 1 ps steps found a
        partial enable about 1 ps wide, 28 to 31 ps ahead of an opening, and the bench misplaced 2 edges at ss on
-       the PI with 13-fin line drivers. On the present PI it finds none at any corner. A master-slave guard passed
+       the PI with 13-fin line drivers. On the present PI it finds none at the locked corners and 1 at the crossed corner ss, 0.665 V, 0 C (crossed_pi_latch, pending). A master-slave guard passed
        the bench at every corner but delays a load by a window, so the pi and model benches' short word clocks
        loaded nothing, and a faster single latch left 3 edges at ss. Neither was taken, and the guard is that of
        P1.
