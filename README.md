@@ -184,11 +184,11 @@ installs what it uses, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 | rtl/ | the logic, with rx_logic at the top (doc/logic.rst) |
 | tb/ | Icarus benches of the logic, the reset test, the lane replay bench and the cocotb bench around the model |
 | model/ | the link model: pulses, peak distortion and budgets, PI table, samplers, and the word-level twin of the loop |
-| measure/ | measurement code of the benches (raw files, eye, PRBS check, energy, latency, sources, block runs, noise, PI table and steps, sampler draws, phases, model eye, results table) |
+| measure/ | measurement code of the benches (raw files, eye, PRBS check, energy, latency, sources, block runs, noise, PI table and steps, code latch, sampler draws, phases, model eye, results table) |
 | ibis/ | the ibis bench and its decks, the IBIS generator and reader, and the generated prelock_rx.ibs (doc/ibis.rst) |
 | ami/ | the AMI receiver model in C++, its .ami file and the word driver for the check against the RTL (doc/ami.rst) |
 | signoff/ | rx.toml, the locked rx.limits.toml and pending |
-| doc/ | the datasheet, logic, IBIS, AMI, lane time step, PI linearity, PI code stepping, sampler draws, crossed corners, design review, design failures and plots |
+| doc/ | the datasheet, logic, IBIS, AMI, lane time step, PI linearity, PI code stepping, PI code latch, sampler draws, crossed corners, design review, design failures and plots |
 | tests/ | unit tests, cases/ and faults/ |
 
 ## The lane
