@@ -311,3 +311,5 @@ R29). The code-latch bench is a deck and prints no CPU figure; in design runs it
 a corner. The four faults took 726 s of wall time and were all caught: flow_derate_fraction by flow_derate (0.05%,
 routed afresh in its copy), estimator_reversal_slip by logic_bench (4 failures), pi_enable_unguarded by
 pi_latch_misplaced (2 edges at tt) and pi_msb_cell_halved by burst_placement (-0.105 to -0.043 UI).
+`.ci/run` on a clean clone of 56b03d1, which changed docs and the results table's reader, took 1,882 s and 117 CPU
+minutes, with the same figures and the same faults caught.
