@@ -382,3 +382,13 @@ run.
 
 The model bench and both lanes then ran at ff_0v735_0c_rc12. The lanes were error-free, and the model bench met
 every row but burst_placement, as Crossed corners records.
+
+Code-latch figures missing from the results table
+-------------------------------------------------
+
+The results table and the crossed-corner summary showed no pi_latch figures from the CI run of 54c2fd9, and the
+summary called the code-latch runs failed, while sign-off had judged both rows met. The code-latch bench became a
+deck with a post script, measure/pi_latch.py, which prints its figures into post.log, and measure/rows.py looked
+only in command.log and run.log. It now reads post.log first for a deck, and tests/test_results_table.py has a
+deck whose post script and run log disagree. The crossed-corner summary of the pi_latch runs was read again with
+the mended reader (doc/crossed_corners.rst).

@@ -437,8 +437,8 @@ late. The four PIs sit 16 codes apart, so two neighbouring phases can land on th
 We read the S as follows. For a code with little weight on the later line, the node crosses its mean
 before the later line's edge has reached it, so the later input moves the crossing only once it
 arrives. Everything that brings the crossing forward against the input edges widens that band of
-codes: a short node time constant, the lead of the sharpener coupling's high-pass (20 fF into
-10 kohm) and the ripple of the duty feedback, which helps each transition of the sharpener. All
+codes: a short node time constant, the phase advance of the sharpener coupling's high-pass (20 fF
+into 10 kohm) and the ripple of the duty feedback, which helps each transition of the sharpener. All
 three are passive time constants, and ff has its passives at 0.8, so ff is hit hardest. A weaker
 line driver works the other way, because the lightly loaded later line then arrives earlier at
 exactly those codes.

@@ -7,9 +7,7 @@ import pytest
 from measure import pi_bench
 from measure.blocks import MeasurementError, clock_reference
 from measure.pi_bench import CODES, LATCH_NODES, LSB, PERIOD, TOLERANCE, UI
-
-VDD = 0.7
-PS = 1e-12
+from waves import PS, VDD, clock
 
 
 # HELPERS
@@ -25,15 +23,6 @@ def write_ascii_raw(path, vectors):
         lines.append(f" {row}\t{float(vectors[names[0]][row])!r}")
         lines += [f"\t{float(vectors[name][row])!r}" for name in names[1:]]
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-def clock(t, rises, width, edge=2 * PS):
-    """Crosses VDD/2 upward at each rise and downward width later."""
-    corners = [(0.0, 0.0)]
-    for rise in rises:
-        corners += [(rise - edge, 0.0), (rise + edge, VDD), (rise + width - edge, VDD), (rise + width + edge, 0.0)]
-    times, values = zip(*corners)
-    return np.interp(t, times, values)
 
 
 def levels(t, changes, initial):

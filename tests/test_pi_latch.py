@@ -5,19 +5,9 @@ from measure import pi_latch
 from measure.blocks import LATCH_NODES, MeasurementError
 from measure.pi_bench import code_bits
 from measure.pi_latch import PERIOD, TOLERANCE
+from waves import PS, VDD, clock
 
-VDD = 0.7
-PS = 1e-12
 STEP = 0.1 * PS
-
-
-def square(t, rises, width, edge=2 * PS):
-    """Crosses VDD/2 upward at each rise and downward width later."""
-    corners = [(0.0, 0.0)]
-    for rise in rises:
-        corners += [(rise - edge, 0.0), (rise + edge, VDD), (rise + width - edge, VDD), (rise + width + edge, 0.0)]
-    times, values = zip(*corners)
-    return np.interp(t, times, values)
 
 
 class Raw(dict):
@@ -46,10 +36,10 @@ def bench(shifts=None, widths=None, words=3, stop=4.5e-9, latched=None):
     output rising 20 ps after s0 (code 'first') until 2.0 ns and 21.95 ps after it (one code later)
     from then on. shifts maps a cycle start to an extra delay of that one rise."""
     t = np.arange(0.0, stop, STEP)
-    raw = Raw(time=t, s0=square(t, np.arange(10 * PS, stop, PERIOD), PERIOD / 2))
+    raw = Raw(time=t, s0=clock(t, np.arange(10 * PS, stop, PERIOD), PERIOD / 2))
     for index in range(pi_latch.PIS):
         rises = [1.5e-9 + 0.5e-9 * n for n in range(words)]
-        raw[f"w{index}"] = square(t, [0.2e-9] + rises, 250 * PS)
+        raw[f"w{index}"] = clock(t, [0.2e-9] + rises, 250 * PS)
         codes = (pi_latch.DN_CODES[index], pi_latch.UP_CODES[index])
         changes = [(rise + 100 * PS, codes[n % 2]) for n, rise in enumerate(rises)]
         raw.update(latch_waves(t, index, (latched or {}).get(index, changes)))
@@ -59,7 +49,7 @@ def bench(shifts=None, widths=None, words=3, stop=4.5e-9, latched=None):
         rises[np.argmin(np.abs(cycles - cycle))] += extra
     for name in pi_latch.OUTPUTS:
         width = (widths or {}).get(name, PERIOD / 2)
-        raw[name] = square(t, rises, width)
+        raw[name] = clock(t, rises, width)
     return raw
 
 
