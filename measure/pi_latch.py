@@ -7,11 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from measure.blocks import LATCH_NODES, MeasurementError, crossings
-from measure.pi_bench import decode
+from measure.pi_bench import PERIOD, TOLERANCE, circular_distance, decode, pulse_widths
+from measure.pi_bench import phase_of as phase
 from measure.raw import MissingVector, read_raw
 
-PERIOD = 250e-12
-TOLERANCE = 2 * PERIOD / 128            # two codes
 PIS = 4
 OUTPUTS = [f"{side}{index}" for index in range(PIS) for side in ("p", "pb")]
 WORD_START = 1e-9                       # the power-up load is over by then
@@ -19,14 +18,6 @@ SETTLED_EDGES = 2                       # edges of the last code after its load
 LATCH_READ = 10e-12                     # ahead of the next clk_word rise
 DN_CODES = [15 + 16 * index for index in range(PIS)]     # loaded by the even words
 UP_CODES = [16 + 16 * index for index in range(PIS)]     # loaded by power-up and the odd words
-
-
-def phase(times, reference):
-    return np.mod(np.asarray(times, dtype=float) - reference, PERIOD)
-
-
-def circular_distance(a, b):
-    return np.abs(np.mod(np.asarray(a) - b + PERIOD / 2, PERIOD) - PERIOD / 2)
 
 
 def word_rises(t, word, vdd):
@@ -85,17 +76,16 @@ def wrong_loads(t, latches, words, codes, vdd):
 def output_figures(t, wave, vdd, reference, words):
     """Times of the misplaced edges and the shortest pulse of one output after the first word."""
     rises = crossings(t, wave, vdd / 2, True)
-    falls = crossings(t, wave, vdd / 2, False)
     start, end = words[0], words[-1]
     if rises[rises < start].size == 0:
         raise MeasurementError("no rising edge before the first word")
     if rises[rises > end].size < SETTLED_EDGES:
         raise MeasurementError(f"fewer than {SETTLED_EDGES} rising edges after the last word")
     found = misplaced_edges(rises, reference, words)
-    turns = np.sort(np.concatenate((rises[rises > start], falls[falls > start])))
-    if turns.size < 3:
+    widths = pulse_widths(t, wave, vdd, start)
+    if widths.size < 2:
         raise MeasurementError("fewer than two whole pulses after the first word")
-    return found, float(np.min(np.diff(turns)))
+    return found, float(widths.min())
 
 
 def bench_figures(raw, vdd, words):
