@@ -47,8 +47,8 @@ SETTLE = 1.5e-9                          # latches and supply are valid from her
 # clk_word comes from the divider and the bus from state machines on its falling edge. The launch is
 # the bus crossing vdd/2 at the PI pins after the clk_word fall. The code bus window of the logic's
 # constraints runs from 45 ps after the fall to 50 ps before the next rise (450 ps), and the routed
-# logic launches 81 ps (ff, early path) to 137 ps (ss, late path) after the fall. The bench launches at
-# both ends of the window and in the middle of the routed range.
+# logic launches 106 ps (ff, early path) to 236 ps (ss, late path) after the fall. The bench launches at
+# both ends of the window and between them.
 LAUNCHES = {"early": 45e-12, "nominal": 110e-12, "late": 430e-12}
 LAUNCH_KINDS = ("early", "nominal", "late")
 # The output stage's bias settles from power-up for about 2.5 ns at ss: a code held 6 ns there sat
@@ -71,8 +71,6 @@ def code_bits(code):
 # Latch nodes behind the phase: the sel latches that drive the muxes, the weights and the unit cell's side.
 LATCH_NODES = ("odd_sel", "even_sel", "b4", "b3", "b2", "b1", "b0", "par")
 
-
-SLAVE_FLIP = 50e-12
 
 
 def code_of_state(sel1, sel0, weight, unit):
@@ -126,11 +124,7 @@ def edge_codes(t, edges, mix, window, latches, vdd):
     The blend that makes an output edge is the last crossing of the mixing node before it. The
     latch is closed during a blend, so it is read at that crossing. The slow mixing node can
     still be crossing when the next window has opened and a load has begun, and then the latch
-    is read as that window opens.
-
-    A sel slave may still be flipping as a window opens. It moves only while its line carries no
-    weight, so the code is the same on both sides of the flip, and a latch caught between rails is
-    read again up to SLAVE_FLIP earlier.
+    is read as that window opens. A latch caught between rails gives no code.
     """
     t = np.asarray(t, dtype=float)
     turns = np.sort(np.concatenate((crossings(t, mix, vdd / 2, True), crossings(t, mix, vdd / 2, False))))
@@ -146,12 +140,7 @@ def edge_codes(t, edges, mix, window, latches, vdd):
             if opened.size == 0:
                 raise MeasurementError(f"the window behind the blend at {at:.5g} s never opened")
             at = opened[-1]
-        code = decode([float(np.interp(at, t, latches[name])) for name in LATCH_NODES], vdd)
-        for earlier in np.arange(1, 1 + round(SLAVE_FLIP / 1e-12)) * 1e-12:
-            if code is not None:
-                break
-            code = decode([float(np.interp(at - earlier, t, latches[name])) for name in LATCH_NODES], vdd)
-        codes.append(code)
+        codes.append(decode([float(np.interp(at, t, latches[name])) for name in LATCH_NODES], vdd))
     return codes
 
 

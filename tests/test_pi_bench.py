@@ -530,16 +530,15 @@ def test_combine_refuses_a_result_without_the_off_code_count():
         pi_bench.combine([result])
 
 
-def test_edge_codes_reads_a_flipping_slave_just_before_the_window_opens():
+def test_edge_codes_gives_no_code_for_a_latch_between_rails():
     t = np.arange(0, 1e-9, 0.5 * PS)
     edge = 600 * PS
     mix = clock(t, [edge - 60 * PS], 200 * PS)
     win = clock(t, [edge - 100 * PS], 80 * PS)           # opens at 500 ps
     before = [0, 1, 1, 1, 1, 1, 1, 1]                     # code 32 with the even mux at ck180
     after = [0, 0, 1, 1, 1, 1, 1, 1]                      # code 32 with it at ck0
-    latches = {name: levels(t, [(500 * PS, VDD * new)], VDD * old)
+    latches = {name: levels(t, [(400 * PS, VDD * new)], VDD * old)
                for name, old, new in zip(LATCH_NODES, before, after)}
-    latches["even_sel"] = np.interp(t, [0, 495 * PS, 510 * PS, 1e-9], [VDD, VDD, 0, 0])
     assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [32]
     latches["even_sel"] = np.interp(t, [0, 470 * PS, 530 * PS, 1e-9], [VDD, 0.5 * VDD, 0.5 * VDD, 0])
     assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [None]
