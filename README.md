@@ -312,4 +312,5 @@ a corner. The four faults took 726 s of wall time and were all caught: flow_dera
 routed afresh in its copy), estimator_reversal_slip by logic_bench (4 failures), pi_enable_unguarded by
 pi_latch_misplaced (2 edges at tt) and pi_msb_cell_halved by burst_placement (-0.105 to -0.043 UI).
 `.ci/run` on a clean clone of 56b03d1, which changed docs and the results table's reader, took 1,882 s and 117 CPU
-minutes, with the same figures and the same faults caught.
+minutes, with the same figures and the same faults caught, and on a clean clone of 4026802, after mends that keep
+every figure, in 1,818 s and 111 CPU minutes, again with the same figures.
