@@ -68,3 +68,4 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -root_buf BUFx8_ASA
 # access points from the database rather than finding them again.
 export SKIP_INCREMENTAL_REPAIR = 1
 export DETAILED_ROUTE_ARGS     = -no_pin_access -verbose 1
+export FASTROUTE_TCL           = $(PROJECT_ROOT)/flow/fastroute.tcl
