@@ -53,7 +53,7 @@ export GPL_ROUTABILITY_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
 export RX_LOGIC_SDC           = $(SDC_FILE)
-export SETUP_SLACK_MARGIN     = 20
+export SETUP_SLACK_MARGIN     = 50
 export HOLD_SLACK_MARGIN      = 20
 
 # CLOCK TREE

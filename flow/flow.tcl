@@ -10,6 +10,18 @@ proc run {log args} {
     }
 }
 
+# Every driver of the routed logic must carry extracted parasitics, or the timer would see pin loads alone.
+proc check_annotation {text corner} {
+    foreach kind {unannotated {partially unannotated}} {
+        if {![regexp "Found (\\d+) $kind drivers" $text -> count]} {
+            fail "the parasitic annotation at $corner is not reported"
+        }
+        if {$count != 0} {
+            fail "$count drivers are $kind by parasitics at $corner"
+        }
+    }
+}
+
 # SETTINGS
 set root [pwd]
 set flow_home [need_env FLOW_HOME]
@@ -80,7 +92,8 @@ set ::env(FLOW_SET_RC) $platform_dir/setRC.tcl
 set ::env(FLOW_RCX) $platform_dir/rcx_patterns.rules
 set ::env(FLOW_DERATE_PCT) $derate_pct
 set ::env(FLOW_DEF) $dir/rx_logic_routed.def
-file delete -force $::env(FLOW_DEF)
+set ::env(FLOW_SPEF) $dir/rx_logic_routed.spef
+file delete -force $::env(FLOW_DEF) $::env(FLOW_SPEF)
 foreach corner {ss ff} {
     set ::env(FLOW_CORNER) $corner
     set ::env(FLOW_LIBS) [dict get $libraries $corner]
@@ -89,6 +102,7 @@ foreach corner {ss ff} {
     if {[regexp {RCX-0107} $text]} {
         fail "no parasitics were extracted at $corner; see $dir/timing_$corner.log"
     }
+    check_annotation $text $corner
     if {[regexp -line {unclocked|missing set_input_delay|missing set_output_delay|combinational loop} $text]} {
         fail "check_setup found a constraint problem at $corner; see $dir/timing_$corner.log"
     }
@@ -137,6 +151,7 @@ set text [read_text power_tt.log]
 if {[regexp {RCX-0107} $text]} {
     fail "no parasitics were extracted at tt; see $dir/power_tt.log"
 }
+check_annotation $text tt
 if {![regexp -line {^vcd\s+([0-9]+)$} $text -> annotated] ||
         ![regexp -line {^unannotated\s+([0-9]+)$} $text -> unannotated]} {
     fail "no activity annotation in $dir/power_tt.log"

@@ -34,7 +34,13 @@ read_db $::env(FLOW_ODB)
 set ::clock_tree_built 1
 read_sdc $::env(FLOW_SDC)
 source $::env(FLOW_SET_RC)
+define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(FLOW_RCX)
+
+# The extracted parasitics reach the timer only through a SPEF file.
+write_spef $::env(FLOW_SPEF)
+read_spef $::env(FLOW_SPEF)
+report_parasitic_annotation
 
 # The derate widens every launch and capture path both ways, data and clock alike.
 set_timing_derate -early [expr {1 - $derate_pct / 100.0}]
