@@ -37,9 +37,15 @@ The flow reads flow/config.mk and the SDC flow/rx_logic.sdc, which is in ps and 
   IR drop analysis was run on either grid.
 - The clock tree is built from BUFx4, BUFx6f and BUFx8 with a BUFx8 root and no dummy loads (``CTS_ARGS``).
 - Timing repair after the clock tree runs in flow/post_cts.tcl, once the tree is built and the SDC has switched
-  to propagated clocks (``SKIP_CTS_REPAIR_TIMING = 1``), with 20 ps of setup and hold margin. Nothing is
-  repaired after global routing (``SKIP_INCREMENTAL_REPAIR = 1``), so detailed routing takes its pin access
-  from global routing's (``-no_pin_access``).
+  to propagated clocks (``SKIP_CTS_REPAIR_TIMING = 1``), with 50 ps of setup margin and 20 ps of hold margin.
+  The repair sees placement parasitics, and the routed wires take about 30 ps more at ss on the longest paths,
+  so a 20 ps setup margin was not enough (see Failures met). Nothing is repaired after global routing
+  (``SKIP_INCREMENTAL_REPAIR = 1``), so detailed routing takes its pin access from global routing's
+  (``-no_pin_access``).
+- Global routing (flow/fastroute.tcl) counts 70% of the M2 tracks as taken and 25% of those above, where the
+  platform takes 25% of every layer. M2 carries the end-of-line rules of the cell pins, which made most of the
+  first routing pass's violations, and with less global routing on it that pass leaves 652 to 723 violations
+  in place of 938.
 
 Constraints
 -----------
@@ -101,7 +107,9 @@ The typical corner was not run. The SDC takes 220 ps as the earliest and 250 ps 
 Timing and energy
 -----------------
 
-After detailed routing the bench extracts the routed parasitics with the platform's RCX rules and applies a 5%
+After detailed routing the bench extracts the routed parasitics with the platform's RCX rules, writes them as a
+SPEF file and reads that file back, because the timer sees extracted parasitics only through SPEF. It stops if
+report_parasitic_annotation finds a driver with no parasitics, or does not report. It then applies a 5%
 on-chip variation derate with set_timing_derate (0.95 early, 1.05 late, on cell and net delays of data and clock
 paths). It loads the slow Liberty (SS, 0.63 V, 100 C) and then the fast Liberty (FF, 0.77 V, 0 C) in separate
 OpenROAD runs. route_violations is the count of detailed routing's last iteration plus the nets that the antenna
@@ -125,8 +133,8 @@ reset test holds the link in TRACK through the window.
 Results
 -------
 
-Every figure below is from one run of ``signoff sim signoff/rx.toml flow --out build/flowrun -j 1`` on the
-worktree at commit 7c473bb, on 2 cores of a shared 8-core machine.
+Every figure below is from one run of ``signoff sim signoff/rx.toml flow --corner tt_0v70_25c --out
+build/flowrun -j 1`` on the worktree at commit 7ebc024, on 2 cores of a shared 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -136,28 +144,28 @@ worktree at commit 7c473bb, on 2 cores of a shared 8-core machine.
      - Fast (FF)
      - Limit
    * - Worst setup slack
-     - 0.0504 ns
-     - 0.2211 ns
+     - 0.0145 ns
+     - 0.0941 ns
      - >= 0 ns
    * - Worst hold slack
-     - 0.0331 ns
-     - 0.0160 ns
+     - 0.0344 ns
+     - 0.0194 ns
      - >= 0 ns
    * - Setup slack to pi_sel_wt
-     - 0.1889 ns
-     - 0.2899 ns
+     - 0.1550 ns
+     - 0.2625 ns
      -
    * - Hold slack to pi_sel_wt
-     - 0.1407 ns
-     - 0.0607 ns
+     - 0.1644 ns
+     - 0.0782 ns
      -
    * - Setup slack from d16
-     - 0.2980 ns
-     - 0.2728 ns
+     - 0.3149 ns
+     - 0.2868 ns
      -
    * - Hold slack from d16
-     - 0.0875 ns
-     - 0.1434 ns
+     - 0.0604 ns
+     - 0.1202 ns
      -
 
 .. list-table::
@@ -173,28 +181,28 @@ worktree at commit 7c473bb, on 2 cores of a shared 8-core machine.
      - 5%
      - >= 5%
    * - Power of the routed logic at tt
-     - 1.168 mW
+     - 1.279 mW
      -
    * - Energy of the logic
-     - 0.146 pJ/bit
+     - 0.160 pJ/bit
      -
    * - Energy of the receiver (lane 0.1230 pJ/bit at tt in the CI run of 54c2fd9, and the logic)
-     - 0.269 pJ/bit
+     - 0.283 pJ/bit
      - <= 1.0 pJ/bit
    * - Pins annotated by the dump
-     - 92.9% (15,777 of 16,977)
+     - 92.4% (15,777 of 17,075)
      - >= 90% (the bench's own check)
    * - CPU time of the bench (user and system, children included)
-     - 1,902 s (1,305 s in the CI run of 54c2fd9, with every other figure of this table the same)
+     - 894 s
      - 600 s aimed
 
-The routed logic has 5,450 placed instances: 5,049 cells and 401 tap cells. They include 505 flops, 21 clock
-gates, 97 clock tree buffers and 272 hold buffers, 635 um^2 of cell area on a die of 47.4 um square. Of the
-power, 0.47 mW is in the flops, 0.31 mW in the clock tree and gates and 0.39 mW in the other logic, and 0.07 mW
-of the total is leakage. The worst setup path at ss runs from the calibration step counter to the trim port,
-the worst hold path at both corners from reg_addr to the trim code register, both with the port budgets of the
-SDC. The code reaches pi_sel_wt 186 ps after the clk_word fall at ss on the early path and 236 ps on the late
-path, and 106 ps and 135 ps at ff, which is inside the window at both corners.
+The routed logic has 5,499 placed instances with 644 um^2 of cell area. They include 505 flops, 21 clock gates,
+81 buffers from the setup repair and 274 hold buffers. Of the power, 0.48 mW is in the flops, 0.37 mW in the
+clock tree and gates and 0.44 mW in the other logic, and 0.07 mW of the total is leakage. The worst setup path at
+ss runs from the calibration step counter to the trim port, with the port budget of the SDC. The worst hold path
+at ss is the reset synchroniser's and at ff one in the loop filter's slip counter. The code reaches pi_sel_wt
+209 ps after the clk_word fall at ss on the early path and 270 ps on the late path, and 123 ps and 163 ps at ff,
+which is inside the window at both corners.
 
 .. image:: plots/routed_logic.png
 
@@ -203,6 +211,9 @@ module.
 
 Energy
 ------
+
+Every "routed" power of this table above the last row was taken on pin loads alone, without the wires (see
+Failures met), so those rows compare the steps with one another but are low by about a tenth.
 
 At commit 45e6edd the routed logic took 2.197 mW (0.2746 pJ/bit): 0.91 mW in the flops, 0.85 mW in the clock
 tree and 0.44 mW in the other logic. In the tracking window of the reset test calibration is over, the
@@ -223,9 +234,12 @@ estimator is done and the registers are only read, but every flop took every clo
    * - And two empty sites beside each cell
      - 1.631 mW routed (tree 0.77 mW)
      - the same, run to detailed routing and timed as the bench does
-   * - And the small clock tree (the bench now)
+   * - And the small clock tree
      - 1.168 mW routed (tree 0.31 mW)
      - flow bench at 7c473bb
+   * - And the routed wires read by the timer, 50 ps of setup margin (the bench now)
+     - 1.279 mW routed (tree 0.37 mW)
+     - flow bench at 7ebc024
 
 The clock gates stop the clock of most of the 312 gated flops in the window. The flops then take 0.47 mW in place
 of 0.91 mW. The platform's tree has a BUFx16f root, BUFx24 sink buffers and dummy loads for balance. A tree of
@@ -239,8 +253,8 @@ falling edge) and in their logic.
 Cost
 ----
 
-The run took 1,902 CPU s (31.7 minutes) and about 18 minutes of wall time, against the 600 CPU s aimed. At 45e6edd
-the bench took 2,858 CPU s, and in CI 2,985 and 3,145 CPU s.
+The run took 894 CPU s (14.9 minutes) and about 8 minutes of wall time, against the 600 CPU s aimed. At 45e6edd
+the bench took 2,858 CPU s, and in the CI run of 54c2fd9, before the M2 capacity of global routing, 1,305 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -248,26 +262,27 @@ the bench took 2,858 CPU s, and in CI 2,985 and 3,145 CPU s.
    * - Step
      - CPU s
    * - Synthesis (three steps)
-     - 18
+     - 12
    * - Floorplan, taps and grid
-     - 28
+     - 18
    * - Placement
-     - 58
+     - 36
    * - Clock tree and timing repair
-     - 59
+     - 48
    * - Global routing with pin access
-     - 43
+     - 33
    * - Detailed routing
-     - 1,646
+     - 709
    * - Fill
-     - 6
+     - 4
    * - Timing at ss and ff, simulation, power, picture
-     - 44
+     - 32
 
-Detailed routing took 418 CPU s in its first pass, which left 938 violations, 544 s and 137 s in the two passes
-that reroute every net (down to 55 and 22), 14 s in two passes over the guides (down to 5) and 496 s in a pass
-over the stubborn tiles that cleared the last 5. The bench prints the CPU of every step of the flow to its
-error stream.
+Detailed routing took 269 CPU s in its first pass, which left 652 violations, 359 s and 54 s in the two passes
+that reroute every net (down to 49 and 19) and 6 s in a pass over the guides, which cleared the last 19. The two
+passes that reroute every net cost about the same whatever the first pass leaves, so a shorter route needs fewer
+nets or a smaller die, and a smaller die cost more (below). The bench prints the CPU of every step of the flow to
+its error stream.
 
 What the routing costs
 ----------------------
@@ -345,6 +360,22 @@ Failures met
   violations, and detailed routing took 1,087 s in all against 1,075 s for the router's own schedule. Not kept.
 - **Three empty sites beside each cell, M5 as the top layer.** The first pass took 415 CPU s (on one core) and
   left 884 violations, no better than two sites and M7. Not kept.
+- **The routed logic was timed and powered on pin loads alone.** Up to commit 8aea39d the bench's report step
+  ran extract_parasitics and then timed the design, but OpenSTA takes extracted parasitics only from a SPEF
+  file, so every slack and power figure left out the wires. Two routings with different M2 use (9,572 and
+  6,595 um on M2) gave the same slacks to 0.1 ps, which is how it showed. Timed on its own SPEF, the routed
+  layout of the run at 8aea39d missed setup at ss by 9.6 ps, on a path from the calibration samples through the
+  estimator to estimate_done, and its fast-corner setup slack fell from 0.221 to 0.062 ns. Fix: the report step
+  writes the extracted parasitics as SPEF and reads them back, the bench stops if any driver is left
+  unannotated, and the post-CTS repair takes 50 ps of setup margin in place of 20 ps. Every routed figure before
+  commit 7ebc024 (the CI runs of 54c2fd9, 56b03d1 and 4026802 included) was taken without the wires.
+- **Global routing's M2 capacity.** With half the M2 tracks counted as taken (flow/fastroute.tcl), the first
+  pass left 784 violations against 938 and the router finished after three passes, in 724 CPU s of detailed
+  routing and 894 s for the bench (worktree at commit a2c8955). With 70% counted as taken it left 723 and took
+  709 s and 870 s (commit 8aea39d), which we kept. Each pass over the whole die still costs what it did.
+- **A smaller die.** At 40% utilisation and a placement density of 0.50, with the M2 capacity above, the first
+  pass took 301 CPU s and detailed routing 1,010 s, against 709 s at 30% and 0.40. The run was cut short after
+  detailed routing and has no timing. Not kept.
 - **The logic's tables.** The slip table of the loop filter is 16 units for every gap at a SLIP_LIMIT of 16, and
   Yosys already folds it: the synthesised netlist has no flop of the gap counter, and the loop filter maps to
   600 cells with the table written as the constant against 606 with the table. The estimator's reciprocal table
