@@ -159,15 +159,13 @@ Rcu dcu mix {40k*res_scale}
 Cmix mix vss {140f*cap_scale} $ 0.12 V swing at ss, no clipping at ff
 
 * BLEND WINDOW
-* Taken from the mux outputs and the first line stage, which lead the lines by one or two stages.
-Nwin_pa wp evenn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_pb wp oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_pc winn evenp wp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_pd winn oddp wp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_na winn evenn wna vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_nb wna oddn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_nc winn evenp wnb vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_nd wnb oddp vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+* Open only while both selected clocks are low, taken from the mux outputs, which lead the lines
+* by two stages. A code then always lands in the rising blend, which ends the long halves at ss
+* (ph0 low, ph4 high), and never in the falling one.
+Nwin_pa winn evenn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_pb winn oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_na winn evenn wna vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ opens the window against the larger enable stack
+Nwin_nb wna oddn vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nwin_p win winn vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nwin_n win winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
@@ -183,16 +181,18 @@ Nhold_tn wordn winn holdn vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj
 Nhold_tp wordn win holdn vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nhold_p hold holdn vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ drives the keeper alone
 Nhold_n hold holdn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nhold_kp holdn hold hkp vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, off while the window is open
+Nhold_set holdn clk_word vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ clk_word low sets holdn at once, inside a window too
+Nhold_kp holdn hold hkp vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, on only while the window is open
 Nhold_kpe hkp winn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nhold_kn holdn hold hkn vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nhold_kne hkn win vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
 * LOAD ENABLE
-* clk_word itself cuts the enable at its falling edge, before the new code is launched.
-Nld_pa lpa wordn vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nld_pb lpb holdn lpa vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nld_pc load winn lpb vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+* A NOR of holdn and winn, whose two-high stack drives the latch gates to the rail within a window
+* at ss, where a three-high stack of wordn, holdn and winn reached about 0.5 V. The clk_word fall
+* still cuts the enable before the new code is launched, through holdn and through wordn beside it.
+Nld_pb lpb holdn vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+Nld_pc load winn lpb vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
 Nld_na load wordn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nld_nb load holdn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nld_nc load winn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
@@ -274,17 +274,14 @@ Cw_g4 g4 vss {cw}
 Cw_dc4 dc4 vss {cw}
 Cw_gu gu vss {cw}
 Cw_dcu dcu vss {cw}
-Cw_wp wp vss {cw}
 Cw_winn winn vss {cw}
 Cw_wna wna vss {cw}
-Cw_wnb wnb vss {cw}
 Cw_win win vss {cw}
 Cw_hold hold vss {cw}
 Cw_holdn holdn vss {cw}
 Cw_hkp hkp vss {cw}
 Cw_hkn hkn vss {cw}
 Cw_wordn wordn vss {cw}
-Cw_lpa lpa vss {cw}
 Cw_lpb lpb vss {cw}
 Cw_sharp sharp vss {cw}
 Cw_vm vm vss {cw}
