@@ -33,12 +33,12 @@ Edn dn 0 vdd up 1
 * WORD CLOCKS
 * One a PI: the first high half loads the power-up code, then an even train (dn loads) and an odd
 * train (up loads) each place a rise some time before one window edge of that PI. A word is 625 ps, high
-* for 350 ps, so that every word spans a whole window of its PI. A quadrant's window is open while both
-* of its clocks are low, from the fall of the later one to the rise of the earlier one:
-*   PI 0  even: q0 closing (ck0 rise)    odd: q0 opening (ck90 fall)
-*   PI 1  even: q1 closing (ck90 rise)   odd: q0 opening (ck90 fall)
+* for 350 ps, so that the odd words meet the windows half a period later than the even ones, on the
+* other window of each quadrant, and every word spans two whole windows of its PI:
+*   PI 0  even: q0 closing (ck0 rise)    odd: q0 opening (ck90 rise)
+*   PI 1  even: q1 closing (ck90 fall)   odd: q0 opening (ck90 rise)
 *   PI 2  even: q1 opening (ck0 rise)    odd: q1 closing (ck90 rise)
-*   PI 3  even: q2 opening (ck90 rise)   odd: q1 closing (ck90 rise)
+*   PI 3  even: q2 opening (ck90 fall)   odd: q1 closing (ck90 rise)
 * Across PIs 0 and 2 the weight bits load at both edges in both directions, and across PIs 1 and 3
 * the quadrant selects do.
 Vwa0 dw0 xa0 pwl(0 0 141.5p 0 156.5p {vdd} 641.5p {vdd} 656.5p 0)
@@ -101,29 +101,34 @@ let words = 8
 tran 1p 750p 0 1p uic
 let half = v(vdd)[length(v(vdd))-1]/2
 let q0close = -1
-let q0open = -1
-let q1open = -1
 let q1close = -1
+let q1open = -1
 let q2open = -1
+let q0open_late = -1
+let q1close_late = -1
 meas tran q0close when v(xpi0.win)=$&half fall=1 td=616.67p
-meas tran q0open when v(xpi0.win)=$&half rise=1 td=554.17p
+meas tran q1close when v(xpi2.win)=$&half fall=1 td=554.17p
 meas tran q1open when v(xpi2.win)=$&half rise=1 td=616.67p
-meas tran q1close when v(xpi2.win)=$&half fall=1 td=429.17p
-meas tran q2open when v(xpi3.win)=$&half rise=1 td=429.17p
+meas tran q2open when v(xpi3.win)=$&half rise=1 td=554.17p
+meas tran q0open_late when v(xpi0.win)=$&half rise=1 td=429.17p
+meas tran q1close_late when v(xpi2.win)=$&half fall=1 td=429.17p
 let found = 1
 if q0close < 616.67e-12
   let found = 0
 end
-if q0open < 554.17e-12
+if q1close < 554.17e-12
   let found = 0
 end
 if q1open < 616.67e-12
   let found = 0
 end
-if q1close < 429.17e-12
+if q2open < 554.17e-12
   let found = 0
 end
-if q2open < 429.17e-12
+if q0open_late < 429.17e-12
+  let found = 0
+end
+if q1close_late < 429.17e-12
   let found = 0
 end
 if found = 0
@@ -140,18 +145,18 @@ let close_step = 0.105*delay
 let close_cycle = 1250e-12 + close_step
 let cycle = (open_cycle + close_cycle)/2
 
-* Even word 0 is timed from the ck0 rise at 2866.67 ps or the ck90 rise at 2929.17 ps, odd word 1 from
-* the ck90 rise at 3429.17 ps or the ck90 fall at 3554.17 ps, so that the output stage's bias has settled
-* (about 2.5 ns at ss). The trains start half their 15 ps ramp before the 50% point.
+* Even word 0 is timed from the ck90 fall at 2804.17 ps or the ck0 rise at 2866.67 ps, odd word 1 from
+* the ck90 rise at 3429.17 ps, so that the output stage's bias has settled (about 2.5 ns at ss). The
+* trains start half their 15 ps ramp before the 50% point.
 let open = -advance_open - 7.5e-12
 let close = -advance_close - 7.5e-12
 let e0 = q0close - 616.67e-12 + 2866.67e-12 + close
-let o0 = q0open - 554.17e-12 + 3554.17e-12 + open
-let e1 = q1close - 429.17e-12 + 2929.17e-12 + close
+let o0 = q0open_late - 429.17e-12 + 3429.17e-12 + open
+let e1 = q1close - 554.17e-12 + 2804.17e-12 + close
 let o1 = o0
 let e2 = q1open - 616.67e-12 + 2866.67e-12 + open
-let o2 = q1close - 429.17e-12 + 3429.17e-12 + close
-let e3 = q2open - 429.17e-12 + 2929.17e-12 + open
+let o2 = q1close_late - 429.17e-12 + 3429.17e-12 + close
+let e3 = q2open - 554.17e-12 + 2804.17e-12 + open
 let o3 = o2
 alterparam even0 = $&e0
 alterparam odd0 = $&o0

@@ -128,3 +128,47 @@ The pi bench at ss with the guard of 487510e (`signoff sim signoff/rx.toml pi --
 gave INL 0.0138 UI, smallest step 0.37 LSB, 128 codes, spacing error 0.0382 UI, and through the crossing steps a
 shortest pulse of 100.73 ps with 16 misplaced edges and no divider slip, against 0.0138, 0.372, 128, 0.0385,
 100.9, 15 and 0 in the CI run of 655ac8f.
+
+One window a period
+-------------------
+
+A cell that loads only while both selected clocks are low was built and not taken (doc/pi_linearity.rst, Loading
+in one window a period). Its enable is a NOR of holdn and winn with 6-fin PMOS. The guard node is resolved by a
+2-fin inverter and a 2-fin keeper that is clocked on only while the window is open, and holdn is a NAND of the
+guard's output and clk_word. The enable therefore sees the resolved guard, never its node, and the clk_word fall
+reaches it through one gate.
+
+For that cell the bench kept its trains and its ranges of advance, and targeted the new windows' edges: the q0
+opening at the ck90 fall, the q1 closing at the ck90 rise and the q2 opening at the ck90 rise. The window's own
+delay (ck0 source rise to the q1 opening) was 48.5 ps at tt, 65.9 ps at ss and 38.6 ps at ff.
+
+Each run is `signoff sim signoff/rx.toml pi_latch --corner CORNER -j 1`, with user and system CPU time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt_0v70_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Two-high enable, set device on the guard node (1263a1a)
+     - 1 (PI 0 odd), 80.56 ps, 138 CPU s
+     - 1 (PI 3 odd), 116.40 ps, 143 CPU s
+     - not run
+   * - Guard of this section (4909e25)
+     - 0, 120.97 ps, 141 CPU s
+     - 2 (PI 3 odd), 116.16 ps, 138 CPU s
+     - 0, 122.41 ps, 161 CPU s
+   * - Unguarded enable (the fault) on 4909e25
+     - 1 (PI 2 odd), 119.26 ps, 163 CPU s
+     - not run
+     - not run
+
+On 1263a1a a clk_word rise about 25 ps ahead of PI 0's q0 opening at tt caught the guard node, which held the
+enable at 0.41 V for 50 ps. The 16-unit latch flipped and the 8- to 1-unit latches swung to 0.41 V and fell
+back, so the PI held code 31 for a period on its way from 15 to 16. With the guard of this section no enable
+in the sweep at tt peaks between 0.05 and 0.6 V after power-up. The misplaced edges of PI 3 at ss come from the
+crossing 64 to 63, in which the unit cell rides the moved odd line (doc/pi_linearity.rst, What the single window
+leaves). Its first edge lies 5.9 ps late of code 63, and the edges of the next word, which loads 64, are judged
+against it. The fault, rewritten for that cell's stack, misplaced an edge at tt after a load at PI 2's q1
+closing.

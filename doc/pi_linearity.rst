@@ -546,6 +546,222 @@ In the lane on f8e7a05, on the logic's codes, the worst spacing error is 0.029 U
 17) and 0.025 UI at ff (code 121), against 0.012 and 0.004 UI with the 13-fin drivers (codes 17
 and 123), because the four PIs now sit on the deeper ss bow and the remaining ff S.
 
+Loading in one window a period
+------------------------------
+
+A cell was built that loads its code only in the window in which both selected clocks are low, once a
+period. It was not taken, for the reasons at the end of this section and the next, and the PI keeps the cell
+of commit 8eedfb7. The window is a NAND of the two mux outputs, so each quadrant has its own window a quarter
+period from the next, and every step lands in the rising blend, which ends ph0's low half and ph4's high half,
+the long halves at ss. A step then never falls into ph4's low half (118.8 ps at ss), which a four-code step
+inside a quadrant had shortened to 107.7 ps.
+
+The load enable changed with it, because at ss the three-high PMOS stack of wordn, holdn and winn drove the 16
+fins of latch gates to only about 0.5 V within a window, and the latches of 16 and 8 units finished after it.
+
+- The enable is a NOR of holdn and winn with 6-fin PMOS, which reached the rail at ss (0.68 V, 77 to 92 ps
+  a window in the code-latch bench). The 16-unit latch flipped within about 40 ps of the enable's rise there.
+- holdn is a NAND of the guard's output and clk_word, so the clk_word fall cuts the enable without the guard,
+  as wordn did in the stack. wordn still pulls the enable down beside it.
+- The guard latch has a 2-fin inverter and a 2-fin keeper, clocked on only while the window is open. With
+  the stronger enable and the old guard, a guard node caught mid-swing as a window opened gave an enable of
+  0.41 V at tt, which flipped the 16-unit latch and not the others (doc/pi_latch.rst).
+
+The cell has 150 FinFET instances and 405 fins, against 151 and 397. With it the pi bench's table run loaded
+its codes with a 2 GHz word clock that was high for 350 ps, which spans a whole window of every quadrant, and
+held the codes on both sides of each quadrant boundary for 1 ns. The step run's stand-in for the other PIs'
+clk_word gates grew from 3 to 12 fins, and the code-latch bench targeted the edges of the new windows. The
+table run also read the latch at the edge itself where the unit cell's side was still between rails at the
+blend, as it is just after a select moves.
+
+Results on the cell of this section, `signoff sim signoff/rx.toml pi --corner NAME -j 1` (and likewise
+pi_latch), on commit 4909e25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - INL (UI), smallest step (LSB)
+     - 0.0103, 0.38
+     - 0.0218, 0.24
+     - 0.0294, 0.36
+   * - Spacing error, complement error (UI)
+     - 0.0206, 0.0098
+     - 0.0373, 0.0094
+     - 0.0496, 0.0083
+   * - Shortest pulse through the steps (ps)
+     - 114.07
+     - 97.93
+     - 113.36
+   * - Misplaced edges, divider slips
+     - 3, 0
+     - 4, 0
+     - 0, 0
+   * - Edges more than one code off (worst, ps)
+     - 21 (7.1)
+     - 75 (18.1)
+     - 30 (7.1)
+   * - Code-latch bench: misplaced edges, shortest pulse (ps)
+     - 0, 120.97
+     - 2, 116.16
+     - 0, 122.41
+   * - pi bench CPU s (user and system)
+     - 227
+     - 228
+     - 251
+   * - Code-latch bench CPU s
+     - 141
+     - 138
+     - 161
+
+Against the CI run of 54c2fd9 (pi_step_pulse 111.8, 101.5 and 113.2 ps, misplaced 0, 22 and 1, edges off
+their code 15, 137 and 12) the misplaced edges at ss fell from 22 to 4 and at ff from 1 to 0, the edges off
+their code at ss from 137 to 75, and the table at ss has a smallest step of 0.24 LSB against 0.18 and a
+complement error of 0.009 UI against 0.020. The pulse at ss is shorter, tt now misplaces 3 edges, the
+code-latch bench misplaces 2 at ss, and the ff spacing error rose from 0.048 to 0.0496 UI, just under its
+limit. The misplaced edges and the short pulses come from the downward crossings, and pi_step_pulse and
+pi_step_misplaced stay unmet.
+
+The model bench's word clock (2 GHz, high for 140 ps from 90 ps) loads its PI in the window of both clocks
+high, so on this cell it loaded no code (`blocks: code 1: latch node b0 is at -0.007 V`). With that clock
+moved to rise at 160 ps and stay high for 250 ps, in a copy of the tree (design runs, not kept), the model bench
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Quadrant table INL (UI), smallest step (LSB)
+     - 0.009, 0.46
+     - 0.016, 0.58
+     - 0.029, 0.38
+   * - lock_dither (UI)
+     - 0.0460
+     - 0.0588
+     - 0.0617
+   * - burst_placement margin (UI)
+     - -0.0227
+     - +0.0153
+     - +0.0485
+   * - jtol (UIpp)
+     - 0.40
+     - 0.45
+     - 0.40
+   * - CPU s (user and system)
+     - 95
+     - 94
+     - 98
+
+lock_dither is met at ss, where the CI run of 54c2fd9 gave 0.066 UI, but
+burst_placement, met at +0.0074 UI in that run, fails at tt, and lock_dither fails at ff (0.058 UI in that
+run).
+
+What the single window leaves
+-----------------------------
+
+A downward crossing moves a mux in the old quadrant's window, and that window is the rising blend of the new
+quadrant. The clock that the mux brings in has just risen, so the units that the same load puts on its line
+see their rising edge when the mux moves, 20 to 40 ps late. The first ph0 edge after the step is late by about
+that share of the weight. The step runs give, as the first ph0 edge's distance from the new code's static
+phase (the old code's in parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, units on the moved line
+     - 1
+     - 2
+     - 3
+     - 4
+   * - ss, 32 (even mux)
+     - 4.2 (2.3)
+     - 6.7 (4.7)
+     - 9.4 (6.3)
+     - 12.3 (8.8)
+   * - ss, 64 (odd mux)
+     - 4.8 (3.2)
+     - 8.3 (4.9)
+     - 13.2 (6.7)
+     - 18.1 (9.2)
+   * - ss, 0 (odd mux)
+     - 2.5 (2.6)
+     - 4.7 (5.0)
+     - 7.4 (6.7)
+     - 9.8 (9.1)
+   * - ss, 96 (even mux)
+     - 2.0 (2.1)
+     - 3.7 (4.1)
+     - 5.8 (5.7)
+     - 7.9 (8.2)
+   * - tt, 32
+     - 1.7 (2.3)
+     - 3.0 (4.7)
+     - 4.2 (6.4)
+     - 6.1 (8.8)
+   * - tt, 64
+     - 1.6 (2.7)
+     - 3.5 (5.2)
+     - 5.4 (7.0)
+     - 7.1 (9.2)
+   * - tt, 0
+     - 1.8 (2.5)
+     - 3.1 (4.9)
+     - 4.5 (6.8)
+     - 5.9 (9.2)
+   * - tt, 96
+     - 0.9 (2.1)
+     - 2.1 (4.4)
+     - 2.9 (6.1)
+     - 4.3 (8.5)
+
+Each unit on the moved line costs the first edge about 1 code at tt and 1 to 2.3 codes at ss (4.5 ps a unit at
+64). At 0 and 96 at ss the first edge stays on the old code, so the step takes effect one blend late, and at 32
+and 64 at ss it lands up to 8.9 ps past the old code. The second and third edges lie within 2.5 ps of the new
+code. The misplaced edges are these first edges: at ss the ph0 edges after 64 to 60 (three launches) and 64
+to 61, at tt the ph0 edges after 96 to 92, which land 4.2 ps from the new code and 4.3 ps from the old. The
+shortest pulses at ss follow 64 to 60 (ph4 low 97.9 ps, ph0 high 104.9 ps) and 32 to 28 (ph4 low 104.5 ps),
+because the late ph0 edge shortens the half after it. In the code-latch bench at ss the 1-unit crossing 64 to
+63 of PI 3 puts an edge 5.9 ps late of its code, and the edges of the next load are judged against it.
+
+Inside a quadrant the steps now land where expected, apart from one: the four-code step 122 to 118 at the late
+launch at ss gives a ph0 low half of 109.9 ps. ph0's low half there is 122 to 123 ps in steady state, not 124,
+the step takes 7.8 ps, the first edge overshoots the new code by 1.1 ps and the falling edge before it comes
+2.1 ps late, because the mixing node is still crossing for it when the window opens.
+
+Attempts, each `signoff sim signoff/rx.toml pi --corner NAME -j 1` (pi_latch likewise) on the working tree:
+
+- The window alone, with the enable of 45e6edd (commit 1263a1a less its enable change). At ss the enable
+  reached 0.45 to 0.59 V, the table gave a smallest step of -0.29 LSB at 30 to 31 on outb, and the steps 94.2 ps,
+  22 misplaced edges and 100 off their code. The downward crossings put the first ph0 edge up to 21.1 ps past the
+  new code, and the code-latch bench at ss misplaced an edge after a runt enable of 0.45 V had flipped the 16-unit
+  latch alone (shortest pulse 52.6 ps). The table figure was read with code 31 held for 500 ps, whose last outb
+  edge the crossing load disturbs, so the table then held it for 1 ns.
+- The two-high enable with a 2-fin set device on the guard node (commit 1263a1a). At ss 99.0 ps, 4 misplaced,
+  74 off, INL 0.022 UI, smallest step 0.24 LSB. At tt 114.15 ps and 3 misplaced, and the code-latch bench at tt
+  misplaced an edge and gave an 80.6 ps pulse: a rise about 25 ps ahead of a window opening caught the guard, and its
+  node drove the enable to 0.41 V, which flipped the 16-unit latch and not the others.
+- The guard of this section (commit 4909e25), which removes the runt at tt. The step figures moved by at
+  most 1.1 ps and one edge off its code at tt and ss.
+- The window of both clocks high on the same cell, for comparison (design run, not kept). tt gave 111.69 ps, 5
+  misplaced and 23 off, ss 104.91 ps, 7 misplaced and 66 off, INL 0.024 UI and spacing error 0.045 UI at ss.
+  The crossing glitch then moves the ph4 edges (every misplaced edge at both corners is on ph4), and the
+  four-code steps down inside a quadrant fall into ph4's short low half again (104.9 ps at ss).
+
+The single window cannot take the crossing glitch away: whichever level the window uses, the old quadrant's
+window is a blend of the new one. The cell was not taken because it turns rows that the design meets into misses
+(pi_step_misplaced at tt, pi_latch_misplaced at ss, burst_placement at tt and lock_dither at ff) while
+pi_step_pulse and pi_step_misplaced stay unmet at ss, and because the model bench's word clock would have to move
+with it. What is left is a load that moves no mux while weight sits on its line, in the cell or in the cell and
+the encoder together. The faster enable and the guard of this section are worth keeping with such a load, since
+they bring the latches of 16 and 8 units inside their window at ss.
+
+
 Open items
 ----------
 

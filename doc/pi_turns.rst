@@ -137,6 +137,25 @@ FinFET-nanosecond. The launch lay 112 to 116 ps after the clk_word fall.
   last window of the run and made no edge before the stop time, so the measurement stopped. The step runs now hold
   one more word after the last step; this run was not repeated.
 
+The cell that loads in one window a period (doc/pi_linearity.rst, Loading in one window a period), which was
+tried and not taken, ran at ss at 2 and 3 codes a word both ways: `tclsh benches/pi.tcl -mode turns -jobs 3
+-turn-steps "2 3"` against the bench run of that cell at ss, on commit 4909e25.
+
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+Corner  Codes a word  Direction  Steps  Shortest pulse    Misplaced       Off their code     Slips  Result
+                                        (ps)              edges           (edges, worst ps)
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+ss      2             up         128    116.78            0               1, 2.00            0      fail
+ss      2             down       128    109.01            0               11, 8.54           0      fail
+ss      3             up         86     116.12            0               8, 2.32            0      fail
+ss      3             down       86     103.24            1               34, 13.53          0      fail
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+
+The four runs took 699 CPU s of user and system time on 3 cores. Against the present cell the upward runs leave
+far fewer edges off their code (1 and 8 against 4 and 23), because the latches of 16 and 8 units now finish inside
+their window, and the downward runs, the tracking case of the review, lose 3.7 and 5.7 ps of pulse to the
+crossing glitch, which the single window puts on ph0's rising edge.
+
 Cell before the 8-fin line drivers
 ----------------------------------
 

@@ -21,27 +21,26 @@ BUS_RAMP = ramp_time(lane_sources.EDGE_20_80)
 # PROBE RUN
 # clk_word is held high, so the latch follows the static bus and only the blend windows are
 # read: code 0 first and then code 32, one of each parity of quadrant.
-PROBE_SWITCH = 0.9e-9
-PROBE_TSTOP = 1.8e-9
+PROBE_SWITCH = 0.7e-9
+PROBE_TSTOP = 1.3e-9
 PROBE_SETTLE = 0.35e-9
 
 # TABLE RUN
-# A 2 GHz word clock loads the code. Each quadrant has one window a period, at its own phase, so the
-# high half of 350 ps holds a whole window whatever the phase of the rise and the quadrant. The rise
-# sits 30 ps before the middle of the widest gap between the openings of quadrants 0 and 1. The fall
-# can cut a later window of the same code, so the bus moves 60 ps after it, once the load enable has
-# closed at the slow corner (about 38 ps after the fall).
-# The schedule counts 250 ps slots, two to a word, and a code is held for two slots (500 ps), the
-# first code of a quadrant for four. The output stage answers a phase step with a transient that
-# decays over about 1 ns at ss, and a shorter hold leaves the code behind its settled phase. The
-# hold was checked against a long hold at ss (see the pi bench).
+# A 4 GHz word clock loads the code. It rises 30 ps before the middle of the widest gap between
+# window openings, which is where a window shuts, and stays high for 170 ps. The guard latch then
+# has settled inputs through the whole shut interval that follows, and the next window opens and
+# shuts inside the high half, so that the load is a whole window. Rising at the middle of the gap
+# left the guard at ss too little of the shut interval, and no code loaded. The bus moves 40 ps
+# after the fall, once the load enable has closed at the slow corner (about 27 ps after the fall).
+# Each code is held for two words (500 ps), the first code of a quadrant for four. The output stage
+# answers a phase step with a transient that decays over about 1 ns at ss, and a shorter hold leaves
+# the code behind its settled phase. The hold was checked against a long hold at ss (see the pi bench).
 DWELL = 2
-TABLE_WORD = 2 * PERIOD
-TABLE_WORD_HIGH = 350e-12
+TABLE_WORD_HIGH = 170e-12
 TABLE_WORD_EARLY = 30e-12
 TABLE_WORD_EDGE = 15e-12
-TABLE_BUS_DELAY = 60e-12
-RUN_IN_WORDS = 12                        # slots: 3 ns of code 0 while the output stage's bias settles
+TABLE_BUS_DELAY = 40e-12
+RUN_IN_WORDS = 12                          # 3 ns of code 0 while the output stage's bias settles
 SETTLE = 1.5e-9                          # latches and supply are valid from here on
 
 # STEP RUNS
@@ -125,9 +124,7 @@ def edge_codes(t, edges, mix, window, latches, vdd):
     The blend that makes an output edge is the last crossing of the mixing node before it. The
     latch is closed during a blend, so it is read at that crossing. The slow mixing node can
     still be crossing when the next window has opened and a load has begun, and then the latch
-    is read as that window opens. After a select moves, the unit cell's side follows it through
-    its own gates and can still be between rails there, and then the latch is read again at the
-    edge. A latch caught between rails at both times gives no code.
+    is read as that window opens. A latch caught between rails gives no code.
     """
     t = np.asarray(t, dtype=float)
     turns = np.sort(np.concatenate((crossings(t, mix, vdd / 2, True), crossings(t, mix, vdd / 2, False))))
@@ -143,10 +140,7 @@ def edge_codes(t, edges, mix, window, latches, vdd):
             if opened.size == 0:
                 raise MeasurementError(f"the window behind the blend at {at:.5g} s never opened")
             at = opened[-1]
-        code = decode([float(np.interp(at, t, latches[name])) for name in LATCH_NODES], vdd)
-        if code is None:
-            code = decode([float(np.interp(edge, t, latches[name])) for name in LATCH_NODES], vdd)
-        codes.append(code)
+        codes.append(decode([float(np.interp(at, t, latches[name])) for name in LATCH_NODES], vdd))
     return codes
 
 
@@ -179,20 +173,20 @@ def probe_sources(vdd, tstop=PROBE_TSTOP):
 
 
 def window_openings(t, window, vdd):
-    """Phases of the blend window openings of quadrants 0 and 1, from the probe run."""
+    """Phases of the blend window openings of both quadrant parities, from the probe run."""
     opens = crossings(t, window, vdd / 2, rising=True)
     phases = []
     for start, end in ((PROBE_SETTLE, PROBE_SWITCH), (PROBE_SWITCH + PROBE_SETTLE, np.inf)):
         chosen = phase_of(opens[(opens > start) & (opens < end)], clock_reference())
         if chosen.size < 2:
             raise MeasurementError("the probe run shows fewer than two window openings for a code")
-        if circular_distance(chosen[-1], chosen[-2]) > 3e-12:
-            raise MeasurementError("the probe run shows more than one window a period for a code")
-        # Openings of one code repeat every period: keep the last one.
-        phases.append(float(chosen[-1]))
-    if circular_distance(phases[0], phases[1]) < 3e-12:
-        raise MeasurementError("window openings of quadrants 0 and 1 coincide in the probe run")
-    return sorted(phases)
+        # Openings of one code repeat every period: keep the last period's.
+        phases += list(chosen[-2:])
+    for phase in phases:
+        close = np.count_nonzero(circular_distance(np.asarray(phases), phase) < 3e-12)
+        if close > 1:
+            raise MeasurementError("window openings of the two parities coincide in the probe run")
+    return sorted(float(phase) for phase in phases)
 
 
 def word_rise_phase(openings):
@@ -204,16 +198,17 @@ def word_rise_phase(openings):
 
 
 def table_schedule(codes=None, dwell=DWELL, run_in=RUN_IN_WORDS):
-    """Code of each slot: code 0 through the run-in, then each code for dwell slots.
+    """Code of each word: code 0 through the run-in, then each code for dwell words.
 
-    The codes on either side of a quadrant boundary are held twice as long. The step into a new
-    quadrant disturbs the output most, and the load that moves a select lands in a window in
-    which the mixing node can still be crossing for the outb edge of the code it replaces.
+    The step into a new quadrant disturbs the output most, so the first code of each quadrant
+    is held twice as long. With one word a code the last code of a quadrant is held for two as
+    well: the windows move to the other parity there, and a code loaded late in one word and
+    replaced early in the next would make no rising blend of its own.
     """
     codes = list(range(1, CODES)) + [0] if codes is None else list(codes)
     words = [0] * run_in
     for code in codes:
-        held = code % 32 in (0, 31)
+        held = code % 32 == 0 or (dwell == 1 and code % 32 == 31)
         words += [code] * (2 * dwell if held else dwell)
     return words
 
@@ -227,28 +222,22 @@ def expected_runs(words):
 
 
 def table_sources(vdd, rise_phase, words):
-    """Clocks, word clock and code bus of the table run, and its stop time.
-
-    words holds the code of each 250 ps slot, and a code may change only at a word, every second slot.
-    """
-    changes = [index for index in range(1, len(words)) if words[index] != words[index - 1]]
-    if any(index % 2 for index in changes):
-        raise MeasurementError("a table code must change on a word of two slots")
+    """Clocks, word clock and code bus of the table run, and its stop time."""
     word_rise = rise_phase - TABLE_WORD_EARLY + clock_reference() + PERIOD
     start = word_rise - TABLE_WORD_EDGE / 2
     tstop = word_rise + (len(words) + 1) * PERIOD
-    lines = [lane_sources.clocks("behavioural", tstop), "", "* WORD CLOCK AT 2 GHZ"]
+    lines = [lane_sources.clocks("behavioural", tstop), "", "* WORD CLOCK AT 4 GHZ"]
     lines.append(behavioural_source("Bword", "word_source", "0",
                                     pulse_points(0.0, "{vdd}", start, TABLE_WORD_EDGE, TABLE_WORD_EDGE,
-                                                 TABLE_WORD_HIGH - TABLE_WORD_EDGE, TABLE_WORD, tstop)).rstrip())
-    lines += ["", "* CODE BUS, MOVED IN THE LOW HALF OF CLK_WORD"]
+                                                 TABLE_WORD_HIGH - TABLE_WORD_EDGE, PERIOD, tstop)).rstrip())
+    lines += ["", "* CODE BUS, ONE CODE A WORD, MOVED IN THE LOW HALF"]
     for bit, name in enumerate(BUS_NAMES):
         level = code_bits(words[0])[bit]
         points = [(0.0, vdd * level)]
-        for index in changes:
+        for index in range(1, len(words)):
             value = code_bits(words[index])[bit]
             if value != level:
-                change = word_rise + (index - 2) * PERIOD + TABLE_WORD_HIGH + TABLE_BUS_DELAY
+                change = word_rise + (index - 1) * PERIOD + TABLE_WORD_HIGH + TABLE_BUS_DELAY
                 points += [(change - BUS_RAMP / 2, vdd * level), (change + BUS_RAMP / 2, vdd * value)]
                 level = value
         points.append((tstop, vdd * level))

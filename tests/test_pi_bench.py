@@ -385,16 +385,13 @@ def test_table_schedule_runs_a_turn_and_back_to_code_0():
     words = pi_bench.table_schedule()
     assert words[:pi_bench.RUN_IN_WORDS] == [0] * pi_bench.RUN_IN_WORDS
     assert pi_bench.expected_runs(words) == list(range(CODES)) + [0]
-    assert words.count(30) == pi_bench.DWELL and words.count(33) == pi_bench.DWELL
-    assert words.count(31) == 2 * pi_bench.DWELL and words.count(32) == 2 * pi_bench.DWELL
-    assert words.count(127) == 2 * pi_bench.DWELL
+    assert words.count(31) == pi_bench.DWELL and words.count(33) == pi_bench.DWELL
+    assert words.count(32) == 2 * pi_bench.DWELL
 
 
-def test_table_sources_refuse_a_code_change_between_words():
-    with pytest.raises(MeasurementError):
-        pi_bench.table_sources(VDD, 0.0, [0, 0, 0, 1, 1])
-    text, tstop = pi_bench.table_sources(VDD, 0.0, [0, 0, 1, 1])
-    assert "Bwt0" in text and tstop > 4 * PERIOD
+def test_one_word_a_code_holds_the_quadrant_ends_twice():
+    words = pi_bench.table_schedule(dwell=1)
+    assert words.count(31) == 2 and words.count(32) == 2 and words.count(33) == 1
 
 
 def test_compare_tables_removes_the_mean():
@@ -544,17 +541,4 @@ def test_edge_codes_gives_no_code_for_a_latch_between_rails():
                for name, old, new in zip(LATCH_NODES, before, after)}
     assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [32]
     latches["even_sel"] = np.interp(t, [0, 470 * PS, 530 * PS, 1e-9], [VDD, 0.5 * VDD, 0.5 * VDD, 0])
-    assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [None]
-
-
-def test_edge_codes_reads_a_unit_side_still_moving_at_the_crossing_at_the_edge():
-    t = np.arange(0, 1e-9, 0.5 * PS)
-    edge = 600 * PS
-    mix = clock(t, [edge - 60 * PS], 200 * PS)
-    win = clock(t, [edge - 100 * PS], 80 * PS)           # opens at 500 ps
-    latches = {name: levels(t, [(400 * PS, VDD * bit)], VDD * bit)
-               for name, bit in zip(LATCH_NODES, [0, 1, 1, 1, 1, 1, 1, 1])}
-    latches["par"] = np.interp(t, [0, 450 * PS, 560 * PS, 1e-9], [0, 0, VDD, VDD])
-    assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [32]
-    latches["par"] = np.interp(t, [0, 450 * PS, 700 * PS, 1e-9], [0, 0, VDD, VDD])
     assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [None]
