@@ -56,15 +56,15 @@ xs sampler_inp sampler_inn ph trim_high trim_low trim_low trim_low trim_low trim
 xsb sampler_inp sampler_inn phb trim_high trim_low trim_low trim_low trim_low trim_low trim_low d4 dn4 vdd 0 sampler
 
 * DIVIDER
-* clk_word also reaches the input inverters of the three other PIs' code latches, here one
-* inverter with their fins, and the logic as capacitance.
+* clk_word also reaches the wordn inverters and holdn gates of the three other PIs' code latches,
+* here one inverter with their fins, and the logic as capacitance.
 xbuf_div out ph_div vdd 0 phase_buf
 xbufb_dummy outb dummy vdd 0 phase_buf
 xdiv ph_div clk_2g clk_2gb clk_word vdd 0 clk_div
 C2g clk_2g 0 {5f*cap_scale}
 C2gb clk_2gb 0 {2.5f*cap_scale}
-Nword_p word_other clk_word vdd vdd pmos_lvt nfin=3 asej=6.3e-16 adej=6.3e-16 psej=237n pdej=237n
-Nword_n word_other clk_word 0 0 nmos_lvt nfin=3 asej=6.3e-16 adej=6.3e-16 psej=237n pdej=237n
+Nword_p word_other clk_word vdd vdd pmos_lvt nfin=12 asej=2.52e-15 adej=2.52e-15 psej=948n pdej=948n
+Nword_n word_other clk_word 0 0 nmos_lvt nfin=12 asej=2.52e-15 adej=2.52e-15 psej=948n pdej=948n
 Cw_word_other word_other 0 {0.15f*wire_scale*cap_scale}
 Cword_logic clk_word 0 {3f*cap_scale}
 

@@ -173,26 +173,37 @@ Nwin_n win winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
 * WORD CLOCK GUARD
 * clk_word passes only while the window is shut, so the load enable is a whole window or nothing.
-* The guard stores clk_word inverted on holdn. Its pass gate is fed from the local wordn inverter and
+* The guard stores clk_word inverted on guardn. Its pass gate is fed from the local wordn inverter and
 * its keeper is clocked off while the pass gate is on, so writing it is not a ratioed fight. A static
 * keeper fed straight from clk_word shorted the shared clk_word driver to ground in every PI whose
 * guard held a 0, and at tt with wire_scale 2 clk_word sagged to 0.44 V so that no guard could flip.
+* A clk_word rise just ahead of an opening catches guardn mid-swing. The 2-fin inverter and keeper
+* resolve it within a few ps, and the enable takes the resolved level through holdn, so it never
+* sees the guard node itself.
 Nwordn_p wordn clk_word vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ drives the guard and cuts the enable at the clk_word fall
 Nwordn_n wordn clk_word vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_tn wordn winn holdn vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ fed from wordn, so clk_word sees only gates
-Nhold_tp wordn win holdn vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nhold_p hold holdn vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ drives the keeper alone
-Nhold_n hold holdn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nhold_kp holdn hold hkp vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, off while the window is open
-Nhold_kpe hkp winn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nhold_kn holdn hold hkn vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nhold_kne hkn win vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhold_tn wordn winn guardn vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ fed from wordn, so clk_word sees only gates
+Nhold_tp wordn win guardn vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_p guard guardn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_n guard guardn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_kp guardn guard hkp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ keeper, on only while the window is open
+Nhold_kpe hkp winn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_kn guardn guard hkn vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhold_kne hkn win vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+
+* holdn is a NAND of the guard and clk_word, so clk_word low sets it at once, inside a window too
+Nholdn_pa holdn guard vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nholdn_pb holdn clk_word vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nholdn_na holdn guard hna vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nholdn_nb hna clk_word vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * LOAD ENABLE
-* clk_word itself cuts the enable at its falling edge, before the new code is launched.
-Nld_pa lpa wordn vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nld_pb lpb holdn lpa vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nld_pc load winn lpb vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+* A NOR of holdn and winn, whose two-high stack drives the latch gates to the rail within a window
+* at ss, where a three-high stack of wordn, holdn and winn reached about 0.5 V and the latches of 16
+* and 8 units finished after the window. The clk_word fall
+* still cuts the enable before the new code is launched, through holdn and through wordn beside it.
+Nld_pb lpb holdn vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+Nld_pc load winn lpb vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
 Nld_na load wordn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nld_nb load holdn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nld_nc load winn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
@@ -279,12 +290,13 @@ Cw_winn winn vss {cw}
 Cw_wna wna vss {cw}
 Cw_wnb wnb vss {cw}
 Cw_win win vss {cw}
-Cw_hold hold vss {cw}
+Cw_guard guard vss {cw}
+Cw_guardn guardn vss {cw}
 Cw_holdn holdn vss {cw}
+Cw_hna hna vss {cw}
 Cw_hkp hkp vss {cw}
 Cw_hkn hkn vss {cw}
 Cw_wordn wordn vss {cw}
-Cw_lpa lpa vss {cw}
 Cw_lpb lpb vss {cw}
 Cw_sharp sharp vss {cw}
 Cw_vm vm vss {cw}
