@@ -177,9 +177,8 @@ Nwin_n win winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 * its keeper is clocked off while the pass gate is on, so writing it is not a ratioed fight. A static
 * keeper fed straight from clk_word shorted the shared clk_word driver to ground in every PI whose
 * guard held a 0, and at tt with wire_scale 2 clk_word sagged to 0.44 V so that no guard could flip.
-* A clk_word rise just ahead of an opening catches guardn mid-swing. The 2-fin inverter and keeper
-* resolve it within a few ps, and the enable takes the resolved level through holdn, so it never
-* sees the guard node itself.
+* A clk_word rise just ahead of an opening can catch guardn mid-swing. The 2-fin inverter and keeper
+* resolve it, and the enable takes the resolved level through holdn, never the guard node itself.
 Nwordn_p wordn clk_word vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ drives the guard and cuts the enable at the clk_word fall
 Nwordn_n wordn clk_word vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nhold_tn wordn winn guardn vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ fed from wordn, so clk_word sees only gates

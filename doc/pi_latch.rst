@@ -3,10 +3,11 @@ PI code latch and word clock guard
 
 Each interpolator holds its code in seven latches (sel1, sel0 and the five weight bits). They load only while
 clk_word is high and the blend window is open, that is while both selected clocks sit at the same level, so a
-weight cell that changes side adds no charge to the mixing node. The enable is a NOR of wordn, holdn and winn.
-holdn comes from the guard, a latch that takes clk_word while the window is shut and holds it while the window is
-open, so a clk_word rise inside a window waits for the next one and the enable is a whole window or nothing. The
-slice's clk_word is high for 500 ps, which spans four windows of every PI.
+weight cell that changes side adds no charge to the mixing node. The enable is a NOR of holdn and winn. The
+guard is a latch that takes clk_word while the window is shut and holds it while the window is open, so a
+clk_word rise inside a window waits for the next one and the enable is a whole window or nothing. holdn is a NAND
+of the guard's output and clk_word, so the clk_word fall cuts the enable through one gate, and wordn pulls the
+enable down beside it. The slice's clk_word is high for 500 ps, which spans four windows of every PI.
 
 The four PIs share one clk_word and sit 16 codes (31.25 ps) apart. As the code moves through a quadrant the
 clk_word rise passes every edge of every PI's windows, so the guard must hold at both edges.
@@ -172,3 +173,33 @@ crossing 64 to 63, in which the unit cell rides the moved odd line (doc/pi_linea
 leaves). Its first edge lies 5.9 ps late of code 63, and the edges of the next word, which loads 64, are judged
 against it. The fault, rewritten for that cell's stack, misplaced an edge at tt after a load at PI 2's q1
 closing.
+
+Faster enable on both windows
+-----------------------------
+
+The design now takes that enable and guard with both windows of 8eedfb7 (commit cbf4dbb, doc/pi_linearity.rst,
+Two windows with the faster enable), and the bench is the one of 9e671e7 again. The fault is rewritten for the
+new stack: Nld_pb and Nld_nb take wordn in place of holdn, so the enable is clk_word and the window alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt_0v70_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Faster enable on both windows (cbf4dbb)
+     - 0, 120.16 ps, 158 CPU s
+     - 0, 114.54 ps, 150 CPU s
+     - 0, 121.68 ps, 159 CPU s
+   * - Unguarded enable (the fault) on cbf4dbb
+     - 1 (PI 2 odd), 117.93 ps, 151 CPU s
+     - 3 (PI 0 even: 1, PI 2 odd: 2), 110.92 ps, 146 CPU s
+     - 0, 121.68 ps, 157 CPU s
+
+At ss the enable reaches 0.68 V in every full window, and the latches of 16 and 8 units cross mid-rail 11 to 19
+ps after its rise. Among the first ten loads of each PI at ss there are also enables of 0.10 to 0.42 V lasting 3
+to 23 ps, on PI 1 where the select move shuts its own window and on PIs 0 and 2 after rises near a window edge.
+None of them flips a latch, and the bench finds no misplaced edge or wrong load. The fault misplaces edges at tt
+and ss and none at ff, and the row is judged at all three corners, so the fault still fails it.
+

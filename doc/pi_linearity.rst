@@ -550,11 +550,12 @@ Loading in one window a period
 ------------------------------
 
 A cell was built that loads its code only in the window in which both selected clocks are low, once a
-period. It was not taken, for the reasons at the end of this section and the next, and the PI keeps the cell
-of commit 8eedfb7. The window is a NAND of the two mux outputs, so each quadrant has its own window a quarter
-period from the next, and every step lands in the rising blend, which ends ph0's low half and ph4's high half,
-the long halves at ss. A step then never falls into ph4's low half (118.8 ps at ss), which a four-code step
-inside a quadrant had shortened to 107.7 ps.
+period. It was not taken, for the reasons at the end of this section and the next, and the PI keeps both
+windows of commit 8eedfb7 with the enable and guard of this section (Two windows with the faster enable). The
+window is a NAND of the two mux outputs, so each quadrant has its own window a quarter period from the next, and
+every step lands in the rising blend, which ends ph0's low half and ph4's high half, the long halves at ss. A
+step then never falls into ph4's low half (118.8 ps at ss), which a four-code step inside a quadrant had
+shortened to 107.7 ps.
 
 The load enable changed with it, because at ss the three-high PMOS stack of wordn, holdn and winn drove the 16
 fins of latch gates to only about 0.5 V within a window, and the latches of 16 and 8 units finished after it.
@@ -761,6 +762,74 @@ with it. What is left is a load that moves no mux while weight sits on its line,
 the encoder together. The faster enable and the guard of this section are worth keeping with such a load, since
 they bring the latches of 16 and 8 units inside their window at ss.
 
+
+Two windows with the faster enable
+----------------------------------
+
+The enable and the guard of the single-window cell went into the cell with both windows, which is the design
+now (commit cbf4dbb). The windows, the line drivers and the mixing cells are those of 8eedfb7, and the benches
+are unchanged apart from the step run's stand-in for the other PIs' clk_word gates (3 to 12 fins). The cell has
+154 FinFET instances and 411 fins, against 151 and 397.
+
+At ss the enable now reaches 0.68 V in every full window of the code-latch bench, and the latches of 16 and 8
+units cross mid-rail 11 to 19 ps after the enable's rise and at least 37 ps before its fall, so they finish inside
+their window. The runs are `signoff sim signoff/rx.toml BENCH --corner NAME -j 1` on commit cbf4dbb, against the
+CI run of 54c2fd9 in parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - INL (UI), smallest step (LSB)
+     - 0.0123 (0.0124), 0.444 (0.44)
+     - 0.0241 (0.0244), 0.206 (0.18)
+     - 0.0308 (0.0308), 0.342 (0.34)
+   * - Spacing error, complement error (UI)
+     - 0.0207 (0.021), 0.0095 (0.009)
+     - 0.0444 (0.046), 0.0192 (0.020)
+     - 0.0483 (0.048), 0.0078 (0.008)
+   * - Shortest pulse through the steps (ps)
+     - 111.70 (111.8)
+     - 101.70 (101.5)
+     - 113.22 (113.2)
+   * - Misplaced edges, divider slips
+     - 0 (0), 0
+     - 18 (22), 0
+     - 0 (1), 0
+   * - Edges more than one code off (worst, ps)
+     - 17 (15), 3.85
+     - 121 (137), 18.47
+     - 13 (12), 3.28
+   * - Code-latch bench: misplaced edges, shortest pulse (ps)
+     - 0 (0), 120.16 (119.7)
+     - 0 (0), 114.54 (114.8)
+     - 0 (0), 121.68 (121.7)
+   * - Model bench: lock_dither (UI), burst_placement margin (UI), jtol (UIpp)
+     - 0.0433 (0.043), +0.0073 (+0.0074), 0.40
+     - 0.0658 (0.066), +0.0176 (+0.0176), 0.45
+     - 0.0579 (0.058), +0.0430 (+0.0431), 0.40
+   * - Model bench quadrant table: INL (UI), smallest step (LSB)
+     - 0.0089, 0.67
+     - 0.0154, 0.61
+     - 0.0291, 0.47
+   * - CPU s (user and system): pi, pi_latch, model
+     - 239, 158, 94
+     - 221, 150, 89
+     - 244, 159, 95
+
+Every row that the CI run meets is still met, the ff edge that the CI run misplaced is gone, and at ss the
+misplaced edges fell from 22 to 18 and the edges off their code from 137 to 121. All 18 misplaced edges at ss
+follow steps across 0 and 96, in both directions, and every pulse under 110 ps but one follows the downward
+steps there. The one is a ph4 low half of 108.0 ps after the four-code step 110 to 106 in the walk down through
+quadrant 3, which is ph4's short low half at ss. The steps across 32 and 64 and the walk between them no longer
+misplace an edge or shorten a pulse below 110 ps at ss, and after the four-code steps up inside that quadrant
+the first ph0 edge lies within 1.7 ps of the new code. After 0 to 124 and 96 to 92
+at ss the first ph0 edge lands 3.3 ps early of the new code and the next two 4.1 to 4.5 ps late, and ph0's low
+half falls to 101.7 to 102.5 ps. That is the crossing glitch of the design review (R21), which this route leaves
+as it was. pi_step_pulse and pi_step_misplaced stay unmet at ss, and lock_dither at ss is unchanged.
 
 Open items
 ----------
