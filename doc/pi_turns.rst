@@ -137,6 +137,24 @@ FinFET-nanosecond. The launch lay 112 to 116 ps after the clk_word fall.
   last window of the run and made no edge before the stop time, so the measurement stopped. The step runs now hold
   one more word after the last step; this run was not repeated.
 
+The design with the faster enable on both windows (doc/pi_linearity.rst, Two windows with the faster enable) ran
+the same four turns at ss: `tclsh benches/pi.tcl -mode turns -jobs 2 -turn-steps "2 3"` against the bench run of
+commit cbf4dbb at ss. The runs at 1 and 4 codes a word and at ff were not made, so the target stays pending.
+
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+Corner  Codes a word  Direction  Steps  Shortest pulse    Misplaced       Off their code     Slips  Result
+                                        (ps)              edges           (edges, worst ps)
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+ss      2             up         128    115.87            0               4, 2.61            0      fail
+ss      2             down       128    112.82            0               21, 8.53           0      fail
+ss      3             up         86     114.54            1               29, 7.01           0      fail
+ss      3             down       86     109.69            1               35, 12.24          0      fail
+======  ============  =========  =====  ================  ==============  =================  =====  ======
+
+The four runs took 660 CPU s of user and system time. Against the cell of 54c2fd9 the run at 2 codes a word down
+no longer misplaces an edge (2 before) and 3 codes a word down gains 0.7 ps of pulse, while 3 codes a word up now
+misplaces an edge and leaves 29 edges off their code against 23, the worst 7.0 ps against 3.8 ps.
+
 The cell that loads in one window a period (doc/pi_linearity.rst, Loading in one window a period), which was
 tried and not taken, ran at ss at 2 and 3 codes a word both ways: `tclsh benches/pi.tcl -mode turns -jobs 3
 -turn-steps "2 3"` against the bench run of that cell at ss, on commit 4909e25.
