@@ -773,7 +773,8 @@ are unchanged apart from the step run's stand-in for the other PIs' clk_word gat
 
 At ss the enable now reaches 0.68 V in every full window of the code-latch bench, and the latches of 16 and 8
 units cross mid-rail 11 to 19 ps after the enable's rise and at least 37 ps before its fall, so they finish inside
-their window. The runs are `signoff sim signoff/rx.toml BENCH --corner NAME -j 1` on commit cbf4dbb, against the
+their window. Where clk_word falls inside a window, the enable passes mid-rail 1.3 to 19.8 ps after clk_word
+does at ss (1.2 to 15.3 ps at tt) in that bench, well ahead of the early launch at 45 ps. The runs are `signoff sim signoff/rx.toml BENCH --corner NAME -j 1` on commit cbf4dbb, against the
 CI run of 54c2fd9 in parentheses:
 
 .. list-table::
