@@ -192,10 +192,10 @@ deck pi_table.sp probe [concat $paths [list @SOURCES@ $dir/probe_sources.sp @TST
 simulate_all [list [list probe $tstop]]
 
 # TABLE RUN
-# Two words a code, four for the first code of a quadrant. Against a 3 ns hold (6 ns at a quadrant's
-# first code) of 16 codes at ss, next to each crossing and in between, the phases lay within 0.66 ps
-# at two words, 1.58 ps at one and 0.45 ps at three. The 4 GHz word clock stays, because codes 92 and
-# 124 held 6 ns under the divider's clk_word lay within 1.23 ps of this table.
+# 500 ps a code, twice that for the first and last code of a quadrant. Against a 3 ns hold (6 ns at a
+# quadrant's first code) of 16 codes at ss, next to each crossing and in between, the phases lay within
+# 0.66 ps at 500 ps, 1.58 ps at 250 ps and 0.45 ps at 750 ps. Codes 92 and 124 held 6 ns under the
+# divider's clk_word lay within 1.23 ps of a table taken under a bench word clock.
 set options {}
 if {[llength $codes]} {
     lappend options --codes [join $codes ,]

@@ -10,64 +10,200 @@
 * sel1 picks ck270 and sel0 picks ck180. The unit cell sits on the odd input when sel1 ^ sel0 is set.
 * Only one sel bit moves at a quadrant crossing, and wt does not move there.
 
-* CODE LATCHES
-* Open only while clk_word is high and both selected inputs are at the same level.
-Nl6_tn sel1 load odd_sel vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl6_tp sel1 loadn odd_sel vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl6_i_p odd_seln odd_sel vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl6_i_n odd_seln odd_sel vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+* QUADRANT CROSSING
+* A mux that moves swaps its line between complementary clocks, so the line flips under its cells.
+* While a sel bit on the bus differs from its latch, the weight latches take every cell onto the
+* line that stays (code 32, 64, 96 or 0, between the old code and the new one). The sel latch then
+* follows the bus while every window is held shut, and the code itself loads in the next window of
+* the new pair. Codes load in windows where both lines are low, which lands each step in ph0's long
+* low half at ss.
+
+* SEL LATCHES
+* Open while every cell sits on the line that stays, whatever clk_word does.
+Nl6_tn sel1 pe odd_sel vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ flips the sel latch and its mux load within 60 ps at ss
+Nl6_tp sel1 en1n odd_sel vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl6_i_p odd_seln odd_sel vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl6_i_n odd_seln odd_sel vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl6_k_p odd_sel odd_seln vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ keeper, weaker than the pass gate
 Nl6_k_n odd_sel odd_seln vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
-Nl5_tn sel0 load even_sel vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl5_tp sel0 loadn even_sel vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl5_i_p even_seln even_sel vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nl5_i_n even_seln even_sel vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nl5_tn sel0 po even_sel vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl5_tp sel0 en0n even_sel vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl5_i_p even_seln even_sel vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl5_i_n even_seln even_sel vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl5_k_p even_sel even_seln vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl5_k_n even_sel even_seln vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
-Nl4_tn wt4 load b4 vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl4_tp wt4 loadn b4 vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+* PENDING SEL BITS
+Nbus1_p sel1n sel1 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nbus1_n sel1n sel1 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nbus0_p sel0n sel0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nbus0_n sel0n sel0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Np1_an sel1n odd_sel p1 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Np1_ap sel1n odd_seln p1 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Np1_bn sel1 odd_seln p1 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Np1_bp sel1 odd_sel p1 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Np0_an sel0n even_sel p0 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Np0_ap sel0n even_seln p0 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Np0_bn sel0 even_seln p0 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Np0_bp sel0 even_sel p0 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Np0n_p p0n p0 vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Np0n_n p0n p0 vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nsame_pa samea p0 vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nsame_pb same p1 samea vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nsame_na same p0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nsame_nb same p1 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nsamen_p samen same vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nsamen_n samen same vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+
+* PARK
+* A pending sel0 sets every weight input (all cells on the odd line), a pending sel1 alone clears
+* them (all on the even line). The bus side is cut meanwhile, so nothing fights.
+Nclr_n clr p0n vss vss nmos_lvt nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} $ sel0 comes first, which only matters at power-up
+
+* WEIGHT LATCHES
+* Open only while clk_word is high and both selected lines are low.
+Nl4_gn wt4 same b4_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ wide, so the bus side does not slow the 16-unit latch
+Nl4_gp wt4 samen b4_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Nl4_s b4_in p0n vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl4_c b4_in p1 clr vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl4_tn b4_in load b4 vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+Nl4_tp b4_in loadn b4 vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
 Nl4_i_p b4n b4 vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} $ pass gates of the 16-unit cell
 Nl4_i_n b4n b4 vss vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
 Nl4_k_p b4 b4n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl4_k_n b4 b4n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
-Nl3_tn wt3 load b3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl3_tp wt3 loadn b3 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl3_gn wt3 same b3_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ two pass gates in series, so each is wide enough to flip the latch at ss
+Nl3_gp wt3 samen b3_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl3_s b3_in p0n vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl3_c b3_in p1 clr vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl3_tn b3_in load b3 vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl3_tp b3_in loadn b3 vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Nl3_i_p b3n b3 vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nl3_i_n b3n b3 vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nl3_k_p b3 b3n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl3_k_n b3 b3n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
-Nl2_tn wt2 load b2 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl2_tp wt2 loadn b2 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl2_gn wt2 same b2_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl2_gp wt2 samen b2_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl2_s b2_in p0n vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl2_c b2_in p1 clr vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl2_tn b2_in load b2 vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nl2_tp b2_in loadn b2 vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nl2_i_p b2n b2 vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_i_n b2n b2 vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nl2_k_p b2 b2n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl2_k_n b2 b2n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
-Nl1_tn wt1 load b1 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl1_tp wt1 loadn b1 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl1_gn wt1 same b1_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl1_gp wt1 samen b1_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl1_s b1_in p0n vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl1_c b1_in p1 clr vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl1_tn b1_in load b1 vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nl1_tp b1_in loadn b1 vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nl1_i_p b1n b1 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl1_i_n b1n b1 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl1_k_p b1 b1n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl1_k_n b1 b1n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
-Nl0_tn wt0 load b0 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nl0_tp wt0 loadn b0 vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl0_gn wt0 same b0_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl0_gp wt0 samen b0_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl0_s b0_in p0n vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl0_c b0_in p1 clr vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nl0_tn b0_in load b0 vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nl0_tp b0_in loadn b0 vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nl0_i_p b0n b0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl0_i_n b0n b0 vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl0_k_p b0 b0n vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nl0_k_n b0 b0n vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
-* UNIT CELL PARITY
-Npar_an odd_seln even_sel par vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Npar_ap odd_seln even_seln par vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Npar_bn odd_sel even_seln par vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Npar_bp odd_sel even_sel par vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nparn_p parn par vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
-Nparn_n parn par vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+* UNIT CELL SIDE
+* Latched with the weights, from the parity of the sel latches, so that it moves only in a window.
+Npb_p odd_selb odd_seln vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ the XNOR's data comes from drivers, since charge shared off the latch node dipped odd_sel to 0.5 V when sel0 moved
+Npb_n odd_selb odd_seln vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Npx_an odd_selb even_sel parx vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npx_ap odd_selb even_seln parx vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npx_bn odd_seln even_seln parx vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npx_bp odd_seln even_sel parx vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npd_p par_d parx vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ buffered, since three pass gates in a row do not flip the latch at ss
+Npd_n par_d parx vss vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlu_gn par_d same par_in vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlu_gp par_d samen par_in vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlu_s par_in p0n vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlu_c par_in p1 clr vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlu_tn par_in load par vss nmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlu_tp par_in loadn par vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlu_i_p parn par vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nlu_i_n parn par vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nlu_k_p par parn vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nlu_k_n par parn vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+* SEL LATCH ENABLES
+* sel0 follows the bus while every cell sits on the odd line, and sel1 while every cell sits on the
+* even line. The cells' side is read back from the latches, so a latch that finishes late holds the
+* mux.
+Nao_p ao b4 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nao_q ao b3 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nao_r ao b2 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nao_a ao b4 aoa vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nao_b aoa b3 aob vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nao_c aob b2 vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nbo_p bo b1 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nbo_q bo b0 vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nbo_r bo par vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nbo_a bo b1 boa vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nbo_b boa b0 bob vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nbo_c bob par vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Npo_pa poa ao vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ also opens the sel0 latch
+Npo_pb po bo poa vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Npo_na po ao vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Npo_nb po bo vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nen0n_p en0n po vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nen0n_n en0n po vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+
+Nae_p ae b4n vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nae_q ae b3n vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nae_r ae b2n vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nae_a ae b4n aea vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nae_b aea b3n aeb vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nae_c aeb b2n vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nbe_p be b1n vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nbe_q be b0n vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nbe_r be parn vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nbe_a be b1n bea vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nbe_b bea b0n beb vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nbe_c beb parn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Npe_pa pea ae vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Npe_pb pe be pea vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Npe_na pe ae vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Npe_nb pe be vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nen1n_p en1n pe vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nen1n_n en1n pe vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+
+* STALL
+* Once the cells are parked for a pending sel bit, every window is held shut until the mux has
+* moved, so no load is open while a line flips. The hold ends two stages after the sel latch has
+* flipped, once the mux and the window taps have settled. The word clock guard still sees the
+* window shut and passes clk_word, so the code loads in the first window of the new pair that opens.
+Npd0_p p0y p0 vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npd0_n p0y p0 vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npx0_p p0x p0y vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npx0_n p0x p0y vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npd1_p p1y p1 vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npd1_n p1y p1 vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npx1_p p1x p1y vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npx1_n p1x p1y vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nst_pa sta p0x vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nst_pb sta po vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nst_pc stalln p1x sta vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nst_pd stalln p0n sta vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nst_pe stalln pe sta vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nst_na stalln p0x stb vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nst_nb stb po vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nst_nc stalln p1x stc vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nst_nd stc p0n std vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nst_ne std pe vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * QUADRANT MUXES
 Nme0_ip me0p ck0 vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ same gate load on every clock, whatever the code
@@ -160,14 +296,21 @@ Cmix mix vss {140f*cap_scale} $ 0.12 V swing at ss, no clipping at ff
 
 * BLEND WINDOW
 * Taken from the mux outputs and the first line stage, which lead the lines by one or two stages.
+* Codes load where both lines are low. A crossing that waits to park may use a window where both
+* lines are high as well, which parks an upward crossing early enough for the mux to move and the
+* code to load within one clk_word high half.
 Nwin_pa wp evenn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_pb wp oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_pe wp samen vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_pc winn evenp wp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_pd winn oddp wp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_ps winn stalln vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_na winn evenn wna vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_nb wna oddn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_nb wna oddn wnq vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_ne wnq samen wnf vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_nc winn evenp wnb vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_nd wnb oddp vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_nd wnb oddp wnf vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_nf wnf stalln vss vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nwin_p win winn vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nwin_n win winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
@@ -190,14 +333,14 @@ Nhold_kne hkn win vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj
 
 * LOAD ENABLE
 * clk_word itself cuts the enable at its falling edge, before the new code is launched.
-Nld_pa lpa wordn vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nld_pb lpb holdn lpa vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nld_pc load winn lpb vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nld_pa lpa wordn vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+Nld_pb lpb holdn lpa vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+Nld_pc load winn lpb vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
 Nld_na load wordn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nld_nb load holdn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nld_nc load winn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nloadn_p loadn load vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nloadn_n loadn load vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nloadn_p loadn load vdd vdd pmos_lvt nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj}
+Nloadn_n loadn load vss vss nmos_lvt nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj}
 Nld_nd load wordn vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ with Nld_na, pulls the latch gates down quickly after the clk_word fall
 
 * OUTPUT
@@ -274,10 +417,7 @@ Cw_g4 g4 vss {cw}
 Cw_dc4 dc4 vss {cw}
 Cw_gu gu vss {cw}
 Cw_dcu dcu vss {cw}
-Cw_wp wp vss {cw}
 Cw_winn winn vss {cw}
-Cw_wna wna vss {cw}
-Cw_wnb wnb vss {cw}
 Cw_win win vss {cw}
 Cw_hold hold vss {cw}
 Cw_holdn holdn vss {cw}
@@ -294,4 +434,54 @@ Cw_lagn lagn vss {cw}
 Cw_lead lead vss {cw}
 Cw_out out vss {cw}
 Cw_outb outb vss {cw}
+Cw_sel1n sel1n vss {cw}
+Cw_sel0n sel0n vss {cw}
+Cw_p1 p1 vss {cw}
+Cw_p0 p0 vss {cw}
+Cw_p0n p0n vss {cw}
+Cw_samea samea vss {cw}
+Cw_same same vss {cw}
+Cw_samen samen vss {cw}
+Cw_clr clr vss {cw}
+Cw_b4_in b4_in vss {cw}
+Cw_b3_in b3_in vss {cw}
+Cw_b2_in b2_in vss {cw}
+Cw_b1_in b1_in vss {cw}
+Cw_b0_in b0_in vss {cw}
+Cw_parx parx vss {cw}
+Cw_par_d par_d vss {cw}
+Cw_par_in par_in vss {cw}
+Cw_ao ao vss {cw}
+Cw_aoa aoa vss {cw}
+Cw_aob aob vss {cw}
+Cw_bo bo vss {cw}
+Cw_boa boa vss {cw}
+Cw_bob bob vss {cw}
+Cw_en0n en0n vss {cw}
+Cw_ae ae vss {cw}
+Cw_aea aea vss {cw}
+Cw_aeb aeb vss {cw}
+Cw_be be vss {cw}
+Cw_bea bea vss {cw}
+Cw_beb beb vss {cw}
+Cw_en1n en1n vss {cw}
+Cw_po po vss {cw}
+Cw_poa poa vss {cw}
+Cw_pe pe vss {cw}
+Cw_pea pea vss {cw}
+Cw_wnb wnb vss {cw}
+Cw_sta sta vss {cw}
+Cw_stb stb vss {cw}
+Cw_stc stc vss {cw}
+Cw_std std vss {cw}
+Cw_stalln stalln vss {cw}
+Cw_wp wp vss {cw}
+Cw_wna wna vss {cw}
+Cw_wnq wnq vss {cw}
+Cw_wnf wnf vss {cw}
+Cw_odd_selb odd_selb vss {cw}
+Cw_p0y p0y vss {cw}
+Cw_p0x p0x vss {cw}
+Cw_p1y p1y vss {cw}
+Cw_p1x p1x vss {cw}
 .ends pi

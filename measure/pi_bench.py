@@ -20,27 +20,30 @@ BUS_RAMP = ramp_time(lane_sources.EDGE_20_80)
 
 # PROBE RUN
 # clk_word is held high, so the latch follows the static bus and only the blend windows are
-# read: code 0 first and then code 32, one of each parity of quadrant.
-PROBE_SWITCH = 0.7e-9
-PROBE_TSTOP = 1.3e-9
+# read: code 0 first and then code 32, one of each parity of quadrant. The weights load in one
+# window a period, and a crossing takes up to two periods, so each code is held long enough to show
+# two windows after that.
+PROBE_SWITCH = 0.95e-9
+PROBE_TSTOP = 2.2e-9
 PROBE_SETTLE = 0.35e-9
 
 # TABLE RUN
-# A 4 GHz word clock loads the code. It rises 30 ps before the middle of the widest gap between
-# window openings, which is where a window shuts, and stays high for 170 ps. The guard latch then
-# has settled inputs through the whole shut interval that follows, and the next window opens and
-# shuts inside the high half, so that the load is a whole window. Rising at the middle of the gap
-# left the guard at ss too little of the shut interval, and no code loaded. The bus moves 40 ps
-# after the fall, once the load enable has closed at the slow corner (about 27 ps after the fall).
-# Each code is held for two words (500 ps), the first code of a quadrant for four. The output stage
-# answers a phase step with a transient that decays over about 1 ns at ss, and a shorter hold leaves
-# the code behind its settled phase. The hold was checked against a long hold at ss (see the pi bench).
-DWELL = 2
-TABLE_WORD_HIGH = 170e-12
+# A 2 GHz word clock loads the code. The weights load only in windows where both lines are low, one
+# a period, at a phase that moves with the quadrant, so the word stays high for 350 ps and spans a
+# whole window of every quadrant. It rises 30 ps before the middle of the wider gap between the two
+# openings of the probe. The bus moves 40 ps after the fall, once the load enable has closed at the
+# slow corner (about 27 ps after the fall).
+# Each code is held for one word (500 ps), the first and last code of a quadrant for two. The output
+# stage answers a phase step with a transient that decays over about 1 ns at ss, and a shorter hold
+# leaves the code behind its settled phase. The hold was checked against a long hold at ss (see the
+# pi bench).
+DWELL = 1
+TABLE_WORD = 2 * PERIOD
+TABLE_WORD_HIGH = 350e-12
 TABLE_WORD_EARLY = 30e-12
 TABLE_WORD_EDGE = 15e-12
 TABLE_BUS_DELAY = 40e-12
-RUN_IN_WORDS = 12                          # 3 ns of code 0 while the output stage's bias settles
+RUN_IN_WORDS = 6                           # 3 ns of code 0 while the output stage's bias settles
 SETTLE = 1.5e-9                          # latches and supply are valid from here on
 
 # STEP RUNS
@@ -91,7 +94,8 @@ def code_of_state(sel1, sel0, weight, unit):
 
 def decode(levels, vdd):
     """Code held by the latch levels (sel1, sel0, wt4..wt0 and the unit side) or by the seven bus
-    levels, whose unit side is sel1 ^ sel0; each level must sit near a rail."""
+    levels, whose unit side is sel1 ^ sel0. Each level must sit near a rail, except a sel level
+    whose line carries no cell: either value of it gives the same code, so the code stands."""
     if len(levels) not in (7, 8):
         raise MeasurementError(f"{len(levels)} latch levels where 7 or 8 were expected")
     bits = []
@@ -101,11 +105,16 @@ def decode(levels, vdd):
         elif level < 0.2 * vdd:
             bits.append(0)
         else:
-            return None
-    sel1, sel0 = bits[:2]
-    weight = sum(bit << position for position, bit in zip(range(4, -1, -1), bits[2:7]))
-    unit = bits[7] if len(bits) == 8 else sel1 ^ sel0
-    return code_of_state(sel1, sel0, weight, unit)
+            bits.append(None)
+    if None in bits[2:]:
+        return None
+    codes = set()
+    for sel1 in ((0, 1) if bits[0] is None else (bits[0],)):
+        for sel0 in ((0, 1) if bits[1] is None else (bits[1],)):
+            weight = sum(bit << position for position, bit in zip(range(4, -1, -1), bits[2:7]))
+            unit = bits[7] if len(bits) == 8 else sel1 ^ sel0
+            codes.add(code_of_state(sel1, sel0, weight, unit))
+    return codes.pop() if len(codes) == 1 else None
 
 
 def phase_of(times, reference):
@@ -173,20 +182,21 @@ def probe_sources(vdd, tstop=PROBE_TSTOP):
 
 
 def window_openings(t, window, vdd):
-    """Phases of the blend window openings of both quadrant parities, from the probe run."""
+    """Phases of the blend window openings of code 0 and of code 32, one a period each, from the
+    probe run."""
     opens = crossings(t, window, vdd / 2, rising=True)
     phases = []
     for start, end in ((PROBE_SETTLE, PROBE_SWITCH), (PROBE_SWITCH + PROBE_SETTLE, np.inf)):
         chosen = phase_of(opens[(opens > start) & (opens < end)], clock_reference())
         if chosen.size < 2:
             raise MeasurementError("the probe run shows fewer than two window openings for a code")
-        # Openings of one code repeat every period: keep the last period's.
-        phases += list(chosen[-2:])
-    for phase in phases:
-        close = np.count_nonzero(circular_distance(np.asarray(phases), phase) < 3e-12)
-        if close > 1:
-            raise MeasurementError("window openings of the two parities coincide in the probe run")
-    return sorted(float(phase) for phase in phases)
+        # Openings of one code repeat every period: keep the last one.
+        if circular_distance(chosen[-1], chosen[-2]) > 3e-12:
+            raise MeasurementError("the probe run shows more than one window a period for a code")
+        phases.append(float(chosen[-1]))
+    if circular_distance(phases[0], phases[1]) < 3e-12:
+        raise MeasurementError("window openings of the two parities coincide in the probe run")
+    return sorted(phases)
 
 
 def word_rise_phase(openings):
@@ -225,11 +235,11 @@ def table_sources(vdd, rise_phase, words):
     """Clocks, word clock and code bus of the table run, and its stop time."""
     word_rise = rise_phase - TABLE_WORD_EARLY + clock_reference() + PERIOD
     start = word_rise - TABLE_WORD_EDGE / 2
-    tstop = word_rise + (len(words) + 1) * PERIOD
-    lines = [lane_sources.clocks("behavioural", tstop), "", "* WORD CLOCK AT 4 GHZ"]
+    tstop = word_rise + (len(words) + 1) * TABLE_WORD
+    lines = [lane_sources.clocks("behavioural", tstop), "", "* WORD CLOCK AT 2 GHZ"]
     lines.append(behavioural_source("Bword", "word_source", "0",
                                     pulse_points(0.0, "{vdd}", start, TABLE_WORD_EDGE, TABLE_WORD_EDGE,
-                                                 TABLE_WORD_HIGH - TABLE_WORD_EDGE, PERIOD, tstop)).rstrip())
+                                                 TABLE_WORD_HIGH - TABLE_WORD_EDGE, TABLE_WORD, tstop)).rstrip())
     lines += ["", "* CODE BUS, ONE CODE A WORD, MOVED IN THE LOW HALF"]
     for bit, name in enumerate(BUS_NAMES):
         level = code_bits(words[0])[bit]
@@ -237,7 +247,7 @@ def table_sources(vdd, rise_phase, words):
         for index in range(1, len(words)):
             value = code_bits(words[index])[bit]
             if value != level:
-                change = word_rise + (index - 1) * PERIOD + TABLE_WORD_HIGH + TABLE_BUS_DELAY
+                change = word_rise + (index - 1) * TABLE_WORD + TABLE_WORD_HIGH + TABLE_BUS_DELAY
                 points += [(change - BUS_RAMP / 2, vdd * level), (change + BUS_RAMP / 2, vdd * value)]
                 level = value
         points.append((tstop, vdd * level))

@@ -129,6 +129,21 @@ def test_decode_refuses_a_level_between_rails():
     assert pi_bench.decode(levels_, VDD) is None
 
 
+@pytest.mark.parametrize("code, moving", [(32, 1), (96, 1), (0, 0), (64, 0)])
+def test_decode_takes_a_moving_sel_bit_whose_line_carries_no_cell(code, moving):
+    # Every cell parked on the line that stays: the moving mux carries nothing.
+    levels_ = [VDD * bit for bit in latch_bits(code)]
+    levels_[moving] = 0.5 * VDD
+    assert pi_bench.decode(levels_, VDD) == code
+
+
+@pytest.mark.parametrize("code, moving", [(32, 0), (96, 0), (0, 1), (64, 1), (45, 1), (45, 0), (31, 1)])
+def test_decode_refuses_a_moving_sel_bit_under_a_cell(code, moving):
+    levels_ = [VDD * bit for bit in latch_bits(code)]
+    levels_[moving] = 0.5 * VDD
+    assert pi_bench.decode(levels_, VDD) is None
+
+
 # PHASE READER
 
 def test_table_reads_the_phase_of_each_code():
@@ -385,13 +400,52 @@ def test_table_schedule_runs_a_turn_and_back_to_code_0():
     words = pi_bench.table_schedule()
     assert words[:pi_bench.RUN_IN_WORDS] == [0] * pi_bench.RUN_IN_WORDS
     assert pi_bench.expected_runs(words) == list(range(CODES)) + [0]
-    assert words.count(31) == pi_bench.DWELL and words.count(33) == pi_bench.DWELL
-    assert words.count(32) == 2 * pi_bench.DWELL
+    assert words.count(30) == pi_bench.DWELL and words.count(33) == pi_bench.DWELL
 
 
 def test_one_word_a_code_holds_the_quadrant_ends_twice():
     words = pi_bench.table_schedule(dwell=1)
     assert words.count(31) == 2 and words.count(32) == 2 and words.count(33) == 1
+
+
+def test_two_words_a_code_hold_only_the_first_code_of_a_quadrant_longer():
+    words = pi_bench.table_schedule(dwell=2)
+    assert words.count(31) == 2 and words.count(32) == 4 and words.count(33) == 2
+
+
+def test_table_word_spans_a_whole_window_of_every_quadrant():
+    # One window a period where both lines are low, 62.5 ps long, at any phase.
+    assert pi_bench.TABLE_WORD_HIGH >= PERIOD + PERIOD / 4 + 30 * PS
+    assert pi_bench.TABLE_WORD - pi_bench.TABLE_WORD_HIGH > pi_bench.TABLE_BUS_DELAY + 50 * PS
+
+
+def probe_window(t, first, second):
+    """Window wave of a probe run: one opening a period at phase first, then at phase second."""
+    reference = clock_reference()
+    opens = [reference + first + k * PERIOD for k in range(8)
+             if reference + first + k * PERIOD < pi_bench.PROBE_SWITCH]
+    opens += [reference + second + k * PERIOD for k in range(8)
+              if pi_bench.PROBE_SWITCH < reference + second + k * PERIOD < pi_bench.PROBE_TSTOP]
+    return clock(t, opens, 40 * PS)
+
+
+def test_window_openings_take_one_opening_a_period_for_each_code():
+    t = np.arange(0, pi_bench.PROBE_TSTOP, 0.5 * PS)
+    found = pi_bench.window_openings(t, probe_window(t, 180 * PS, 117.5 * PS), VDD)
+    assert found == pytest.approx([117.5 * PS, 180 * PS], abs=0.5 * PS)
+
+
+def test_window_openings_refuse_two_windows_a_period():
+    t = np.arange(0, pi_bench.PROBE_TSTOP, 0.5 * PS)
+    both = np.maximum(probe_window(t, 180 * PS, 117.5 * PS), probe_window(t, 55 * PS, 242.5 * PS))
+    with pytest.raises(MeasurementError, match="more than one window"):
+        pi_bench.window_openings(t, both, VDD)
+
+
+def test_window_openings_refuse_coinciding_parities():
+    t = np.arange(0, pi_bench.PROBE_TSTOP, 0.5 * PS)
+    with pytest.raises(MeasurementError, match="coincide"):
+        pi_bench.window_openings(t, probe_window(t, 180 * PS, 181 * PS), VDD)
 
 
 def test_compare_tables_removes_the_mean():
@@ -540,5 +594,9 @@ def test_edge_codes_gives_no_code_for_a_latch_between_rails():
     latches = {name: levels(t, [(400 * PS, VDD * new)], VDD * old)
                for name, old, new in zip(LATCH_NODES, before, after)}
     assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [32]
+    # The even mux moving with every cell on the odd line leaves the code as it is, but the odd
+    # mux moving under all 32 units does not.
     latches["even_sel"] = np.interp(t, [0, 470 * PS, 530 * PS, 1e-9], [VDD, 0.5 * VDD, 0.5 * VDD, 0])
+    assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [32]
+    latches["odd_sel"] = np.interp(t, [0, 470 * PS, 530 * PS, 1e-9], [0, 0.5 * VDD, 0.5 * VDD, 0])
     assert pi_bench.edge_codes(t, [edge], mix, win, latches, VDD) == [None]
