@@ -298,21 +298,30 @@ Cmix mix vss {140f*cap_scale} $ 0.12 V swing at ss, no clipping at ff
 * Taken from the mux outputs and the first line stage, which lead the lines by one or two stages.
 * Codes load where both lines are low. A crossing that waits to park may use a window where both
 * lines are high as well, which parks an upward crossing early enough for the mux to move and the
-* code to load within one clk_word high half.
+* code to load within one clk_word high half. Once parked, high windows are shut again, so none
+* opens as the hold after the mux's move ends.
 Nwin_pa wp evenn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_pb wp oddn vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_pe wp samen vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_pe wp high vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_pc winn evenp wp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_pd winn oddp wp vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_ps winn stalln vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_na winn evenn wna vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_nb wna oddn wnq vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Nwin_ne wnq samen wnf vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nwin_ne wnq high wnf vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_nc winn evenp wnb vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_nd wnb oddp wnf vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nwin_nf wnf stalln vss vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nwin_p win winn vdd vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Nwin_n win winn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+
+* high windows: a pending sel bit whose cells are not parked yet
+Nhigh_pa hga same vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhigh_pb hgb po hga vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhigh_pc high pe hgb vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhigh_na high same vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhigh_nb high po vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Nhigh_nc high pe vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 
 * WORD CLOCK GUARD
 * clk_word passes only while the window is shut, so the load enable is a whole window or nothing.
@@ -484,4 +493,7 @@ Cw_p0y p0y vss {cw}
 Cw_p0x p0x vss {cw}
 Cw_p1y p1y vss {cw}
 Cw_p1x p1x vss {cw}
+Cw_high high vss {cw}
+Cw_hga hga vss {cw}
+Cw_hgb hgb vss {cw}
 .ends pi
