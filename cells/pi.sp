@@ -184,8 +184,10 @@ Nen1n_n en1n pe vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej
 * STALL
 * Once the cells are parked for a pending sel bit, every window is held shut until the mux has
 * moved, so no load is open while a line flips. The hold ends two stages after the sel latch has
-* flipped, once the mux and the window taps have settled. The word clock guard still sees the
-* window shut and passes clk_word, so the code loads in the first window of the new pair that opens.
+* flipped. The word clock guard still sees the window shut and passes clk_word, so the code loads in
+* the first window of the new pair. At ss the old pair's next low window can still open for about
+* 40 ps while the mux settles (62 to 66), and a hold of four stages made that upward crossing's code
+* load after clk_word fell.
 Npd0_p p0y p0 vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Npd0_n p0y p0 vss vss nmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 Npx0_p p0x p0y vdd vdd pmos_rvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}

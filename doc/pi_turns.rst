@@ -61,17 +61,18 @@ edge and no slip.
 Static table
 ------------
 
-The table runs one turn of codes with clk_word from a 4 GHz bench source, so that every ph0 cycle can load a code.
-Each code is held for two words (500 ps) and the first code of a quadrant for four, after 3 ns of code 0. We
-checked this hold at ss against a 3 ns hold (6 ns for the first code of a quadrant) of 16 codes: 10, 50, 80 and
-110, and 31 to 33, 63 to 65, 95 to 97 and 127 to 1 next to the crossings. Both outputs lay within 0.66 ps of the
-long hold at two words, 1.58 ps at one word and 0.45 ps at three, with the worst codes next to the wrap. One word a
-code would leave 1.6 ps of the output stage's transient in a table that judges edges to 3.9 ps, and three words
-would add about 130 CPU seconds to a bench run that took 428 to 528 CPU seconds a corner at two words.
+The table runs one turn of codes with clk_word from a 2 GHz bench source, high for 350 ps. The PI loads a code
+only in windows where both lines are low, one a period at a phase that moves with the quadrant, so each word spans
+a whole window of every quadrant. Each code is held for one word (500 ps) and the first and last code of a quadrant
+for two, after 3 ns of code 0. The hold was checked at ss on the earlier cell, which loaded in every window, under a
+4 GHz word clock: against a 3 ns hold (6 ns for the first code of a quadrant) of 16 codes (10, 50, 80 and 110, and
+31 to 33, 63 to 65, 95 to 97 and 127 to 1 next to the crossings) both outputs lay within 0.66 ps of the long hold at
+500 ps a code, 1.58 ps at 250 ps and 0.45 ps at 750 ps, with the worst codes next to the wrap. That check was not
+repeated on the present cell.
 
-The slice loads its code at 1 GHz. Codes 92 and 124 held for 6 ns under clk_word from the divider lay within
-1.23 ps (ph0) and 0.67 ps (ph4) of the table, and the four ph0 cycles of a word differed by up to 1.2 ps, so the
-4 GHz table stands in for the slice's word clock to within about half an LSB.
+The slice loads its code at 1 GHz. On the earlier cell, codes 92 and 124 held for 6 ns under clk_word from the
+divider lay within 1.23 ps (ph0) and 0.67 ps (ph4) of the table, and the four ph0 cycles of a word differed by up
+to 1.2 ps, so a table under a bench word clock stands in for the slice's word clock to within about half an LSB.
 
 Results
 -------
