@@ -87,7 +87,7 @@ set step_ps 3                    ;# maximum step; against 1 ps the phases move b
 set jobs 2
 set mode bench                   ;# bench, table (a table run alone) or turns (make pi-turns)
 set codes {}                     ;# table mode: codes after the run-in with commas, a full turn if empty
-set dwell {}                     ;# table mode: words of 250 ps a code, two by default
+set dwell {}                     ;# table mode: words of 500 ps a code, one by default
 set turn_steps {1 2 3 4}         ;# turns mode: codes a word
 set turns 2
 set like {}                      ;# turns mode: a bench run folder of the same corner

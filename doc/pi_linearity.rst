@@ -546,6 +546,214 @@ In the lane on f8e7a05, on the logic's codes, the worst spacing error is 0.029 U
 17) and 0.025 UI at ff (code 121), against 0.012 and 0.004 UI with the 13-fin drivers (codes 17
 and 123), because the four PIs now sit on the deeper ss bow and the remaining ff S.
 
+Park, move, load
+----------------
+
+A crossing moves a mux between complementary clocks, so its line flips under whatever cells sit on it. In this
+cell no mux moves while a cell sits on its line, and the encoder and the bus are unchanged.
+
+- While a sel bit on the bus differs from its latch, the weight inputs are cut from the bus and set (sel0
+  pending, every cell on the odd line) or cleared (sel1 pending alone, every cell on the even line). The next
+  window loads that boundary code (32, 64, 96 or 0) on the old pair. The unit cell's side is latched with the
+  weights.
+- The sel latches take the bus directly. Each is open whenever every cell sits on the other line, read back
+  from the weight latches, so a latch that finishes late holds the mux.
+- Once parked, every window is held shut until two stages after the sel latch has flipped, so no load is open
+  while a line flips. The word clock guard sees the window shut, passes clk_word, and the code loads in the
+  first window of the new pair.
+- Codes load in windows where both lines are low. A crossing that waits to park may use a window where both
+  lines are high as well. An upward crossing that could park only in a low window would load its code a
+  period after the clk_word high half at ss.
+
+Going down from 32 to 28 the cells already sit on the odd line, so the even mux moves as soon as the bus has
+moved, and 28 loads in the first low window of the high half. Going up from 62 to 66 the first window after
+clk_word rises (a low one about 20 ps after the rise at ss) is refused by the guard, the next (a high one) parks the
+cells on the even line, the odd mux moves in the following 40 ps and 66 loads in the low window after it. The
+cell has 268 FinFET instances against 151.
+
+The table run now uses a 2 GHz word clock, high for 350 ps, because a code loads in one window a period, and the
+probe holds each code long enough to show two windows after a crossing. The latch reader gives a code where a
+sel latch sits between the rails but its line carries no cell, since either value gives the same phase.
+
+Attempts, each a design run at ss of `signoff sim signoff/rx.toml pi -j 1` and `signoff sim signoff/rx.toml
+model -j 1` on working trees based on commit 8eedfb7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - pi bench
+     - model bench
+     - Why it was left
+   * - Parks and loads in low windows only, window from the mux outputs, sel latch open while the line that stays
+       is high
+     - the table stopped: the unit cell's latch, set through two 2-fin pass gates, was still between the rails
+       after its window at 31 to 32
+     - lock dither 0.075 UI, burst margin -0.006 UI, quadrant INL 0.020 UI
+     - the new window gate changed the load on the mux outputs and the first line stage, and the ss bow deepened
+   * - The earlier window gate again, high windows counted while a crossing parks, sel latch open while the line
+       that stays is high and the other one low
+     - the table stopped at 63 to 64: the sel latch had 25 to 55 ps to flip at ss and was caught between the
+       rails by the next window
+     - lock dither 0.072 UI, burst margin -0.011 UI
+     - the open time of the sel latch was a fraction of a window
+   * - Low windows only, sel latch open for the whole half period where the line that stays is high
+     - INL 0.026 UI, smallest step 0.11 LSB, spacing 0.050 UI; the steps stopped with no edge of 66 after 62 to
+       66: the parked cells waited a whole period for the sel latch, and the low window of the new pair opened
+       10 to 20 ps after clk_word fell
+     - lock dither 0.068 UI, burst margin +0.021 UI
+     - upward crossings with the late launch took longer than the high half
+   * - As above, a waiting park asking for windows as clk_word does
+     - the steps stopped at the same step: the bus moved 70 ps before clk_word rose, too late for the guard
+     - the table stopped: code 31 read the park to 32, which now happened in the low half of the word before
+     - a park in the low half moves the phase a word early
+   * - Windows held shut while parked, sel latch open whenever parked, high windows counted while a crossing
+       waits to park
+     - INL 0.030 UI, smallest step 0.091 LSB, spacing 0.052 UI, shortest pulse 103.5 ps, 19 misplaced edges,
+       47 off their code
+     - lock dither 0.066 UI, burst margin -0.012 UI
+     - the 16-unit latch finished late (complement error 0.031 UI at codes 16, 48, 80 and 112)
+   * - As above, codes loaded in high windows instead, which puts a step down into the long halves at ss
+     - not kept
+     - the table stopped: the model bench's 140 ps word holds only a low window of quadrant 0, and code 2 never
+       loaded
+     - the model bench's word clock is fixed against the clocks
+   * - Windows held shut while parked, load enable stack of 6 fins, 16- and 8-unit pass gates of 6 and 4 fins
+     - spacing 0.048 UI, shortest pulse 104.7 ps, 17 misplaced edges, 55 off their code
+     - lock dither 0.069 UI, burst margin +0.020 UI
+     - odd_sel dipped to 0.5 V with 32 units on the odd line whenever sel0 moved
+   * - As above, the parity XNOR fed from drivers instead of the sel latch nodes
+     - shortest pulse 105.8 ps, 8 misplaced edges, worst edge 4.07 ps
+     - not run
+     - the window reopened while the sel latch was still flipping (28 to 32)
+   * - As above, the hold released two stages after the sel latch flips, set devices of 4 fins on the small bits
+     - INL 0.0285 UI, smallest step 0.103 LSB, spacing 0.0475 UI, shortest pulse 106.5 ps, 6 misplaced edges
+       (each a sel latch read between the rails with no cell on its line), worst edge 3.53 ps, 37 off their code
+     - not run
+     - the reader now accepts such a sel latch, which left 0 misplaced edges and 31 off their code (commit
+       ef92917); a high window still opened as the hold ended
+   * - As above, high windows shut once the cells are parked (commit 0df38df)
+     - see Results
+     - see Results
+     - taken
+   * - As above, the hold released four stages after the sel latch flips
+     - INL 0.029 UI, smallest step 0.071 LSB, spacing 0.047 UI; the steps stopped with no edge of 66 after 62
+       to 66, whose code now loaded after clk_word fell
+     - lock dither 0.068 UI, burst margin +0.020 UI
+     - the hold outlasted the 30 ps between the mux's move and the new pair's low window
+
+The dip of odd_sel came from the unit cell's parity: its pass-gate XNOR took the sel latch nodes as data, and
+when sel0 moved it shared their charge. The latch's one-fin keeper then held odd_sel at 0.5 V for 100 ps with
+every cell on the odd line.
+
+Results
+~~~~~~~
+
+Every run is `signoff sim signoff/rx.toml pi --corner NAME -j 1` or the same for the model bench, on commit
+0df38df, with the figures of the CI run of 54c2fd9 on the earlier cell beside them. CPU is user and system time
+of the whole run, on a machine shared with other runs.
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - INL (UI)
+     - 0.0123 (0.0124)
+     - 0.0285 (0.0244)
+     - 0.0295 (0.0308)
+   * - Smallest step (LSB)
+     - 0.416 (0.444)
+     - 0.101 (0.175)
+     - 0.338 (0.342)
+   * - Spacing error (UI)
+     - 0.0215 (0.0207)
+     - 0.0472 (0.0457)
+     - 0.0473 (0.0483)
+   * - Complement error (UI)
+     - 0.0093
+     - 0.0202
+     - 0.0068
+   * - Shortest pulse through the steps (ps)
+     - 110.57 (111.8)
+     - 106.5 (101.5)
+     - 111.7 (113.2)
+   * - Misplaced edges
+     - 0 (0)
+     - 0 (22)
+     - 0 (1)
+   * - Edges more than one code off their code
+     - 0 (15)
+     - 30 (137)
+     - 0 (12)
+   * - Worst edge from both its codes (ps)
+     - 1.75
+     - 3.53
+     - 1.81
+   * - Divider slips
+     - 0
+     - 0
+     - 0
+   * - pi bench CPU (s)
+     - 374
+     - 313
+     - 492
+   * - Lock dither (UI)
+     - 0.0396 (0.0426)
+     - 0.0682 (0.0661)
+     - 0.0590 (0.0578)
+   * - Burst placement margin (UI)
+     - -0.0262 (+0.0074)
+     - +0.0204 (+0.0176)
+     - +0.0255 (+0.0431)
+   * - jtol (UIpp)
+     - 0.40 (0.40)
+     - 0.45 (0.45)
+     - 0.40 (0.40)
+   * - model bench CPU (s)
+     - 134
+     - 107
+     - 138
+
+The cell cures the crossing glitch at every corner: no edge lies more than 3.53 ps from the static phase of both
+its codes, and at tt and ff no edge lies more than one code off its own code (15 and 12
+edges in the CI run of 54c2fd9). At ss the shortest pulse is still short, 106.5 ps on ph4, after the four-code
+steps down from 32, 0 and 96. Those steps load in a low window, whose step lands in ph4's low half (118.8 ps at
+ss), as the in-quadrant step from 47 to 43 did in the earlier cell (107.7 ps). Loading in high windows would put
+them into the long halves, but the model bench's word clock (high for 140 ps at a fixed phase) then holds no
+window of quadrant 0 at all.
+
+The model bench moves lock dither by at most 0.003 UI (0.068 against 0.066 UI at ss, still missed there) and
+keeps jtol, but the burst placement margin at tt fell from +0.007 UI (CI run of 54c2fd9) to -0.026 UI, while the
+quadrant table moved by 0.4 ps at most (INL 0.0074 against 0.0089 UI in a design run of the model bench on commit
+8eedfb7 at tt, which gave the same +0.007 UI). The margin at tt sits within 0.01 UI of its limit and follows the
+loop's path through the +1,000 ppm bursts (design review, R20), the same burst that sets it at the crossed fast
+corner.
+
+The code-latch bench cannot calibrate on this cell: its 750 ps calibration run looks for window edges after
+617 ps, and with one window a period a PI's next window may lie past the end. A copy of the bench's deck with a
+1 ns calibration run (the deck signoff wrote for commit 0df38df, with the calibration's stop time changed and
+run by hand) gave no misplaced edge and a shortest pulse of 119.66, 117.39 and 121.58 ps at tt, ss and ff (384,
+399 and 424 CPU s). With the unguarded enable of the bench's fault applied to a copy of the cell, the same copy of
+the deck misplaced 1 edge at tt (PI 2, odd words), against 2 on the earlier cell in the CI run of 54c2fd9. Its sweep scales with the delay it measures, which now includes the skipped
+window (200 ps at ss against 69 ps), so its clk_word rises no longer cross the guard's decision point as set out
+in the note PI code latch and word clock guard. The bench needs its calibration and its sweep set for one window
+a period before it judges this cell.
+
+The cell is therefore not the design yet. What is left:
+
+- pi_step_pulse at ss, 106.5 ps after four-code steps down. The step lands in ph4's low half, which is 12 ps
+  shorter than its high half at ss. Either the output stage's duty at ss or a load window that the model bench's
+  word clock also meets must change.
+- burst_placement at tt, which a sub-picosecond change of the quadrant table moves by 0.03 UI.
+- The code-latch bench, for one window a period.
+- At ss a low window of the old pair can open for about 40 ps while the mux settles after an upward crossing's
+  move. Nothing loaded in it in these runs, and a longer hold made the code of that crossing load after clk_word
+  fell.
+
 Open items
 ----------
 
