@@ -15,8 +15,7 @@
 * While a sel bit on the bus differs from its latch, the weight latches take every cell onto the
 * line that stays (code 32, 64, 96 or 0, between the old code and the new one). The sel latch then
 * follows the bus while every window is held shut, and the code itself loads in the next window of
-* the new pair. Codes load in windows where both lines are low, which lands each step in ph0's long
-* low half at ss.
+* the new pair that the blend window allows.
 
 * SEL LATCHES
 * Open while every cell sits on the line that stays, whatever clk_word does.
@@ -62,7 +61,7 @@ Nsamen_n samen same vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} 
 Nclr_n clr p0n vss vss nmos_lvt nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} $ sel0 comes first, which only matters at power-up
 
 * WEIGHT LATCHES
-* Open only while clk_word is high and both selected lines are low.
+* Open only while clk_word is high and the blend window is open.
 Nl4_gn wt4 same b4_in vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ wide, so the bus side does not slow the 16-unit latch
 Nl4_gp wt4 samen b4_in vdd pmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Nl4_s b4_in p0n vdd vdd pmos_lvt nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
