@@ -220,7 +220,7 @@ Namp_p amp sharp vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pd
 Namp_n amp sharp vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nlag_p lagn amp vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ sets out against outb at ss
 Nlag_n lagn amp vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Npass_n lead vdd amp vss nmos_slvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ stands in for an inverter delay, slvt to hold the outb rise where the lvt pass gate had it
+Npass_n lead vdd amp vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ stands in for an inverter delay, one fin to match the slower lag path
 Npass_p lead vss amp vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
 * amp follows sin, so out takes the two-inverter path and outb the pass gate.
 Noutb_p outb lead vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
