@@ -546,6 +546,166 @@ In the lane on f8e7a05, on the logic's codes, the worst spacing error is 0.029 U
 17) and 0.025 UI at ff (code 121), against 0.012 and 0.004 UI with the 13-fin drivers (codes 17
 and 123), because the four PIs now sit on the deeper ss bow and the remaining ff S.
 
+Even halves at the outputs
+--------------------------
+
+The samplers use only the rising edges of ph0 to ph7, but a code step that lands in a short half of
+a phase leaves a short pulse, so the halves count toward pi_step_pulse. The duty loop holds the rising
+edges of out and outb 125 ps apart. Each output's falling edge comes from the other edge of amp, through
+its own path and its phase buffer, so the halves are even only if the falling delay of one path matches
+the rising delay of the other, and the phase buffer's rising and falling delays match.
+
+We measured the halves with benches/pi_duty.tcl, a design probe that holds one interpolator at code 0
+with the loads of the pi bench (a sampler clock pin on each phase, the divider behind its own buffer on
+out, a dummy buffer on outb) for 7 ns at a 1 ps step, and reads the first whole cycle after 6.1 ns
+(`tclsh benches/pi_duty.tcl CORNER 0 OUT_DIR [CELL_DIR]`, about 35 CPU s a run). At ss the duty loop
+still moves the edges by about 0.4 ps a cycle at that time, so the ss halves are good to about 0.5 ps.
+On 8eedfb7 the phase buffer made its high half 2.1 to 2.7 ps longer than its input's, because its
+lvt pull-down is weaker than the slvt pull-up into a sampler clock pin, and outb's high half was 1.1 to
+3.7 ps long, because lead rises slowly through the pass gate and the lvt pull-down of outb follows it
+late. Both add at ph4, which gave its 117.8 ps low half at ss.
+
+The changes are an slvt pull-down in the phase buffer's driver and in the outb inverter, and an slvt
+PMOS in the pass gate. The outb pull-down alone moved the outb rise 0.7 ps later at ss and 0.35 ps
+later at ff, and the slvt PMOS takes that back.
+
+High and low halves in ps at code 0, before (8eedfb7) and after (working tree of 508ef61, the same
+netlist as that commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - out
+     - 124.6 / 125.7
+     - 124.6 / 125.8
+     - 123.7 / 126.8
+     - 123.6 / 126.8
+     - 125.0 / 125.3
+     - 124.9 / 125.3
+   * - outb
+     - 126.9 / 122.5
+     - 124.5 / 124.9
+     - 128.7 / 120.5
+     - 124.7 / 124.5
+     - 126.1 / 123.5
+     - 124.5 / 125.2
+   * - ph0 (buffer of out)
+     - 126.9 / 123.5
+     - 125.2 / 125.2
+     - 126.4 / 124.1
+     - 123.8 / 126.6
+     - 127.1 / 123.2
+     - 125.7 / 124.5
+   * - ph4 (buffer of outb)
+     - 129.2 / 120.3
+     - 125.0 / 124.5
+     - 131.4 / 117.8
+     - 124.7 / 124.5
+     - 128.2 / 121.5
+     - 125.2 / 124.5
+   * - divider buffer of out
+     - 125.3 / 125.2
+     - 124.0 / 126.5
+     - 124.3 / 125.9
+     - 122.3 / 128.0
+     - 125.5 / 125.0
+     - 124.5 / 125.9
+   * - dummy buffer of outb
+     - 127.2 / 122.3
+     - 123.4 / 126.0
+     - 129.4 / 119.8
+     - 123.3 / 125.9
+     - 126.1 / 123.5
+     - 123.6 / 126.1
+
+The divider's buffer drives a lighter load than a sampler clock pin, so its slvt pull-down makes its
+high half short, 122.3 ps at ss. The divider precharges while its clock is low, which is now the longer
+half. out's high half at ss (123.6 ps) is set by the lag path, which also feeds the duty loop, and was
+left alone.
+
+Attempts, all with the probe at code 0 on copies of the cells of 8eedfb7 with the named devices
+changed (CELL_DIR), and all with the slvt pull-down in the phase buffer's driver:
+
+- Outb pull-down slvt and out pull-down rvt. The halves were within 1.7 ps at every corner, but the
+  rvt pull-down made ph0's high half 126.7 ps at ff, and the outb rise moved 0.9 ps later at ss,
+  0.55 ps at tt and 0.44 ps at ff against out.
+- Pass gate PMOS slvt and out pull-down rvt, with the outb pull-down still lvt. outb's high half at
+  ss went from 128.7 to 128.5 ps, so the pass gate's PMOS does not set the outb fall.
+- Pass gate NMOS slvt with the slvt outb pull-down. The outb rise moved 0.4 ps earlier at ss, and
+  the pi bench at ss on 98e96b1 gave a spacing error of 0.0487 UI and a complement error of
+  0.0237 UI (0.0457 and 0.0203 UI before).
+- The same with a 4-fin slvt driver pull-down and an slvt first-stage pull-down in the phase buffer. The
+  divider's buffer still had a 122.6 ps high half at ss.
+- Pass gate NMOS lvt with 2 fins and the slvt outb pull-down. The heavier load on amp put ph0's rise 2.1 ps
+  later at ss and the outb rise 1.2 ps early against out.
+- The slvt outb pull-down with the lvt pass gate. The pi bench on f68dadd at ss gave a spacing
+  error of 0.0446 UI (complement 0.0152 UI), but at ff 0.0499 UI against 0.0483 UI before, because
+  ff wants outb earlier and ss later.
+- The slvt outb pull-down with the slvt pass gate PMOS, which was taken. It puts the outb rise within
+  0.1 ps of its place before at every corner.
+
+The pi bench (`signoff sim signoff/rx.toml pi --corner NAME --out DIR -j 1`), before on the cells of
+8eedfb7 and after on 508ef61 (tt was not run before):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - INL (UI)
+     - 0.0116
+     - 0.0244
+     - 0.0246
+     - 0.0308
+     - 0.0312
+   * - Smallest step (LSB)
+     - 0.449
+     - 0.175
+     - 0.147
+     - 0.342
+     - 0.346
+   * - Spacing error (UI)
+     - 0.0202
+     - 0.0457
+     - 0.0459
+     - 0.0483
+     - 0.0487
+   * - Complement error (UI)
+     - 0.0096
+     - 0.0203
+     - 0.0208
+     - 0.0077
+     - 0.0074
+   * - Shortest pulse, steps (ps)
+     - 114.59
+     - 101.46
+     - 101.63
+     - 113.21
+     - 114.17
+   * - Misplaced edges, divider slips
+     - 0, 0
+     - 22, 0
+     - 23, 0
+     - 1, 0
+     - 1, 0
+
+The shortest pulse at ss still comes from the crossing glitch of the load (What the two-window cell
+left), so pi_step_pulse stays missed there. The even halves show in the rest of the step runs. Counted
+with the bench's own pulse widths on the raw files of its two step runs at ss, pulses under 116 ps at
+ph4 fell from 25 to 8 (cross_32_64) and from 48 to 17 (cross_0_96), and at ph0 went from 8 to 6 and
+stayed at 16.
+
 Open items
 ----------
 
