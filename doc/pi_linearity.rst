@@ -706,6 +706,49 @@ with the bench's own pulse widths on the raw files of its two step runs at ss, p
 ph4 fell from 25 to 8 (cross_32_64) and from 48 to 17 (cross_0_96), and at ph0 went from 8 to 6 and
 stayed at 16.
 
+The model bench (`signoff sim signoff/rx.toml model --corner NAME --out DIR -j 1`), before on 8eedfb7
+and after on 508ef61:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - lock_dither (UI)
+     - 0.0426
+     - 0.0400
+     - 0.0661
+     - 0.0630
+     - 0.0578
+     - 0.0560
+   * - burst_placement margin (UI)
+     - 0.0074
+     - 0.0068
+     - 0.0176
+     - 0.0044
+     - 0.0431
+     - 0.0427
+   * - jtol (UIpp)
+     - 0.40
+     - 0.40
+     - 0.45
+     - 0.45
+     - 0.40
+     - 0.40
+
+The burst placement margin at ss fell by 0.013 UI, and comes from the phase buffer. With the cells of
+8eedfb7 and the new phase buffer alone the model bench at ss gave 0.0053 UI (lock dither 0.0626 UI), and
+with the new PI output stage alone 0.0170 UI (0.0662 UI). The phase buffer also clocks the sampler in the
+model's block runs, and the sampler's figures at ss moved with it (offset -0.875 to -0.75 mV, sampling
+delay 12.7 to 13.2 ps, trim step 1.281 to 1.313 mV), as did the lock dither of the model's run with an ideal
+PI (0.040 to 0.035 UI). We have not separated how much of the 0.013 UI is the
+sampler's clock edge and how much is the draw of the model's runs.
+
 Open items
 ----------
 
