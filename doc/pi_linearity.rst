@@ -749,6 +749,11 @@ delay 12.7 to 13.2 ps, trim step 1.281 to 1.313 mV), as did the lock dither of t
 PI (0.040 to 0.035 UI). We have not separated how much of the 0.013 UI is the
 sampler's clock edge and how much is the draw of the model's runs.
 
+The code-latch bench at ss (`signoff sim signoff/rx.toml pi_latch --corner ss_0v665_100c --out DIR -j 1`)
+still places every edge, but its shortest pulse fell from 114.76 ps on 8eedfb7 to 111.94 ps on 508ef61.
+outb's high half at ss is now 4 ps shorter than before, and we take that to be where the shortest pulse
+falls, though the bench's waveforms were not read to confirm it. pi_latch was not run at tt or ff.
+
 Open items
 ----------
 
