@@ -1051,10 +1051,11 @@ edges of out and outb 125 ps apart. Each output's falling edge comes from the ot
 its own path and its phase buffer, so the halves are even only if the falling delay of one path matches
 the rising delay of the other, and the phase buffer's rising and falling delays match.
 
-We measured the halves with benches/pi_duty.tcl, a design probe that holds one interpolator at code 0
-with the loads of the pi bench (a sampler clock pin on each phase, the divider behind its own buffer on
-out, a dummy buffer on outb) for 7 ns at a 1 ps step, and reads the first whole cycle after 6.1 ns
-(`tclsh benches/pi_duty.tcl CORNER 0 OUT_DIR [CELL_DIR]`, about 35 CPU s a run). At ss the duty loop
+We measured the halves with a design probe that holds one interpolator at code 0 with the loads of the
+pi bench (a sampler clock pin on each phase, the divider behind its own buffer on out, a dummy buffer on
+outb) for 7 ns at a 1 ps step, and reads the first whole cycle after 6.1 ns, about 35 CPU s a run. The
+probe was benches/pi_duty.tcl at commit 5145c5a. It has no tests and is not kept, and the pi bench's step
+runs are what judge the pulses. At ss the duty loop
 still moves the edges by about 0.4 ps a cycle at that time, so the ss halves are good to about 0.5 ps.
 On 8eedfb7 the phase buffer made its high half 2.1 to 2.7 ps longer than its input's, because its
 lvt pull-down is weaker than the slvt pull-up into a sampler clock pin, and outb's high half was 1.1 to
