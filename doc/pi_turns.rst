@@ -19,8 +19,8 @@ every crossing stepped 1 to 4 codes both ways, and four-code steps inside the qu
 
 The code is launched 45, 110 and 430 ps after the clk_word fall, measured where the bus crosses vdd/2 at the PI
 pins. The logic's constraints hold the code bus between 45 ps after the fall and 50 ps before the next rise, so
-the early and late launches sit at the two ends of that window, and the routed logic launches 106 ps (ff, early
-path) to 236 ps (ss, late path) after the fall (doc/flow.rst), between the nominal and the late launch. The steps of 1 to 3 codes take one
+the early and late launches sit at the two ends of that window, and the routed logic launches 123 ps (ff, early
+path) to 270 ps (ss, late path) after the fall (doc/flow.rst), between the nominal and the late launch. The steps of 1 to 3 codes take one
 launch each, turned from crossing to crossing so that every size meets every launch.
 
 The bench prints the shortest pulse, the misplaced edges, the divider slips and off_code_edges: rising edges of

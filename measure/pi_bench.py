@@ -47,7 +47,7 @@ SETTLE = 1.5e-9                          # latches and supply are valid from her
 # clk_word comes from the divider and the bus from state machines on its falling edge. The launch is
 # the bus crossing vdd/2 at the PI pins after the clk_word fall. The code bus window of the logic's
 # constraints runs from 45 ps after the fall to 50 ps before the next rise (450 ps), and the routed
-# logic launches 106 ps (ff, early path) to 236 ps (ss, late path) after the fall. The bench launches at
+# logic launches 123 ps (ff, early path) to 270 ps (ss, late path) after the fall. The bench launches at
 # both ends of the window and between them.
 LAUNCHES = {"early": 45e-12, "nominal": 110e-12, "late": 430e-12}
 LAUNCH_KINDS = ("early", "nominal", "late")
