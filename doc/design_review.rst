@@ -391,13 +391,19 @@ above. The rows below that name no run are taken up by later parts of the projec
      - The clk_word guard passes clk_word only while the window is shut, and the code-latch bench probed only the
        closing edge. A clk_word rise just before a window opens catches the guard mid-swing.
      - high
-     - The code-latch bench now sweeps the clk_word rise across the opening and closing edges of the windows of
+     - The guard's node is now resolved by a 2-fin latch that is clocked on only while the window is open, and the
+       enable is a NOR of holdn and winn with 6-fin PMOS, where holdn is a NAND of the resolved guard and
+       clk_word, so the enable never sees the guard's node mid-swing and reaches the rail in every window at ss
+       (doc/pi_latch.rst, Faster enable on both windows). In the CI run of ea3ad31 the bench finds no misplaced
+       edge at tt, ss or ff, with shortest pulses of 119.5, 111.7 and 121.6 ps, and the fault, rewritten for the
+       new stack, misplaces edges at tt and ss. The crossed corners were rerun on it (doc/crossed_corners.rst).
+       Before that change, the code-latch bench was extended: it sweeps the clk_word rise across the opening and closing edges of the windows of
        four PIs at codes c + 16k, at every corner (doc/pi_latch.rst). A design sweep at tt in 1 ps steps found a
        partial enable about 1 ps wide, 28 to 31 ps ahead of an opening, and the bench misplaced 2 edges at ss on
        the PI with 13-fin line drivers. On the present PI it finds none at the locked corners and 1 at the crossed corner ss, 0.665 V, 0 C (crossed_pi_latch, pending). A master-slave guard passed
        the bench at every corner but delays a load by a window, so the pi and model benches' short word clocks
        loaded nothing, and a faster single latch left 3 edges at ss. Neither was taken, and the guard is that of
-       P1.
+       P1 until the change above.
      - Rows pi_latch_misplaced and pi_latch_pulse at every corner, and the fault pi_enable_unguarded, which the
        new bench catches.
    * - R20
@@ -411,11 +417,21 @@ above. The rows below that name no run are taken up by later parts of the projec
        downward about every 12 words. A downward crossing step moves a mux while it puts weight on its line, and at
        ss the next pulse is 101 to 116 ps with edges up to 0.11 UI late.
      - high
-     - Not mended. A cell that loads a crossing in two windows of one clk_word high phase, the first on the
-       boundary code and the second on the new clock pair, removed the extra line transition (4 misplaced edges at
-       ss against 20 on the same bench) but, together with the 8-fin line drivers, left the pi table non-monotonic
-       at ss, and it was not taken (doc/pi_linearity.rst, Crossing in two windows). The crossing split in
-       pi_encoder had been tried before.
+     - Not mended in the design. Three changes were taken. The faster enable and resolved guard of R19 let the
+       latches of 16 and 8 units finish inside their window at ss, which cleared the crossings at 32 and 64 there
+       and the misplaced edge at ff. The phase buffer's driver and the outb inverter take slvt pull-downs, which
+       bring the halves of every PI output and phase to within 1.4 ps of 125 ps at every corner (ph4's low half
+       at ss was 117.8 ps). The pi bench in the CI run of ea3ad31 gives 114.6, 101.8 and 114.2 ps and 0, 20 and
+       0 misplaced edges at tt, ss and ff, the ss misses all after steps across 0 and 96.
+       A cell that parks every mixing cell on the line that stays before its mux moves, and loads the code in a
+       later window of the new pair, removes the crossing glitch. With the even halves it met pi_step_pulse and
+       pi_step_misplaced at every corner (110.9 ps and 0 edges at ss, design runs on commit 70ba1ff of branch
+       parkduty), but it moved burst_placement at tt from +0.007 to -0.027 UI, a row that follows the loop's
+       path through the +1,000 ppm bursts (R20), the code-latch bench cannot calibrate on its one load window a
+       period, and it has 268 FinFETs against 151. It was not taken (doc/pi_linearity.rst, Park, move, load), and
+       is the cure to take once R20 has mended the burst path. Loading in one window a period, two windows with
+       the old enable (doc/pi_linearity.rst, Crossing in two windows) and the crossing split in pi_encoder were
+       tried before.
      - The pi bench steps 1, 2, 3 and 4 codes both ways across every crossing and the wrap, and 4 codes inside the
        quadrants, launched 45, 110 and 430 ps after the clk_word fall, and prints off_code_edges beside the
        misplaced edges. Rows pi_step_pulse and pi_step_misplaced are pending, and so is `make pi-turns`.

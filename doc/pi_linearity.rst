@@ -1031,11 +1031,18 @@ window (200 ps at ss against 69 ps), so its clk_word rises no longer cross the g
 in the note PI code latch and word clock guard. The bench needs its calibration and its sweep set for one window
 a period before it judges this cell.
 
+With the even halves of the next section (Even halves at the outputs) on the same cell, commit 70ba1ff, the
+four-code steps down no longer land in a short half. `signoff sim signoff/rx.toml pi --corner NAME -j 1` then gave
+a shortest pulse of 113.63, 110.85 and 114.28 ps at tt, ss and ff, no misplaced edge and no divider slip at any
+of them, 0, 29 and 0 edges more than one code off their code, an INL of 0.0120, 0.0284 and 0.0292 UI and a
+smallest step of 0.421, 0.124 and 0.344 LSB. The model bench gave lock dither 0.0404, 0.0676 and 0.0591 UI,
+burst placement margins of -0.0266, +0.0079 and +0.0253 UI and jtol 0.40 UIpp at every corner. So the cell
+with the even halves meets every step row, and still costs burst_placement at tt.
+
 The cell was therefore not taken. What is left:
 
 - pi_step_pulse at ss, 106.5 ps after four-code steps down. The step lands in ph4's low half, which is 12 ps
-  shorter than its high half at ss. Either the output stage's duty at ss or a load window that the model bench's
-  word clock also meets must change.
+  shorter than its high half at ss. The even halves of the next section cure it (110.85 ps above).
 - burst_placement at tt, which a sub-picosecond change of the quadrant table moves by 0.03 UI.
 - The code-latch bench, for one window a period.
 - At ss a low window of the old pair can open for about 40 ps while the mux settles after an upward crossing's
