@@ -374,10 +374,10 @@ Namp_n amp sharp vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pde
 Nlag_p lagn amp vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ sets out against outb at ss
 Nlag_n lagn amp vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Npass_n lead vdd amp vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ stands in for an inverter delay, one fin to match the slower lag path
-Npass_p lead vss amp vdd pmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Npass_p lead vss amp vdd pmos_slvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ slvt puts the outb rise back where the lvt outb pull-down had it
 * amp follows sin, so out takes the two-inverter path and outb the pass gate.
 Noutb_p outb lead vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-Noutb_n outb lead vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Noutb_n outb lead vss vss nmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ slvt, because lvt left the outb high half 3.7 ps long at ss
 Nout_p out lagn vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout_n out lagn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
