@@ -41,8 +41,8 @@ runs at a time, and holds every row of the configuration to the figures each ben
 names. Rows taken at another wire load are left out of that summary. The runs below were made on 2026-12-21 in three
 parts with `tclsh benches/crossed.tcl -benches ... -out ...`, while other jobs shared the machine. The lane and
 the model part ran on commit 9ed4cdc. The pi and pi_latch rows of the table below are from a later run on commit
-54c2fd9, with the 8-fin line drivers, the phases loaded as in the slice and the present pi and pi_latch benches
-(`tclsh benches/crossed.tcl -jobs 6 -benches "pi pi_latch"`). The sampler part ran earlier on the working tree that became
+ea3ad31, with the 8-fin line drivers, the phases loaded as in the slice, the faster load enable, the even output
+halves and the present pi and pi_latch benches (`tclsh benches/crossed.tcl -jobs 2 -benches "pi pi_latch"`). The sampler part ran earlier on the working tree that became
 that commit, with the same sampler cell and bench.
 
 Those runs solved the pulse deck of the block runs with SPARSE, which stopped at ff_0v735_0c_rc12 (Design
@@ -90,25 +90,25 @@ is a model row.
      - 1.023
      - 1.067
    * - pi: INL, smallest step
-     - 0.0199 UI, 0.37 LSB
-     - 0.0249 UI, 0.35 LSB
-     - 0.0189 UI, 0.29 LSB
+     - 0.0192 UI, 0.33 LSB
+     - 0.0243 UI, 0.30 LSB
+     - 0.0185 UI, 0.24 LSB
      - 0.0097 UI, 0.56 LSB
    * - pi: spacing error
+     - 0.041 UI
      - 0.038 UI
-     - 0.039 UI
-     - 0.028 UI
-     - 0.015 UI
+     - 0.029 UI
+     - 0.014 UI
    * - pi: shortest pulse, misplaced edges, divider slips in the steps
-     - 101.2 ps, 13, 0
-     - 111.9 ps, 1, 0
-     - 110.3 ps, 6, 0
-     - 110.8 ps, 1, 0
+     - 102.8 ps, 12, 0
+     - 114.7 ps, 1, 0
+     - 111.8 ps, 3, 0
+     - 113.5 ps, 1, 0
    * - pi_latch: misplaced edges, shortest pulse
-     - 1, 114.2 ps
+     - 1, 114.8 ps
      - 0, 120.8 ps
      - 0, 117.6 ps
-     - 0, 120.4 ps
+     - 0, 120.2 ps
    * - model: first good word, jtol
      - 7 UI, 0.45 UIpp
      - 7 UI, 0.45 UIpp
@@ -148,19 +148,20 @@ is a model row.
 What failed
 -----------
 
-- The pi bench's step rows fail at the crossings as they do at ss and ff. On the present PI (8-fin line drivers,
-  phases loaded as in the slice) with the bench's steps of 1 to 4 codes, `tclsh benches/crossed.tcl -jobs 6
-  -benches "pi pi_latch"` on commit 54c2fd9 gave a shortest pulse of 101.2 ps and 13 misplaced edges at
-  ss_0v665_0c, and 6, 1 and 1 misplaced edges at ss_0v665_100c_rc08, ff_0v665_100c and ff_0v735_0c_rc12, whose
-  pulses were 110.3, 111.9 and 110.8 ps. The cause is the downward crossing step of findings P2 and R21 in the
+- The pi bench's step rows fail at the crossings as they do at ss. On the present PI with the bench's steps of 1
+  to 4 codes, `tclsh benches/crossed.tcl -jobs 2 -benches "pi pi_latch"` on commit ea3ad31 gave a shortest pulse
+  of 102.8 ps and 12 misplaced edges at ss_0v665_0c, and 3, 1 and 1 misplaced edges at ss_0v665_100c_rc08,
+  ff_0v665_100c and ff_0v735_0c_rc12, whose pulses were 111.8, 114.7 and 113.5 ps. On commit 54c2fd9, before the
+  faster enable and the even halves, the same run gave 101.2 ps and 13 edges at ss_0v665_0c, and 6, 1 and 1 edges
+  with pulses of 110.3, 111.9 and 110.8 ps. The cause is the downward crossing step of findings P2 and R21 in the
   design review, and the rows stand in signoff/pending. In the same runs the table met every row at every
-  crossing, with INL 0.020, 0.025, 0.019 and 0.010 UI and spacing errors 0.038, 0.039, 0.028 and 0.015 UI.
-- The code-latch bench, which now sweeps clk_word across the opening and closing edges of four PIs' windows,
-  misplaces 1 edge at ss_0v665_0c (shortest pulse 114.2 ps), in the same runs. That is the partial enable at a
-  window opening of finding R19, which the bench finds at none of the locked corners on this PI. It stands in
+  crossing, with INL 0.019, 0.024, 0.019 and 0.010 UI and spacing errors 0.041, 0.038, 0.029 and 0.014 UI.
+- The code-latch bench, which sweeps clk_word across the opening and closing edges of four PIs' windows,
+  misplaces 1 edge at ss_0v665_0c (shortest pulse 114.8 ps) on commit ea3ad31, as it did on commit 54c2fd9 with
+  the earlier guard (114.2 ps). The bench finds none at the locked corners on this PI. It stands in
   signoff/pending (crossed_pi_latch). The other three crossings pass, with shortest pulses of 120.8, 117.6 and
-  120.4 ps. The summary of these runs was read again with the present measure/crossed.py, because the one of
-  54c2fd9 looked for the code-latch figures in the deck's run log and not in its post script's.
+  120.2 ps. The summary of the run on 54c2fd9 was read again with the present measure/crossed.py, because that commit's
+  summary looked for the code-latch figures in the deck's run log and not in its post script's.
 - The model bench's burst placement misses at ff_0v735_0c_rc12, with a margin of -0.039 UI. In the +1,000 ppm
   burst case the selected sample of the second burst strays up to 0.185 UI from the eye centre, against the
   0.146 UI allowed there (0.125 UI plus that run's PI spacing error of 0.021 UI). Every other burst of the seven
