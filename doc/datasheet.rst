@@ -256,16 +256,16 @@ judged corner.
 .. include:: datasheet_results.rst
 
 The figures of the next two paragraphs come from the same CI run. The goal on receiver energy counts the slice on
-transistors and the routed logic at tt: 0.1230 pJ/bit from the lane and 0.1460 pJ/bit from the flow's power
-report, 0.269 pJ/bit in all against 1.0 pJ/bit. Most of the slice's power is in the interpolators. The logic's
-activity is a dump of 256 tracking words of the reset test on the synthesised netlist, with 92.9% of the routed
-pins annotated. Yosys gates the clocks of flop groups that share an enable, and 0.31 of the logic's 1.17 mW is in
-the clock tree and gates.
+transistors and the routed logic at tt: 0.1245 pJ/bit from the lane and 0.1599 pJ/bit from the flow's power
+report, 0.284 pJ/bit in all against 1.0 pJ/bit. Most of the slice's power is in the interpolators. The logic's
+activity is a dump of 256 tracking words of the reset test on the synthesised netlist, with 92.4% of the routed
+pins annotated, and its power takes the parasitics extracted from the routed wires. Yosys gates the clocks of flop
+groups that share an enable, and 0.37 of the logic's 1.28 mW is in the clock tree and gates.
 
-The routed logic has 5,450 placed instances (5,049 cells and 401 tap cells) on a die 47.4 um square. With a 5%
-derate it has 0.050 ns of setup slack and 0.033 ns of hold slack at the slow Liberty, and 0.221 ns and 0.016 ns
-at the fast Liberty, with no routing violation. The code to the interpolators reaches its pins 106 ps (fast) to
-236 ps (slow) after the clk_word fall, inside the low half of clk_word in which the SDC holds it (doc/flow.rst).
+The routed logic has 5,499 placed instances. Timed on the parasitics extracted from its routed wires with a 5%
+derate, it has 0.015 ns of setup slack and 0.034 ns of hold slack at the slow Liberty, and 0.094 ns and 0.019 ns
+at the fast Liberty, with no routing violation. The code to the interpolators reaches its pins 123 ps (fast) to
+270 ps (slow) after the clk_word fall, inside the low half of clk_word in which the SDC holds it (doc/flow.rst).
 
 Plots
 -----
@@ -328,7 +328,7 @@ the rails would see only the clamps. A simulator that ignores series models show
      - 115.88 ohm at -15.07 deg
      - 79.42 ohm at -6.88 deg
 
-The figures are from `make ibis` in the CI runs of 655ac8f, a4941f7 and 54c2fd9, which gave the same file. The unit tests
+The figures are from `make ibis` in the CI runs of 655ac8f, a4941f7, 54c2fd9 and ea3ad31, which gave the same file. The unit tests
 read the file back with pyibis-ami's parser and hold the model's impedance at 4 GHz to the
 transistor front end's within 10% at each corner. The two agree within 0.004%. The package section is zero,
 because the pads are the die's own and the package trace belongs to the channel. The common mode must come from
@@ -345,7 +345,7 @@ the first 4,608 bits. The model has ideal PI steps and ideal slicers, and it lea
 calibration (doc/ami.rst).
 
 The lane at typical runs the AMI model on that corner's pulse responses of channel, pads and front end and
-compares its eye width with the transistor lane's (row ami_agreement, 1.490% in the CI run of 54c2fd9).
+compares its eye width with the transistor lane's (row ami_agreement, 1.501% in the CI run of ea3ad31).
 
 Pending
 -------
@@ -353,19 +353,20 @@ Pending
 The rows and parts below are not met. Each stands in signoff/pending with its analysis, and the attempts on each
 row are recorded in doc/design_failures.rst and doc/pi_linearity.rst.
 
-- lock_dither, 0.066 UI at ss against the 0.06 UI budget of the architecture (0.058 UI at ff). The PI's line
+- lock_dither, 0.065 UI at ss against the 0.06 UI budget of the architecture (0.055 UI at ff). The PI's line
   drivers trade the fast corner's quadrant INL against the slow corner's, and with an ideal PI table the loop
-  gives 0.040 UI at ss.
-- pi_step_pulse and pi_step_misplaced, 101.5 ps and 22 misplaced edges at ss (1 at ff) after downward steps across
-  a quadrant crossing (design review, R21). A split of the crossing step in the logic and a cell that loads a
-  crossing in two windows were tried and not taken.
+  gives 0.035 UI at ss.
+- pi_step_pulse and pi_step_misplaced, 101.8 ps and 20 misplaced edges at ss after steps across the quadrant
+  crossings at 0 and 96 (design review, R21). A split of the crossing step in the logic, cells that load a crossing
+  in two windows or in one window a period, and a cell that parks every mixing cell before its mux moves were
+  tried and not taken. The last met every step row, but moved burst_placement at tt below zero.
 - pi_turns. The code stepping of `make pi-turns` at 1 to 4 codes a word passes six of eight runs at ff. At ss the
   downward runs at 2 to 4 codes a word misplace edges and every run leaves edges off their code.
 - crossed_burst_placement. At ff, 0.735 V, 0 C with passives at 1.2, a corner outside the locked ones, the
   model's burst placement misses by 0.039 UI in one burst case.
 - crossed_pi_latch. At ss, 0.665 V, 0 C, a corner outside the locked ones, the code-latch bench misplaces one edge
   after a load at a window opening (design review, R19).
-- flow_cost. The flow took 1,305 CPU s in the CI run of 54c2fd9 against the 600 aimed, most of it in detailed
+- flow_cost. The flow took 1,039 CPU s in the CI run of ea3ad31 against the 600 aimed, most of it in detailed
   routing.
 
 Every row of the specification's locked limits is met.

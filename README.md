@@ -33,7 +33,7 @@ dummy.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 54c2fd9 on 2026-12-21 on 8 cores
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit ea3ad31 on 2026-12-22 on 8 cores
 with an empty HOME, whose report is build/signoff/rx/report.json. The transistor figures are from the schematic (no
 layout exists). The lane's are over the 127 compared bits of a 176-UI run, on the PI code and trims that the logic
 found on the model at that corner. The model figures are from the link model on the block runs of the same corner,
@@ -42,104 +42,112 @@ figures are from the routed logic. Limits are the specification's, and rows that
 locked limits are budgets of the architecture. The table is written by `python3 -m measure.results_table
 build/signoff/rx/spec` from that run, and the datasheet (doc/datasheet.rst) has the same rows with the bits behind
 each. A figure in parentheses was printed at a corner where its row is not judged. The receiver energy, lane and
-routed logic, is 0.269 pJ/bit at tt against the 1.0 pJ/bit goal.
+routed logic, is 0.284 pJ/bit at tt against the 1.0 pJ/bit goal.
 
 | Row | Source | tt_0v70_25c | ss_0v665_100c | ff_0v735_0c | Limit | Status |
 |---|---|---|---|---|---|---|
-| eye_width | lane, transistors | (0.9659) | 0.9657 | (0.966) | >= 0.7 UI | met |
-| eye_height | lane, transistors | (307.4) | 336.1 | (272.4) | >= 200 mV | met |
+| eye_width | lane, transistors | (0.966) | 0.9657 | (0.966) | >= 0.7 UI | met |
+| eye_height | lane, transistors | (307.4) | 336.2 | (272.2) | >= 200 mV | met |
 | prbs_tt | lane, transistors | 0 | (0) | (0) | <= 0 errors | met |
 | prbs_tt_bits | lane, transistors | 127 | (127) | (127) | >= 127 bits | met |
 | prbs | lane, transistors | 0 | 0 | 0 | <= 0 errors | met |
 | prbs_bits | lane, transistors | 127 | 127 | 127 | >= 127 bits | met |
-| energy | lane, transistors | 0.123 | (0.1008) | (0.1591) | <= 1 pJ/bit | met |
-| energy_stretch | lane, transistors | 0.123 | (0.1008) | (0.1591) | <= 0.6 pJ/bit | met (stretch) |
-| model_agreement | lane, transistors | 0.128 | 0.086 | 0.16 | <= 20 % | met |
-| ami_agreement | lane, transistors | 1.49 |  |  | <= 20 % | met |
-| eye_width_wire2 at wire_scale = 2 | lane, transistors | (0.9662) | 0.9657 | (0.9662) | >= 0.7 UI | met |
-| eye_height_wire2 at wire_scale = 2 | lane, transistors | (307.4) | 336.2 | (272.3) | >= 200 mV | met |
+| energy | lane, transistors | 0.1245 | (0.1019) | (0.1607) | <= 1 pJ/bit | met |
+| energy_stretch | lane, transistors | 0.1245 | (0.1019) | (0.1607) | <= 0.6 pJ/bit | met (stretch) |
+| model_agreement | lane, transistors | 0.116 | 0.084 | 0.162 | <= 20 % | met |
+| ami_agreement | lane, transistors | 1.501 |  |  | <= 20 % | met |
+| eye_width_wire2 at wire_scale = 2 | lane, transistors | (0.9661) | 0.9657 | (0.9664) | >= 0.7 UI | met |
+| eye_height_wire2 at wire_scale = 2 | lane, transistors | (307.5) | 336.3 | (272.3) | >= 200 mV | met |
 | prbs_wire2 at wire_scale = 2 | lane, transistors | 0 | 0 | 0 | <= 0 errors | met |
 | prbs_wire2_bits at wire_scale = 2 | lane, transistors | 127 | 127 | 127 | >= 127 bits | met |
-| sampler_offset | sampler, transistors | 3.375 | 2.375 | 2.875 | <= 15 mV | met |
+| sampler_offset | sampler, transistors | 3.375 | 2.375 | 3.125 | <= 15 mV | met |
 | sampler_draws | sampler, transistors | 8 | 8 | 8 | >= 8 samplers | met |
-| pi_inl | pi, transistors | (0.0124) | 0.0244 | (0.0308) | <= 0.1 UI | met |
-| pi_monotonic | pi, transistors | (0.444) | 0.175 | (0.342) | >= 0 LSB | met |
+| pi_inl | pi, transistors | (0.0115) | 0.0241 | (0.0312) | <= 0.1 UI | met |
+| pi_monotonic | pi, transistors | (0.449) | 0.169 | (0.346) | >= 0 LSB | met |
 | pi_codes | pi, transistors | (128) | 128 | (128) | >= 128 codes | met |
-| pi_inl_all | pi, transistors | 0.0124 | 0.0244 | 0.0308 | <= 0.1 UI | met (stretch) |
+| pi_inl_all | pi, transistors | 0.0115 | 0.0241 | 0.0312 | <= 0.1 UI | met (stretch) |
 | lock_time | model | 7 | 7 | 7 | <= 64 UI | met |
 | lock_time_stretch | model | 7 | 7 | 7 | <= 16 UI | met (stretch) |
-| jtol | model | 0.4 | 0.45 | 0.4 | >= 0.3 UIpp | met |
+| jtol | model | 0.4 | 0.4 | 0.4 | >= 0.3 UIpp | met |
 | logic_bench | logic, RTL in Icarus | 0 |  |  | <= 0 failures | met |
 | logic_cases | logic, RTL in Icarus | 26 |  |  | >= 8 cases | met |
 | logic_reset | logic, RTL in Icarus | 0 |  |  | <= 0 outputs | met |
 | route_violations | flow | 0 |  |  | <= 0 violations | met |
 | flow_derate | flow | 5 |  |  | >= 5 % | met |
-| setup_slack_slow | flow | 0.0504 |  |  | >= 0 ns | met |
-| hold_slack_slow | flow | 0.0331 |  |  | >= 0 ns | met |
-| setup_slack_fast | flow | 0.2211 |  |  | >= 0 ns | met |
-| hold_slack_fast | flow | 0.016 |  |  | >= 0 ns | met |
-| logic_energy | flow | 0.146 |  |  |  pJ/bit | measured (stretch) |
-| lock_dither | model | 0.04255 | 0.06608 | 0.05775 | <= 0.06 UI | pending |
+| setup_slack_slow | flow | 0.0145 |  |  | >= 0 ns | met |
+| hold_slack_slow | flow | 0.0344 |  |  | >= 0 ns | met |
+| setup_slack_fast | flow | 0.0941 |  |  | >= 0 ns | met |
+| hold_slack_fast | flow | 0.0194 |  |  | >= 0 ns | met |
+| logic_energy | flow | 0.1599 |  |  |  pJ/bit | measured (stretch) |
+| lock_dither | model | 0.04012 | 0.06524 | 0.05546 | <= 0.06 UI | pending |
 | estimate_error | model | 4.065 | 13.53 | 3.87 | <= 25 % | met |
-| integral_error | model | 22.89 | 22.89 | 25.63 | <= 50 ppm | met |
+| integral_error | model | 22.89 | 27.77 | 25.63 | <= 50 ppm | met |
 | lock_time_uneven | model | 7 | 7 | 7 | <= 64 UI | met |
 | estimate_error_uneven | model | 4.065 | 4.065 | 4.065 | <= 15 % | met |
-| burst_placement | model | 0.00738 | 0.01757 | 0.04307 | >= 0 UI | met |
-| voltage_margin | model | (114.6) | 126.2 | (98.91) | >= 0 mV | met |
+| burst_placement | model | 0.006759 | 0.004321 | 0.04267 | >= 0 UI | met |
+| voltage_margin | model | (114.6) | 126.2 | (98.93) | >= 0 mV | met |
 | pi_latch_misplaced | pi_latch, transistors | 0 | 0 | 0 | <= 0 edges | met |
-| pi_latch_pulse | pi_latch, transistors | 119.7 | 114.8 | 121.7 | >= 110 ps | met |
+| pi_latch_pulse | pi_latch, transistors | 119.5 | 111.7 | 121.6 | >= 110 ps | met |
 | sampler_cal | sampler, transistors | 0 | 0 | 0 | <= 0 samplers | met |
-| sampler_trim_low | sampler, transistors | -111.4 | -92.31 | -129.4 | <= -80 mV | met |
+| sampler_trim_low | sampler, transistors | -111.4 | -93.44 | -132.1 | <= -80 mV | met |
 | sampler_trim_high | sampler, transistors | 109.6 | 91.56 | 130.6 | >= 80 mV | met |
 | sampler_noise | sampler, transistors | 1.044 | 1.025 | 1.067 | >= 0.5 and <= 2  | met |
-| pi_spacing | pi, transistors | 0.0207 | 0.0457 | 0.0483 | <= 0.05 UI | met |
-| pi_step_pulse | pi, transistors | 111.8 | 101.5 | 113.2 | >= 110 ps | pending |
-| pi_step_misplaced | pi, transistors | 0 | 22 | 1 | <= 0 edges | pending |
+| pi_spacing | pi, transistors | 0.0203 | 0.0446 | 0.0487 | <= 0.05 UI | met |
+| pi_step_pulse | pi, transistors | 114.6 | 101.8 | 114.2 | >= 110 ps | pending |
+| pi_step_misplaced | pi, transistors | 0 | 20 | 0 | <= 0 edges | pending |
 | pi_step_slips | pi, transistors | 0 | 0 | 0 | <= 0 slips | met |
 
 The lane on the logic's codes, in the same run:
 
 | Figure | tt_0v70_25c | ss_0v665_100c | ff_0v735_0c |
 |---|---|---|---|
-| PI code c (PI k at c + 16k) | 105 | 17 | 121 |
+| PI code c (PI k at c + 16k) | 104 | 15 | 122 |
 | Trims of samplers 0 to 7 | 63 63 64 64 64 64 64 64 | 64 64 65 64 65 64 64 64 | 64 64 64 63 64 64 64 64 |
-| ph1 to ph7 against ph0 (UI) | 0.256 0.501 0.759 0.998 1.256 1.498 1.757 | 0.271 0.498 0.771 0.992 1.264 1.492 1.763 | 0.230 0.504 0.730 1.002 1.228 1.503 1.728 |
-| Worst phase spacing error | 0.011 UI | 0.029 UI | 0.025 UI |
-| Model eye width, error against the lane | 0.9672 UI, 0.128% | 0.9665 UI, 0.086% | 0.9676 UI, 0.160% |
-| AMI model eye width, error against the lane | 0.9515 UI, 1.490% | not run | not run |
-| Demux latency | 940.1 ps | 966.8 ps | 924.7 ps |
-| Energy of the slice | 0.123 pJ/bit | 0.101 pJ/bit | 0.159 pJ/bit |
-| With wire loads doubled: code, spacing error, model error | 31, 0.010 UI, 0.100% | 127, 0.032 UI, 0.085% | 116, 0.037 UI, 0.140% |
+| ph1 to ph7 against ph0 (UI) | 0.253 0.501 0.756 0.998 1.252 1.497 1.754 | 0.278 0.498 0.775 0.992 1.272 1.491 1.769 | 0.240 0.504 0.740 1.002 1.239 1.503 1.738 |
+| Worst phase spacing error | 0.009 UI | 0.033 UI | 0.015 UI |
+| Model eye width, error against the lane | 0.9672 UI, 0.116% | 0.9665 UI, 0.084% | 0.9676 UI, 0.162% |
+| AMI model eye width, error against the lane | 0.9515 UI, 1.501% | not run | not run |
+| Demux latency | 942.7 ps | 969.9 ps | 926.9 ps |
+| Energy of the slice | 0.125 pJ/bit | 0.102 pJ/bit | 0.161 pJ/bit |
+| With wire loads doubled: code, spacing error, model error | 31, 0.009 UI, 0.105% | 127, 0.033 UI, 0.084% | 115, 0.042 UI, 0.125% |
 
 The bench figures behind the rows, in the same run, at tt / ss / ff:
 
-- pi: INL 0.0124 / 0.0244 / 0.0308 UI, smallest step 0.44 / 0.18 / 0.34 LSB, spacing error 0.021 / 0.046 /
-  0.048 UI, complement error 0.009 / 0.020 / 0.008 UI. Through steps of 1 to 4 codes both ways across every
-  crossing and the wrap the shortest pulse is 111.8 / 101.5 / 113.2 ps with 0 / 22 / 1 misplaced edges, 15 / 137 /
-  12 edges more than one code off their code and no divider slip.
+- pi: INL 0.0115 / 0.0241 / 0.0312 UI, smallest step 0.45 / 0.17 / 0.35 LSB, spacing error 0.020 / 0.045 /
+  0.049 UI, complement error 0.010 / 0.020 / 0.008 UI. Through steps of 1 to 4 codes both ways across every
+  crossing and the wrap the shortest pulse is 114.6 / 101.8 / 114.2 ps with 0 / 20 / 0 misplaced edges, 16 / 121 /
+  13 edges more than one code off their code and no divider slip.
 - pi_latch: with the clk_word rise swept across the opening and closing edges of the windows of four PIs, no
-  misplaced edge at any corner and a shortest pulse of 119.7 / 114.8 / 121.7 ps.
-- sampler (eight draws): residual 3.38 / 2.38 / 2.88 mV, trim step 1.81 / 1.52 / 2.14 mV, trip points at codes 0
-  and 127 of -111 / -92 / -129 mV and +110 / +92 / +131 mV, no calibration fail, noise 1.46 / 1.77 / 1.35 mV rms,
+  misplaced edge at any corner and a shortest pulse of 119.5 / 111.7 / 121.6 ps.
+- sampler (eight draws): residual 3.38 / 2.38 / 3.13 mV, trim step 1.81 / 1.53 / 2.16 mV, trip points at codes 0
+  and 127 of -111 / -93 / -132 mV and +110 / +92 / +131 mV, no calibration fail, noise 1.46 / 1.76 / 1.34 mV rms,
   1.04 / 1.03 / 1.07 times its closed form. The 64-draw run is in doc/sampler_draws.rst.
-- model block runs: sampler offset -0.25 / -0.88 / -0.38 mV, trim step 1.69 / 1.28 / 1.97 mV, INL of one PI
-  quadrant 0.009 / 0.015 / 0.029 UI. Lock dither with an ideal PI table 0.046 / 0.040 / 0.035 UI.
-- flow: 5,450 placed instances, setup slack 0.050 / 0.221 ns and hold slack 0.033 / 0.016 ns at the slow / fast
-  Liberty with a 5% derate, no route violation, 1.168 mW at tt (0.146 pJ/bit) with clock gating.
-- Power at tt: samplers 0.145 mW, interpolators 0.679 mW, clock receivers and phase buffers 0.105 mW,
-  demultiplexer and divider 0.056 mW. The slice has 1,246 FinFET instances (4,538 fins).
+- model block runs: sampler offset -0.25 / -0.75 / -0.38 mV, trim step 1.69 / 1.31 / 1.97 mV, INL of one PI
+  quadrant 0.009 / 0.015 / 0.029 UI. Lock dither with an ideal PI table 0.035 / 0.035 / 0.035 UI.
+- flow: 5,499 placed instances, setup slack 0.015 / 0.094 ns and hold slack 0.034 / 0.019 ns at the slow / fast
+  Liberty with a 5% derate, on the parasitics extracted from the routed wires, no route violation, 1.279 mW at tt
+  (0.160 pJ/bit) with clock gating.
+- Power at tt: samplers 0.145 mW, interpolators 0.688 mW, clock receivers and phase buffers 0.107 mW,
+  demultiplexer and divider 0.056 mW. The slice has 1,258 FinFET instances (4,594 fins).
 
-Against the run of 655ac8f, every phase now carries the same load, because the retime flops and the divider have
-phase buffers of their own, and the PI's line drivers are 8 fins in place of 13. The lane's worst phase spacing
-error at ss fell from 0.044 to 0.029 UI, pi_spacing is met at every corner (0.062 UI at ff before), and the clock
-buffers cost 0.019 mW more at tt. The drivers move lock dither from a miss at ff (0.064 UI) to a miss at ss (0.066
-UI). The routed logic's energy fell from 0.275 to 0.146 pJ/bit.
+Against the run of 54c2fd9, the PI's load enable reaches the rail inside every window at ss and its guard is
+resolved before the enable sees it (design review, R19), so the latches of 16 and 8 units finish inside their
+window there. The phase buffer and the outb inverter take slvt pull-downs, which bring the halves of every PI
+output and phase to within 1.4 ps of 125 ps (ph4's low half at ss was 117.8 ps). The steps' shortest pulse rose
+at tt and ff to 114.6 and 114.2 ps, the misplaced edge at ff is gone, and lock dither at ss came down from 0.066 to
+0.065 UI. The burst placement margin at ss fell from 0.018 to 0.004 UI, and the code-latch bench's shortest pulse
+at ss from 114.8 to 111.7 ps. The flow bench now times and powers the routed logic on its extracted wires, which
+it had left out (doc/flow.rst, Failures met): the slow corner's setup slack is 0.015 ns where the earlier runs
+printed 0.050 ns without the wires, and the logic takes 0.160 pJ/bit. Global routing leaves 70% of M2 free, which
+took the flow from 1,305 to 1,039 CPU s in CI.
 
-The downward steps across a quadrant crossing still make a short pulse and misplaced edges at ss (design review,
-R21). A cell that loads a crossing in two windows removed the glitch but, with the 8-fin drivers, left the table
-non-monotonic at ss, and it was not taken (doc/pi_linearity.rst). These rows stand in signoff/pending with their
-analysis, and their attempts, three or more a row, are in doc/design_failures.rst and doc/pi_linearity.rst. The
-crossed corners are in doc/crossed_corners.rst.
+The downward steps across the quadrant crossings at 0 and 96 still make a short pulse and misplaced edges at ss
+(design review, R21). A cell that parks every mixing cell on the line that stays before its mux moves removes
+the glitch, and with the even halves it met every step row at every corner, but it moved burst_placement at tt
+below zero and the code-latch bench cannot yet judge its one load window a period, so it was not taken
+(doc/pi_linearity.rst, Park, move, load). These rows stand in signoff/pending with their analysis, and their
+attempts, three or more a row, are in doc/design_failures.rst and doc/pi_linearity.rst. The crossed corners are
+in doc/crossed_corners.rst.
 
 ![training at +5,000 ppm](doc/plots/training_tt.png)
 ![margin at typical](doc/plots/margin_tt.png)
@@ -302,15 +310,12 @@ and prints ami_eye_error_pct.
 
 ## CI
 
-`.ci/run` on a clean clone of 54c2fd9 took 1,916 s of wall time and 122 CPU minutes (7,335 s of user and system
+`.ci/run` on a clean clone of ea3ad31 took 1,750 s of wall time and 115 CPU minutes (6,936 s of user and system
 time) on an 8-core machine, within the 150 CPU minutes aimed and the 200 allowed. By bench, in user and system time as
-each printed it: the flow 1,305 s (1,128 s of it detailed routing, row flow_cost), the six lane runs 325 to 361 s
-each, the sampler bench 69 to 81 s a corner and the logic bench 22 s. The pi bench printed 303 to 323 s a corner
-and the model bench 71 to 82 s, but these two add up ngspice's analysis times, which are wall times (design review,
-R29). The code-latch bench is a deck and prints no CPU figure; in design runs it took 250 to 300 CPU s
-a corner. The four faults took 726 s of wall time and were all caught: flow_derate_fraction by flow_derate (0.05%,
+each printed it: the flow 1,039 s (813 s of it detailed routing, row flow_cost), the six lane runs 306 to 349 s
+each, the sampler bench 69 to 71 s a corner and the logic bench 24 s. The pi bench printed 348 to 389 s a corner
+and the model bench 102 to 117 s, but these two add up ngspice's analysis times, which are wall times (design review,
+R29). The code-latch bench is a deck and prints no CPU figure; in design runs it took 150 to 190 CPU s
+a corner. The four faults took 572 s of wall time and were all caught: flow_derate_fraction by flow_derate (0.05%,
 routed afresh in its copy), estimator_reversal_slip by logic_bench (4 failures), pi_enable_unguarded by
-pi_latch_misplaced (2 edges at tt) and pi_msb_cell_halved by burst_placement (-0.105 to -0.043 UI).
-`.ci/run` on a clean clone of 56b03d1, which changed docs and the results table's reader, took 1,882 s and 117 CPU
-minutes, with the same figures and the same faults caught, and on a clean clone of 4026802, after mends that keep
-every figure, in 1,818 s and 111 CPU minutes, again with the same figures.
+pi_latch_misplaced (3 edges at ss, and edges at tt) and pi_msb_cell_halved by burst_placement (-0.106 to -0.050 UI).
