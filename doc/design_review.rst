@@ -462,9 +462,13 @@ above. The rows below that name no run are taken up by later parts of the projec
      - high
      - The flow bench routes afresh on every run, and so does the fault's copy. Clock gating in synthesis, area
        mapping, a padded placement, a power grid without M2 rails and detailed routing on global routing's pin
-       access took the bench from about 2,900 CPU s to 1,305 in the CI run of 54c2fd9 (1,902 in a design run,
-       doc/flow.rst). Detailed routing is still 1,128 s of it, over the 600 s aimed for the whole bench. That CI
-       run took 122 CPU minutes with the flow and its fault each routed afresh, within the 150 aimed.
+       access took the bench from about 2,900 CPU s to 1,305 in the CI run of 54c2fd9, and global routing that
+       leaves 70% of M2 free took it to 1,039 in the CI run of ea3ad31 (894 in a design run, doc/flow.rst).
+       Detailed routing is still 813 s of it, over the 600 s aimed for the whole bench. That CI run took 115 CPU
+       minutes with the flow and its fault each routed afresh, within the 150 aimed. The bench's timing and power
+       had left out the routed wires, because the extracted parasitics never reached the timer. They are now read
+       back as SPEF, the bench stops on a driver without them, and the repair takes 50 ps of setup margin, so
+       the slow corner's setup slack is 0.015 ns where 0.050 ns had been printed (doc/flow.rst, Failures met).
      - The flow bench prints its CPU seconds and `.ci/run` its CPU minutes. Row flow_cost is pending.
    * - R27
      - No transistor run moves the PI code.
@@ -475,9 +479,10 @@ above. The rows below that name no run are taken up by later parts of the projec
      - The routed logic took 0.275 pJ/bit at tt, twice the whole transistor slice.
      - medium
      - Yosys gates the clocks of every group of four or more flops that share an enable (21 gates over 312 of
-       505 flops), and the clock tree is built of BUFx4 to BUFx8 with no dummy loads. The logic took 1.168 mW,
-       0.146 pJ/bit, in the CI run of 54c2fd9 (doc/flow.rst), against the aim of half of 0.275. The cells stay
-       SLVT for the one-word loop path, and there is no idle mode yet.
+       505 flops), and the clock tree is built of BUFx4 to BUFx8 with no dummy loads. The logic took 1.279 mW,
+       0.160 pJ/bit, in the CI run of ea3ad31 with its routed wires (doc/flow.rst), against the aim of half of
+       0.275. Without the wires, as every earlier figure was taken, it took 1.168 mW. The cells stay SLVT for the
+       one-word loop path, and there is no idle mode yet.
      - Figure logic_energy of the flow bench. An idle-power row is not built.
    * - R29
      - The lane's cpu_s_per_bit divides ngspice's analysis time, which is wall time.
