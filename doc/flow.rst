@@ -193,7 +193,7 @@ build/flowrun -j 1`` on the worktree at commit 7ebc024, on 2 cores of a shared 8
      - 92.4% (15,777 of 17,075)
      - >= 90% (the bench's own check)
    * - CPU time of the bench (user and system, children included)
-     - 894 s
+     - 894 s (1,039 s in the CI run of ea3ad31, with every other figure of this table the same)
      - 600 s aimed
 
 The routed logic has 5,499 placed instances with 644 um^2 of cell area. They include 505 flops, 21 clock gates,
