@@ -199,8 +199,8 @@ Nholdn_nb hna clk_word vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*p
 * LOAD ENABLE
 * A NOR of holdn and winn, whose two-high stack drives the latch gates to the rail within a window
 * at ss, where a three-high stack of wordn, holdn and winn reached about 0.5 V and the latches of 16
-* and 8 units finished after the window. The clk_word fall
-* still cuts the enable before the new code is launched, through holdn and through wordn beside it.
+* and 8 units finished after the window. The clk_word fall still cuts the enable before the new code
+* is launched, through holdn and through wordn beside it.
 Nld_pb lpb holdn vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
 Nld_pc load winn lpb vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
 Nld_na load wordn vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
