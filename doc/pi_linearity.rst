@@ -1269,5 +1269,10 @@ Open items
   the bus 20 ps after that edge. With doubled wires at ss, interpolators 2 and 3, whose windows
   straddle the clk_word fall, latched a wrong bit in 8 of their 18 loads. The design as found
   did so in 15 of 18 in the same deck. Speeding up the close shortened the
-  enable pulses of those interpolators to 35 ps, too short to flip odd_sel at ss. The code launch
-  timing against clk_word, or a latch that flips odd_sel within a shorter pulse, needs a decision.
+  enable pulses of those interpolators to 35 ps, too short to flip odd_sel at ss. With the faster
+  enable (Two windows with the faster enable) the enable passes mid-rail 1.3 to 19.8 ps after the
+  clk_word fall at ss, ahead of the earliest launch of 45 ps that the logic's constraints allow.
+- The crossings at 0 and 96 still move a mux under weight, which leaves pi_step_pulse and
+  pi_step_misplaced missed at ss. The park cell cures it (Park, move, load) and needs a margin on
+  burst_placement at tt (design review, R20) and a code-latch bench for one load window a period
+  before it can be taken.
