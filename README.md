@@ -319,3 +319,5 @@ R29). The code-latch bench is a deck and prints no CPU figure; in design runs it
 a corner. The four faults took 572 s of wall time and were all caught: flow_derate_fraction by flow_derate (0.05%,
 routed afresh in its copy), estimator_reversal_slip by logic_bench (4 failures), pi_enable_unguarded by
 pi_latch_misplaced (3 edges at ss, and edges at tt) and pi_msb_cell_halved by burst_placement (-0.106 to -0.050 UI).
+`.ci/run` on a clean clone of 1c68fc2, after changes to docs, pending rows and one cell comment, took 1,678 s and
+117 CPU minutes, with the same figures and every fault caught.
