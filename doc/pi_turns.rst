@@ -155,6 +155,40 @@ The four runs took 660 CPU s of user and system time. Against the cell of 54c2fd
 no longer misplaces an edge (2 before) and 3 codes a word down gains 0.7 ps of pulse, while 3 codes a word up now
 misplaces an edge and leaves 29 edges off their code against 23, the worst 7.0 ps against 3.8 ps.
 
+The design of commit 1c68fc2, with the faster enable and the even output halves (doc/pi_linearity.rst, Even
+halves at the outputs), ran every turn at both corners: `make pi-turns PI_TURNS_JOBS=6`, on its own bench runs at
+ss and ff. The make target exits with an error, because runs fail. The CPU column is ngspice's analysis time as
+the bench prints it (design review, R29).
+
+======  ============  =========  =====  ================  ==============  =================  =====  ======  =====
+Corner  Codes a word  Direction  Steps  Shortest pulse    Misplaced       Off their code     Slips  Result  CPU s
+                                        (ps)              edges           (edges, worst ps)
+======  ============  =========  =====  ================  ==============  =================  =====  ======  =====
+ss      1             up         256    120.68            0               2, 2.03            0      fail    518
+ss      1             down       256    119.03            0               11, 3.83           0      fail    512
+ss      2             up         128    120.26            0               7, 3.48            0      fail    265
+ss      2             down       128    114.63            0               23, 8.48           0      fail    255
+ss      3             up         86     119.78            1               26, 4.22           0      fail    190
+ss      3             down       86     110.09            1               44, 12.38          0      fail    202
+ss      4             up         64     119.30            0               50, 2.86           0      fail    141
+ss      4             down       64     102.87            10              75, 17.91          0      fail    143
+ff      1             up         256    123.56            0               0, 0.98            0      pass    542
+ff      1             down       256    121.42            0               0, 0.94            0      pass    550
+ff      2             up         128    123.06            0               0, 1.08            0      pass    294
+ff      2             down       128    119.17            0               0, 1.66            0      pass    278
+ff      3             up         86     122.56            0               0, 1.35            0      pass    188
+ff      3             down       86     116.34            0               6, 3.46            0      fail    191
+ff      4             up         64     121.99            0               0, 1.70            0      pass    119
+ff      4             down       64     113.98            0               7, 3.26            0      fail    117
+======  ============  =========  =====  ================  ==============  =================  =====  ======  =====
+
+No run slipped the divider. Every upward run at ss now keeps its pulses above 119 ps, where the short halves
+before the even halves had cost them several ps, and at ff six of eight runs pass, with the shortest pulse of the
+downward runs 5 to 6 ps longer than on 54c2fd9. The downward runs at ss still lose their pulse and misplace edges at
+the crossings at 0 and 96: four codes a word down gives 102.87 ps with 10 misplaced edges, as on 54c2fd9 (102.4 ps,
+10 edges). Their cure is the one of pi_step_pulse (doc/pi_linearity.rst, Park, move, load), so the target stays
+pending.
+
 The cell that loads in one window a period (doc/pi_linearity.rst, Loading in one window a period), which was
 tried and not taken, ran at ss at 2 and 3 codes a word both ways: `tclsh benches/pi.tcl -mode turns -jobs 3
 -turn-steps "2 3"` against the bench run of that cell at ss, on commit 4909e25.
