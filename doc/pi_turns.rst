@@ -182,9 +182,9 @@ ff      4             up         64     121.99            0               0, 1.7
 ff      4             down       64     113.98            0               7, 3.26            0      fail    117
 ======  ============  =========  =====  ================  ==============  =================  =====  ======  =====
 
-No run slipped the divider. Every upward run at ss now keeps its pulses above 119 ps, where the short halves
-before the even halves had cost them several ps, and at ff six of eight runs pass, with the shortest pulse of the
-downward runs 5 to 6 ps longer than on 54c2fd9. The downward runs at ss still lose their pulse and misplace edges at
+No run slipped the divider. Every upward run at ss now keeps its pulses above 119 ps, 4.3 to 4.4 ps longer than
+on 54c2fd9, and two codes a word down no longer misplaces an edge (2 before). At ff six of eight runs pass, as on
+54c2fd9, with every shortest pulse 0.9 to 2.4 ps longer. The downward runs at ss still lose their pulse and misplace edges at
 the crossings at 0 and 96: four codes a word down gives 102.87 ps with 10 misplaced edges, as on 54c2fd9 (102.4 ps,
 10 edges). Their cure is the one of pi_step_pulse (doc/pi_linearity.rst, Park, move, load), so the target stays
 pending.
