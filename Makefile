@@ -91,6 +91,23 @@ lane-step: venv
 	$(VPY) -m measure.lane_step --source $(LANE_TT) --spiceinit build/signoff/rx.sim.lane/spice \
 		--out build/lane_step --reference sparse:1 --runs klu:4 klu:3:behavioural klu:4:behavioural
 
+# CLOSED-LOOP LANE AT BOTH OFFSETS
+# The lane_loop bench at -5,000 and +5,000 ppm at the three corners, three runs at a time; CI runs -5,000 ppm at
+# tt alone. It takes about 40 minutes on 6 cores and is not part of CI. A run that fails is listed and the
+# target fails once every run is written.
+LANE_LOOP_PPM := -5000 5000
+LANE_LOOP_JOBS ?= 3
+.PHONY: lane-loop
+lane-loop: venv
+	mkdir -p build/lane_loop
+	status=0; for ppm in $(LANE_LOOP_PPM); do \
+		signoff sim signoff/rx.toml lane_loop -D lane_loop_ppm=$$ppm -j $(LANE_LOOP_JOBS) \
+			--corner tt_0v70_25c,ss_0v665_100c,ff_0v735_0c --out build/lane_loop/ppm$$ppm \
+			> build/lane_loop/ppm$$ppm.log 2>&1 || { status=1; echo "lane-loop: a run at $$ppm ppm failed"; }; \
+	done; \
+	$(VPY) -m measure.results_table build/lane_loop/ppm-5000/spec build/lane_loop/ppm5000/spec --bench lane_loop \
+		|| status=1; exit $$status
+
 # PI CODE STEPPING, TWO TURNS
 # clk_rx, one PI, its phase buffers and the divider stepped 1, 2, 3 and 4 codes a word through two turns
 # each way across 127 to 0 at the slow and fast corners, against the static table of that corner's pi

@@ -1,0 +1,264 @@
+#!/usr/bin/env tclsh
+
+set bench lane_loop
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
+
+proc run_figures {log args} {
+    if {[catch {exec {*}$args 2> $log} output]} {
+        fail "[lindex $args 0] failed; see $log"
+    }
+    return [figures_of $output $log]
+}
+
+# SETTINGS
+set root [pwd]
+set header [need_env SIGNOFF_HEADER]
+set netlist [need_env SIGNOFF_NETLIST]
+set dir [need_env SIGNOFF_DIR]
+set corner [need_env SIGNOFF_CORNER]
+set vdd [need_env SIGNOFF_VDD]
+set temp [need_env SIGNOFF_TEMP]
+
+set ui_ps 125
+set tstop_ns 60
+set step_ps 3                   ;# as the lane (Lane time step)
+set ppm -5000
+set seed 1
+set phase_ui -1                 ;# the far end's first bit after wake; -1 takes the model's phase for the seed
+
+# The routed logic puts the code on pi_sel_wt 209 to 270 ps after the clk_word fall at ss and 123 to 163 ps
+# at ff (flow bench). The flow times no typical corner, so tt takes the mean of the two late paths.
+array set launch_ps {ss_0v665_100c 270 ff_0v735_0c 163 tt_0v70_25c 216}
+
+# `make lane-loop` reruns the bench at other offsets; signoff passes no arguments.
+if {[llength $argv] % 2} {
+    fail "options come in pairs: $argv"
+}
+foreach {flag value} $argv {
+    switch -- $flag {
+        -ppm {set ppm $value}
+        -seed {set seed $value}
+        -phase {set phase_ui $value}
+        -tstop {set tstop_ns $value}
+        default {fail "unknown option $flag"}
+    }
+}
+foreach {name value} [list ppm $ppm seed $seed phase $phase_ui tstop $tstop_ns] {
+    if {![string is double -strict $value]} {
+        fail "$name $value is not a number"
+    }
+}
+if {![info exists launch_ps($corner)]} {
+    fail "no launch delay for corner $corner"
+}
+set launch_s [expr {$launch_ps($corner) * 1e-12}]
+
+if {[file executable $root/build/venv/bin/python3]} {
+    set ::env(PATH) "$root/build/venv/bin:$::env(PATH)"
+}
+set ::env(PYTHONPATH) $root
+file mkdir $dir
+cd $dir
+set cpu_start [children_cpu]
+
+# BLOCK RUNS
+lassign [block_runs] pulse_figures block_figures
+set cpu_blocks [expr {[children_cpu] - $cpu_start}]
+
+# TRIMS FROM THE LOGIC ON THE MODEL
+# As in the lane: offset_cal's result on this corner's model, loaded below through the register port.
+file delete -force codes
+set code_figures [run_figures codes.log python3 $root/tb/run_lane_codes.py --params $dir/params.json \
+    --pi $dir/pi.json --out $dir/codes]
+set trims {}
+for {set j 0} {$j < 8} {incr j} {
+    lappend trims [figure $code_figures trim_$j]
+}
+if {$phase_ui < 0} {
+    set phase_ui [exec python3 -c "from model.figures import wake_phase; print(wake_phase($seed))"]
+}
+
+# LOGIC
+# vlnggen names the library after the first Verilog file and keeps the ports in declaration order; the deck
+# below depends on that order, so it is checked.
+file delete -force lane_loop_logic.so lane_loop_logic_obj_dir
+set rtl {}
+foreach name {rx_logic reset_sync deser_1to2 ospd bit_selector prbs_checker bbpd freq_estimator loop_filter
+              pi_encoder offset_cal wake_seq regs} {
+    lappend rtl $root/rtl/$name.sv
+}
+run vlnggen.log ngspice vlnggen -- -Wno-fatal -Wno-lint -Wno-style $root/tb/lane_loop_logic.v {*}$rtl
+need_file lane_loop_logic.so
+set ports [string map {"\n" " "} [string trim [read_text lane_loop_logic_obj_dir/inputs.h]]]
+append ports " [string map {"\n" " "} [string trim [read_text lane_loop_logic_obj_dir/outputs.h]]]"
+set expected {VL_DATA(,port,24,0) VL_DATA(,demux,16,0) VL_DATA(,code,27,0) VL_DATA(,trim_high,27,0) VL_DATA(,trim_low,27,0)}
+set found [regexp -all -inline {VL_DATA\([^)]*\)} $ports]
+if {$found ne $expected} {
+    fail "the co-simulation ports are $found, not $expected"
+}
+set cpu_logic [expr {[children_cpu] - $cpu_start - $cpu_blocks}]
+
+# SOURCES
+set source_figures [run_figures sources.log python3 -m measure.loop_sources $dir --tstop-ns $tstop_ns --ppm $ppm \
+    --phase-ui $phase_ui --trim {*}$trims --corner $corner --vdd $vdd --seed $seed --launch-ps $launch_ps($corner)]
+foreach name {sources.sp tx.json port.json case.json} {
+    need_file $name
+}
+
+# DECK
+set port_nodes {port_rst_n port_wake port_reg_write}
+for {set bit 5} {$bit >= 0} {incr bit -1} {lappend port_nodes port_reg_addr$bit}
+for {set bit 15} {$bit >= 0} {incr bit -1} {lappend port_nodes port_reg_wdata$bit}
+set demux_nodes {word_clock}
+for {set bit 15} {$bit >= 0} {incr bit -1} {lappend demux_nodes q$bit}
+set code_nodes {}
+for {set pi 3} {$pi >= 0} {incr pi -1} {
+    foreach name {sel1 sel0 wt4 wt3 wt2 wt1 wt0} {lappend code_nodes pi${pi}_$name}
+}
+set trim_nodes {}
+for {set sampler 7} {$sampler >= 0} {incr sampler -1} {
+    for {set bit 6} {$bit >= 0} {incr bit -1} {lappend trim_nodes s${sampler}_trim$bit}
+}
+proc digital {nodes} {
+    set names {}
+    foreach node $nodes {lappend names d_$node}
+    return $names
+}
+
+set deck [open lane_loop.sp w]
+puts $deck "prelock closed-loop lane, rx_logic in d_cosim around the transistor slice"
+puts $deck ".include $header"
+puts $deck ".include $netlist"
+puts $deck ".include $root/cells/rx_slice.sp"
+puts $deck ".include $root/channel/channel.sp"
+puts $deck ".include $dir/sources.sp"
+puts $deck ".options klu"
+puts $deck {
+* SUPPLIES
+Vfe vdd_fe 0 PWL(0 0 100p {vdd})
+Vsamp vdd_samp 0 PWL(0 0 100p {vdd})
+Vpi vdd_pi 0 PWL(0 0 100p {vdd})
+Vclk vdd_clk 0 PWL(0 0 100p {vdd})
+Vdig vdd_dig 0 PWL(0 0 100p {vdd})
+
+* CHANNEL
+xch near_vp near_vn far_vp far_vn near_ap near_an far_ap far_an near_bp near_bn far_bp far_bn 0 channel
+
+* SLICE
+xslice far_vp far_vn ck0 ck90 ck180 ck270
++ pi0_sel1 pi0_sel0 pi0_wt4 pi0_wt3 pi0_wt2 pi0_wt1 pi0_wt0
++ pi1_sel1 pi1_sel0 pi1_wt4 pi1_wt3 pi1_wt2 pi1_wt1 pi1_wt0
++ pi2_sel1 pi2_sel0 pi2_wt4 pi2_wt3 pi2_wt2 pi2_wt1 pi2_wt0
++ pi3_sel1 pi3_sel0 pi3_wt4 pi3_wt3 pi3_wt2 pi3_wt1 pi3_wt0
++ s0_trim6 s0_trim5 s0_trim4 s0_trim3 s0_trim2 s0_trim1 s0_trim0
++ s1_trim6 s1_trim5 s1_trim4 s1_trim3 s1_trim2 s1_trim1 s1_trim0
++ s2_trim6 s2_trim5 s2_trim4 s2_trim3 s2_trim2 s2_trim1 s2_trim0
++ s3_trim6 s3_trim5 s3_trim4 s3_trim3 s3_trim2 s3_trim1 s3_trim0
++ s4_trim6 s4_trim5 s4_trim4 s4_trim3 s4_trim2 s4_trim1 s4_trim0
++ s5_trim6 s5_trim5 s5_trim4 s5_trim3 s5_trim2 s5_trim1 s5_trim0
++ s6_trim6 s6_trim5 s6_trim4 s6_trim3 s6_trim2 s6_trim1 s6_trim0
++ s7_trim6 s7_trim5 s7_trim4 s7_trim3 s7_trim2 s7_trim1 s7_trim0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 clk_2g word_clock
++ vdd_fe vdd_samp vdd_pi vdd_clk vdd_dig 0 rx_slice
+
+* LOGIC LOADS
+Cword word_clock 0 3f
+Cq0 q0 0 0.5f
+Cq1 q1 0 0.5f
+Cq2 q2 0 0.5f
+Cq3 q3 0 0.5f
+Cq4 q4 0 0.5f
+Cq5 q5 0 0.5f
+Cq6 q6 0 0.5f
+Cq7 q7 0 0.5f
+Cq8 q8 0 0.5f
+Cq9 q9 0 0.5f
+Cq10 q10 0 0.5f
+Cq11 q11 0 0.5f
+Cq12 q12 0 0.5f
+Cq13 q13 0 0.5f
+Cq14 q14 0 0.5f
+Cq15 q15 0 0.5f
+}
+set half [expr {$vdd / 2}]
+puts $deck "* LOGIC"
+puts $deck "* The bridges take a picosecond, where XSPICE's default is a nanosecond. The logic's outputs leave it"
+puts $deck "* the routed launch delay after the clk_word edge that moves them."
+puts $deck "aport \[[join $port_nodes]\] \[[join [digital $port_nodes]]\] to_logic"
+puts $deck "ademux \[[join $demux_nodes]\] \[[join [digital $demux_nodes]]\] to_logic"
+puts $deck ".model to_logic adc_bridge in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12"
+puts $deck "alogic \[[join [concat [digital $port_nodes] [digital $demux_nodes]]]\] \[[join [concat [digital $code_nodes] [digital $trim_nodes]]]\] logic"
+puts $deck ".model logic d_cosim simulation=\"./lane_loop_logic.so\" delay=$launch_s"
+puts $deck "acode \[[join [digital $code_nodes]]\] \[[join $code_nodes]\] to_slice"
+puts $deck "atrim \[[join [digital $trim_nodes]]\] \[[join $trim_nodes]\] to_slice"
+puts $deck ".model to_slice dac_bridge out_low=0 out_high=$vdd out_undef=$half t_rise=15p t_fall=15p"
+puts $deck ".control"
+set saved {v(xslice.inp) v(xslice.inn) v(word_clock) i(vfe) i(vsamp) i(vpi) i(vclk) i(vdig)}
+for {set n 0} {$n < 16} {incr n} {lappend saved v(q$n)}
+for {set j 0} {$j < 8} {incr j} {lappend saved v(xslice.ph$j)}
+puts $deck "save $saved"
+puts $deck "tran ${step_ps}p ${tstop_ns}n 0 ${step_ps}p uic"
+puts $deck {let vin = v(xslice.inp) - v(xslice.inn)
+let clk_word = v(word_clock)
+let i_fe = -i(vfe)
+let i_samp = -i(vsamp)
+let i_pi = -i(vpi)
+let i_clk = -i(vclk)
+let i_dig = -i(vdig)}
+set names {vin clk_word i_fe i_samp i_pi i_clk i_dig}
+for {set n 0} {$n < 16} {incr n} {
+    puts $deck "let d16_$n = v(q$n)"
+    lappend names d16_$n
+}
+for {set j 0} {$j < 8} {incr j} {
+    puts $deck "let ph$j = v(xslice.ph$j)"
+    lappend names ph$j
+}
+puts $deck "settype notype $names"
+puts $deck "write lane_loop.raw $names"
+puts $deck {let tend = time[length(time)-1]
+echo "lane_loop_tend = $&tend"
+rusage time tranpoints traniter}
+puts $deck ".endc"
+puts $deck ".end"
+close $deck
+
+# TRANSISTOR RUN
+file delete -force lane_loop.raw
+set cpu_before [children_cpu]
+run ngspice.log ngspice -b lane_loop.sp
+set cpu_ngspice [expr {[children_cpu] - $cpu_before}]
+need_file lane_loop.raw
+set log [read_text ngspice.log]
+if {![regexp {lane_loop_tend = ([0-9.eE+-]+)} $log -> tend]} {
+    fail "ngspice.log has no end time; the run aborted"
+}
+if {$tend < $tstop_ns * 1e-9 * 0.999} {
+    fail "the transient stopped at $tend s, short of ${tstop_ns} ns"
+}
+if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> wall_s]} {
+    fail "ngspice.log has no analysis time"
+}
+
+# TRACE
+run trace.log python3 -m measure.loop_trace ngspice.log lane_loop.raw loop_trace.txt --vdd $vdd
+need_file loop_trace.txt
+set cpu_lane [expr {[children_cpu] - $cpu_start - $cpu_blocks - $cpu_logic}]
+
+puts "lane_loop deck: klu solver, ${step_ps} ps maximum step, far end at $ppm ppm from [format %.3f $phase_ui] UI after wake"
+puts $source_figures
+puts $code_figures
+puts [string trim [read_text trace.log]]
+puts $pulse_figures
+puts $block_figures
+set bits [expr {int($tstop_ns * 1000 / $ui_ps)}]
+puts "simulated_ui = $bits"
+puts "launch_delay_ps = $launch_ps($corner)"
+puts "ngspice_wall_seconds = $wall_s"
+puts "ngspice_cpu_seconds = [format %.1f $cpu_ngspice]"
+puts "cpu_s_per_bit = [format %.3f [expr {$cpu_ngspice / $bits}]]"
+puts "cpu_seconds_blocks = [format %.1f $cpu_blocks]"
+puts "cpu_seconds_logic = [format %.1f $cpu_logic]"
+puts "cpu_seconds_lane = [format %.1f $cpu_lane]"
+puts "cpu_seconds = [format %.1f [expr {[children_cpu] - $cpu_start}]]"
