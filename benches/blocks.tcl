@@ -44,11 +44,13 @@ proc deck {template name substitutions} {
     close $handle
 }
 
-# Runs NAME.sp and returns its CPU seconds. ngspice can abort with exit code 0, so every output
-# must exist and a transient must reach its stop time.
+# Runs NAME.sp and returns the user and system seconds of its ngspice. ngspice can abort with exit
+# code 0, so every output must exist and a transient must reach its stop time.
 proc simulate {name tstop outputs} {
     file delete -force {*}$outputs
+    set before [children_cpu]
     set log [run $name.log ngspice -b $name.sp]
+    set cpu [expr {[children_cpu] - $before}]
     foreach output $outputs {
         need_file $output
     }
@@ -60,7 +62,8 @@ proc simulate {name tstop outputs} {
             fail "$name stopped at $tend s, short of $tstop s"
         }
     }
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+    # The analysis time is wall time, so it only marks a finished run.
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log]} {
         fail "$name.log has no analysis time"
     }
     return $cpu

@@ -47,3 +47,4 @@ if {[catch {exec python3 -m model.run $dir/params.json --out $dir/model --ideal-
     fail "model.run failed ($model_output); see $dir/model.err"
 }
 puts [figures_of $model_output model.run {\S+}]
+puts "cpu_seconds_bench = [format %.1f [children_cpu]]"

@@ -24,12 +24,16 @@ proc stop_runs {message} {
     fail $message
 }
 
+# A child's user and system time joins children_cpu only when close reaps it, so the change across
+# close is this run's own, even with another run still going.
 proc finish_run {name tstop} {
     set channel $::channel($name)
     unset ::channel($name)
+    set before [children_cpu]
     if {[catch {close $channel} message]} {
         stop_runs "ngspice failed on $name.sp ($message); see $name.log"
     }
+    set ::cpu($name) [expr {[children_cpu] - $before}]
     if {![file exists $name.raw] || [file size $name.raw] == 0} {
         stop_runs "expected output $name.raw is missing or empty"
     }
@@ -40,10 +44,10 @@ proc finish_run {name tstop} {
     if {$tend < $tstop * 0.999} {
         stop_runs "$name stopped at $tend s, short of $tstop s"
     }
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> wall]} {
         stop_runs "$name.log has no analysis time"
     }
-    set ::cpu($name) $cpu
+    set ::wall($name) $wall
     set ::simulated($name) $tstop
     set ::finfets($name) [count_finfets $name]
 }
@@ -65,6 +69,7 @@ proc simulate_all {runs} {
 
 proc report_cost {names} {
     set cpu_total 0
+    set wall_total 0
     set simulated_total 0
     set finfet_ns 0
     foreach name $names {
@@ -72,6 +77,7 @@ proc report_cost {names} {
         puts "simulated_ns_$name = [format %.3f [expr {$::simulated($name) * 1e9}]]"
         puts "cpu_seconds_$name = [format %.2f $::cpu($name)]"
         set cpu_total [expr {$cpu_total + $::cpu($name)}]
+        set wall_total [expr {$wall_total + $::wall($name)}]
         set simulated_total [expr {$simulated_total + $::simulated($name)}]
         set finfet_ns [expr {$finfet_ns + $::finfets($name) * $::simulated($name) * 1e9}]
     }
@@ -79,6 +85,7 @@ proc report_cost {names} {
     puts "simulated_ns = [format %.3f [expr {$simulated_total * 1e9}]]"
     puts "cpu_seconds = [format %.2f $cpu_total]"
     puts "cpu_seconds_per_finfet_ns = [format %.4f [expr {$cpu_total / $finfet_ns}]]"
+    puts "ngspice_wall_seconds = [format %.2f $wall_total]"
 }
 
 # SETTINGS

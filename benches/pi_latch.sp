@@ -194,5 +194,10 @@ save v(xpi2.odd_sel) v(xpi2.even_sel) v(xpi2.b4) v(xpi2.b3) v(xpi2.b2) v(xpi2.b1
 save v(xpi3.odd_sel) v(xpi3.even_sel) v(xpi3.b4) v(xpi3.b3) v(xpi3.b2) v(xpi3.b1) v(xpi3.b0)
 tran 1p $&tstop 0 1p uic
 write pi_latch.raw
+
+* RUN TIME
+* rusage reports wall time in this ngspice build, so the user and system clock ticks of this ngspice
+* process ($$) are read from /proc for the post.
+echo pi_latch: ngspice user and system ticks `cut -d' ' -f14,15 /proc/$$/stat`
 .endc
 .end

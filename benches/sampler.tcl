@@ -214,5 +214,6 @@ foreach line [split [string trim $figures] \n] {
 puts "finfets = [figure $sizes finfets]"
 puts "simulated_ns = [figure $sizes simulated_ns]"
 puts "finfet_ns = [figure $sizes finfet_ns]"
-puts "spice_analysis_seconds = [figure $sizes spice_analysis_seconds]"
+puts "ngspice_cpu_seconds = [figure $sizes ngspice_cpu_seconds]"
+puts "ngspice_wall_seconds = [figure $sizes ngspice_wall_seconds]"
 puts "cpu_seconds = [format %.1f [children_cpu]]"

@@ -1,6 +1,7 @@
 """Misplaced edges, wrong loads and the shortest pulse of the code-latch bench, from its raw file."""
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,7 @@ SETTLED_EDGES = 2                       # edges of the last code after its load
 LATCH_READ = 10e-12                     # ahead of the next clk_word rise
 DN_CODES = [15 + 16 * index for index in range(PIS)]     # loaded by the even words
 UP_CODES = [16 + 16 * index for index in range(PIS)]     # loaded by power-up and the odd words
+TICKS = re.compile(r"^pi_latch: ngspice user and system ticks (\d+) (\d+)\s*$", re.MULTILINE)
 
 
 def word_rises(t, word, vdd):
@@ -124,17 +126,30 @@ def bench_figures(raw, vdd, words):
             "by_train": by_train}
 
 
+def ngspice_cpu_seconds(log_text, ticks_per_second):
+    """User and system seconds of the deck's ngspice, from the clock ticks that the deck echoes last."""
+    found = TICKS.findall(log_text)
+    if len(found) != 1:
+        raise MeasurementError(f"the run log holds {len(found)} lines of ngspice clock ticks where one was expected")
+    user, system = found[0]
+    return (int(user) + int(system)) / ticks_per_second
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--words", type=int, required=True, help="clk_word rises of each PI after power-up")
     parser.add_argument("--raw", default=None)
+    parser.add_argument("--log", default=None, help="ngspice's output, run.log of the run by default")
     parser.add_argument("--vdd", type=float, default=None)
     arguments = parser.parse_args(argv)
     raw_path = Path(arguments.raw) if arguments.raw else Path(os.environ["SIGNOFF_DIR"]) / "pi_latch.raw"
+    log_path = Path(arguments.log) if arguments.log else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     try:
-        if not raw_path.is_file() or raw_path.stat().st_size == 0:
-            raise MeasurementError(f"expected output {raw_path} is missing or empty")
+        for path in (raw_path, log_path):
+            if not path.is_file() or path.stat().st_size == 0:
+                raise MeasurementError(f"expected output {path} is missing or empty")
+        cpu = ngspice_cpu_seconds(log_path.read_text(errors="replace"), os.sysconf("SC_CLK_TCK"))
         figures = bench_figures(read_raw(raw_path), vdd, arguments.words)
     except (MeasurementError, MissingVector, ValueError) as error:
         print(f"pi_latch: {error}", file=sys.stderr)
@@ -143,6 +158,7 @@ def main(argv=None):
         print(f"pi_latch: PI {index}, {train} words: {count} misplaced edges or wrong loads")
     print(f"misplaced_edges = {figures['misplaced_edges']}")
     print(f"shortest_pulse_ps = {figures['shortest_pulse_ps']:.2f}")
+    print(f"cpu_seconds = {cpu:.2f}")
     return 0
 
 

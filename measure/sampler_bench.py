@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import os
 import random
 import re
 import subprocess
@@ -219,17 +220,21 @@ SPICE_FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b.*$|simulation\(s\) 
 
 
 def simulate(deck, raw, tstop):
-    """Run one deck; ngspice can abort with exit code 0, so the raw file and the end time are checked."""
+    """Run one deck and return the user and system seconds of its ngspice and ngspice's analysis time,
+    which is wall time. ngspice can abort with exit code 0, so the raw file and the end time are checked."""
     deck = Path(deck)
     raw = Path(raw)
     log = deck.with_suffix(".log")
     raw.unlink(missing_ok=True)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {done.returncode}; see {log}")
+    if process.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {process.returncode}; see {log}")
     failure = SPICE_FAILURE.search(text)
     if failure:
         raise MeasurementError(f"ngspice: {failure.group(0).strip()}; see {log}")
@@ -243,7 +248,7 @@ def simulate(deck, raw, tstop):
     match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
     if not match:
         raise MeasurementError(f"{log.name} has no analysis time")
-    return float(match.group(1))
+    return cpu, float(match.group(1))
 
 
 def sampler_decisions(raw, count, cycles, vdd):
@@ -283,10 +288,10 @@ class Group:
         write_deck(self.folder / f"{name}.sp", self.header, self.netlist, str(self.folder / "draws.sp"),
                    str(self.folder / "circuit.sp"), str(self.folder / f"{name}_sources.sp"), len(self.draws),
                    tstop, self.step, f"{name}.raw", self.pair, integration)
-        seconds = simulate(self.folder / f"{name}.sp", self.folder / f"{name}.raw", tstop)
+        cpu, wall = simulate(self.folder / f"{name}.sp", self.folder / f"{name}.raw", tstop)
         with open(self.folder / "runs.jsonl", "a") as stream:
-            stream.write(json.dumps({"run": name, "finfets": self.finfets, "tstop_s": tstop, "analysis_s": seconds,
-                                     "step_s": self.step}) + "\n")
+            stream.write(json.dumps({"run": name, "finfets": self.finfets, "tstop_s": tstop, "cpu_s": cpu,
+                                     "analysis_wall_s": wall, "step_s": self.step}) + "\n")
         raw = read_raw(self.folder / f"{name}.raw")
         return raw, sampler_decisions(raw, len(self.draws), cycles, self.vdd)
 
@@ -625,8 +630,9 @@ def _figures(arguments):
 
 
 def _runs(arguments):
-    """FinFETs of the largest deck, and simulated time and ngspice's analysis time over every run log."""
-    finfets, simulated, finfet_ns, seconds = 0, 0.0, 0.0, 0.0
+    """FinFETs of the largest deck, and simulated time, ngspice's user and system time and its analysis
+    time (wall) over every run log."""
+    finfets, simulated, finfet_ns, cpu, wall = 0, 0.0, 0.0, 0.0, 0.0
     for path in arguments.logs:
         lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
         if not lines:
@@ -636,11 +642,13 @@ def _runs(arguments):
             finfets = max(finfets, record["finfets"])
             simulated += record["tstop_s"]
             finfet_ns += record["finfets"] * record["tstop_s"] * 1e9
-            seconds += record["analysis_s"]
+            cpu += record["cpu_s"]
+            wall += record["analysis_wall_s"]
     print(f"finfets = {finfets}")
     print(f"simulated_ns = {simulated * 1e9:.3f}")
     print(f"finfet_ns = {finfet_ns:.1f}")
-    print(f"spice_analysis_seconds = {seconds:.2f}")
+    print(f"ngspice_cpu_seconds = {cpu:.2f}")
+    print(f"ngspice_wall_seconds = {wall:.2f}")
 
 
 def summary(folders):
@@ -715,7 +723,7 @@ def main(argv=None):
     command.add_argument("--table", required=True)
     command.set_defaults(run=_figures)
 
-    command = commands.add_parser("runs", help="deck size, simulated time and ngspice CPU")
+    command = commands.add_parser("runs", help="deck size, simulated time, ngspice CPU and wall time")
     command.add_argument("logs", nargs="+")
     command.set_defaults(run=_runs)
 

@@ -110,8 +110,42 @@ def test_a_missing_output_fails():
 
 
 def test_a_missing_raw_file_fails(tmp_path, capsys):
-    assert pi_latch.main(["--words", "3", "--raw", str(tmp_path / "none.raw"), "--vdd", "0.7"]) == 1
+    (tmp_path / "run.log").write_text(TICKS_LINE)
+    assert pi_latch.main(["--words", "3", "--raw", str(tmp_path / "none.raw"), "--log", str(tmp_path / "run.log"),
+                          "--vdd", "0.7"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# NGSPICE CPU TIME
+TICKS_LINE = "binary raw file \"pi_latch.raw\"\npi_latch: ngspice user and system ticks 16830 42\n"
+
+
+def test_cpu_seconds_add_user_and_system_ticks():
+    assert pi_latch.ngspice_cpu_seconds(TICKS_LINE, 100) == pytest.approx(168.72)
+    swapped = TICKS_LINE.replace("16830 42", "42 16830")
+    assert pi_latch.ngspice_cpu_seconds(swapped, 100) == pytest.approx(168.72)
+    assert pi_latch.ngspice_cpu_seconds(TICKS_LINE, 1000) == pytest.approx(16.872)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "pi_latch: ngspice user and system ticks\n",
+    "pi_latch: ngspice user and system ticks 16830\n",
+    "pi_latch: ngspice user and system ticks 16830 4x\n",
+    "pi_latch: ngspice user and system ticks -16830 42\n",
+    TICKS_LINE + TICKS_LINE,
+])
+def test_missing_or_garbled_ticks_fail(text):
+    with pytest.raises(MeasurementError):
+        pi_latch.ngspice_cpu_seconds(text, 100)
+
+
+def test_a_run_log_without_ticks_fails(tmp_path, capsys):
+    (tmp_path / "run.raw").write_text("x")
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    assert pi_latch.main(["--words", "3", "--raw", str(tmp_path / "run.raw"), "--log", str(tmp_path / "run.log"),
+                          "--vdd", "0.7"]) == 1
+    assert "ticks" in capsys.readouterr().err
 
 
 def test_a_word_that_leaves_a_wrong_code_in_the_latch_counts_once():

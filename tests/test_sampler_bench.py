@@ -5,6 +5,7 @@ import re
 import shutil
 import stat
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -246,11 +247,47 @@ def test_a_run_that_aborts_fails(tmp_path, monkeypatch, body):
         S.simulate(tmp_path / "run.sp", tmp_path / "run.raw", 2e-9)
 
 
+COMPLETE = "echo 'run_tend = 2e-09'\necho 'Total analysis time (seconds) = 1.5'\necho x > run.raw\n"
+BURN = f"{sys.executable} -c 'import time\nwhile time.process_time() < 0.3: pass'\n"
+
+
 def test_a_complete_run_passes(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, "echo 'run_tend = 2e-09'\necho 'Total analysis time (seconds) = 1.5'\necho x > run.raw\n")
+    fake_ngspice(tmp_path, COMPLETE)
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
     (tmp_path / "run.sp").write_text("title\n.end\n")
-    assert S.simulate(tmp_path / "run.sp", tmp_path / "run.raw", 2e-9) == 1.5
+    cpu, wall = S.simulate(tmp_path / "run.sp", tmp_path / "run.raw", 2e-9)
+    assert wall == 1.5
+    assert cpu < 0.2
+
+
+def test_the_cpu_time_is_user_and_system_time_of_the_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, BURN + "sleep 0.4\n" + COMPLETE)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    (tmp_path / "run.sp").write_text("title\n.end\n")
+    cpu, wall = S.simulate(tmp_path / "run.sp", tmp_path / "run.raw", 2e-9)
+    assert 0.3 <= cpu < 0.45
+    assert wall == 1.5
+
+
+def test_runs_add_cpu_and_wall_time(tmp_path, capsys):
+    records = [{"run": "sweep_r1", "finfets": 400, "tstop_s": 2e-9, "cpu_s": 10.0, "analysis_wall_s": 14.0},
+               {"run": "sweep_r2", "finfets": 300, "tstop_s": 1e-9, "cpu_s": 5.5, "analysis_wall_s": 6.0}]
+    (tmp_path / "runs.jsonl").write_text("".join(json.dumps(record) + "\n" for record in records))
+    assert S.main(["runs", str(tmp_path / "runs.jsonl")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "finfets = 400" in lines
+    assert "finfet_ns = 1100.0" in lines
+    assert "ngspice_cpu_seconds = 15.50" in lines
+    assert "ngspice_wall_seconds = 20.00" in lines
+
+
+@pytest.mark.parametrize("text", [
+    '{"run": "sweep_r1", "finfets": 400, "tstop_s": 2e-9, "analysis_s": 14.0}\n',
+    '{"run": "sweep_r1", "finfets": 400, "tstop_s": 2e-9, "cpu_s": 10.0,\n',
+])
+def test_an_old_or_garbled_run_record_fails(tmp_path, text):
+    (tmp_path / "runs.jsonl").write_text(text)
+    assert S.main(["runs", str(tmp_path / "runs.jsonl")]) == 1
 
 
 def test_missing_or_garbled_records_fail(tmp_path):
