@@ -20,6 +20,7 @@ LATCH_READ = 10e-12                     # ahead of the next clk_word rise
 DN_CODES = [15 + 16 * index for index in range(PIS)]     # loaded by the even words
 UP_CODES = [16 + 16 * index for index in range(PIS)]     # loaded by power-up and the odd words
 TICKS = re.compile(r"^pi_latch: ngspice user and system ticks (\d+) (\d+)\s*$", re.MULTILINE)
+WORD_RISES = re.compile(r"^word_rises = (\S*)\s*$", re.MULTILINE)
 
 
 def word_rises(t, word, vdd):
@@ -126,6 +127,16 @@ def bench_figures(raw, vdd, words):
             "by_train": by_train}
 
 
+def planned_word_rises(log_text):
+    """clk_word rises of each PI after power-up, as the deck echoes them."""
+    found = WORD_RISES.findall(log_text)
+    if len(found) != 1:
+        raise MeasurementError(f"the run log holds {len(found)} word_rises lines where one was expected")
+    if not found[0].isdigit() or int(found[0]) == 0:
+        raise MeasurementError(f"the run log gives {found[0]!r} word rises")
+    return int(found[0])
+
+
 def ngspice_cpu_seconds(log_text, ticks_per_second):
     """User and system seconds of the deck's ngspice, from the clock ticks that the deck echoes last."""
     found = TICKS.findall(log_text)
@@ -137,7 +148,6 @@ def ngspice_cpu_seconds(log_text, ticks_per_second):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--words", type=int, required=True, help="clk_word rises of each PI after power-up")
     parser.add_argument("--raw", default=None)
     parser.add_argument("--log", default=None, help="ngspice's output, run.log of the run by default")
     parser.add_argument("--vdd", type=float, default=None)
@@ -149,8 +159,9 @@ def main(argv=None):
         for path in (raw_path, log_path):
             if not path.is_file() or path.stat().st_size == 0:
                 raise MeasurementError(f"expected output {path} is missing or empty")
-        cpu = ngspice_cpu_seconds(log_path.read_text(errors="replace"), os.sysconf("SC_CLK_TCK"))
-        figures = bench_figures(read_raw(raw_path), vdd, arguments.words)
+        log_text = log_path.read_text(errors="replace")
+        cpu = ngspice_cpu_seconds(log_text, os.sysconf("SC_CLK_TCK"))
+        figures = bench_figures(read_raw(raw_path), vdd, planned_word_rises(log_text))
     except (MeasurementError, MissingVector, ValueError) as error:
         print(f"pi_latch: {error}", file=sys.stderr)
         return 1

@@ -109,15 +109,59 @@ def test_a_missing_output_fails():
         pi_latch.bench_figures(raw, VDD, 3)
 
 
+# RUN LOG
+TICKS_LINE = "binary raw file \"pi_latch.raw\"\npi_latch: ngspice user and system ticks 16830 42\n"
+RUN_LOG = "q0close             =  6.807509e-10\nword_rises = 3\n" + TICKS_LINE
+
+
+def run_main(tmp_path, monkeypatch, log_text, raw=None):
+    (tmp_path / "run.raw").write_text("x")
+    (tmp_path / "run.log").write_text(log_text)
+    monkeypatch.setattr(pi_latch, "read_raw", lambda path: raw if raw is not None else bench())
+    return pi_latch.main(["--raw", str(tmp_path / "run.raw"), "--log", str(tmp_path / "run.log"), "--vdd", "0.7"])
+
+
+def test_the_post_takes_the_word_count_and_cpu_time_from_the_run_log(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, RUN_LOG) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "misplaced_edges = 0" in lines
+    assert "cpu_seconds = 168.72" in lines
+
+
+@pytest.mark.parametrize("count", ["2", "4"])
+def test_a_word_count_that_the_raw_file_does_not_match_fails(tmp_path, monkeypatch, capsys, count):
+    assert run_main(tmp_path, monkeypatch, RUN_LOG.replace("word_rises = 3", f"word_rises = {count}")) == 1
+    assert "rises 3 times" in capsys.readouterr().err
+
+
 def test_a_missing_raw_file_fails(tmp_path, capsys):
-    (tmp_path / "run.log").write_text(TICKS_LINE)
-    assert pi_latch.main(["--words", "3", "--raw", str(tmp_path / "none.raw"), "--log", str(tmp_path / "run.log"),
-                          "--vdd", "0.7"]) == 1
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    assert pi_latch.main(["--raw", str(tmp_path / "none.raw"), "--log", str(tmp_path / "run.log"), "--vdd", "0.7"]) == 1
     assert "missing" in capsys.readouterr().err
 
 
-# NGSPICE CPU TIME
-TICKS_LINE = "binary raw file \"pi_latch.raw\"\npi_latch: ngspice user and system ticks 16830 42\n"
+def test_a_missing_run_log_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.raw").write_text("x")
+    assert pi_latch.main(["--raw", str(tmp_path / "run.raw"), "--log", str(tmp_path / "none.log"), "--vdd", "0.7"]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_the_word_count_is_read_from_its_line():
+    assert pi_latch.planned_word_rises(RUN_LOG) == 3
+    assert pi_latch.planned_word_rises("word_rises = 17\n") == 17
+
+
+@pytest.mark.parametrize("text", [
+    TICKS_LINE,
+    "word_rises = \n",
+    "word_rises = 1.7e1\n",
+    "word_rises = -3\n",
+    "word_rises = 0\n",
+    "word_rises = 17\nword_rises = 17\n",
+])
+def test_a_missing_or_garbled_word_count_fails(text):
+    with pytest.raises(MeasurementError):
+        pi_latch.planned_word_rises(text)
 
 
 def test_cpu_seconds_add_user_and_system_ticks():
@@ -140,11 +184,8 @@ def test_missing_or_garbled_ticks_fail(text):
         pi_latch.ngspice_cpu_seconds(text, 100)
 
 
-def test_a_run_log_without_ticks_fails(tmp_path, capsys):
-    (tmp_path / "run.raw").write_text("x")
-    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
-    assert pi_latch.main(["--words", "3", "--raw", str(tmp_path / "run.raw"), "--log", str(tmp_path / "run.log"),
-                          "--vdd", "0.7"]) == 1
+def test_a_run_log_without_ticks_fails(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, RUN_LOG.replace(TICKS_LINE, "")) == 1
     assert "ticks" in capsys.readouterr().err
 
 
