@@ -11,7 +11,10 @@ proc run {log args} {
 }
 
 # Every driver of the routed logic must carry extracted parasitics, or the timer would see pin loads alone.
-proc check_annotation {text corner} {
+proc check_parasitics {text corner log} {
+    if {[regexp {RCX-0107} $text]} {
+        fail "no parasitics were extracted at $corner; see $log"
+    }
     foreach kind {unannotated {partially unannotated}} {
         if {![regexp "Found (\\d+) $kind drivers" $text -> count]} {
             fail "the parasitic annotation at $corner is not reported"
@@ -93,16 +96,16 @@ set ::env(FLOW_RCX) $platform_dir/rcx_patterns.rules
 set ::env(FLOW_DERATE_PCT) $derate_pct
 set ::env(FLOW_DEF) $dir/rx_logic_routed.def
 set ::env(FLOW_SPEF) $dir/rx_logic_routed.spef
+set ::env(FLOW_EXTRACT) 1
 file delete -force $::env(FLOW_DEF) $::env(FLOW_SPEF)
 foreach corner {ss ff} {
     set ::env(FLOW_CORNER) $corner
     set ::env(FLOW_LIBS) [dict get $libraries $corner]
     run timing_$corner.log openroad -no_splash -exit -threads $cores $root/flow/report.tcl
     set text [read_text timing_$corner.log]
-    if {[regexp {RCX-0107} $text]} {
-        fail "no parasitics were extracted at $corner; see $dir/timing_$corner.log"
-    }
-    check_annotation $text $corner
+    check_parasitics $text $corner $dir/timing_$corner.log
+    need_file $::env(FLOW_SPEF)
+    set ::env(FLOW_EXTRACT) 0
     if {[regexp -line {unclocked|missing set_input_delay|missing set_output_delay|combinational loop} $text]} {
         fail "check_setup found a constraint problem at $corner; see $dir/timing_$corner.log"
     }
@@ -148,10 +151,7 @@ set ::env(FLOW_VCD) $dir/activity.vcd
 set ::env(FLOW_VCD_SCOPE) tb_reset/dut
 run power_tt.log openroad -no_splash -exit -threads $cores $root/flow/report.tcl
 set text [read_text power_tt.log]
-if {[regexp {RCX-0107} $text]} {
-    fail "no parasitics were extracted at tt; see $dir/power_tt.log"
-}
-check_annotation $text tt
+check_parasitics $text tt $dir/power_tt.log
 if {![regexp -line {^vcd\s+([0-9]+)$} $text -> annotated] ||
         ![regexp -line {^unannotated\s+([0-9]+)$} $text -> unannotated]} {
     fail "no activity annotation in $dir/power_tt.log"

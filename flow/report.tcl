@@ -34,11 +34,15 @@ read_db $::env(FLOW_ODB)
 set ::clock_tree_built 1
 read_sdc $::env(FLOW_SDC)
 source $::env(FLOW_SET_RC)
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(FLOW_RCX)
 
-# The extracted parasitics reach the timer only through a SPEF file.
-write_spef $::env(FLOW_SPEF)
+# PARASITICS
+# Extraction depends on the layout and the rules alone, so the first corner extracts and writes the SPEF
+# and the others read it. The parasitics reach the timer only through a SPEF file.
+if {$::env(FLOW_EXTRACT)} {
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file $::env(FLOW_RCX)
+    write_spef $::env(FLOW_SPEF)
+}
 read_spef $::env(FLOW_SPEF)
 report_parasitic_annotation
 
