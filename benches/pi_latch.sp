@@ -195,8 +195,9 @@ save v(xpi3.odd_sel) v(xpi3.even_sel) v(xpi3.b4) v(xpi3.b3) v(xpi3.b2) v(xpi3.b1
 tran 1p $&tstop 0 1p uic
 write pi_latch.raw
 
-* Each PI's clk_word rises words + 1 times in its even train and words times in its odd train after
-* power-up, and the post checks the raw file against this count.
+* WORD COUNT
+* After power-up each PI's clk_word rises words + 1 times in its even train and words times in its odd
+* train. The post checks the raw file against this count.
 let word_rises = 2*words + 1
 echo "word_rises = $&word_rises"
 
