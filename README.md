@@ -19,13 +19,19 @@ that carries the logic's estimator, loop and bit selector. The datasheet is [doc
 ## Block diagram
 
 ```
- bench TX --pad--[ channel: RLGC, 2 neighbours ]--pad--> rx_frontend --inp/inn--> sampler x8 --d[7:0]--> tspc_demux --d16[15:0]--> RTL
-                                                                                    ^ ph[7:0]                 ^ clk_2g        clk_word
- bench ck0/90/180/270 (4 GHz) --> clk_rx x4 --> pi x4 --> phase_buf x16 -----------+------> clk_div --------+------------------> RTL
-                                                     ^ sel, wt (4 x 7 bits), clk_word                                               |
- RTL: deser_1to2 -> ospd, bbpd -> freq_estimator -> loop_filter -> pi_encoder ----------------------------------------------------+
-      bit_selector -> data[8:0], count     prbs_checker   offset_cal -> trim codes   regs   wake_seq
+ bench TX --pad--[ channel: RLGC, 2 neighbours ]--pad--> rx_frontend --inp/inn--> sampler x8 --d[7:0]--> tspc_demux --d16[15:0]--> rx_logic
+                                                                                    ^ ph[7:0]                 ^ clk_2g        clk_word      |
+ bench ck0/90/180/270 (4 GHz) --> clk_rx x4 --> pi x4 --> phase_buf x16 -----------+------> clk_div --------+------------------> rx_logic |
+                                                     ^                              sampler x8 <-- trim (8 x 7 bits) --------------------------+
+                                                     +------ pi_sel_wt (4 x 7 bits), launched after the clk_word fall -------------------------+
+ rx_logic: deser_1to2 -> ospd, bbpd -> freq_estimator -> loop_filter -> pi_encoder
+           bit_selector -> data[8:0], count     prbs_checker   offset_cal -> trim codes   regs   wake_seq
 ```
+
+In the lane bench the code and the trims are held at what rx_logic found on the link model. In the lane_loop bench
+rx_logic runs in the same ngspice deck through d_cosim (Verilator) and closes the loop on transistors: it takes
+clk_word and d16 from the demultiplexer, its register port loads the trims, and pi_sel_wt reaches the four PIs the
+routed logic's launch delay after each clk_word fall (doc/lane_loop.rst).
 
 Each PI output drives two phase buffers, so that every phase carries the same load: one into its sampler's clock
 pin, and one for the divider (PI 0's out), for the retime flops of the demultiplexer (PI 3's out and outb) or as a
