@@ -103,8 +103,8 @@ def read_trace(path):
             row = [int(text, 16) if name == "samples" else int(text, 10) for name, text in zip(COLUMNS, fields)]
         except ValueError:
             raise RunError(f"{path}:{number}: unreadable value in {line!r}") from None
-        if len(fields[COLUMNS.index("samples")]) != 8:
-            raise RunError(f"{path}:{number}: samples must be eight hex digits, got {fields[19]!r}")
+        if not 1 <= len(fields[COLUMNS.index("samples")]) <= 8:
+            raise RunError(f"{path}:{number}: samples must be 32-bit hex, got {fields[COLUMNS.index('samples')]!r}")
         for name, value in zip(COLUMNS, row):
             if name in RANGES and not RANGES[name][0] <= value <= RANGES[name][1]:
                 raise RunError(f"{path}:{number}: {name} = {value} is outside {RANGES[name]}")
