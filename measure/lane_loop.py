@@ -178,17 +178,29 @@ def read_run(folder):
 
 
 def clock_check(run, tolerance=0.1):
-    """Every trace row on a rising clk_word edge of the raw file, within tolerance UI."""
-    raw = run.raw
+    """Every trace row on its own rising clk_word edge of the raw file, one edge after another.
+
+    A constant delay of the digital side (its bridge) is allowed and returned; a row off its
+    edge by more than tolerance UI after that, or a skipped edge, is not.
+    """
+    raw, times, ui = run.raw, run.trace.times, run.ui
     edges = rising_edges(raw["time"], raw["clk_word"], float(run.case["vdd"]) / 2)
-    if edges.size == 0:
-        raise RunError("clk_word never rises in lane_loop.raw")
-    index = np.clip(np.searchsorted(edges, run.trace.times), 1, edges.size - 1)
-    nearest = np.minimum(np.abs(edges[index] - run.trace.times), np.abs(edges[index - 1] - run.trace.times))
-    worst = int(np.argmax(nearest))
-    if nearest[worst] > tolerance * run.ui:
-        raise RunError(f"trace row {worst} at {run.trace.times[worst] * 1e9:.4f} ns is "
-                       f"{nearest[worst] * 1e12:.1f} ps from any rising clk_word edge")
+    index = np.searchsorted(edges, times + tolerance * ui, side="right") - 1
+    if np.any(index < 0):
+        raise RunError(f"trace row {int(np.argmax(index < 0))} comes before any rising clk_word edge")
+    delay = float(np.median(times - edges[index]))
+    index = np.clip(np.rint(np.interp(times - delay, edges, np.arange(edges.size))).astype(np.int64),
+                    0, edges.size - 1)
+    off = np.abs(times - delay - edges[index])
+    worst = int(np.argmax(off))
+    if off[worst] > tolerance * ui:
+        raise RunError(f"trace row {worst} at {times[worst] * 1e9:.4f} ns is {off[worst] * 1e12:.1f} ps from "
+                       f"its clk_word edge after a delay of {delay * 1e12:.1f} ps")
+    skipped = np.flatnonzero(np.diff(index) != 1)
+    if skipped.size:
+        row = int(skipped[0]) + 1
+        raise RunError(f"trace row {row} does not follow row {row - 1} on the next clk_word edge")
+    return delay
 
 
 # ROWS
@@ -483,6 +495,12 @@ def quadrant_crossings(codes, tracking, step_limit=4):
     return int(np.sum(np.abs(np.floor_divide(after, 32) - np.floor_divide(before, 32))))
 
 
+def crossing_figures(codes, tracking):
+    figures = {f"crossings_pi{pi}": quadrant_crossings(code, tracking) for pi, code in enumerate(codes)}
+    figures["crossings_min"] = min(figures.values())
+    return figures
+
+
 def integral_figures(integral, ppm):
     """The integral word of the last row as a frequency offset, as the model bench reads it."""
     integral_ppm = ppm_of(int(integral))
@@ -501,10 +519,10 @@ def placement_per_word(rows, bit_rows, distance):
     return mean, largest
 
 
-def energy_figures(run, first_row, last_row):
+def energy_figures(run, first_row, last_row, bridge_delay=0.0):
     """Supply energy from the clk_word edge of first_row to that of last_row over the bits the logic gave between."""
     trace, raw = run.trace, run.raw
-    start, stop = float(trace.times[first_row]), float(trace.times[last_row])
+    start, stop = (float(trace.times[row]) - bridge_delay for row in (first_row, last_row))
     bits = int(trace["count"][first_row + 1:last_row + 1].sum())
     if bits == 0:
         raise RunError("no bits were given in the tracking words")
@@ -524,6 +542,7 @@ class Measured:
     wake: int
     latency: float
     instants: Instants
+    bridge_delay: float       # s, trace rows after their clk_word edges in the raw file
 
 
 WORD_COLUMNS = ("row", "ui_after_wake", "state", "code0", "code1", "code2", "code3", "integral", "phase",
@@ -532,7 +551,7 @@ WORD_COLUMNS = ("row", "ui_after_wake", "state", "code0", "code1", "code2", "cod
 
 def measure(run):
     trace = run.trace
-    clock_check(run)
+    bridge_delay = clock_check(run)
     first = released(trace)
     wake = wake_row(trace)
     tracking = tracking_rows(trace)
@@ -552,11 +571,8 @@ def measure(run):
 
     # LOGIC'S CHECKER, CODES AND INTEGRAL
     figures.update(prbs_figures(trace))
-    in_track = trace["state"] == TRACK
     codes = [trace.codes(pi) for pi in range(4)]
-    for pi in range(4):
-        figures[f"crossings_pi{pi}"] = quadrant_crossings(codes[pi], in_track)
-    figures["crossings_min"] = min(figures[f"crossings_pi{pi}"] for pi in range(4))
+    figures.update(crossing_figures(codes, trace["state"] == TRACK))
     figures.update(integral_figures(trace["integral"][-1], float(run.case["ppm"])))
     figures["tracking_words"] = int(tracking.size)
 
@@ -569,7 +585,7 @@ def measure(run):
     figures["selected_phase_worst_ui"] = float(np.nanmax(largest))
 
     # ENERGY
-    figures.update(energy_figures(run, int(tracking[0]), int(tracking[-1])))
+    figures.update(energy_figures(run, int(tracking[0]), int(tracking[-1]), bridge_delay))
     figures["channel_delay_ui"] = (delay + fraction) * period / run.ui
 
     # WORDS FOR THE PLOT
@@ -583,7 +599,7 @@ def measure(run):
                       "state": int(trace["state"][row]), **{f"code{pi}": int(codes[pi][row]) for pi in range(4)},
                       "integral": int(trace["integral"][row]), "phase": int(trace["phase"][row]),
                       "placement_ui": placement[row]})
-    return Measured(figures, words, first, wake, instants.latency, instants)
+    return Measured(figures, words, first, wake, instants.latency, instants, bridge_delay)
 
 
 def write_words(path, words):
@@ -774,7 +790,8 @@ def _figures_command(arguments):
     print(f"lane_loop: samples on their phase edges {instants.cycles} cycles from the word grid, agreeing with "
           f"vin for {instants.agreement:.1%} of {instants.matched}; demultiplexer latency "
           f"{instants.latency * 1e12:.1f} ps to the clk_word edge; reset released at row {measured.released}, "
-          f"wake at row {measured.wake}", file=sys.stderr)
+          f"wake at row {measured.wake}; trace rows {measured.bridge_delay * 1e12:.1f} ps after their clk_word edges",
+          file=sys.stderr)
     for name, value in printed(measured.figures).items():
         if name != "lag":
             print(f"{name} = {number(value)}")

@@ -52,7 +52,7 @@ def victim(t, start, period, bits, delay):
 
 
 def synthetic_run(folder, words=70, release=3, wake=12, offset_ui=0.05, ppm=0.0, flip_row=None, prbs_step=None,
-                  end_early=False):
+                  bridge_ps=0):
     """A run folder whose samples are vin at fixed phase edges and whose logic is the twin on them.
 
     The eye centres fall offset_ui before the nearest sample instant. With flip_row, one selected
@@ -118,8 +118,8 @@ def synthetic_run(folder, words=70, release=3, wake=12, offset_ui=0.05, ppm=0.0,
         row["prbs_lock"] = int(number >= wake + 20)
         if prbs_step is not None and number >= prbs_step:
             row["prbs_errors"] = 3
-    if end_early:
-        rows = rows[:-4]
+    for row in rows:
+        row["time_ps"] += bridge_ps
 
     # FILES
     lines = [" ".join(lane_loop.COLUMNS)]
@@ -209,6 +209,18 @@ def test_code_step_beyond_four_fails():
         lane_loop.quadrant_crossings([125, 2], [1, 1])
 
 
+def test_fewest_crossings_in_either_order():
+    tracking = np.ones(6, dtype=bool)
+    slow = [30, 31, 32, 33, 34, 35]
+    fast = [28, 31, 34, 37, 40, 43]
+    round_trip = [30, 33, 30, 33, 30, 33]
+    figures = lane_loop.crossing_figures([round_trip, slow, fast, round_trip], tracking)
+    assert [figures[f"crossings_pi{pi}"] for pi in range(4)] == [5, 1, 1, 5]
+    assert figures["crossings_min"] == 1
+    assert lane_loop.crossing_figures([slow, round_trip, round_trip, round_trip], tracking)["crossings_min"] == 1
+    assert lane_loop.crossing_figures([round_trip, round_trip, round_trip, slow], tracking)["crossings_min"] == 1
+
+
 def test_integral_converts_as_the_model_bench():
     # a rising code (positive integral) means a slower transmitter, so a negative offset
     figures = lane_loop.integral_figures(-656, 5000)
@@ -283,6 +295,37 @@ def test_a_short_trace_fails(copy_of_clean):
 def test_a_garbled_trace_fails(copy_of_clean, change):
     rewrite_trace(copy_of_clean, change)
     with pytest.raises(ValueError):
+        lane_loop.read_run(copy_of_clean)
+
+
+def test_a_skipped_row_fails(copy_of_clean):
+    rewrite_trace(copy_of_clean, lambda lines: lines[:30] + lines[31:])
+    with pytest.raises(ValueError, match="does not follow"):
+        lane_loop.measure(lane_loop.read_run(copy_of_clean))
+
+
+def test_a_trace_from_other_clock_edges_fails(copy_of_clean):
+    def move(lines):
+        fields = lines[30].split()
+        fields[0] = str(int(fields[0]) + 40)
+        return lines[:30] + [" ".join(fields)] + lines[31:]
+
+    rewrite_trace(copy_of_clean, move)
+    with pytest.raises(ValueError, match="from its clk_word edge"):
+        lane_loop.measure(lane_loop.read_run(copy_of_clean))
+
+
+def test_a_bridge_delay_is_taken_up(tmp_path, clean):
+    synthetic_run(tmp_path, prbs_step=50, bridge_ps=30)
+    measured = lane_loop.measure(lane_loop.read_run(tmp_path))
+    assert measured.bridge_delay == pytest.approx(30e-12, abs=1e-12)
+    assert measured.figures == pytest.approx(clean[2].figures)
+
+
+def test_a_truncated_raw_file_fails(copy_of_clean):
+    path = copy_of_clean / "lane_loop.raw"
+    path.write_bytes(path.read_bytes()[:-800])
+    with pytest.raises(ValueError, match="truncated"):
         lane_loop.read_run(copy_of_clean)
 
 
