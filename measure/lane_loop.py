@@ -1,5 +1,3 @@
-"""Closed-loop lane: the transistor slice with rx_logic in one deck, its figures and the link model beside it."""
-
 import argparse
 import csv
 import json
@@ -681,6 +679,17 @@ def model_alignment(run, measured, ui):
     return shift + whole * CLOCK_PERIOD, residual
 
 
+def ph0_offset(run, measured):
+    """ph0's rising edges at code 0 in the bench (reset to wake) less where phase0_s puts them, in s."""
+    times = run.trace.times
+    edges = rising_edges(run.raw["time"], run.raw["ph0"], float(run.case["vdd"]) / 2)
+    edges = edges[(edges > times[measured.released]) & (edges < times[measured.wake])]
+    if edges.size == 0:
+        raise RunError("ph0 has no rising edge between reset and wake")
+    mean, _ = circular_mean(edges - ph0_at_code_zero(float(run.case["phase0_s"])), CLOCK_PERIOD)
+    return (mean + CLOCK_PERIOD / 2) % CLOCK_PERIOD - CLOCK_PERIOD / 2
+
+
 def model_twin(run, measured):
     """The link model on the bench's case.
 
@@ -718,6 +727,8 @@ def model_twin(run, measured):
     ppm = float(run.case["ppm"])
     transmitter = Transmitter(ui=ui, slots=run.sent.size, start=float(run.tx["t0"]) + shift, ppm=ppm, rj_ui=0.0,
                               seed=int(run.case["seed"]))
+    if not np.array_equal(transmitter.sent, run.sent):
+        raise RunError("the bench's victim does not send the model's PRBS7 from 0x7F")
     samplers = samplers_from_params(params)
     channel = Channel(params, samplers, reference=transmitter.start)
     link = Link(params, transmitter, samplers=samplers, channel=channel, trims=settings["trims"])
@@ -738,7 +749,8 @@ def model_twin(run, measured):
                                   - 1e-9))
     good, _, _ = lock_result(case, centre, checked_ui=run.sent.size)
     figures = {"model_first_good_word_ui": None if good is None else good - wake_index,
-               "model_integral_ppm": ppm_of(int(trace.integral[shown - 1])), "model_time_residual_ui": residual / ui}
+               "model_integral_ppm": ppm_of(int(trace.integral[shown - 1])), "model_time_residual_ui": residual / ui,
+               "ph0_offset_ps": ph0_offset(run, measured) * 1e12}
 
     # WORDS
     selected = selection(case)

@@ -380,9 +380,22 @@ def test_model_twin_on_the_same_case(clean):
     assert len(rows) == len(expected["rows"]) - measured.released - 1
     assert rows[0]["row"] == measured.released + 1
     assert abs(figures["model_time_residual_ui"]) < 1
+    # ph0 rises at 2 ns + 1 UI here, and phase0_s puts it 40 ps after the ck0 source's mid-rise
+    ph0 = (FIRST_SAMPLE + UI - (20e-12 / 0.6 / 2 + PHASE0)) % (2 * UI)
+    assert figures["ph0_offset_ps"] == pytest.approx(ph0 * 1e12, abs=0.1)
     assert figures["model_first_good_word_ui"] is not None
     diff = lane_loop.agreement(measured.figures, figures)
     assert diff["integral_diff_ppm"] == pytest.approx(measured.figures["integral_ppm"] - figures["model_integral_ppm"])
     assert lane_loop.agreement({"first_good_word_ui": 40, "integral_ppm": 10.0},
                                {"model_first_good_word_ui": 24, "model_integral_ppm": 30.0}) == {
         "first_good_word_diff_ui": 16, "integral_diff_ppm": -20.0}
+
+
+def test_model_twin_refuses_another_pattern(copy_of_clean, clean):
+    path = copy_of_clean / "tx.json"
+    record = json.loads(path.read_text())
+    record["bits"][10] ^= 1
+    path.write_text(json.dumps(record))
+    run = lane_loop.read_run(copy_of_clean)
+    with pytest.raises(ValueError, match="PRBS7"):
+        lane_loop.model_twin(run, clean[2])
