@@ -399,3 +399,15 @@ def test_model_twin_refuses_another_pattern(copy_of_clean, clean):
     run = lane_loop.read_run(copy_of_clean)
     with pytest.raises(ValueError, match="PRBS7"):
         lane_loop.model_twin(run, clean[2])
+
+
+@pytest.mark.parametrize("ppm, short, long", [(-5000, 3, 0), (5000, 0, 3)])
+def test_offset_words_of_seven_and_nine_bits_compare_clean(tmp_path, ppm, short, long):
+    # a slower transmitter leaves the selector 7-bit words, a faster one 9-bit words
+    expected = synthetic_run(tmp_path, ppm=ppm, words=90)
+    counts = [row["count"] for row in expected["rows"]]
+    assert (counts.count(7), counts.count(9)) == (short, long)
+    figures = lane_loop.measure(lane_loop.read_run(tmp_path)).figures
+    assert figures["bit_errors"] == 0
+    assert figures["first_good_word_ui"] == 1
+    assert figures["bits_checked"] == sum(counts)
