@@ -36,6 +36,9 @@ SUPPLIES = ("i_fe", "i_samp", "i_pi", "i_clk", "i_dig")
 MAX_CYCLES = 16              # 4 GHz cycles searched back from a word's own span
 MATCH = 0.95                 # agreement of the samples with vin at the chosen edges
 GUARD = 0.3                  # of the peak |vin|: samples nearer zero are left out of the match
+# A sampler resolves vin a little after its phase edge (10 ps at tt), so only samples whose vin
+# keeps its sign and clears the guard from 1/8 UI before the edge to 1/4 UI after it are matched.
+STABLE_UI = (-0.125, 0, 0.125, 0.25)
 FEWEST_MATCHED = 64
 SPREAD_LIMIT = 0.1           # UI rms of the phase edges about the word grid
 
@@ -241,7 +244,7 @@ def sample_instants(run, first_row):
     Sample p of a word is taken by sampler (p + 4) mod 8 on its phase's rising edge. A word held
     after clk_word edge T spans roughly the 8 UI before T less the demultiplexer's latency, which
     is found as the whole number of 4 GHz cycles whose edges make the samples agree with the sign
-    of vin there (samples too near zero left out).
+    of vin there (samples near a transition left out).
     """
     raw, trace, ui = run.raw, run.trace, run.ui
     t, vin = raw["time"], raw["vin"]
@@ -283,8 +286,10 @@ def sample_instants(run, first_row):
     scores = []
     for cycles in range(-MAX_CYCLES, 2):
         instants = nearest(reference + offset + cycles * CLOCK_PERIOD)
-        level = np.interp(np.nan_to_num(instants), t, vin)
-        usable = np.isfinite(instants) & (np.abs(level) > GUARD * peak)
+        around = np.stack([np.interp(np.nan_to_num(instants) + step * ui, t, vin) for step in STABLE_UI])
+        level = around[list(STABLE_UI).index(0)]
+        usable = (np.isfinite(instants) & np.all(np.abs(around) > GUARD * peak, axis=0)
+                  & np.all((around > 0) == (level > 0), axis=0))
         count = int(np.count_nonzero(usable))
         agreement = float(np.mean(bits[usable] == (level[usable] > 0))) if count else 0.0
         scores.append((agreement, count, cycles, instants))
