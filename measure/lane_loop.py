@@ -370,14 +370,6 @@ def zero_crossings(t, vin, start, ui):
     return np.array(kept)
 
 
-@dataclass
-class Centres:
-    crossings: np.ndarray
-    period: float
-    delay_bits: int           # whole bits from a slot's leading edge at the transmitter to its eye centre
-    delay_fraction: float     # and the rest, in bits
-
-
 def eye_centres(run):
     period, ui = float(run.tx["period"]), run.ui
     start = arrival(run) - ui / 2
@@ -574,6 +566,9 @@ def measure(run):
 
     # LOGIC'S CHECKER, CODES AND INTEGRAL
     figures.update(prbs_figures(trace))
+    if figures["prbs_locked_words"] == 0:
+        print(f"lane_loop: the logic's PRBS checker never locked; prbs_errors_after_lock is printed as "
+              f"{NO_LOCK_ERRORS}", file=sys.stderr)
     codes = [trace.codes(pi) for pi in range(4)]
     figures.update(crossing_figures(codes, trace["state"] == TRACK))
     figures.update(integral_figures(trace["integral"][-1], float(run.case["ppm"])))
