@@ -29,6 +29,8 @@ CASE_KEYS = ("corner", "vdd", "ppm", "seed", "tstop_s", "reset_release_s", "wake
              "launch_delay_s", "phase0_s", "register_writes")
 TX_KEYS = ("ui", "period", "t0", "ppm", "bits")
 WORD_UI = 8
+UNKNOWN = -1 << 40           # a field that printed x or z during reset
+HEX_XZ = set("0123456789abcdefxz")
 FEWEST_ROWS = 16
 SUPPLIES = ("i_fe", "i_samp", "i_pi", "i_clk", "i_dig")
 
@@ -82,7 +84,8 @@ class Trace:
 
     def codes(self, pi):
         field = self.values[f"sel_wt{pi}"]
-        return np.array([decode(value >> 6 & 1, value >> 5 & 1, value & 31) for value in field], dtype=np.int64)
+        return np.array([UNKNOWN if value == UNKNOWN else decode(value >> 6 & 1, value >> 5 & 1, value & 31)
+                         for value in field], dtype=np.int64)
 
 
 def read_trace(path):
@@ -100,15 +103,23 @@ def read_trace(path):
         fields = line.split()
         if len(fields) != len(COLUMNS):
             raise RunError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
-        try:
-            row = [int(text, 16) if name == "samples" else int(text, 10) for name, text in zip(COLUMNS, fields)]
-        except ValueError:
-            raise RunError(f"{path}:{number}: unreadable value in {line!r}") from None
-        if not 1 <= len(fields[COLUMNS.index("samples")]) <= 8:
-            raise RunError(f"{path}:{number}: samples must be 32-bit hex, got {fields[COLUMNS.index('samples')]!r}")
-        for name, value in zip(COLUMNS, row):
+        in_reset = fields[COLUMNS.index("rst_n")] != "1"
+        row = []
+        for name, text in zip(COLUMNS, fields):
+            # A register not yet reset prints x or z; that is read as UNKNOWN in reset only.
+            letters = set(text.lower())
+            if in_reset and name not in ("time_ps", "rst_n") and letters & set("xz") and letters <= HEX_XZ:
+                row.append(UNKNOWN)
+                continue
+            try:
+                value = int(text, 16) if name == "samples" else int(text, 10)
+            except ValueError:
+                raise RunError(f"{path}:{number}: unreadable {name} {text!r}") from None
+            if name == "samples" and len(text) > 8:
+                raise RunError(f"{path}:{number}: samples must be 32-bit hex, got {text!r}")
             if name in RANGES and not RANGES[name][0] <= value <= RANGES[name][1]:
                 raise RunError(f"{path}:{number}: {name} = {value} is outside {RANGES[name]}")
+            row.append(value)
         rows.append(row)
     if len(rows) < FEWEST_ROWS:
         raise RunError(f"{path}: {len(rows)} rows, fewer than {FEWEST_ROWS}")
@@ -116,7 +127,7 @@ def read_trace(path):
     values = {name: table[:, column] for column, name in enumerate(COLUMNS)}
     if np.any(np.diff(values["time_ps"]) <= 0):
         raise RunError(f"{path}: time_ps does not rise row by row")
-    if np.any(~np.isin(values["count"], (0, 7, 8, 9))):
+    if np.any(~np.isin(values["count"], (UNKNOWN, 0, 7, 8, 9))):
         raise RunError(f"{path}: a word carries 0, 7, 8 or 9 bits")
     return Trace(values)
 
@@ -591,11 +602,14 @@ def measure(run):
     placement[tracking] = mean
     sample_zero = trace.times - instants.latency
     wake_time = float(run.case["wake_s"])
+    def known(value):
+        return np.nan if value == UNKNOWN else int(value)
+
     words = []
     for row in range(trace.rows):
         words.append({"row": row, "ui_after_wake": (sample_zero[row] - WORD_UI * run.ui - wake_time) / run.ui,
-                      "state": int(trace["state"][row]), **{f"code{pi}": int(codes[pi][row]) for pi in range(4)},
-                      "integral": int(trace["integral"][row]), "phase": int(trace["phase"][row]),
+                      "state": known(trace["state"][row]), **{f"code{pi}": known(codes[pi][row]) for pi in range(4)},
+                      "integral": known(trace["integral"][row]), "phase": known(trace["phase"][row]),
                       "placement_ui": placement[row]})
     return Measured(figures, words, first, wake, instants.latency, instants, bridge_delay)
 

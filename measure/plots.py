@@ -62,7 +62,7 @@ def draw_lane_loop_training(transistor, model, path, title="lane_loop, first wak
     figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
     for words, label, style in ((transistor, "transistors", {"color": "tab:blue"}),
                                 (model, "model", {"color": "tab:orange", "linestyle": "--"})):
-        after = words["ui_after_wake"] >= -16
+        after = (words["ui_after_wake"] >= -16) & np.isfinite(words["code0"]) & np.isfinite(words["state"])
         if not np.any(after):
             raise ValueError(f"the {label} words end before wake")
         x = words["ui_after_wake"][after]

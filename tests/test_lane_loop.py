@@ -411,3 +411,24 @@ def test_offset_words_of_seven_and_nine_bits_compare_clean(tmp_path, ppm, short,
     assert figures["bit_errors"] == 0
     assert figures["first_good_word_ui"] == 1
     assert figures["bits_checked"] == sum(counts)
+
+
+def unknown_in_row(lines, number):
+    fields = lines[number].split()
+    fields[COLUMN["phase_acc"]] = "x"
+    fields[COLUMN["samples"]] = "xxxxxxxx"
+    fields[COLUMN["sel_wt0"]] = "z"
+    return lines[:number] + [" ".join(fields)] + lines[number + 1:]
+
+
+COLUMN = {name: number for number, name in enumerate(lane_loop.COLUMNS)}
+
+
+def test_unknown_values_are_read_in_reset_only(copy_of_clean, clean):
+    rewrite_trace(copy_of_clean, lambda lines: unknown_in_row(lines, 1))
+    measured = lane_loop.measure(lane_loop.read_run(copy_of_clean))
+    assert measured.figures == pytest.approx(clean[2].figures)
+    assert np.isnan(measured.words[0]["code0"])
+    rewrite_trace(copy_of_clean, lambda lines: unknown_in_row(lines, 20))
+    with pytest.raises(ValueError, match="unreadable"):
+        lane_loop.read_run(copy_of_clean)
