@@ -383,8 +383,9 @@ def zero_crossings(t, vin, start, ui):
 
 def eye_centres(run):
     period, ui = float(run.tx["period"]), run.ui
-    start = arrival(run) - ui / 2
-    crossings = zero_crossings(run.raw["time"], run.raw["vin"], start, ui)
+    # Crosstalk on the idle line can cross zero just before the victim arrives, so the count starts
+    # at its arrival.
+    crossings = zero_crossings(run.raw["time"], run.raw["vin"], arrival(run), ui)
     if crossings.size < 8:
         raise RunError(f"vin crosses zero {crossings.size} times after the victim arrives")
     runs = np.diff(crossings) / period

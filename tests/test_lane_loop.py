@@ -432,3 +432,124 @@ def test_unknown_values_are_read_in_reset_only(copy_of_clean, clean):
     rewrite_trace(copy_of_clean, lambda lines: unknown_in_row(lines, 20))
     with pytest.raises(ValueError, match="unreadable"):
         lane_loop.read_run(copy_of_clean)
+
+
+# A BENCH MADE BY THE MODEL
+
+def model_made_run(folder, ppm, words=150, released=2, wake_word=10, offset=3e-9):
+    """A run folder whose raw file, trace and samples come from the link model itself.
+
+    Bench time is model time plus offset. Every phase rises where the model's samples of it are
+    taken less the sampling delay, vin is the model's wave, and the trace holds the model's records.
+    The model twin must then meet the same case word for word.
+    """
+    from model.link import Channel, Link
+    from model.loop import Logic
+    from model.params import load
+    from model.sampler import from_params as samplers_from_params
+    from model.sim import Lane, run as run_lanes
+    from model.stimulus import Transmitter
+    from model.trace import selected_bits
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = load(PARAMS)
+    ui = params.ui
+    slots = int(words * 8 * 1.01) + 16
+    transmitter = Transmitter(ui=ui, slots=slots, start=(wake_word * 8 + 2.3) * ui, ppm=ppm, rj_ui=0.0, seed=7)
+    samplers = samplers_from_params(params)
+    link = Link(params, transmitter, samplers=samplers,
+                channel=Channel(params, samplers, reference=transmitter.start), trims=[64] * 8)
+    wake = np.zeros(words, dtype=bool)
+    wake[wake_word:] = True
+    lane = Lane(link, wake, logic=Logic())
+    trace = run_lanes([lane])[0]
+
+    # PHASE EDGES AND VIN IN BENCH TIME
+    history = np.array(lane.history, dtype=np.int64)
+    word = np.repeat(np.arange(words), 32)
+    position = np.tile(np.arange(32), words)
+    instants = link.sample_times(word, position, history, history[1:]) - samplers.sampling_delay + offset
+    sample_zero = instants[position == 0] + samplers.sampling_delay
+    clock = sample_zero + 8 * ui + LATENCY
+    clock = np.concatenate((clock[0] - 8 * ui * np.arange(released, 0, -1), clock))
+    tstop = clock[-1] + 4 * ui
+    t = np.arange(0.0, tstop, STEP)
+    phases = {}
+    for j in range(8):
+        rises = np.sort(instants[(position + 4) % 8 == j])
+        phases[f"ph{j}"] = square(t, rises, ui)
+    grid = np.arange(link.origin, link.origin + int((tstop - offset) / link.dt) + 64)
+    vin = np.interp(t - offset, (grid - link.origin) * link.dt, link.wave(grid[0], grid.size), left=0.0)
+    clk_word = square(t, clock, 4 * ui)
+
+    # TRACE: row r holds the samples of model word r - released and the record of word r - released - 1
+    samples = [int(value) for value in trace.samples]
+    rows = []
+    for row in range(released + words):
+        n = row - released
+        record = n - 1
+        if record >= 0:
+            state, code, integral = int(trace.state[record]), int(trace.P[record]) >> 8, int(trace.integral[record])
+            phase, count = int(trace.phase[record]), int(trace.count[record])
+            chosen = selected_bits(trace.samples[record:record + 1], [phase], [count],
+                                   previous=samples[record - 1] if record else 0)
+            data = int(np.sum(chosen.bits.astype(np.int64) << np.arange(count)))
+            P, done, preset = int(trace.P[record]), int(trace.done[record]), int(trace.preset[record])
+        else:
+            state = loop.RESET if row < released else loop.IDLE
+            code = integral = phase = count = data = P = done = preset = 0
+        fields = [loop.encode(value) for value in loop.pi_codes(code)]
+        rows.append({"time_ps": int(round(clock[row] * 1e12)), "rst_n": int(row >= released),
+                     "wake": int(row >= wake_word + 1 + released), "state": state,
+                     **{f"sel_wt{k}": a << 6 | b << 5 | w for k, (a, b, w) in enumerate(fields)},
+                     "phase_acc": P, "integral": integral, "preset": preset, "estimate_done": done,
+                     "small_offset": 0, "k1": 0, "k2": 0, "centred": 0, "phase": phase, "count": count,
+                     "data": data, "samples": samples[n] if n >= 0 else 0, "prbs_lock": 0, "prbs_errors": 0})
+
+    # FILES
+    lines = [" ".join(lane_loop.COLUMNS)]
+    lines += [" ".join(f"{row[name]:08x}" if name == "samples" else str(row[name]) for name in lane_loop.COLUMNS)
+              for row in rows]
+    (folder / "loop_trace.txt").write_text("\n".join(lines) + "\n")
+    write_raw(folder / "lane_loop.raw", {"time": t, "vin": vin, "clk_word": clk_word, **phases,
+                                         **{name: np.full(t.size, value) for name, value in CURRENTS.items()}})
+    (folder / "tx.json").write_text(json.dumps({"ui": ui, "period": transmitter.period,
+                                                "t0": transmitter.start + offset, "ppm": ppm,
+                                                "bits": [int(bit) for bit in transmitter.sent]}))
+    ph0 = (ui + offset) % (2 * UI)
+    phase0 = (ph0 - 20e-12 / 0.6 / 2) % (2 * UI)
+    wake_row = wake_word + 1 + released
+    (folder / "case.json").write_text(json.dumps({
+        "corner": "tt_0v70_25c", "vdd": VDD, "ppm": ppm, "seed": 7, "tstop_s": float(t[-1]),
+        "reset_release_s": clock[released] - 0.5e-9, "wake_s": clock[wake_row] - 0.3e-9,
+        "tx_start_s": transmitter.start + offset, "launch_delay_s": 200e-12, "phase0_s": phase0,
+        "register_writes": [[0x00, 0b1000]]}))
+    (folder / "params.json").write_text(PARAMS.read_text())
+    (folder / "pi.json").write_text(json.dumps({"phase0_s": phase0}))
+    return trace
+
+
+@pytest.mark.parametrize("ppm", [-5000, 5000])
+def test_model_twin_meets_a_bench_made_by_the_model(tmp_path, ppm):
+    model_made_run(tmp_path, ppm)
+    run = lane_loop.read_run(tmp_path)
+    measured = lane_loop.measure(run)
+    figures, rows = lane_loop.model_twin(run, measured)
+    assert lane_loop.agreement(measured.figures, figures) == {"first_good_word_diff_ui": 0, "integral_diff_ppm": 0}
+    assert abs(figures["model_time_residual_ui"]) < 0.05
+    assert figures["ph0_offset_ps"] == pytest.approx(0, abs=0.5)
+    assert measured.figures["channel_delay_ui"] == pytest.approx(0.77, abs=0.05)
+
+    # the loop settles on the offset with the model bench's sign: a slower transmitter is negative
+    assert measured.figures["integral_ppm"] == pytest.approx(ppm, abs=50)
+    assert measured.figures["bit_errors"] > 0 and measured.figures["errors_after_first_good"] == 0
+    assert measured.figures["crossings_min"] >= 8
+
+    # word for word the same, and the selected sample read at its phase edge, the sampler's delay early
+    bench = {word["row"]: word for word in measured.words}
+    names = ("state", "code0", "code1", "code2", "code3", "integral", "phase")
+    assert all(bench[row["row"]][name] == row[name] for row in rows for name in names)
+    early = [bench[row["row"]]["placement_ui"] - row["placement_ui"] for row in rows
+             if np.isfinite(row["placement_ui"])]
+    assert np.mean(early) == pytest.approx(-0.092, abs=0.015)
