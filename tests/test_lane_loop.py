@@ -553,3 +553,20 @@ def test_model_twin_meets_a_bench_made_by_the_model(tmp_path, ppm):
     early = [bench[row["row"]]["placement_ui"] - row["placement_ui"] for row in rows
              if np.isfinite(row["placement_ui"])]
     assert np.mean(early) == pytest.approx(-0.092, abs=0.015)
+
+
+def test_command_line_prints_every_figure_and_writes_both_word_files(copy_of_clean, capsys):
+    assert lane_loop.main(["figures", str(copy_of_clean), "--json", str(copy_of_clean / "figures.json")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    record = json.loads((copy_of_clean / "figures.json").read_text())
+    for name in ("first_good_word_ui", "bits_after_first_good", "errors_after_first_good", "prbs_errors_after_lock",
+                 "prbs_locked_words", "crossings_min", "integral_ppm", "integral_error_ppm",
+                 "selected_phase_mean_ui", "selected_phase_worst_ui", "energy_pj_per_bit"):
+        assert float(printed[name]) == pytest.approx(record[name], rel=1e-5)
+    assert lane_loop.main(["model", str(copy_of_clean)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) >= {"model_first_good_word_ui", "model_integral_ppm", "first_good_word_diff_ui",
+                            "integral_diff_ppm"}
+    bench = lane_loop.read_words(copy_of_clean / "loop_words.csv")
+    model = lane_loop.read_words(copy_of_clean / "model_words.csv")
+    assert model["row"][-1] == bench["row"][-1]
