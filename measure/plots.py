@@ -71,7 +71,7 @@ def draw_lane_loop_training(transistor, model, path, title="lane_loop, first wak
         axes[1].step(x, words["phase"][after], where="post", **style)
         axes[2].step(x, words["state"][after], where="post", **style)
     axes[0].set_ylabel("PI 0 code, unwrapped")
-    axes[0].legend(loc="lower left", fontsize=8)
+    axes[0].legend(loc="best", fontsize=8)
     axes[0].set_title(title)
     axes[1].set_ylabel("selected phase")
     axes[1].set_yticks(range(4))
