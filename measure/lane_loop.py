@@ -2,6 +2,7 @@ import argparse
 import csv
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -88,6 +89,11 @@ class Trace:
                          for value in field], dtype=np.int64)
 
 
+def fields_of(line):
+    """Fields split at spaces, tabs or commas."""
+    return [field for field in re.split(r"[\s,]+", line) if field]
+
+
 def read_trace(path):
     path = Path(path)
     if not path.is_file():
@@ -95,12 +101,12 @@ def read_trace(path):
     lines = path.read_text().splitlines()
     if not lines:
         raise RunError(f"{path}: empty")
-    header = lines[0].split()
+    header = fields_of(lines[0])
     if tuple(header) != COLUMNS:
         raise RunError(f"{path}: columns {header} are not {list(COLUMNS)}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
+        fields = fields_of(line)
         if len(fields) != len(COLUMNS):
             raise RunError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
         in_reset = fields[COLUMNS.index("rst_n")] != "1"

@@ -570,3 +570,8 @@ def test_command_line_prints_every_figure_and_writes_both_word_files(copy_of_cle
     bench = lane_loop.read_words(copy_of_clean / "loop_words.csv")
     model = lane_loop.read_words(copy_of_clean / "model_words.csv")
     assert model["row"][-1] == bench["row"][-1]
+
+
+def test_a_trace_with_commas_reads_the_same(copy_of_clean, clean):
+    rewrite_trace(copy_of_clean, lambda lines: [",".join(line.split()) for line in lines])
+    assert lane_loop.measure(lane_loop.read_run(copy_of_clean)).figures == pytest.approx(clean[2].figures)
