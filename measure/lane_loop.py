@@ -810,9 +810,11 @@ def number(value):
 
 
 def printed(figures):
+    """Figures as printed: a first good word that does not exist, or a difference from one, is NO_GOOD_WORD_UI."""
     shown = dict(figures)
-    if shown.get("first_good_word_ui", 0) is None:
-        shown["first_good_word_ui"] = NO_GOOD_WORD_UI
+    for name in ("first_good_word_ui", "model_first_good_word_ui", "first_good_word_diff_ui"):
+        if name in shown and shown[name] is None:
+            shown[name] = NO_GOOD_WORD_UI
     return shown
 
 
@@ -839,10 +841,12 @@ def _model_command(arguments):
     figures, rows = model_twin(run, measured)
     figures.update(agreement(measured.figures, figures))
     write_words(run.folder / "model_words.csv", rows)
-    for name, value in figures.items():
-        print(f"{name} = {number(value)}")
     if figures["model_first_good_word_ui"] is None:
-        print("lane_loop: the model's last checked word has an error", file=sys.stderr)
+        print("lane_loop: the model's last checked word has an error, so it has no first good word; "
+              f"model_first_good_word_ui and first_good_word_diff_ui are printed as {NO_GOOD_WORD_UI:g}",
+              file=sys.stderr)
+    for name, value in printed(figures).items():
+        print(f"{name} = {number(value)}")
 
 
 def main(argv=None):

@@ -255,6 +255,10 @@ def test_centres_split_runs_into_whole_bits():
 def test_no_first_good_word_prints_a_failing_figure():
     assert lane_loop.printed({"first_good_word_ui": None})["first_good_word_ui"] == lane_loop.NO_GOOD_WORD_UI
     assert lane_loop.printed({"first_good_word_ui": 12})["first_good_word_ui"] == 12
+    twin = lane_loop.printed({"model_first_good_word_ui": None, "first_good_word_diff_ui": None,
+                              "model_integral_ppm": 3.0})
+    assert twin == {"model_first_good_word_ui": lane_loop.NO_GOOD_WORD_UI,
+                    "first_good_word_diff_ui": lane_loop.NO_GOOD_WORD_UI, "model_integral_ppm": 3.0}
 
 
 # BROKEN RUNS
