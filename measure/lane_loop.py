@@ -605,20 +605,23 @@ def measure(run):
     figures["channel_delay_ui"] = (delay + fraction) * period / run.ui
 
     # WORDS FOR THE PLOT
+    # A row is placed at sample 0 of the word its registers were set from, the word held a row before.
     placement = np.full(trace.rows, np.nan)
     placement[tracking] = mean
-    sample_zero = trace.times - instants.latency
+    edges = np.concatenate(([trace.times[0] - WORD_UI * run.ui], trace.times[:-1]))
+    sample_zero = edges - instants.latency
     wake_time = float(run.case["wake_s"])
-    def known(value):
-        return np.nan if value == UNKNOWN else int(value)
-
     words = []
     for row in range(trace.rows):
-        words.append({"row": row, "ui_after_wake": (sample_zero[row] - WORD_UI * run.ui - wake_time) / run.ui,
+        words.append({"row": row, "ui_after_wake": (sample_zero[row] - wake_time) / run.ui,
                       "state": known(trace["state"][row]), **{f"code{pi}": known(codes[pi][row]) for pi in range(4)},
                       "integral": known(trace["integral"][row]), "phase": known(trace["phase"][row]),
                       "placement_ui": placement[row]})
     return Measured(figures, words, first, wake, instants.latency, instants, bridge_delay)
+
+
+def known(value):
+    return np.nan if value == UNKNOWN else int(value)
 
 
 def write_words(path, words):
