@@ -554,6 +554,7 @@ def test_model_twin_meets_a_bench_made_by_the_model(tmp_path, ppm):
     bench = {word["row"]: word for word in measured.words}
     names = ("state", "code0", "code1", "code2", "code3", "integral", "phase")
     assert all(bench[row["row"]][name] == row[name] for row in rows for name in names)
+    assert all(abs(bench[row["row"]]["ui_after_wake"] - row["ui_after_wake"]) < 0.15 for row in rows)
     early = [bench[row["row"]]["placement_ui"] - row["placement_ui"] for row in rows
              if np.isfinite(row["placement_ui"])]
     assert np.mean(early) == pytest.approx(-0.092, abs=0.015)
