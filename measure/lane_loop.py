@@ -18,10 +18,10 @@ from model.loop import STATE_NAMES, TRACK, decode, ppm_of
 from model.sampler import SAMPLERS, sampler_of_sample
 from model.trace import Selected, align, bit_errors, first_good_word
 
-COLUMNS = ("time_ps", "rst_n", "wake", "state", "sel_wt0", "sel_wt1", "sel_wt2", "sel_wt3", "phase_acc",
+COLUMNS = ("time_ps", "word", "rst_n", "wake", "state", "sel_wt0", "sel_wt1", "sel_wt2", "sel_wt3", "phase_acc",
            "integral", "preset", "estimate_done", "small_offset", "k1", "k2", "centred", "phase", "count", "data",
            "samples", "prbs_lock", "prbs_errors")
-RANGES = {"rst_n": (0, 1), "wake": (0, 1), "state": (0, len(STATE_NAMES) - 1), "sel_wt0": (0, 127),
+RANGES = {"word": (0, 1 << 40), "rst_n": (0, 1), "wake": (0, 1), "state": (0, len(STATE_NAMES) - 1), "sel_wt0": (0, 127),
           "sel_wt1": (0, 127), "sel_wt2": (0, 127), "sel_wt3": (0, 127), "phase_acc": (0, (1 << 15) - 1),
           "integral": (-1024, 1023), "preset": (-2048, 2047), "estimate_done": (0, 1), "small_offset": (0, 1),
           "k1": (0, 7), "k2": (0, 7), "centred": (0, 1), "phase": (0, 3), "count": (0, 9), "data": (0, 511),
@@ -114,7 +114,7 @@ def read_trace(path):
         for name, text in zip(COLUMNS, fields):
             # A register not yet reset prints x or z; that is read as UNKNOWN in reset only.
             letters = set(text.lower())
-            if in_reset and name not in ("time_ps", "rst_n") and letters & set("xz") and letters <= HEX_XZ:
+            if in_reset and name not in ("time_ps", "word", "rst_n") and letters & set("xz") and letters <= HEX_XZ:
                 row.append(UNKNOWN)
                 continue
             try:
@@ -133,6 +133,9 @@ def read_trace(path):
     values = {name: table[:, column] for column, name in enumerate(COLUMNS)}
     if np.any(np.diff(values["time_ps"]) <= 0):
         raise RunError(f"{path}: time_ps does not rise row by row")
+    skipped = np.flatnonzero(np.diff(values["word"]) != 1)
+    if skipped.size:
+        raise RunError(f"{path}: word {values['word'][skipped[0] + 1]} follows word {values['word'][skipped[0]]}")
     if np.any(~np.isin(values["count"], (UNKNOWN, 0, 7, 8, 9))):
         raise RunError(f"{path}: a word carries 0, 7, 8 or 9 bits")
     return Trace(values)

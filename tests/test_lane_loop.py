@@ -18,6 +18,7 @@ TRANSITION_UI = 0.2
 CURRENTS = {"i_fe": 1e-3, "i_samp": 0.5e-3, "i_pi": 2e-3, "i_clk": 1e-3, "i_dig": 0.5e-3}
 PARAMS = Path(__file__).parent / "cases" / "model_tt_params.json"
 PHASE0 = 40e-12
+COLUMN = {name: number for number, name in enumerate(lane_loop.COLUMNS)}
 
 
 def write_raw(path, vectors):
@@ -94,7 +95,8 @@ def synthetic_run(folder, words=70, release=3, wake=12, offset_ui=0.05, ppm=0.0,
             reset = row <= release
             codes = loop.pi_codes(logic.c)
             fields = [loop.encode(code) for code in codes]
-            rows.append({"time_ps": int(round(clock_edges[row] * 1e12)), "rst_n": int(row >= release),
+            rows.append({"time_ps": int(round(clock_edges[row] * 1e12)), "word": row + 5,
+                         "rst_n": int(row >= release),
                          "wake": int(row >= wake), "state": 0 if reset else logic.state,
                          **{f"sel_wt{k}": sel1 << 6 | sel0 << 5 | weight
                             for k, (sel1, sel0, weight) in enumerate(fields)},
@@ -294,7 +296,8 @@ def test_a_short_trace_fails(copy_of_clean):
     lambda lines: lines[:30] + [lines[30].replace(" ", "  x ", 1)] + lines[31:],
     lambda lines: lines[:30] + [" ".join(lines[30].split()[:-1])] + lines[31:],
     lambda lines: [lines[0].replace("phase_acc", "phase")] + lines[1:],
-    lambda lines: lines[:30] + [" ".join(lines[30].split()[:19] + ["12zz"] + lines[30].split()[20:])] + lines[31:],
+    lambda lines: lines[:30] + [" ".join(lines[30].split()[:20] + ["12zz"] + lines[30].split()[21:])] + lines[31:],
+    lambda lines: lines[:30] + [" ".join(lines[30].split()[:20] + ["123456789"] + lines[30].split()[21:])] + lines[31:],
 ])
 def test_a_garbled_trace_fails(copy_of_clean, change):
     rewrite_trace(copy_of_clean, change)
@@ -304,8 +307,25 @@ def test_a_garbled_trace_fails(copy_of_clean, change):
 
 def test_a_skipped_row_fails(copy_of_clean):
     rewrite_trace(copy_of_clean, lambda lines: lines[:30] + lines[31:])
+    with pytest.raises(ValueError, match="follows word"):
+        lane_loop.measure(lane_loop.read_run(copy_of_clean))
+
+    # renumbered, the missing row is still found against the clock edges
+    rewrite_trace(copy_of_clean, lambda lines: lines[:1] + [" ".join(
+        line.split()[:1] + [str(number)] + line.split()[2:]) for number, line in enumerate(lines[1:])])
     with pytest.raises(ValueError, match="does not follow"):
         lane_loop.measure(lane_loop.read_run(copy_of_clean))
+
+
+def test_a_skipped_word_number_fails(copy_of_clean):
+    def renumber(lines):
+        fields = lines[30].split()
+        fields[COLUMN["word"]] = str(int(fields[COLUMN["word"]]) + 1)
+        return lines[:30] + [" ".join(fields)] + lines[31:]
+
+    rewrite_trace(copy_of_clean, renumber)
+    with pytest.raises(ValueError, match="follows word"):
+        lane_loop.read_run(copy_of_clean)
 
 
 def test_a_trace_from_other_clock_edges_fails(copy_of_clean):
@@ -336,7 +356,7 @@ def test_a_truncated_raw_file_fails(copy_of_clean):
 def test_data_that_is_not_the_samples_fails(copy_of_clean):
     def flip(lines):
         fields = lines[40].split()
-        fields[18] = str(int(fields[18]) ^ 4)
+        fields[COLUMN["data"]] = str(int(fields[COLUMN["data"]]) ^ 4)
         return lines[:40] + [" ".join(fields)] + lines[41:]
 
     rewrite_trace(copy_of_clean, flip)
@@ -425,9 +445,6 @@ def unknown_in_row(lines, number):
     return lines[:number] + [" ".join(fields)] + lines[number + 1:]
 
 
-COLUMN = {name: number for number, name in enumerate(lane_loop.COLUMNS)}
-
-
 def test_unknown_values_are_read_in_reset_only(copy_of_clean, clean):
     rewrite_trace(copy_of_clean, lambda lines: unknown_in_row(lines, 1))
     measured = lane_loop.measure(lane_loop.read_run(copy_of_clean))
@@ -504,7 +521,7 @@ def model_made_run(folder, ppm, words=150, released=2, wake_word=10, offset=3e-9
             state = loop.RESET if row < released else loop.IDLE
             code = integral = phase = count = data = P = done = preset = 0
         fields = [loop.encode(value) for value in loop.pi_codes(code)]
-        rows.append({"time_ps": int(round(clock[row] * 1e12)), "rst_n": int(row >= released),
+        rows.append({"time_ps": int(round(clock[row] * 1e12)), "word": row, "rst_n": int(row >= released),
                      "wake": int(row >= wake_word + 1 + released), "state": state,
                      **{f"sel_wt{k}": a << 6 | b << 5 | w for k, (a, b, w) in enumerate(fields)},
                      "phase_acc": P, "integral": integral, "preset": preset, "estimate_done": done,
