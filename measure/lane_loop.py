@@ -791,7 +791,9 @@ def model_twin(run, measured):
     wake_time = float(run.case["wake_s"])
     rows = []
     for word in range(shown):
-        code = int(trace.P[word]) >> 8
+        # The bench's PIs latch a code in the high half after the rising edge that follows its launch,
+        # so a row shows the code of the record before.
+        code = int(trace.P[word - 1]) >> 8 if word else 0
         rows.append({"row": word + measured.released + 1,
                      "ui_after_wake": (sample_zero[word] - shift - wake_time) / ui,
                      "state": int(trace.state[word]), **{f"code{pi}": (code + 16 * pi) % 128 for pi in range(4)},

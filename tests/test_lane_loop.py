@@ -511,7 +511,8 @@ def model_made_run(folder, ppm, words=150, released=2, wake_word=10, offset=3e-9
         n = row - released
         record = n - 1
         if record >= 0:
-            state, code, integral = int(trace.state[record]), int(trace.P[record]) >> 8, int(trace.integral[record])
+            state, integral = int(trace.state[record]), int(trace.integral[record])
+            code = int(trace.P[record - 1]) >> 8 if record else 0
             phase, count = int(trace.phase[record]), int(trace.count[record])
             chosen = selected_bits(trace.samples[record:record + 1], [phase], [count],
                                    previous=samples[record - 1] if record else 0)
