@@ -118,7 +118,7 @@ def read_trace(path):
                 row.append(UNKNOWN)
                 continue
             try:
-                value = int(text, 16) if name == "samples" else int(text, 10)
+                value = int(text, 16) if name == "samples" else float(text) if name == "time_ps" else int(text, 10)
             except ValueError:
                 raise RunError(f"{path}:{number}: unreadable {name} {text!r}") from None
             if name == "samples" and len(text) > 8:
@@ -129,8 +129,10 @@ def read_trace(path):
         rows.append(row)
     if len(rows) < FEWEST_ROWS:
         raise RunError(f"{path}: {len(rows)} rows, fewer than {FEWEST_ROWS}")
-    table = np.array(rows, dtype=np.int64)
-    values = {name: table[:, column] for column, name in enumerate(COLUMNS)}
+    values = {name: np.array([row[column] for row in rows], dtype=float if name == "time_ps" else np.int64)
+              for column, name in enumerate(COLUMNS)}
+    if not np.all(np.isfinite(values["time_ps"])):
+        raise RunError(f"{path}: time_ps is not finite")
     if np.any(np.diff(values["time_ps"]) <= 0):
         raise RunError(f"{path}: time_ps does not rise row by row")
     skipped = np.flatnonzero(np.diff(values["word"]) != 1)
@@ -746,9 +748,14 @@ def model_twin(run, measured):
     shift, residual = model_alignment(run, measured, ui)
 
     # CASE
-    # Row r of the bench holds model record r - released - 1, and the wake seen at edge r was set
-    # during word r - 1, as the logic bench drives it.
-    before = measured.wake - 1 - measured.released
+    # Row r of the bench holds model record r - released - 1. Wake rises after the rising edge of
+    # some row k, and the logic first samples it at the next one, so it is the model's wake from
+    # word k - released on, as the logic bench drives it. The trace's wake column is printed at the
+    # fall and can show it a row early, so the time is taken from case.json.
+    edge = int(np.searchsorted(run.trace.times - measured.bridge_delay, float(run.case["wake_s"]))) - 1
+    before = edge - measured.released
+    if before < 0:
+        raise RunError("wake rises before the logic leaves reset")
     shown = run.trace.rows - measured.released - 1
     words = int(math.ceil(shown / BLOCK_WORDS) * BLOCK_WORDS)
     ppm = float(run.case["ppm"])
