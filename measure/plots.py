@@ -86,10 +86,12 @@ def draw_lane_loop_training(transistor, model, path, title="lane_loop, first wak
 
 
 def lane_loop_training(run, path):
-    from measure.lane_loop import read_words
+    from measure.lane_loop import CASE_KEYS, read_json, read_words
 
     run = Path(run)
-    draw_lane_loop_training(read_words(run / "loop_words.csv"), read_words(run / "model_words.csv"), path)
+    case = read_json(run / "case.json", CASE_KEYS)
+    title = f"lane_loop {case['corner']}, {float(case['ppm']):+g} ppm, first wake after reset"
+    draw_lane_loop_training(read_words(run / "loop_words.csv"), read_words(run / "model_words.csv"), path, title)
 
 
 def main(argv=None):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from measure import lane_loop
+from measure.plots import main as plots_main
 from measure.prbs import prbs
 from model import loop
 
@@ -593,6 +594,8 @@ def test_command_line_prints_every_figure_and_writes_both_word_files(copy_of_cle
     bench = lane_loop.read_words(copy_of_clean / "loop_words.csv")
     model = lane_loop.read_words(copy_of_clean / "model_words.csv")
     assert model["row"][-1] == bench["row"][-1]
+    assert plots_main(["lane-loop-training", str(copy_of_clean), "--out", str(copy_of_clean / "training.png")]) == 0
+    assert (copy_of_clean / "training.png").stat().st_size > 1000
 
 
 def test_a_trace_with_commas_reads_the_same(copy_of_clean, clean):
