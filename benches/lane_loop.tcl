@@ -21,7 +21,7 @@ set vdd [need_env SIGNOFF_VDD]
 set temp [need_env SIGNOFF_TEMP]
 
 set ui_ps 125
-set tstop_ns 60
+set tstop_ns 66
 set step_ps 3                   ;# as the lane (Lane time step)
 set ppm -5000
 set seed 1
@@ -246,10 +246,23 @@ run trace.log python3 -m measure.loop_trace ngspice.log lane_loop.raw loop_trace
 need_file loop_trace.txt
 set cpu_lane [expr {[children_cpu] - $cpu_start - $cpu_blocks - $cpu_logic}]
 
+# FIGURES AND THE MODEL TWIN
+set loop_figures [run_figures figures.log python3 -m measure.lane_loop figures $dir --json $dir/figures.json]
+need_file loop_words.csv
+set twin_figures [run_figures twin.log python3 -m measure.lane_loop model $dir]
+need_file model_words.csv
+run plot.log python3 -m measure.plots lane-loop-training $dir --out $dir/training.png
+need_file training.png
+set cpu_measure [expr {[children_cpu] - $cpu_start - $cpu_blocks - $cpu_logic - $cpu_lane}]
+
 puts "lane_loop deck: klu solver, ${step_ps} ps maximum step, far end at $ppm ppm from [format %.3f $phase_ui] UI after wake"
 puts $source_figures
 puts $code_figures
 puts [string trim [read_text trace.log]]
+puts "figures: [join [split [string trim [read_text figures.log]] \n] {; }]"
+puts "model twin: [join [split [string trim [read_text twin.log]] \n] {; }]"
+puts $loop_figures
+puts $twin_figures
 puts $pulse_figures
 puts $block_figures
 set bits [expr {int($tstop_ns * 1000 / $ui_ps)}]
@@ -261,4 +274,5 @@ puts "cpu_s_per_bit = [format %.3f [expr {$cpu_ngspice / $bits}]]"
 puts "cpu_seconds_blocks = [format %.1f $cpu_blocks]"
 puts "cpu_seconds_logic = [format %.1f $cpu_logic]"
 puts "cpu_seconds_lane = [format %.1f $cpu_lane]"
+puts "cpu_seconds_measure = [format %.1f $cpu_measure]"
 puts "cpu_seconds = [format %.1f [expr {[children_cpu] - $cpu_start}]]"
