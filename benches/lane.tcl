@@ -120,6 +120,7 @@ puts $deck "prelock lane, PRBS7 through channel, pads and the transistor slice"
 puts $deck ".include $header"
 puts $deck ".include $netlist"
 puts $deck ".include $root/cells/rx_slice.sp"
+puts $deck ".include $root/benches/logic_loads.sp"
 puts $deck ".include $root/channel/channel.sp"
 puts $deck ".include $dir/sources.sp"
 if {$solver eq "klu"} {
@@ -156,26 +157,10 @@ xslice far_vp far_vn ck0 ck90 ck180 ck270
 + vdd_fe vdd_samp vdd_pi vdd_clk vdd_dig 0 rx_slice
 
 * LOGIC LOADS
-Cword word_clock 0 3f
-Cq0 q0 0 0.5f
-Cq1 q1 0 0.5f
-Cq2 q2 0 0.5f
-Cq3 q3 0 0.5f
-Cq4 q4 0 0.5f
-Cq5 q5 0 0.5f
-Cq6 q6 0 0.5f
-Cq7 q7 0 0.5f
-Cq8 q8 0 0.5f
-Cq9 q9 0 0.5f
-Cq10 q10 0 0.5f
-Cq11 q11 0 0.5f
-Cq12 q12 0 0.5f
-Cq13 q13 0 0.5f
-Cq14 q14 0 0.5f
-Cq15 q15 0 0.5f
+xlogic q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 word_clock 0 logic_loads
 }
 puts $deck ".control"
-set saved {v(xslice.inp) v(xslice.inn) v(word_clock) v(xslice.d4) i(vfe) i(vsamp) i(vpi) i(vclk) i(vdig)}
+set saved {v(xslice.inp) v(xslice.inn) v(word_clock) v(clk_2g) v(xslice.d4) i(vfe) i(vsamp) i(vpi) i(vclk) i(vdig)}
 for {set n 0} {$n < 16} {incr n} {
     lappend saved v(q$n)
 }
@@ -186,13 +171,14 @@ puts $deck "save $saved"
 puts $deck "tran ${step_ps}p ${tstop_ns}n 0 ${step_ps}p uic"
 puts $deck {let vin = v(xslice.inp) - v(xslice.inn)
 let clk_word = v(word_clock)
+let clk_2g = v(clk_2g)
 let d4 = v(xslice.d4)
 let i_fe = -i(vfe)
 let i_samp = -i(vsamp)
 let i_pi = -i(vpi)
 let i_clk = -i(vclk)
 let i_dig = -i(vdig)}
-set names {vin clk_word d4 i_fe i_samp i_pi i_clk i_dig}
+set names {vin clk_word clk_2g d4 i_fe i_samp i_pi i_clk i_dig}
 for {set n 0} {$n < 16} {incr n} {
     puts $deck "let d16_$n = v(q$n)"
     lappend names d16_$n
@@ -212,7 +198,9 @@ close $deck
 
 # TRANSISTOR RUN
 file delete -force lane.raw
+set cpu_before [children_cpu]
 run ngspice.log ngspice -b lane.sp
+set cpu_ngspice [expr {[children_cpu] - $cpu_before}]
 need_file lane.raw
 set log [read [open ngspice.log]]
 if {![regexp {lane_tend = ([0-9.eE+-]+)} $log -> tend]} {
@@ -221,7 +209,9 @@ if {![regexp {lane_tend = ([0-9.eE+-]+)} $log -> tend]} {
 if {$tend < $tstop_ns * 1e-9 * 0.999} {
     fail "the transient stopped at $tend s, short of ${tstop_ns} ns"
 }
-if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu_s]} {
+# ngspice takes its analysis time from a wall clock, so it is printed as such and the CPU figure is the
+# user and system time of the run.
+if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> wall_s]} {
     fail "ngspice.log has no analysis time"
 }
 
@@ -275,8 +265,9 @@ puts $block_figures
 puts "block_finfets = $block_finfets"
 puts "block_ngspice_seconds = [format %.1f $block_ngspice]"
 puts "simulated_ui = $bits_simulated"
-puts "ngspice_seconds = $cpu_s"
-puts "cpu_s_per_bit = [format %.3f [expr {$cpu_s / $bits_simulated}]]"
+puts "ngspice_wall_seconds = $wall_s"
+puts "ngspice_cpu_seconds = [format %.1f $cpu_ngspice]"
+puts "cpu_s_per_bit = [format %.3f [expr {$cpu_ngspice / $bits_simulated}]]"
 puts "cpu_seconds_blocks = [format %.1f $cpu_blocks]"
 puts "cpu_seconds_logic = [format %.1f $cpu_logic]"
 puts "cpu_seconds_lane = [format %.1f $cpu_lane]"

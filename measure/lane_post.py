@@ -17,6 +17,7 @@ PRBS_ORDER = 7
 READ_POINT = 0.75  # fraction of the ph4 cycle at which d4's decision is read
 MATCH = 0.97  # agreement that the demux shift must reach
 MAX_SHIFT = 12  # 4 GHz cycles searched back from a capture edge
+HOLD_MARGIN = 0.3  # fraction of vdd/2 that a held d16 level must keep at a capture edge
 
 
 # CAPTURE AT CLK_WORD EDGES
@@ -101,6 +102,76 @@ def read_samples(path):
     if edges.size != len(words) or edges.size == 0:
         raise ValueError(f"{path} holds {len(words)} words but {beside} holds {edges.size} edge times")
     return edges, np.array(words, dtype=np.uint32)
+
+
+# D16 HELD AT THE CAPTURE EDGES
+
+@dataclass
+class Hold:
+    checked: int
+    flipped: int
+    worst_margin: float  # V, least distance from vdd/2 on the driven side (negative for a flip)
+    lowest_high: float  # V
+    highest_low: float  # V
+
+    def lines(self):
+        return [f"d16_flipped_samples = {self.flipped}",
+                f"d16_samples_checked = {self.checked}",
+                f"d16_worst_margin_mv = {self.worst_margin * 1e3:.1f}",
+                f"d16_lowest_high_v = {self.lowest_high:.4f}",
+                f"d16_highest_low_v = {self.highest_low:.4f}"]
+
+
+def falling_edges(t, wave, threshold):
+    above = wave > threshold
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def held_levels(t, clk_2g, d16, capture_edges, vdd, margin=HOLD_MARGIN):
+    """Every d16 bit at every capture edge against the level its stage drove last.
+
+    deser_1to2 takes all sixteen bits on both clk_word edges. The output stage drives while clk_2g is high,
+    so the level it drove last is d16 at the last clk_2g fall before the edge. A sample is flipped when it
+    lies on the other side of vdd/2, or within margin of vdd/2 on the same side, and a stage that left
+    its own level within that margin counts as flipped too.
+    """
+    t = np.asarray(t, dtype=float)
+    clk_2g = np.asarray(clk_2g, dtype=float)
+    capture_edges = np.asarray(capture_edges, dtype=float)
+    threshold = vdd / 2
+    if clk_2g.shape != t.shape or any(np.shape(wave) != t.shape for wave in d16):
+        raise ValueError("clk_2g and d16 must match the time vector in length")
+    if len(d16) != DEMUX_WIDTH:
+        raise ValueError(f"expected {DEMUX_WIDTH} d16 waves, got {len(d16)}")
+    if capture_edges.size == 0:
+        raise ValueError("no capture edges")
+
+    falls = falling_edges(t, clk_2g, threshold)
+    if falls.size < 2:
+        raise ValueError("clk_2g has fewer than two falling edges")
+    period = np.median(np.diff(falls))
+    last = np.searchsorted(falls, capture_edges, side="right") - 1
+    if np.any(last < 0) or np.any(capture_edges - falls[np.maximum(last, 0)] > period):
+        k = int(np.argmax((last < 0) | (capture_edges - falls[np.maximum(last, 0)] > period)))
+        raise ValueError(f"no clk_2g fall in the {period * 1e12:.0f} ps before the capture edge at "
+                         f"{capture_edges[k] * 1e9:.4f} ns")
+    driven_at = falls[last]
+
+    margins, highs, lows = [], [], []
+    for wave in d16:
+        driven = np.interp(driven_at, t, wave) - threshold
+        held = np.interp(capture_edges, t, wave)
+        side = np.where(driven > 0, 1.0, -1.0)
+        margins.append(np.minimum((held - threshold) * side, np.abs(driven)))
+        highs.append(held[side > 0])
+        lows.append(held[side < 0])
+    margins = np.concatenate(margins)
+    highs, lows = np.concatenate(highs), np.concatenate(lows)
+    return Hold(int(margins.size), int(np.count_nonzero(margins < margin * threshold)), float(margins.min()),
+                float(highs.min()) if highs.size else float("nan"),
+                float(lows.max()) if lows.size else float("nan"))
 
 
 # DEMUX LATENCY FROM THE WAVEFORMS
@@ -318,6 +389,7 @@ class LaneFigures:
     word_lag: int
     channel_delay: float  # s, first eye centre less its bit centre at the transmitter
     latency: Latency
+    hold: Hold
 
     def lines(self):
         lines = [f"prbs_errors = {self.prbs_errors}",
@@ -328,7 +400,7 @@ class LaneFigures:
         for name, power in self.energy.power_mw.items():
             lines.append(f"power_{name}_mw = {power:.4g}")
         lines.append(f"demux_latency_ps = {self.latency.value * 1e12:.1f}")
-        return lines
+        return lines + self.hold.lines()
 
     def record(self):
         return {"prbs_errors": self.prbs_errors,
@@ -338,6 +410,9 @@ class LaneFigures:
                 "energy_pj_per_bit": self.energy.pj_per_bit,
                 "power_mw": self.energy.power_mw,
                 "demux_latency_ps": self.latency.value * 1e12,
+                "d16_flipped_samples": self.hold.flipped,
+                "d16_samples_checked": self.hold.checked,
+                "d16_worst_margin_mv": self.hold.worst_margin * 1e3,
                 "ui_s": self.eye.ui,
                 "eye_lag": self.eye.lag,
                 "eye_bits": int(self.eye.centres.size),
@@ -362,6 +437,9 @@ def lane_figures(raw_path, bits_path, transmitted_path, samples_path, vdd, skip_
 
     # DEMUX LATENCY
     latency = demux_latency(t, raw["ph4"], raw["d4"], edges, samples & 1, vdd / 2)
+
+    # D16 HELD AT THE CAPTURE EDGES
+    hold = held_levels(t, raw["clk_2g"], [raw[f"d16_{n}"] for n in range(DEMUX_WIDTH)], edges, vdd)
 
     # PRBS
     bits, origin = compared_bits(words, skip_words)
@@ -391,7 +469,7 @@ def lane_figures(raw_path, bits_path, transmitted_path, samples_path, vdd, skip_
     supplies = {name[2:]: (vdd, raw[name]) for name in supply_currents(raw)}
     energy = energy_per_bit(t, supplies, *energy_window, ui)
 
-    return LaneFigures(errors, compared, eye, energy, window, energy_window, lag, channel_delay, latency)
+    return LaneFigures(errors, compared, eye, energy, window, energy_window, lag, channel_delay, latency, hold)
 
 
 # COMMAND LINE
@@ -414,6 +492,10 @@ def _figures_command(arguments):
           f"replay word lag {figures.word_lag}", file=sys.stderr)
     print(f"demux latency {latency.low * 1e12:.1f} .. {latency.high * 1e12:.1f} ps over {latency.matched} "
           f"captures, {latency.shift} ph4 cycles back, agreement {latency.agreement:.3f}", file=sys.stderr)
+    hold = figures.hold
+    print(f"d16 at the capture edges: {hold.flipped} of {hold.checked} samples flipped, worst margin "
+          f"{hold.worst_margin * 1e3:.1f} mV, held highs down to {hold.lowest_high:.3f} V, held lows up to "
+          f"{hold.highest_low:.3f} V", file=sys.stderr)
     for name in energy.absorbing:
         print(f"supply {name} absorbs {-energy.power_mw[name] * 1e6:.3g} nW on average, within the floor "
               f"of {energy.floor_mw * 1e6:.3g} nW", file=sys.stderr)
