@@ -183,6 +183,9 @@ Nearly7_inv_n early7_q early7_qb vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj}
 * OUTPUT FLOPS ON CLK_2G
 * d16_n holds sampler (n + 4) mod 8. The word starts at sampler 4 because a cycle's samplers 4 to 7
 * reach clk_2g one edge after its samplers 0 to 3, so this order needs no third rank of flops.
+* The logic takes d16 while clk_2g is low, when a TSPC output would float, so every output is held static
+* in that half: a clocked pull-up and a pull-down beside the clocked device follow the sensed output, and
+* neither can conduct while clk_2g is high and the stage drives.
 Nout0_in_p out0_s1 early0_q vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: light load on the stage ahead
 Nout0_ck_p out0_x clk_2g out0_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: keeps the clk_2g load low
 Nout0_in_n out0_x early0_q vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: light load on the stage ahead
@@ -192,6 +195,11 @@ Nout0_foot_n out0_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej
 Nout0_out_p d16_0 out0_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: logic input and wire, about 1 fF
 Nout0_ck_n d16_0 clk_2g out0_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: logic input and wire, about 1 fF
 Nout0_out_n out0_s3 out0_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: logic input and wire, about 1 fF
+Nout0_sense_p out0_fb d16_0 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: senses d16 for the hold devices at the least load
+Nout0_sense_n out0_fb d16_0 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: as above
+Nout0_hold_ck_p d16_0 clk_2g out0_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: holds a high through the low half, and yields to the pull-down at the clk_2g rise
+Nout0_hold_p out0_s4 out0_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: as above
+Nout0_hold_n d16_0 out0_fb out0_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: beside the clocked device, so a low is held through out_n while y is precharged
 
 Nout1_in_p out1_s1 early1_q vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout1_ck_p out1_x clk_2g out1_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -202,6 +210,11 @@ Nout1_foot_n out1_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej
 Nout1_out_p d16_1 out1_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout1_ck_n d16_1 clk_2g out1_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout1_out_n out1_s3 out1_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout1_sense_p out1_fb d16_1 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout1_sense_n out1_fb d16_1 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout1_hold_ck_p d16_1 clk_2g out1_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout1_hold_p out1_s4 out1_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout1_hold_n d16_1 out1_fb out1_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout2_in_p out2_s1 early2_q vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout2_ck_p out2_x clk_2g out2_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -212,6 +225,11 @@ Nout2_foot_n out2_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej
 Nout2_out_p d16_2 out2_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout2_ck_n d16_2 clk_2g out2_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout2_out_n out2_s3 out2_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout2_sense_p out2_fb d16_2 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout2_sense_n out2_fb d16_2 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout2_hold_ck_p d16_2 clk_2g out2_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout2_hold_p out2_s4 out2_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout2_hold_n d16_2 out2_fb out2_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout3_in_p out3_s1 early3_q vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout3_ck_p out3_x clk_2g out3_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -222,6 +240,11 @@ Nout3_foot_n out3_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej
 Nout3_out_p d16_3 out3_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout3_ck_n d16_3 clk_2g out3_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout3_out_n out3_s3 out3_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout3_sense_p out3_fb d16_3 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout3_sense_n out3_fb d16_3 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout3_hold_ck_p d16_3 clk_2g out3_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout3_hold_p out3_s4 out3_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout3_hold_n d16_3 out3_fb out3_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout4_in_p out4_s1 early4_q vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout4_ck_p out4_x clk_2g out4_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -232,6 +255,11 @@ Nout4_foot_n out4_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej
 Nout4_out_p d16_4 out4_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout4_ck_n d16_4 clk_2g out4_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout4_out_n out4_s3 out4_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout4_sense_p out4_fb d16_4 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout4_sense_n out4_fb d16_4 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout4_hold_ck_p d16_4 clk_2g out4_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout4_hold_p out4_s4 out4_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout4_hold_n d16_4 out4_fb out4_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout5_in_p out5_s1 early5_q vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout5_ck_p out5_x clk_2g out5_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -242,6 +270,11 @@ Nout5_foot_n out5_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej
 Nout5_out_p d16_5 out5_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout5_ck_n d16_5 clk_2g out5_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout5_out_n out5_s3 out5_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout5_sense_p out5_fb d16_5 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout5_sense_n out5_fb d16_5 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout5_hold_ck_p d16_5 clk_2g out5_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout5_hold_p out5_s4 out5_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout5_hold_n d16_5 out5_fb out5_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout6_in_p out6_s1 early6_q vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout6_ck_p out6_x clk_2g out6_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -252,6 +285,11 @@ Nout6_foot_n out6_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej
 Nout6_out_p d16_6 out6_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout6_ck_n d16_6 clk_2g out6_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout6_out_n out6_s3 out6_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout6_sense_p out6_fb d16_6 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout6_sense_n out6_fb d16_6 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout6_hold_ck_p d16_6 clk_2g out6_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout6_hold_p out6_s4 out6_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout6_hold_n d16_6 out6_fb out6_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout7_in_p out7_s1 early7_q vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout7_ck_p out7_x clk_2g out7_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -262,6 +300,11 @@ Nout7_foot_n out7_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej
 Nout7_out_p d16_7 out7_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout7_ck_n d16_7 clk_2g out7_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout7_out_n out7_s3 out7_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout7_sense_p out7_fb d16_7 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout7_sense_n out7_fb d16_7 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout7_hold_ck_p d16_7 clk_2g out7_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout7_hold_p out7_s4 out7_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout7_hold_n d16_7 out7_fb out7_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout8_in_p out8_s1 retime4_qb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout8_ck_p out8_x clk_2g out8_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -272,6 +315,11 @@ Nout8_foot_n out8_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej
 Nout8_out_p d16_8 out8_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout8_ck_n d16_8 clk_2g out8_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout8_out_n out8_s3 out8_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout8_sense_p out8_fb d16_8 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout8_sense_n out8_fb d16_8 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout8_hold_ck_p d16_8 clk_2g out8_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout8_hold_p out8_s4 out8_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout8_hold_n d16_8 out8_fb out8_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout9_in_p out9_s1 retime5_qb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout9_ck_p out9_x clk_2g out9_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -282,6 +330,11 @@ Nout9_foot_n out9_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej
 Nout9_out_p d16_9 out9_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout9_ck_n d16_9 clk_2g out9_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout9_out_n out9_s3 out9_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout9_sense_p out9_fb d16_9 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout9_sense_n out9_fb d16_9 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout9_hold_ck_p d16_9 clk_2g out9_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout9_hold_p out9_s4 out9_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout9_hold_n d16_9 out9_fb out9_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout10_in_p out10_s1 retime6_qb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout10_ck_p out10_x clk_2g out10_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -292,6 +345,11 @@ Nout10_foot_n out10_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} ps
 Nout10_out_p d16_10 out10_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout10_ck_n d16_10 clk_2g out10_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout10_out_n out10_s3 out10_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout10_sense_p out10_fb d16_10 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout10_sense_n out10_fb d16_10 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout10_hold_ck_p d16_10 clk_2g out10_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout10_hold_p out10_s4 out10_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout10_hold_n d16_10 out10_fb out10_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout11_in_p out11_s1 retime7_qb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout11_ck_p out11_x clk_2g out11_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -302,6 +360,11 @@ Nout11_foot_n out11_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} ps
 Nout11_out_p d16_11 out11_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout11_ck_n d16_11 clk_2g out11_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout11_out_n out11_s3 out11_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout11_sense_p out11_fb d16_11 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout11_sense_n out11_fb d16_11 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout11_hold_ck_p d16_11 clk_2g out11_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout11_hold_p out11_s4 out11_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout11_hold_n d16_11 out11_fb out11_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout12_in_p out12_s1 retime0_qb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout12_ck_p out12_x clk_2g out12_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -312,6 +375,11 @@ Nout12_foot_n out12_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} ps
 Nout12_out_p d16_12 out12_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout12_ck_n d16_12 clk_2g out12_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout12_out_n out12_s3 out12_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout12_sense_p out12_fb d16_12 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout12_sense_n out12_fb d16_12 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout12_hold_ck_p d16_12 clk_2g out12_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout12_hold_p out12_s4 out12_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout12_hold_n d16_12 out12_fb out12_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout13_in_p out13_s1 retime1_qb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout13_ck_p out13_x clk_2g out13_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -322,6 +390,11 @@ Nout13_foot_n out13_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} ps
 Nout13_out_p d16_13 out13_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout13_ck_n d16_13 clk_2g out13_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout13_out_n out13_s3 out13_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout13_sense_p out13_fb d16_13 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout13_sense_n out13_fb d16_13 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout13_hold_ck_p d16_13 clk_2g out13_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout13_hold_p out13_s4 out13_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout13_hold_n d16_13 out13_fb out13_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout14_in_p out14_s1 retime2_qb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout14_ck_p out14_x clk_2g out14_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -332,6 +405,11 @@ Nout14_foot_n out14_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} ps
 Nout14_out_p d16_14 out14_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout14_ck_n d16_14 clk_2g out14_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout14_out_n out14_s3 out14_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout14_sense_p out14_fb d16_14 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout14_sense_n out14_fb d16_14 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout14_hold_ck_p d16_14 clk_2g out14_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout14_hold_p out14_s4 out14_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout14_hold_n d16_14 out14_fb out14_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 Nout15_in_p out15_s1 retime3_qb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 Nout15_ck_p out15_x clk_2g out15_s1 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -342,6 +420,11 @@ Nout15_foot_n out15_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} ps
 Nout15_out_p d16_15 out15_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout15_ck_n d16_15 clk_2g out15_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout15_out_n out15_s3 out15_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nout15_sense_p out15_fb d16_15 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout15_sense_n out15_fb d16_15 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout15_hold_ck_p d16_15 clk_2g out15_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout15_hold_p out15_s4 out15_fb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nout15_hold_n d16_15 out15_fb out15_s3 vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 * WIRE
 Cw_retime0_s1 retime0_s1 vss {cw}
@@ -454,94 +537,126 @@ Cw_out0_y out0_y vss {cw}
 Cw_out0_s2 out0_s2 vss {cw}
 Cw_out0_s3 out0_s3 vss {cw}
 Cw_d16_0 d16_0 vss {cw}
+Cw_out0_fb out0_fb vss {cw}
+Cw_out0_s4 out0_s4 vss {cw}
 Cw_out1_s1 out1_s1 vss {cw}
 Cw_out1_x out1_x vss {cw}
 Cw_out1_y out1_y vss {cw}
 Cw_out1_s2 out1_s2 vss {cw}
 Cw_out1_s3 out1_s3 vss {cw}
 Cw_d16_1 d16_1 vss {cw}
+Cw_out1_fb out1_fb vss {cw}
+Cw_out1_s4 out1_s4 vss {cw}
 Cw_out2_s1 out2_s1 vss {cw}
 Cw_out2_x out2_x vss {cw}
 Cw_out2_y out2_y vss {cw}
 Cw_out2_s2 out2_s2 vss {cw}
 Cw_out2_s3 out2_s3 vss {cw}
 Cw_d16_2 d16_2 vss {cw}
+Cw_out2_fb out2_fb vss {cw}
+Cw_out2_s4 out2_s4 vss {cw}
 Cw_out3_s1 out3_s1 vss {cw}
 Cw_out3_x out3_x vss {cw}
 Cw_out3_y out3_y vss {cw}
 Cw_out3_s2 out3_s2 vss {cw}
 Cw_out3_s3 out3_s3 vss {cw}
 Cw_d16_3 d16_3 vss {cw}
+Cw_out3_fb out3_fb vss {cw}
+Cw_out3_s4 out3_s4 vss {cw}
 Cw_out4_s1 out4_s1 vss {cw}
 Cw_out4_x out4_x vss {cw}
 Cw_out4_y out4_y vss {cw}
 Cw_out4_s2 out4_s2 vss {cw}
 Cw_out4_s3 out4_s3 vss {cw}
 Cw_d16_4 d16_4 vss {cw}
+Cw_out4_fb out4_fb vss {cw}
+Cw_out4_s4 out4_s4 vss {cw}
 Cw_out5_s1 out5_s1 vss {cw}
 Cw_out5_x out5_x vss {cw}
 Cw_out5_y out5_y vss {cw}
 Cw_out5_s2 out5_s2 vss {cw}
 Cw_out5_s3 out5_s3 vss {cw}
 Cw_d16_5 d16_5 vss {cw}
+Cw_out5_fb out5_fb vss {cw}
+Cw_out5_s4 out5_s4 vss {cw}
 Cw_out6_s1 out6_s1 vss {cw}
 Cw_out6_x out6_x vss {cw}
 Cw_out6_y out6_y vss {cw}
 Cw_out6_s2 out6_s2 vss {cw}
 Cw_out6_s3 out6_s3 vss {cw}
 Cw_d16_6 d16_6 vss {cw}
+Cw_out6_fb out6_fb vss {cw}
+Cw_out6_s4 out6_s4 vss {cw}
 Cw_out7_s1 out7_s1 vss {cw}
 Cw_out7_x out7_x vss {cw}
 Cw_out7_y out7_y vss {cw}
 Cw_out7_s2 out7_s2 vss {cw}
 Cw_out7_s3 out7_s3 vss {cw}
 Cw_d16_7 d16_7 vss {cw}
+Cw_out7_fb out7_fb vss {cw}
+Cw_out7_s4 out7_s4 vss {cw}
 Cw_out8_s1 out8_s1 vss {cw}
 Cw_out8_x out8_x vss {cw}
 Cw_out8_y out8_y vss {cw}
 Cw_out8_s2 out8_s2 vss {cw}
 Cw_out8_s3 out8_s3 vss {cw}
 Cw_d16_8 d16_8 vss {cw}
+Cw_out8_fb out8_fb vss {cw}
+Cw_out8_s4 out8_s4 vss {cw}
 Cw_out9_s1 out9_s1 vss {cw}
 Cw_out9_x out9_x vss {cw}
 Cw_out9_y out9_y vss {cw}
 Cw_out9_s2 out9_s2 vss {cw}
 Cw_out9_s3 out9_s3 vss {cw}
 Cw_d16_9 d16_9 vss {cw}
+Cw_out9_fb out9_fb vss {cw}
+Cw_out9_s4 out9_s4 vss {cw}
 Cw_out10_s1 out10_s1 vss {cw}
 Cw_out10_x out10_x vss {cw}
 Cw_out10_y out10_y vss {cw}
 Cw_out10_s2 out10_s2 vss {cw}
 Cw_out10_s3 out10_s3 vss {cw}
 Cw_d16_10 d16_10 vss {cw}
+Cw_out10_fb out10_fb vss {cw}
+Cw_out10_s4 out10_s4 vss {cw}
 Cw_out11_s1 out11_s1 vss {cw}
 Cw_out11_x out11_x vss {cw}
 Cw_out11_y out11_y vss {cw}
 Cw_out11_s2 out11_s2 vss {cw}
 Cw_out11_s3 out11_s3 vss {cw}
 Cw_d16_11 d16_11 vss {cw}
+Cw_out11_fb out11_fb vss {cw}
+Cw_out11_s4 out11_s4 vss {cw}
 Cw_out12_s1 out12_s1 vss {cw}
 Cw_out12_x out12_x vss {cw}
 Cw_out12_y out12_y vss {cw}
 Cw_out12_s2 out12_s2 vss {cw}
 Cw_out12_s3 out12_s3 vss {cw}
 Cw_d16_12 d16_12 vss {cw}
+Cw_out12_fb out12_fb vss {cw}
+Cw_out12_s4 out12_s4 vss {cw}
 Cw_out13_s1 out13_s1 vss {cw}
 Cw_out13_x out13_x vss {cw}
 Cw_out13_y out13_y vss {cw}
 Cw_out13_s2 out13_s2 vss {cw}
 Cw_out13_s3 out13_s3 vss {cw}
 Cw_d16_13 d16_13 vss {cw}
+Cw_out13_fb out13_fb vss {cw}
+Cw_out13_s4 out13_s4 vss {cw}
 Cw_out14_s1 out14_s1 vss {cw}
 Cw_out14_x out14_x vss {cw}
 Cw_out14_y out14_y vss {cw}
 Cw_out14_s2 out14_s2 vss {cw}
 Cw_out14_s3 out14_s3 vss {cw}
 Cw_d16_14 d16_14 vss {cw}
+Cw_out14_fb out14_fb vss {cw}
+Cw_out14_s4 out14_s4 vss {cw}
 Cw_out15_s1 out15_s1 vss {cw}
 Cw_out15_x out15_x vss {cw}
 Cw_out15_y out15_y vss {cw}
 Cw_out15_s2 out15_s2 vss {cw}
 Cw_out15_s3 out15_s3 vss {cw}
 Cw_d16_15 d16_15 vss {cw}
+Cw_out15_fb out15_fb vss {cw}
+Cw_out15_s4 out15_s4 vss {cw}
 .ends tspc_demux
