@@ -65,12 +65,15 @@ def lane_deck():
         data = [(word >> n) & 1 for word in words]
         points = nrz_points(data, edges[0] - 250e-12, 500e-12, 0, VDD, 20e-12)
         lines.append(pwl_source(f"Vd{n}", f"d16_{n}", "0", points))
+    # clk_2g high from 30 ps before each d16 change to 30 ps before the capture edge
+    clock = [1, 0] * (CAPTURES + 1)
+    lines.append(pwl_source("Vclk_2g", "clk_2g", "0", nrz_points(clock, edges[0] - 280e-12, 250e-12, 0, VDD, 20e-12)))
     # A front-end supply sagging 1 mV over the run into 10 fF absorbs 0.7 nW, well inside the floor
     tend = edges[-1] + 0.3e-9
     lines += ["Vdd vdd 0 0.7", "Rload vdd 0 700", f"Vfe fe 0 PWL(0 0.7 {tend:.6g} 0.699)", "Cfe fe 0 10f",
               f".tran 1p {tend:.6g} 0 10p",
               ".control", "run", "let i_vdd = -i(vdd)", "let i_fe = -i(vfe)",
-              "write lane.raw v(vin) v(clk_word) v(ph4) v(d4) " + " ".join(f"v(d16_{n})" for n in range(16)) + " i_vdd i_fe",
+              "write lane.raw v(vin) v(clk_word) v(clk_2g) v(ph4) v(d4) " + " ".join(f"v(d16_{n})" for n in range(16)) + " i_vdd i_fe",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -134,6 +137,9 @@ def test_figures(lane, capsys):
     assert values["power_fe_mw"] == pytest.approx(-0.7 * 10e-15 * 1e-3 / (capture_times()[-1] + 0.3e-9) * 1e3, rel=0.01)
     assert "supply fe absorbs" in output.err
     assert values["demux_latency_ps"] == pytest.approx(LATENCY * 1e12, abs=0.1)
+    assert values["d16_flipped_samples"] == 0
+    assert values["d16_samples_checked"] == 16 * CAPTURES
+    assert values["d16_worst_margin_mv"] == pytest.approx(350, abs=0.5)
     assert (lane / "eye.png").stat().st_size > 1000
 
 
@@ -269,3 +275,132 @@ def test_latency_with_captures_on_both_sides_of_a_ph4_edge():
     assert latency.low == pytest.approx(988e-12, abs=0.2e-12)
     assert latency.high == pytest.approx(1012e-12, abs=0.2e-12)
     assert latency.agreement == 1.0
+
+
+# D16 HELD AT THE CAPTURE EDGES
+
+HOLD_EDGES = 0.5e-9 * np.arange(1, 12)  # clk_word, falling first
+
+
+def held_run(seed=3):
+    """d16 changing 230 ps after each clk_word edge, driven while clk_2g is high from 190 to 440 ps."""
+    t = np.arange(0, 6.2e-9, 1e-12)
+    period = 0.5e-9
+    rises = np.arange(0, 6.2e-9, period) + 190e-12
+    clock_points = sorted((edge + shift, level) for edge in rises
+                          for shift, level in ((-10e-12, 0), (10e-12, VDD), (240e-12, VDD), (260e-12, 0)))
+    clk_2g = np.interp(t, *zip(*clock_points))
+    changes = np.arange(0, 6.2e-9, period) + 230e-12
+    bits = np.random.default_rng(seed).integers(0, 2, (16, changes.size))
+    d16 = []
+    for row in bits:
+        times = np.repeat(changes, 2) + np.tile([-10e-12, 10e-12], changes.size)
+        levels = np.column_stack((np.roll(row, 1), row)).ravel() * VDD
+        levels[0] = levels[1]
+        d16.append(np.interp(t, times, levels))
+    return t, clk_2g, d16, bits
+
+
+def dip(t, at, depth, width=40e-12):
+    return depth * np.clip(1 - np.abs(t - at) / width, 0, None)
+
+
+def test_held_levels_known_answer():
+    t, clk_2g, d16, bits = held_run()
+    hold = lane_post.held_levels(t, clk_2g, d16, HOLD_EDGES, VDD)
+    assert (hold.checked, hold.flipped) == (16 * HOLD_EDGES.size, 0)
+    assert hold.worst_margin == pytest.approx(VDD / 2, abs=1e-6)
+    assert hold.lowest_high == pytest.approx(VDD, abs=1e-6)
+    assert hold.highest_low == pytest.approx(0, abs=1e-6)
+
+    # A held high that sags to 0.5 V keeps 150 mV, above the 105 mV margin
+    n, k = first_held(bits, 1)
+    d16[n] = d16[n] - dip(t, HOLD_EDGES[k], VDD - 0.5)
+    hold = lane_post.held_levels(t, clk_2g, d16, HOLD_EDGES, VDD)
+    assert hold.flipped == 0
+    assert hold.worst_margin == pytest.approx(0.15, abs=1e-6)
+    assert hold.lowest_high == pytest.approx(0.5, abs=1e-6)
+
+
+def first_held(bits, value, edge_kind=None):
+    """A bit and capture edge index at which d16 holds value; edge_kind 0 is falling, 1 rising."""
+    for k in range(HOLD_EDGES.size):
+        if edge_kind is not None and k % 2 != edge_kind:
+            continue
+        for n in range(16):
+            if bits[n, k] == value:
+                return n, k
+    raise AssertionError("no such sample")
+
+
+@pytest.mark.parametrize("edge_kind", [0, 1])
+@pytest.mark.parametrize("value", [0, 1])
+def test_flip_at_each_edge_kind(edge_kind, value):
+    t, clk_2g, d16, bits = held_run()
+    n, k = first_held(bits, value, edge_kind)
+    # across vdd/2 to 0.45 V for a held low, 0.25 V for a held high
+    wrong = 0.45 if value == 0 else 0.25
+    d16[n] = d16[n] + dip(t, HOLD_EDGES[k], wrong - value * VDD)
+    hold = lane_post.held_levels(t, clk_2g, d16, HOLD_EDGES, VDD)
+    assert hold.flipped == 1
+    assert hold.worst_margin == pytest.approx(-0.1, abs=1e-6)
+    if value:
+        assert hold.lowest_high == pytest.approx(0.25, abs=1e-6)
+    else:
+        assert hold.highest_low == pytest.approx(0.45, abs=1e-6)
+
+
+def test_level_inside_the_margin_is_a_flip():
+    t, clk_2g, d16, bits = held_run()
+    n, k = first_held(bits, 0)
+    d16[n] = d16[n] + dip(t, HOLD_EDGES[k], 0.27)
+    hold = lane_post.held_levels(t, clk_2g, d16, HOLD_EDGES, VDD)
+    assert hold.flipped == 1
+    assert hold.worst_margin == pytest.approx(0.08, abs=1e-6)
+
+
+def test_worst_sample_in_either_order():
+    t, clk_2g, d16, bits = held_run()
+    (n, k), (m, j) = first_held(bits, 1, 0), first_held(bits, 1, 1)
+    for deep, shallow in (((n, k), (m, j)), ((m, j), (n, k))):
+        waves = list(d16)
+        waves[deep[0]] = waves[deep[0]] - dip(t, HOLD_EDGES[deep[1]], 0.3)
+        waves[shallow[0]] = waves[shallow[0]] - dip(t, HOLD_EDGES[shallow[1]], 0.1)
+        hold = lane_post.held_levels(t, clk_2g, waves, HOLD_EDGES, VDD)
+        assert hold.worst_margin == pytest.approx(0.05, abs=1e-6)
+        assert hold.lowest_high == pytest.approx(0.4, abs=1e-6)
+        assert hold.flipped == 1
+
+
+def test_undriven_stage_is_a_flip():
+    t, clk_2g, d16, bits = held_run()
+    n, k = first_held(bits, 1)
+    # the stage leaves 0.4 V at the clk_2g fall 60 ps before the edge
+    d16[n] = d16[n] - dip(t, HOLD_EDGES[k] - 60e-12, 0.3, width=20e-12)
+    hold = lane_post.held_levels(t, clk_2g, d16, HOLD_EDGES, VDD)
+    assert hold.flipped == 1
+    assert hold.worst_margin == pytest.approx(0.05, abs=1e-6)
+
+
+def test_held_levels_with_missing_inputs_fail():
+    t, clk_2g, d16, bits = held_run()
+    with pytest.raises(ValueError, match="16 d16"):
+        lane_post.held_levels(t, clk_2g, d16[:15], HOLD_EDGES, VDD)
+    with pytest.raises(ValueError, match="length"):
+        lane_post.held_levels(t, clk_2g[:-1], d16, HOLD_EDGES, VDD)
+    with pytest.raises(ValueError, match="falling edges"):
+        lane_post.held_levels(t, np.zeros_like(t), d16, HOLD_EDGES, VDD)
+    with pytest.raises(ValueError, match="no clk_2g fall"):
+        lane_post.held_levels(t, clk_2g, d16, np.append(HOLD_EDGES, 0.1e-9), VDD)
+
+
+
+def test_lane_without_clk_2g_fails(lane, capsys):
+    deck = (lane / "lane.sp").read_text().replace("v(clk_2g) ", "").replace("write lane.raw", "write noclock.raw")
+    (lane / "noclock.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "noclock.sp"], cwd=lane, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, timeout=60)
+    arguments = ["figures", str(lane / "noclock.raw"), str(lane / "bits.txt"), str(lane / "tx.json"),
+                 "--samples", str(lane / "samples.hex"), "--vdd", "0.7", "--skip-words", str(SKIP_WORDS)]
+    assert lane_post.main(arguments) == 1
+    assert "clk_2g" in capsys.readouterr().err
