@@ -53,6 +53,33 @@ Divider and demultiplexer
   on each other phase instead in a design deck at ss (not kept). They would have cost about 1.6 fJ/bit, but a
   phase buffer into a sampler and 24 such fins was 7.6 ps slower than into the sampler alone, and every sampler
   clock would then have differed from the one that the sampler and model benches simulate.
+- **d16 floating while the logic takes it (R17).** Each d16 bit came from a TSPC stage that drives only while
+  clk_2g is high, and the logic takes d16 on both clk_word edges, which fall in the low half of clk_2g. The lane
+  loaded each bit with 0.5 fF and nothing coupled to it, and there held highs stood at 0.679 to 0.682 V at the
+  capture edges at ss, above the 0.665 V supply (CI run of 90e1cc3). The lane now loads d16 and clk_word as the
+  routed logic does (benches/logic_loads.sp: the buffer pin and the extracted wire of each bit, 0.5 fF from
+  each bit to clk_word and to its neighbour, and 7.4 fF on clk_word). On the old stage at ss (lane on 94de713)
+  d16 swung from -0.196 to 0.846 V, held highs fell to 0.564 V and held lows rose to 0.098 V at the capture
+  edges. No sample flipped, with 232 mV of the 333 mV left. Fix: every output is held through the low half by
+  a clocked pull-up and a pull-down beside the clocked device, both driven by a sensing inverter, 5 FinFETs a
+  bit (80 in all, 1,258 to 1,338 in the slice). On 6d3fc74 at ss held highs stay above 0.619 V and held lows
+  below 0.024 V, with 287 mV left, and at ff (0.735 V) above 0.696 V and below 0.028 V, with 328 mV left.
+  The lane prints the flipped samples, the samples checked and the worst margin, and row d16_flips fails on a
+  single flip.
+- **clk_word late and glitching under the routed logic's load (open).** The divider drives clk_word through 3
+  fins sized for 3 fF. The routed logic puts 7.4 fF on it, and the coupling of the sixteen d16 bits adds 8 fF
+  that becomes load once the outputs are static. Against the CI run of 90e1cc3, the clk_word edges now sit 56
+  (falling) and 73 ps (rising) later behind ph0 at ss and 20 to 23 ps later at ff, so d16 changes 173.0 to 197.5 ps after the clk_word
+  edges at ss and 222.4 to 230.1 ps at ff, where the flow's d16 input
+  delay assumes 220 to 250 ps (Flow of the logic, Constraints). On the same loads the static stage moved the ss window from 167.5 to 205.5 ps (old stage, 94de713)
+  to 173.0 to 197.5 ps, and made clk_word 6 to 10 ps later still, because the couplers now load it. With wire
+  loads doubled at ss, d16 switching together lifts clk_word past vdd/2 in its low half (to 0.52 V), and
+  the lane stops on uneven clk_word edges, on the old stage and on the new one. The same deck without the
+  d16-to-clk_word couplers runs clean, and with the clk_word inverter of the divider at 8 fins (a design deck,
+  not kept) clk_word stays below 0.08 V in its low half and above 0.52 V in its high half, its edges sit 35 to
+  47 ps behind those of the CI run, and d16
+  changes 200.1 to 242.0 ps after its edges. A stronger clk_word driver in the divider is the fix, with the d16
+  input delay of the flow taken again from the lane.
 
 Clock path
 ----------
