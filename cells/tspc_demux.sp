@@ -192,9 +192,9 @@ Nout0_in_n out0_x early0_q vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej=
 Nout0_pre_p out0_y clk_2g vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: y recharges well within the low phase
 Nout0_ev_n out0_y out0_x out0_s2 vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ 3 fins: y falls before qb can dip on a held 1
 Nout0_foot_n out0_s2 clk_2g vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ 3 fins: matches the evaluate device
-Nout0_out_p d16_0 out0_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: logic input and wire, about 1 fF
-Nout0_ck_n d16_0 clk_2g out0_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: logic input and wire, about 1 fF
-Nout0_out_n out0_s3 out0_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: logic input and wire, about 1 fF
+Nout0_out_p d16_0 out0_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: logic pin and routed wire of 0.8 to 1.4 fF and 1 to 1.9 fF of coupling, 30 to 52 ps from clk_2g at ss
+Nout0_ck_n d16_0 clk_2g out0_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: as the pull-up
+Nout0_out_n out0_s3 out0_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: as the pull-up
 Nout0_sense_p out0_fb d16_0 vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: senses d16 for the hold devices at the least load
 Nout0_sense_n out0_fb d16_0 vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: as above
 Nout0_hold_ck_p d16_0 clk_2g out0_s4 vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: holds a high through the low half, and yields to the pull-down at the clk_2g rise
