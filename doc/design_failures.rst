@@ -54,32 +54,54 @@ Divider and demultiplexer
   phase buffer into a sampler and 24 such fins was 7.6 ps slower than into the sampler alone, and every sampler
   clock would then have differed from the one that the sampler and model benches simulate.
 - **d16 floating while the logic takes it (R17).** Each d16 bit came from a TSPC stage that drives only while
-  clk_2g is high, and the logic takes d16 on both clk_word edges, which fall in the low half of clk_2g. The lane
-  loaded each bit with 0.5 fF and nothing coupled to it, and there held highs stood at 0.679 to 0.682 V at the
-  capture edges at ss, above the 0.665 V supply (CI run of 90e1cc3). The lane now loads d16 and clk_word as the
-  routed logic does (benches/logic_loads.sp: the buffer pin and the extracted wire of each bit, 0.5 fF from
-  each bit to clk_word and to its neighbour, and 7.4 fF on clk_word). On the old stage at ss (lane on 94de713)
-  d16 swung from -0.196 to 0.846 V, held highs fell to 0.564 V and held lows rose to 0.098 V at the capture
-  edges. No sample flipped, with 232 mV of the 333 mV left. Fix: every output is held through the low half by
-  a clocked pull-up and a pull-down beside the clocked device, both driven by a sensing inverter, 5 FinFETs a
-  bit (80 in all, 1,258 to 1,338 in the slice). On 6d3fc74 at ss held highs stay above 0.619 V and held lows
-  below 0.024 V, with 287 mV left, and at ff (0.735 V) above 0.696 V and below 0.028 V, with 328 mV left.
-  The lane prints the flipped samples, the samples checked and the worst margin, and row d16_flips fails on a
-  single flip.
-- **clk_word late and glitching under the routed logic's load (open).** The divider drives clk_word through 3
-  fins sized for 3 fF. The routed logic puts 7.4 fF on it, and the coupling of the sixteen d16 bits adds 8 fF
-  that becomes load once the outputs are static. Against the CI run of 90e1cc3, the clk_word edges now sit 56
-  (falling) and 73 ps (rising) later behind ph0 at ss and 20 to 23 ps later at ff, so d16 changes 173.0 to 197.5 ps after the clk_word
-  edges at ss and 222.4 to 230.1 ps at ff, where the flow's d16 input
-  delay assumes 220 to 250 ps (Flow of the logic, Constraints). On the same loads the static stage moved the ss window from 167.5 to 205.5 ps (old stage, 94de713)
-  to 173.0 to 197.5 ps, and made clk_word 6 to 10 ps later still, because the couplers now load it. With wire
-  loads doubled at ss, d16 switching together lifts clk_word past vdd/2 in its low half (to 0.52 V), and
-  the lane stops on uneven clk_word edges, on the old stage and on the new one. The same deck without the
-  d16-to-clk_word couplers runs clean, and with the clk_word inverter of the divider at 8 fins (a design deck,
-  not kept) clk_word stays below 0.08 V in its low half and above 0.52 V in its high half, its edges sit 35 to
-  47 ps behind those of the CI run, and d16
-  changes 200.1 to 242.0 ps after its edges. A stronger clk_word driver in the divider is the fix, with the d16
-  input delay of the flow taken again from the lane.
+  clk_2g is high, and the logic takes d16 on both clk_word edges, which fall in the low half of clk_2g. With
+  0.5 fF on each bit and nothing coupled to it, held highs stood at 0.679 to 0.682 V at the capture edges at
+  ss, above the 0.665 V supply (CI run of 90e1cc3). The lane now loads d16 and clk_word as the routed logic
+  does (benches/logic_loads.sp: the buffer pin and extracted wire of each bit, 0.5 fF from each bit to clk_word
+  and to its neighbours, 7.4 fF on clk_word). On the old stage with these loads (lane on 94de713, and its deck
+  with the codes of the 6d3fc74 runs at tt and ff) d16 swung from -0.21 to 0.94 V, and at the capture edges
+  held highs fell to 0.564 V at ss, 0.606 V at tt and 0.650 V at ff, and held lows rose to 0.098, 0.091 and
+  0.082 V. No sample flipped, but only 232 mV of the 333 mV stayed at ss. Fix: every output is held through
+  the low half by a clocked pull-up and by a pull-down beside the clocked device, both driven by a sensing
+  inverter. That adds 5 FinFETs a bit, 80 in all, so the slice has 1,338. On 6d3fc74 held highs stay above
+  0.619 V at ss, 0.658 V at tt and 0.696 V at ff, and held lows below 0.024, 0.026 and 0.028 V, leaving
+  287, 308 and 328 mV. The lane prints the flipped samples, the samples checked and the worst margin, and
+  row d16_flips fails on a single flip.
+- **d16 timing and clk_word under the routed logic's load (open).** The divider drives clk_word through 3 fins
+  sized for 3 fF. The routed logic puts 7.4 fF on it, and the coupling of the sixteen d16 bits adds 8 fF, which
+  becomes load once the outputs are static. Against the CI run of 90e1cc3, the clk_word edges sit 56 ps
+  (falling) and 73 ps (rising) later behind ph0 at ss, 34 to 40 ps later at tt and 20 to 23 ps later at ff.
+  The d16 changes therefore come earlier after the clk_word edges than the flow's d16 input delay of 220 to
+  250 ps assumes (Flow of the logic, Constraints). The static stage itself adds 2 to 5 ps from clk_2g to d16
+  and makes clk_word up to 10 ps later. Figures from flow/d16_timing.py on the lane raw files, at wire_scale 1:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - CI run of 90e1cc3, old loads
+       - Old stage, routed loads
+       - 6d3fc74, routed loads
+     * - tt_0v70_25c
+       - 230.7 to 241.7 ps
+       - 198.7 to 224.7 ps
+       - 204.4 to 217.3 ps
+     * - ss_0v665_100c
+       - 221.6 to 239.4 ps
+       - 167.5 to 205.5 ps
+       - 173.0 to 197.5 ps
+     * - ff_0v735_0c
+       - 235.1 to 242.9 ps
+       - 216.8 to 234.5 ps
+       - 222.4 to 230.1 ps
+
+  With wire loads doubled at ss, d16 bits switching together lift clk_word past vdd/2 in its low half (to
+  0.52 V), and the lane stops on uneven clk_word edges, on the old stage and on the new one. At tt and ff
+  with doubled loads the lane runs and clk_word stays below 0.16 V in its low half. The ss deck with doubled
+  loads ran clean without the d16-to-clk_word couplers. With the clk_word inverter of the divider at 8 fins
+  (a design deck, not kept) it also ran clean with them, clk_word stayed below 0.08 V in its low half, and
+  d16 changed 200.1 to 242.0 ps after the clk_word edges. The fix is a stronger clk_word driver in the
+  divider, after which the flow's d16 input delay is to be taken again from the lane.
 
 Clock path
 ----------
