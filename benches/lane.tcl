@@ -201,6 +201,9 @@ file delete -force lane.raw
 set cpu_before [children_cpu]
 run ngspice.log ngspice -b lane.sp
 set cpu_ngspice [expr {[children_cpu] - $cpu_before}]
+if {$cpu_ngspice <= 0} {
+    fail "no CPU time was counted for the transistor run"
+}
 need_file lane.raw
 set log [read [open ngspice.log]]
 if {![regexp {lane_tend = ([0-9.eE+-]+)} $log -> tend]} {
