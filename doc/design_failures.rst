@@ -66,7 +66,8 @@ Divider and demultiplexer
   inverter. That adds 5 FinFETs a bit, 80 in all, so the slice has 1,338. On 6d3fc74 held highs stay above
   0.619 V at ss, 0.658 V at tt and 0.696 V at ff, and held lows below 0.024, 0.026 and 0.028 V, leaving
   287, 308 and 328 mV. The lane prints the flipped samples, the samples checked and the worst margin, and
-  row d16_flips fails on a single flip.
+  row d16_flips fails on a single flip. The lane runs are ``signoff sim signoff/rx.toml lane --corner C -j 1``,
+  and 57abfe9 gave the same figures as 6d3fc74 at all three corners.
 - **d16 timing and clk_word under the routed logic's load (open).** The divider drives clk_word through 3 fins
   sized for 3 fF. The routed logic puts 7.4 fF on it, and the coupling of the sixteen d16 bits adds 8 fF, which
   becomes load once the outputs are static. Against the CI run of 90e1cc3, the clk_word edges sit 56 ps
