@@ -23,6 +23,7 @@ set temp [need_env SIGNOFF_TEMP]
 set ui_ps 125
 set tstop_ns 66
 set step_ps 3                   ;# as the lane (Lane time step)
+set settle_s 1.5e-9             ;# as the lane, before the d16 check
 set ppm -5000
 set seed 1
 set phase_ui -1                 ;# the far end's first bit after wake; -1 takes the model's phase for the seed
@@ -131,6 +132,7 @@ puts $deck "prelock closed-loop lane, rx_logic in d_cosim around the transistor 
 puts $deck ".include $header"
 puts $deck ".include $netlist"
 puts $deck ".include $root/cells/rx_slice.sp"
+puts $deck ".include $root/benches/logic_loads.sp"
 puts $deck ".include $root/channel/channel.sp"
 puts $deck ".include $dir/sources.sp"
 puts $deck ".options klu"
@@ -163,23 +165,7 @@ xslice far_vp far_vn ck0 ck90 ck180 ck270
 + vdd_fe vdd_samp vdd_pi vdd_clk vdd_dig 0 rx_slice
 
 * LOGIC LOADS
-Cword word_clock 0 3f
-Cq0 q0 0 0.5f
-Cq1 q1 0 0.5f
-Cq2 q2 0 0.5f
-Cq3 q3 0 0.5f
-Cq4 q4 0 0.5f
-Cq5 q5 0 0.5f
-Cq6 q6 0 0.5f
-Cq7 q7 0 0.5f
-Cq8 q8 0 0.5f
-Cq9 q9 0 0.5f
-Cq10 q10 0 0.5f
-Cq11 q11 0 0.5f
-Cq12 q12 0 0.5f
-Cq13 q13 0 0.5f
-Cq14 q14 0 0.5f
-Cq15 q15 0 0.5f
+xlogic q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 word_clock 0 logic_loads
 }
 set half [expr {$vdd / 2}]
 puts $deck "* LOGIC"
@@ -194,19 +180,20 @@ puts $deck "acode \[[join [digital $code_nodes]]\] \[[join $code_nodes]\] to_sli
 puts $deck "atrim \[[join [digital $trim_nodes]]\] \[[join $trim_nodes]\] to_slice"
 puts $deck ".model to_slice dac_bridge out_low=0 out_high=$vdd out_undef=$half t_rise=15p t_fall=15p"
 puts $deck ".control"
-set saved {v(xslice.inp) v(xslice.inn) v(word_clock) i(vfe) i(vsamp) i(vpi) i(vclk) i(vdig)}
+set saved {v(xslice.inp) v(xslice.inn) v(word_clock) v(clk_2g) i(vfe) i(vsamp) i(vpi) i(vclk) i(vdig)}
 for {set n 0} {$n < 16} {incr n} {lappend saved v(q$n)}
 for {set j 0} {$j < 8} {incr j} {lappend saved v(xslice.ph$j)}
 puts $deck "save $saved"
 puts $deck "tran ${step_ps}p ${tstop_ns}n 0 ${step_ps}p uic"
 puts $deck {let vin = v(xslice.inp) - v(xslice.inn)
 let clk_word = v(word_clock)
+let clk_2g = v(clk_2g)
 let i_fe = -i(vfe)
 let i_samp = -i(vsamp)
 let i_pi = -i(vpi)
 let i_clk = -i(vclk)
 let i_dig = -i(vdig)}
-set names {vin clk_word i_fe i_samp i_pi i_clk i_dig}
+set names {vin clk_word clk_2g i_fe i_samp i_pi i_clk i_dig}
 for {set n 0} {$n < 16} {incr n} {
     puts $deck "let d16_$n = v(q$n)"
     lappend names d16_$n
@@ -246,6 +233,9 @@ run trace.log python3 -m measure.loop_trace ngspice.log lane_loop.raw loop_trace
 need_file loop_trace.txt
 set cpu_lane [expr {[children_cpu] - $cpu_start - $cpu_blocks - $cpu_logic}]
 
+# D16 HELD AT THE CAPTURE EDGES
+set held_figures [run_figures held.log python3 -m measure.lane_post held lane_loop.raw --vdd $vdd --settle $settle_s]
+
 # FIGURES AND THE MODEL TWIN
 set loop_figures [run_figures figures.log python3 -m measure.lane_loop figures $dir --json $dir/figures.json]
 need_file loop_words.csv
@@ -261,6 +251,8 @@ puts $code_figures
 puts [string trim [read_text trace.log]]
 puts "figures: [join [split [string trim [read_text figures.log]] \n] {; }]"
 puts "model twin: [join [split [string trim [read_text twin.log]] \n] {; }]"
+puts [string trim [read_text held.log]]
+puts $held_figures
 puts $loop_figures
 puts $twin_figures
 puts $pulse_figures

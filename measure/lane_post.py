@@ -508,6 +508,22 @@ def _figures_command(arguments):
         draw_eye(figures.eye, arguments.plot)
 
 
+def held_of(raw, vdd, settle):
+    """held_levels at every clk_word edge after settle, for a run that has no replay."""
+    t = raw["time"]
+    edges = clock_edges(t, raw["clk_word"], vdd / 2, settle)
+    return held_levels(t, raw["clk_2g"], [raw[f"d16_{n}"] for n in range(DEMUX_WIDTH)], edges, vdd)
+
+
+def _held_command(arguments):
+    hold = held_of(read_raw(arguments.raw), arguments.vdd, arguments.settle)
+    print(f"d16 at the capture edges: {hold.flipped} of {hold.checked} samples flipped, worst margin "
+          f"{hold.worst_margin * 1e3:.1f} mV, held highs down to {hold.lowest_high:.3f} V, held lows up to "
+          f"{hold.highest_low:.3f} V", file=sys.stderr)
+    for line in hold.lines():
+        print(line)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.lane_post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -530,6 +546,12 @@ def main(argv=None):
     figures.add_argument("--json", help="figures and windows for the step comparison")
     figures.add_argument("--plot", help="PNG of the eye")
     figures.set_defaults(run=_figures_command)
+
+    held = commands.add_parser("held", help="d16 held at every clk_word edge after settling, alone")
+    held.add_argument("raw")
+    held.add_argument("--vdd", type=float, required=True, help="V")
+    held.add_argument("--settle", type=float, required=True, help="s")
+    held.set_defaults(run=_held_command)
 
     arguments = parser.parse_args(argv)
     try:

@@ -404,3 +404,21 @@ def test_lane_without_clk_2g_fails(lane, capsys):
                  "--samples", str(lane / "samples.hex"), "--vdd", "0.7", "--skip-words", str(SKIP_WORDS)]
     assert lane_post.main(arguments) == 1
     assert "clk_2g" in capsys.readouterr().err
+
+
+def test_held_alone_prints_the_same_hold_as_the_figures(lane, capsys):
+    assert figures(lane) == 0
+    whole = printed(capsys.readouterr().out)
+    assert lane_post.main(["held", str(lane / "lane.raw"), "--vdd", "0.7", "--settle", "1e-9"]) == 0
+    alone = printed(capsys.readouterr().out)
+    assert alone["d16_samples_checked"] > 0
+    for name in ("d16_flipped_samples", "d16_samples_checked", "d16_worst_margin_mv", "d16_lowest_high_v"):
+        assert alone[name] == whole[name]
+
+
+def test_held_alone_fails_without_clk_2g_or_a_raw_file(tmp_path, lane):
+    raw = read_raw(lane / "lane.raw")
+    vectors = {name: raw[name] for name in raw if name.lower() != "v(clk_2g)"}
+    with pytest.raises(ValueError, match="clk_2g"):
+        lane_post.held_of(RawVectors("short", "Transient Analysis", vectors), VDD, 1e-9)
+    assert lane_post.main(["held", str(tmp_path / "missing.raw"), "--vdd", "0.7", "--settle", "1e-9"]) == 1
