@@ -105,7 +105,7 @@ lane-loop: venv
 			--corner tt_0v70_25c,ss_0v665_100c,ff_0v735_0c --out build/lane_loop/ppm$$ppm \
 			> build/lane_loop/ppm$$ppm.log 2>&1 || { status=1; echo "lane-loop: a run at $$ppm ppm failed"; }; \
 	done; \
-	$(VPY) -m measure.results_table build/lane_loop/ppm-5000/spec build/lane_loop/ppm5000/spec --bench lane_loop \
+	$(VPY) -m measure.loop_summary $(addprefix build/lane_loop/ppm,$(LANE_LOOP_PPM)) | tee build/lane_loop/summary.md \
 		|| status=1; exit $$status
 
 # PI CODE STEPPING, TWO TURNS

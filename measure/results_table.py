@@ -7,11 +7,12 @@ from measure.rows import bench_log, load_rows, read_figures, read_pending
 
 SOURCES = {"lane": "lane, transistors", "pi": "pi, transistors", "pi_latch": "pi_latch, transistors",
            "sampler": "sampler, transistors", "model": "model", "logic": "logic, RTL in Icarus",
-           "flow": "flow"}
+           "flow": "flow", "lane_loop": "lane_loop, transistors and RTL"}
 
 # Figure that counts the bits behind a row's figure, printed by the same bench run. Rows of the pi, pi_latch,
 # sampler and flow benches carry no data.
 BITS = {("lane", None): "prbs_bits",
+        ("lane_loop", None): "bits_after_first_good",
         ("model", "first_good_word_ui"): "first_good_word_bits",
         ("model", "jtol_100mhz_uipp"): "jtol_bits",
         ("model", "lock_dither_ui"): "lock_dither_bits",
