@@ -92,21 +92,21 @@ lane-step: venv
 		--out build/lane_step --reference sparse:1 --runs klu:4 klu:3:behavioural klu:4:behavioural
 
 # CLOSED-LOOP LANE AT BOTH OFFSETS
-# The lane_loop bench at -5,000 and +5,000 ppm at the three corners, three runs at a time; CI runs -5,000 ppm at
-# tt alone. It takes about 40 minutes on 6 cores and is not part of CI. A run that fails is listed and the
-# target fails once every run is written.
+# The lane_loop bench at -5,000 and +5,000 ppm at the three corners, all six runs at a time; CI runs -5,000 ppm
+# at tt alone. It takes about 25 minutes on 6 cores and is not part of CI. The table is written whether or not
+# a run fails, and the target fails when any run failed or missed a bar.
 LANE_LOOP_PPM := -5000 5000
-LANE_LOOP_JOBS ?= 3
 .PHONY: lane-loop
 lane-loop: venv
+	rm -rf build/lane_loop
 	mkdir -p build/lane_loop
-	status=0; for ppm in $(LANE_LOOP_PPM); do \
-		signoff sim signoff/rx.toml lane_loop -D lane_loop_ppm=$$ppm -j $(LANE_LOOP_JOBS) \
+	for ppm in $(LANE_LOOP_PPM); do \
+		signoff sim signoff/rx.toml lane_loop -D lane_loop_ppm=$$ppm -j 3 \
 			--corner tt_0v70_25c,ss_0v665_100c,ff_0v735_0c --out build/lane_loop/ppm$$ppm \
-			> build/lane_loop/ppm$$ppm.log 2>&1 || { status=1; echo "lane-loop: a run at $$ppm ppm failed"; }; \
-	done; \
-	$(VPY) -m measure.loop_summary $(addprefix build/lane_loop/ppm,$(LANE_LOOP_PPM)) | tee build/lane_loop/summary.md \
-		|| status=1; exit $$status
+			> build/lane_loop/ppm$$ppm.log 2>&1 & \
+	done; wait
+	status=0; $(VPY) -m measure.loop_summary $(addprefix build/lane_loop/ppm,$(LANE_LOOP_PPM)) \
+		> build/lane_loop/summary.md || status=1; cat build/lane_loop/summary.md; exit $$status
 
 # PI CODE STEPPING, TWO TURNS
 # clk_rx, one PI, its phase buffers and the divider stepped 1, 2, 3 and 4 codes a word through two turns
