@@ -251,6 +251,21 @@ puts $code_figures
 puts [string trim [read_text trace.log]]
 puts "figures: [join [split [string trim [read_text figures.log]] \n] {; }]"
 puts "model twin: [join [split [string trim [read_text twin.log]] \n] {; }]"
+puts "words after wake (UI, state, PI codes, integral, selected phase, distance from the eye centre in UI):"
+set handle [open loop_words.csv]
+set columns [split [string trim [gets $handle]] ,]
+while {[gets $handle line] >= 0} {
+    set word {}
+    foreach name $columns value [split $line ,] {
+        dict set word $name $value
+    }
+    if {[dict get $word ui_after_wake] ne "" && [dict get $word ui_after_wake] >= -16} {
+        puts [format "  %7.1f %s %s %s %s %s %s %s %s" [dict get $word ui_after_wake] [dict get $word state] \
+            [dict get $word code0] [dict get $word code1] [dict get $word code2] [dict get $word code3] \
+            [dict get $word integral] [dict get $word phase] [dict get $word placement_ui]]
+    }
+}
+close $handle
 puts [string trim [read_text held.log]]
 puts $held_figures
 puts $loop_figures
