@@ -89,7 +89,7 @@ foreach name {rx_logic reset_sync deser_1to2 ospd bit_selector prbs_checker bbpd
               pi_encoder offset_cal wake_seq regs} {
     lappend rtl $root/rtl/$name.sv
 }
-run vlnggen.log ngspice vlnggen -- -Wno-fatal -Wno-lint -Wno-style $root/tb/lane_loop_logic.v {*}$rtl
+run vlnggen.log ngspice vlnggen $root/tb/lane_loop_logic.v {*}$rtl
 need_file lane_loop_logic.so
 set ports [string map {"\n" " "} [string trim [read_text lane_loop_logic_obj_dir/inputs.h]]]
 append ports " [string map {"\n" " "} [string trim [read_text lane_loop_logic_obj_dir/outputs.h]]]"
