@@ -86,3 +86,17 @@ Results
 
 Failures met
 ------------
+
+- Icarus through ivlng. d_cosim with simulation="ivlng" loaded the compiled design and ran its initial blocks, but
+  no input change from the bridges ever reached it, with wire or variable ports and with a 1 ps timescale; with
+  variable ports one case hung. The same small design built with Verilator (vlnggen) followed its inputs, so the
+  bench uses Verilator.
+- Ports over 32 bits. A 42-bit input port passed only its low 32 bits through the shim, so rst_n, wake and
+  reg_write never reached the logic, and vlnggen cannot build a port over 64 bits at all. The wrapper's ports are
+  at most 28 bits wide.
+- $fopen in the Verilated design ended ngspice with a double free, so the trace goes to standard output with
+  $display, and measure/loop_trace.py takes the rows from ngspice's log. ngspice's progress line ends in a
+  carriage return and can share a line of the log with a row, so the rows are split at carriage returns too.
+- Register writes under the internal reset. The first run wrote the trims and CONTROL from 4 ns, inside the 8
+  words for which reset_sync holds the logic after rst_n, so the writes were lost and the sequencer sat in
+  calibration through wake. The writes now start 11.5 words after rst_n.
