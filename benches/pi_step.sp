@@ -57,16 +57,19 @@ xsb sampler_inp sampler_inn phb trim_high trim_low trim_low trim_low trim_low tr
 
 * DIVIDER
 * clk_word also reaches the wordn inverters and holdn gates of the three other PIs' code latches,
-* here one inverter with their fins, and the logic as capacitance.
+* here one inverter with their fins. The logic has a clock driver of its own in the divider, loaded
+* with the routed logic's clock pins and wire as in the lane. The d16 couplers of the lane are left
+* out, because no d16 moves here.
 xbuf_div out ph_div vdd 0 phase_buf
 xbufb_dummy outb dummy vdd 0 phase_buf
-xdiv ph_div clk_2g clk_2gb clk_word vdd 0 clk_div
+xdiv ph_div clk_2g clk_2gb clk_word logic_clock vdd 0 clk_div
 C2g clk_2g 0 {5f*cap_scale}
 C2gb clk_2gb 0 {2.5f*cap_scale}
 Nword_p word_other clk_word vdd vdd pmos_lvt nfin=12 asej=2.52e-15 adej=2.52e-15 psej=948n pdej=948n
 Nword_n word_other clk_word 0 0 nmos_lvt nfin=12 asej=2.52e-15 adej=2.52e-15 psej=948n pdej=948n
 Cw_word_other word_other 0 {0.15f*wire_scale*cap_scale}
-Cword_logic clk_word 0 {3f*cap_scale}
+Clogic_pins logic_clock 0 1.83f
+Clogic_wire logic_clock 0 {5.555f*wire_scale*cap_scale}
 
 .control
 save v(ph) v(phb) v(out) v(outb) v(clk_word) v(xpi.mix) v(xpi.win) v(xpi.odd_sel) v(xpi.even_sel) v(xpi.b4) v(xpi.b3) v(xpi.b2) v(xpi.b1) v(xpi.b0) v(xpi.par) v(sel1) v(sel0) v(wt4) v(wt3) v(wt2) v(wt1) v(wt0)

@@ -58,10 +58,11 @@ xs sampler_inp sampler_inn ph trim_high trim_low trim_low trim_low trim_low trim
 xsb sampler_inp sampler_inn phb trim_high trim_low trim_low trim_low trim_low trim_low trim_low d4 dn4 vdd 0 sampler
 xbuf_div out ph_div vdd 0 phase_buf
 xbufb_dummy outb dummy vdd 0 phase_buf
-xdiv ph_div clk_2g clk_2gb div_word vdd 0 clk_div
+xdiv ph_div clk_2g clk_2gb div_word div_word_logic vdd 0 clk_div
 C2g clk_2g 0 {5f*cap_scale}
 C2gb clk_2gb 0 {2.5f*cap_scale}
 Cdiv_word div_word 0 {3f*cap_scale}
+Cdiv_word_logic div_word_logic 0 {1.83f+5.555f*wire_scale*cap_scale}
 
 .control
 save v(ph) v(phb) v(xpi.mix) v(xpi.win) v(xpi.odd_sel) v(xpi.even_sel) v(xpi.b4) v(xpi.b3) v(xpi.b2) v(xpi.b1) v(xpi.b0) v(xpi.par)

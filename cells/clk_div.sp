@@ -1,4 +1,4 @@
-.subckt clk_div ph0 clk_2g clk_2gb clk_word vdd vss
+.subckt clk_div ph0 clk_2g clk_2gb clk_word clk_word_logic vdd vss
 .param cw={0.15f*wire_scale*cap_scale} aj=2.1e-16 pj=79n
 
 * DIVIDE PH0 BY 2
@@ -35,13 +35,25 @@ Nword_in_n word_x word_qb vss vss nmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={
 Nword_pre_p word_y clk_2gb vdd vdd pmos_lvt nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin: y recharges well within the low phase
 Nword_ev_n word_y word_x word_s2 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: short clock to output
 Nword_foot_n word_s2 clk_2gb vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: matches the evaluate device
-Nword_out_p word_qb word_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: drives the word driver
+Nword_out_p word_qb word_y vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: drives both clk_word drivers
 Nword_ck_n word_qb clk_2gb word_s3 vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: as the pull-up
 Nword_out_n word_s3 word_y vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: as the pull-up
 
-* CLK_WORD DRIVER
-Nword_p clk_word word_qb vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ 3 fins: four PI code latches and the logic, about 3 fF
-Nword_n clk_word word_qb vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ 3 fins: four PI code latches and the logic, about 3 fF
+* CLK_WORD DRIVER OF THE PIS
+Nword_p clk_word word_qb vdd vdd pmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ 3 fins: the code latches of the four PIs, 32 gate fins
+Nword_n clk_word word_qb vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ 3 fins: the code latches of the four PIs, 32 gate fins
+
+* CLK_WORD DRIVER OF THE LOGIC
+* The routed logic puts 7.4 fF on its clock, and the sixteen d16 wires couple 8 fF more onto it (twice that
+* with doubled wire loads). A driver of its own keeps that load and the coupling off the PIs' clk_word.
+* Three stages from word_qb load word_qb with 4 fins, where one large inverter would load it with 16 or more
+* and slow the PIs' clk_word with it.
+Nlogic1_p logic_a word_qb vdd vdd pmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: light load on word_qb
+Nlogic1_n logic_a word_qb vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ 2 fins: light load on word_qb
+Nlogic2_p logic_b logic_a vdd vdd pmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} $ 6 fins: fan-out of 3 between stages
+Nlogic2_n logic_b logic_a vss vss nmos_lvt nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} $ 6 fins: fan-out of 3 between stages
+Nlogic3_p clk_word_logic logic_b vdd vdd pmos_lvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj} $ 16 fins: 15 fF of pins, wire and d16 coupling, about 1 fF a fin
+Nlogic3_n clk_word_logic logic_b vss vss nmos_lvt nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj} $ 16 fins: 15 fF of pins, wire and d16 coupling, about 1 fF a fin
 
 * WIRE
 Cw_half_s1 half_s1 vss {cw}
@@ -62,4 +74,7 @@ Cw_word_s2 word_s2 vss {cw}
 Cw_word_s3 word_s3 vss {cw}
 Cw_word_qb word_qb vss {cw}
 Cw_clk_word clk_word vss {cw}
+Cw_logic_a logic_a vss {cw}
+Cw_logic_b logic_b vss {cw}
+Cw_clk_word_logic clk_word_logic vss {cw}
 .ends clk_div

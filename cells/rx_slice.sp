@@ -24,10 +24,10 @@ xck180 ck180 c180 vdd_clk vss clk_rx
 xck270 ck270 c270 vdd_clk vss clk_rx
 
 * INTERPOLATORS
-xpi0 c0 c90 c180 c270 clk_word pi0_sel1 pi0_sel0 pi0_wt4 pi0_wt3 pi0_wt2 pi0_wt1 pi0_wt0 pout0 poutb0 vdd_pi vss pi
-xpi1 c0 c90 c180 c270 clk_word pi1_sel1 pi1_sel0 pi1_wt4 pi1_wt3 pi1_wt2 pi1_wt1 pi1_wt0 pout1 poutb1 vdd_pi vss pi
-xpi2 c0 c90 c180 c270 clk_word pi2_sel1 pi2_sel0 pi2_wt4 pi2_wt3 pi2_wt2 pi2_wt1 pi2_wt0 pout2 poutb2 vdd_pi vss pi
-xpi3 c0 c90 c180 c270 clk_word pi3_sel1 pi3_sel0 pi3_wt4 pi3_wt3 pi3_wt2 pi3_wt1 pi3_wt0 pout3 poutb3 vdd_pi vss pi
+xpi0 c0 c90 c180 c270 clk_word_pi pi0_sel1 pi0_sel0 pi0_wt4 pi0_wt3 pi0_wt2 pi0_wt1 pi0_wt0 pout0 poutb0 vdd_pi vss pi
+xpi1 c0 c90 c180 c270 clk_word_pi pi1_sel1 pi1_sel0 pi1_wt4 pi1_wt3 pi1_wt2 pi1_wt1 pi1_wt0 pout1 poutb1 vdd_pi vss pi
+xpi2 c0 c90 c180 c270 clk_word_pi pi2_sel1 pi2_sel0 pi2_wt4 pi2_wt3 pi2_wt2 pi2_wt1 pi2_wt0 pout2 poutb2 vdd_pi vss pi
+xpi3 c0 c90 c180 c270 clk_word_pi pi3_sel1 pi3_sel0 pi3_wt4 pi3_wt3 pi3_wt2 pi3_wt1 pi3_wt0 pout3 poutb3 vdd_pi vss pi
 
 * PHASE BUFFERS
 * Each phase carries one sampler clock pin and nothing else.
@@ -64,7 +64,7 @@ xs6 inp inn ph6 s6_trim6 s6_trim5 s6_trim4 s6_trim3 s6_trim2 s6_trim1 s6_trim0 d
 xs7 inp inn ph7 s7_trim6 s7_trim5 s7_trim4 s7_trim3 s7_trim2 s7_trim1 s7_trim0 d7 dn7 vdd_samp vss sampler
 
 * DIVIDER AND DEMULTIPLEXER
-xdiv ph0_div clk_2g clk_2gb clk_word vdd_dig vss clk_div
+xdiv ph0_div clk_2g clk_2gb clk_word_pi clk_word vdd_dig vss clk_div
 xdmx d7 d6 d5 d4 d3 d2 d1 d0 ph7_retime ph6 ph5 ph4 ph3_retime ph2 ph1 ph0
 + clk_2g clk_2gb d16_15 d16_14 d16_13 d16_12 d16_11 d16_10 d16_9 d16_8 d16_7 d16_6 d16_5 d16_4 d16_3 d16_2 d16_1 d16_0 vdd_dig vss tspc_demux
 .ends rx_slice
