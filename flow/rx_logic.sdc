@@ -8,11 +8,11 @@ if {[info exists ::clock_tree_built]} {
 }
 
 # DEMULTIPLEXER HALVES
-# In the lane on transistors d16 changes 223 to 242 ps after each clk_word edge at ss_0v665_100c and
-# 236 to 244 ps at ff_0v735_0c. The early half is taken on the fall and the late half on the rise, so
-# both edges launch it.
-set d16_latest 250
-set d16_earliest 220
+# In the lane on transistors d16 changes 210 to 257 ps after each clk_word edge over tt, ss and ff at
+# wire_scale 1 and 2, the widest spread at ss_0v665_100c with doubled wires. The early half is taken on
+# the fall and the late half on the rise, so both edges launch it.
+set d16_latest 260
+set d16_earliest 205
 set d16 [get_ports {d16[*]}]
 set_input_delay -clock clk_word -max $d16_latest $d16
 set_input_delay -clock clk_word -min $d16_earliest $d16
