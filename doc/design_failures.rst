@@ -68,12 +68,12 @@ Divider and demultiplexer
   287, 308 and 328 mV. The lane prints the flipped samples, the samples checked and the worst margin, and
   row d16_flips fails on a single flip. The lane runs are ``signoff sim signoff/rx.toml lane --corner C -j 1``,
   and 57abfe9 gave the same figures as 6d3fc74 at all three corners.
-- **d16 timing and clk_word under the routed logic's load (open).** The divider drives clk_word through 3 fins
+- **d16 timing and clk_word under the routed logic's load.** The divider drove clk_word through 3 fins
   sized for 3 fF. The routed logic puts 7.4 fF on it, and the coupling of the sixteen d16 bits adds 8 fF, which
-  becomes load once the outputs are static. Against the CI run of 90e1cc3, the clk_word edges sit 56 ps
+  becomes load once the outputs are static. Against the CI run of 90e1cc3, the clk_word edges sat 56 ps
   (falling) and 73 ps (rising) later behind ph0 at ss, 34 to 40 ps later at tt and 20 to 23 ps later at ff.
-  The d16 changes therefore come earlier after the clk_word edges than the flow's d16 input delay of 220 to
-  250 ps assumes (Flow of the logic, Constraints). The static stage itself adds 2 to 5 ps from clk_2g to d16
+  The d16 changes therefore came earlier after the clk_word edges than the flow's d16 input delay of 220 to
+  250 ps assumed (Flow of the logic, Constraints). The static stage itself adds 2 to 5 ps from clk_2g to d16
   and makes clk_word up to 10 ps later. Figures from flow/d16_timing.py on the lane raw files, at wire_scale 1:
 
   .. list-table::
@@ -101,8 +101,59 @@ Divider and demultiplexer
   with doubled loads the lane runs and clk_word stays below 0.16 V in its low half. The ss deck with doubled
   loads ran clean without the d16-to-clk_word couplers. With the clk_word inverter of the divider at 8 fins
   (a design deck, not kept) it also ran clean with them, clk_word stayed below 0.08 V in its low half, and
-  d16 changed 200.1 to 242.0 ps after the clk_word edges. The fix is a stronger clk_word driver in the
-  divider, after which the flow's d16 input delay is to be taken again from the lane.
+  d16 changed 200.1 to 242.0 ps after the clk_word edges.
+
+  Fix: the divider drives the logic's clk_word through a driver of its own, three inverters of 2, 6 and 16
+  fins from word_qb, and the 3-fin inverter now drives the four PIs' code latches alone. The first stage adds
+  4 fins to word_qb where a single 8-fin inverter would have added 16. In a design deck at ss (the divider
+  alone, the PIs as 32 gate fins, the logic's load with all sixteen couplers driven as one, not kept) the PIs'
+  clk_word came 2 to 4 ps later than with no logic driver at all, against 8 to 12 ps for a single 8-fin
+  inverter. The slice has 1,344 FinFETs. The lane runs are ``signoff sim signoff/rx.toml lane --corner C
+  --at wire_scale=1,2 -j 2`` at commit 2c5cd60, and every lane row and d16_flips pass at all six. The logic's
+  clk_word, read from the lane raw files more than 60 ps away from its edges:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - wire_scale
+       - Highest level in the low half
+       - Lowest level in the high half
+       - Edges after the ph0 rise
+     * - tt_0v70_25c
+       - 1
+       - 0.029 V
+       - 0.644 V
+       - 74.4 to 81.1 ps
+     * - tt_0v70_25c
+       - 2
+       - 0.053 V
+       - 0.649 V
+       - 93.2 to 101.4 ps
+     * - ss_0v665_100c
+       - 1
+       - 0.025 V
+       - 0.634 V
+       - 104.6 to 114.1 ps
+     * - ss_0v665_100c
+       - 2
+       - 0.048 V
+       - 0.579 V
+       - 136.6 to 148.5 ps
+     * - ff_0v735_0c
+       - 1
+       - 0.041 V
+       - 0.703 V
+       - 56.9 to 61.6 ps
+     * - ff_0v735_0c
+       - 2
+       - 0.055 V
+       - 0.690 V
+       - 67.8 to 73.5 ps
+
+  d16 now changes 221.5 to 246.5 ps after the clk_word edges at wire_scale 1 over the three corners, and 210.1
+  to 256.7 ps with doubled wires, and the flow's d16 input delay is 205 to 260 ps (Flow of the logic,
+  Constraints).
 
 Clock path
 ----------

@@ -60,7 +60,7 @@ Constraints
      - 1,000 ps, 25 ps setup uncertainty
      - A four-code PI step moves one clk_word edge by up to 7.8 ps, and the rest is left for jitter.
    * - d16
-     - input delay 220 to 250 ps after both edges
+     - input delay 205 to 260 ps after both edges
      - The transistor lane, see below. The early half is taken on the fall and the late half on the rise.
    * - pi_sel_wt
      - output delay -545 ps (min) and 50 ps (max) against the rising edge
@@ -84,25 +84,45 @@ asks that the code moves no earlier than 45 ps after the fall, by which time eve
 at ss). The maximum of 50 ps asks that it settles 50 ps before the next rise, which leaves a budget for the route
 to the four PIs and their latch set-up. With propagated clocks the launch includes the logic's own clock tree.
 
-The d16 delays come from the lane on transistors on the worktree at commit 02c71d3, run as
-``signoff sim signoff/rx.toml lane --corner ss_0v665_100c --at wire_scale=1`` and the same at ff_0v735_0c,
-about 620 CPU s each. flow/d16_timing.py reads every d16 crossing of the lane's raw file after the 1.5 ns settling
-time against the clk_word edge before it.
+The d16 delays come from the lane on transistors at commit 2c5cd60, run as
+``signoff sim signoff/rx.toml lane --corner C --at wire_scale=1,2 -j 2`` at tt_0v70_25c, ss_0v665_100c and
+ff_0v735_0c, about 400 CPU s a run. flow/d16_timing.py reads every d16 crossing of the lane's raw file after the
+1.5 ns settling time against the clk_word edge before it.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - wire_scale
      - After the rising edge
      - After the falling edge
+   * - tt_0v70_25c
+     - 1
+     - 234.9 to 245.7 ps (144 changes)
+     - 232.0 to 241.0 ps (182 changes)
+   * - tt_0v70_25c
+     - 2
+     - 230.8 to 249.1 ps (146 changes)
+     - 225.2 to 242.6 ps (181 changes)
    * - ss_0v665_100c
-     - 231.3 to 241.9 ps (170 changes)
-     - 223.4 to 233.9 ps (146 changes)
+     - 1
+     - 230.4 to 246.5 ps (171 changes)
+     - 221.5 to 237.4 ps (147 changes)
+   * - ss_0v665_100c
+     - 2
+     - 223.1 to 256.7 ps (150 changes)
+     - 210.1 to 240.6 ps (169 changes)
    * - ff_0v735_0c
-     - 239.3 to 244.3 ps (150 changes)
-     - 236.1 to 241.1 ps (174 changes)
+     - 1
+     - 238.0 to 245.5 ps (150 changes)
+     - 235.5 to 242.6 ps (174 changes)
+   * - ff_0v735_0c
+     - 2
+     - 236.7 to 248.4 ps (150 changes)
+     - 233.0 to 243.7 ps (174 changes)
 
-The typical corner was not run. The SDC takes 220 ps as the earliest and 250 ps as the latest change.
+The SDC takes 205 ps as the earliest and 260 ps as the latest change, 3 to 5 ps beyond the measured spread at
+either end.
 
 Timing and energy
 -----------------
