@@ -153,7 +153,9 @@ Divider and demultiplexer
 
   d16 now changes 221.5 to 246.5 ps after the clk_word edges at wire_scale 1 over the three corners, and 210.1
   to 256.7 ps with doubled wires, and the flow's d16 input delay is 205 to 260 ps (Flow of the logic,
-  Constraints).
+  Constraints). With it the flow bench at commit d728062 (``signoff sim signoff/rx.toml flow -j 2``) gives a
+  d16 hold slack of 0.045 ns at ss and 0.105 ns at ff and a d16 setup slack of 0.305 and 0.277 ns. The worst
+  slacks of the logic lie on other paths and stay as they were.
 
 Clock path
 ----------
