@@ -63,8 +63,9 @@ Constraints
      - input delay 205 to 260 ps after both edges
      - The transistor lane, see below. The early half is taken on the fall and the late half on the rise.
    * - pi_sel_wt
-     - output delay -545 ps (min) and 50 ps (max) against the rising edge
-     - The code is launched on the fall and must stay inside the low half of clk_word.
+     - output delay -545 ps (min) and 80 ps (max) against the rising edge
+     - The code is launched on the fall and must stay inside the low half of clk_word. The PIs' clk_word leads
+       the logic's by up to 27 ps, so the settling end is 30 ps over the 50 ps budget.
    * - reg_addr, reg_wdata, reg_write
      - input delay 0 to 300 ps
      - The register master is in the clk_word domain.
