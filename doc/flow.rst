@@ -81,9 +81,10 @@ Constraints
 
 The PI code latches are open only in the high half of clk_word, so the bus must not move while they are open. We
 give both ends of the window against the rising edge that opens the latches. The minimum output delay of -545 ps
-asks that the code moves no earlier than 45 ps after the fall, by which time every load enable has closed (27 ps
-at ss). The maximum of 80 ps asks that it settles 80 ps before the next rise, which leaves 50 ps for the route
-to the four PIs and their latch set-up once the 27 ps lead of the PIs' clk_word is taken off. With propagated clocks the launch includes the logic's own clock tree.
+asks that the code moves no earlier than 45 ps after the fall, by which time every load enable has closed (27 ps at
+ss). The maximum of 80 ps asks that it settles 80 ps before the next rise, which leaves 50 ps for the route to the
+four PIs and their latch set-up once the 27 ps lead of the PIs' clk_word is taken off. With propagated clocks the
+launch includes the logic's own clock tree.
 
 The d16 delays come from the lane on transistors at commit 2c5cd60, run as
 ``signoff sim signoff/rx.toml lane --corner C --at wire_scale=1,2 -j 2`` at tt_0v70_25c, ss_0v665_100c and
