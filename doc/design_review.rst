@@ -371,8 +371,20 @@ above. The rows below that name no run are taken up by later parts of the projec
      - Each d16 bit is a TSPC output that floats through the low half of clk_2g, when the logic takes it. At ss
        held highs reach 0.679 V and dip to 0.46 V mid-word with 0.5 fF on them.
      - medium
-     - Open. A static last stage or a keeper on every d16 comes with the closed-loop lane.
-     - Not yet covered.
+     - Every d16 output is held static through the low half of clk_2g: a 1-fin inverter senses d16 and a
+       clocked pull-up and pull-down beside the TSPC stage restore it, and neither path conducts while clk_2g is
+       high, so nothing fights the stage (cells/tspc_demux.sp, 80 FinFETs). The lane and lane_loop now load
+       each d16 with the logic's BUFx2 pin (0.566 fF), its routed wire from the SPEF of the CI run of 90e1cc3
+       (0.188 to 1.324 fF) and 0.5 fF to clk_word and to each neighbour, and clk_word with 7.39 fF
+       (benches/logic_loads.sp). That load and coupling lifted clk_word to 0.52 V at ss with doubled wires, so
+       the divider drives the logic's clk_word through a three-stage driver of its own and the PIs' clk_word
+       carries the PIs alone (cells/clk_div.sp). In design runs on commit 2c5cd60 at tt, ss and ff with wire
+       scales 1 and 2, no d16 sample flipped, the worst held margin was 229.5 mV (ss, doubled wires) against
+       the 105 mV that the check asks, and the logic's clk_word stayed below 0.055 V in its low half. The d16
+       input delay of the flow is retaken from those runs, 205 to 260 ps (doc/flow.rst), and the flow meets
+       timing on it (doc/design_failures.rst, Divider and demultiplexer).
+     - Row d16_flips of the lane at every corner, and loop_d16_flips of lane_loop at tt: every d16 bit at
+       both clk_word edges against the level its stage drove last.
    * - R18
      - The retime flops put 24 clock fins on ph3 and ph7 beside the sampler's 30, so at ss ph3 sat 3.3 ps late and
        ph4 2.2 ps early, a 0.044 UI spacing error in the lane.
@@ -473,8 +485,14 @@ above. The rows below that name no run are taken up by later parts of the projec
    * - R27
      - No transistor run moves the PI code.
      - high
-     - Open. It comes with the closed-loop lane.
-     - Not yet covered.
+     - The lane_loop bench runs rx_logic in the transistor lane's ngspice deck through d_cosim (Verilator):
+       reset, the trims through the register port, then wake with the far end at -5,000 ppm, and the logic's
+       own sequencer, estimator, loop and selector from there (doc/lane_loop.rst). Every PI crosses a quadrant
+       boundary while it tracks, and the logic's PRBS checker counts the errors. `make lane-loop` runs -5,000 and
+       +5,000 ppm at the three corners (doc/lane_loop.rst, Results). A Python twin of the link model runs the
+       same case, and the two are drawn together in doc/plots/training_lane_loop.png.
+     - Rows loop_lock, loop_errors, loop_bit_errors, loop_bits, loop_crossings and loop_d16_flips at tt in CI,
+       and `make lane-loop` at both offsets and every corner.
    * - R28
      - The routed logic took 0.275 pJ/bit at tt, twice the whole transistor slice.
      - medium
@@ -487,5 +505,10 @@ above. The rows below that name no run are taken up by later parts of the projec
    * - R29
      - The lane's cpu_s_per_bit divides ngspice's analysis time, which is wall time.
      - low
-     - Open. It comes with the closed-loop lane.
-     - Not yet covered.
+     - Every CPU figure a bench prints is now user and system time. The lane, lane_loop and the block runs
+       count the change in the bench's children_cpu across each ngspice run, the pi bench across the close that
+       reaps each run, and the sampler's Python runs take it from os.wait4. The code-latch deck reads its own
+       clock ticks from /proc, because this ngspice's rusage reports wall time under the name of CPU time. The
+       analysis time is printed only as ngspice_wall_seconds.
+     - Figures cpu_s_per_bit and ngspice_cpu_seconds of lane and lane_loop, cpu_seconds of every bench, and the
+       CPU minutes that .ci/run prints.
