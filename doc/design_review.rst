@@ -380,7 +380,7 @@ above. The rows below that name no run are taken up by later parts of the projec
        the divider drives the logic's clk_word through a three-stage driver of its own and the PIs' clk_word
        carries the PIs alone (cells/clk_div.sp). In design runs on commit 2c5cd60 at tt, ss and ff with wire
        scales 1 and 2, no d16 sample flipped, the worst held margin was 229.5 mV (ss, doubled wires) against
-       the 105 mV that the check asks, and the logic's clk_word stayed below 0.055 V in its low half. The d16
+       the 100 mV (30% of vdd/2 at ss) that the check asks, and the logic's clk_word stayed below 0.055 V in its low half. The d16
        input delay of the flow is retaken from those runs, 205 to 260 ps (doc/flow.rst), and the flow meets
        timing on it (doc/design_failures.rst, Divider and demultiplexer).
      - Row d16_flips of the lane at every corner, and loop_d16_flips of lane_loop at tt: every d16 bit at
