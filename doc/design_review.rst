@@ -371,18 +371,18 @@ above. The rows below that name no run are taken up by later parts of the projec
      - Each d16 bit is a TSPC output that floats through the low half of clk_2g, when the logic takes it. At ss
        held highs reach 0.679 V and dip to 0.46 V mid-word with 0.5 fF on them.
      - medium
-     - Every d16 output is held static through the low half of clk_2g: a 1-fin inverter senses d16 and a
-       clocked pull-up and pull-down beside the TSPC stage restore it, and neither path conducts while clk_2g is
-       high, so nothing fights the stage (cells/tspc_demux.sp, 80 FinFETs). The lane and lane_loop now load
-       each d16 with the logic's BUFx2 pin (0.566 fF), its routed wire from the SPEF of the CI run of 90e1cc3
-       (0.188 to 1.324 fF) and 0.5 fF to clk_word and to each neighbour, and clk_word with 7.39 fF
-       (benches/logic_loads.sp). That load and coupling lifted clk_word to 0.52 V at ss with doubled wires, so
-       the divider drives the logic's clk_word through a three-stage driver of its own and the PIs' clk_word
-       carries the PIs alone (cells/clk_div.sp). In design runs on commit 2c5cd60 at tt, ss and ff with wire
-       scales 1 and 2, no d16 sample flipped, the worst held margin was 229.5 mV (ss, doubled wires) against
-       the 100 mV (30% of vdd/2 at ss) that the check asks, and the logic's clk_word stayed below 0.055 V in its low half. The d16
-       input delay of the flow is retaken from those runs, 205 to 260 ps (doc/flow.rst), and the flow meets
-       timing on it (doc/design_failures.rst, Divider and demultiplexer).
+     - Every d16 output is held static through the low half of clk_2g: a 1-fin inverter senses d16 and a clocked
+       pull-up and pull-down beside the TSPC stage restore it, and neither path conducts while clk_2g is high, so
+       nothing fights the stage (cells/tspc_demux.sp, 80 FinFETs). The lane and lane_loop now load each d16 with
+       the logic's BUFx2 pin (0.566 fF), its routed wire from the SPEF of the CI run of 90e1cc3 (0.188 to 1.324 fF)
+       and 0.5 fF to clk_word and to each neighbour, and clk_word with 7.39 fF (benches/logic_loads.sp). That load
+       and coupling lifted clk_word to 0.52 V at ss with doubled wires, so the divider drives the logic's clk_word
+       through a three-stage driver of its own and the PIs' clk_word carries the PIs alone (cells/clk_div.sp). In
+       design runs on commit 2c5cd60 at tt, ss and ff with wire scales 1 and 2, no d16 sample flipped, the worst
+       held margin was 229.5 mV (ss, doubled wires) against the 100 mV (30% of vdd/2 at ss) that the check asks,
+       and the logic's clk_word stayed below 0.055 V in its low half. The d16 input delay of the flow is retaken
+       from those runs, 205 to 260 ps (doc/flow.rst), and the flow meets timing on it (doc/design_failures.rst,
+       Divider and demultiplexer).
      - Row d16_flips of the lane at every corner, and loop_d16_flips of lane_loop at tt: every d16 bit at
        both clk_word edges against the level its stage drove last.
    * - R18
