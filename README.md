@@ -166,8 +166,9 @@ run.
 
 ## Set-up on a fresh machine
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with its OSDI support,
-Icarus Verilog 13, Verilator, Yosys with read_slang, tclsh 8.6, GNU make, g++ and Python 3. ASAP7 must lie under
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with its OSDI support and
+XSPICE's d_cosim with the vlnggen script, Icarus Verilog 13, Verilator, Yosys with read_slang, tclsh 8.6, GNU make,
+g++ and Python 3. ASAP7 must lie under
 $PDK_ROOT. Python packages come from requirements.txt into build/venv, cocotb and pyibis-ami among them.
 
 ```
@@ -180,7 +181,8 @@ the link model at typical. `make ibis` writes the IBIS model from the ibis bench
 build/ibis and reads it back, and `make ami` builds the AMI model into build/ami. `make unit` runs both before
 the unit tests, which hold the committed ibis/prelock_rx.ibs to the regenerated one.
 
-Longer runs are make targets outside CI, each with its results in doc/: `make pi-turns` (two turns of code steps,
+Longer runs are make targets outside CI, each with its results in doc/: `make lane-loop` (the closed-loop lane at
+-5,000 and +5,000 ppm at the three corners, doc/lane_loop.rst), `make pi-turns` (two turns of code steps,
 doc/pi_turns.rst), `make sampler-draws` (64 mismatch draws, doc/sampler_draws.rst), `make crossed` (the crossed
 corners, doc/crossed_corners.rst) and `make lane-step` (doc/lane_step.rst).
 
@@ -194,15 +196,15 @@ installs what it uses, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 |---|---|
 | cells/ | one hand-written subcircuit a block, and rx_slice.sp, which wires the slice |
 | channel/ | the coupled RLGC channel, its generator and its checks |
-| benches/ | lane.tcl (the lane), model.tcl and blocks.tcl with their deck templates (block runs and the link model), pi.tcl, sampler.tcl, logic.tcl, pi_latch.sp and crossed.tcl (crossed corners) |
+| benches/ | lane.tcl (the lane), lane_loop.tcl (the closed-loop lane), logic_loads.sp (the routed logic's load on d16 and clk_word), model.tcl and blocks.tcl with their deck templates (block runs and the link model), pi.tcl, sampler.tcl, logic.tcl, pi_latch.sp and crossed.tcl (crossed corners) |
 | rtl/ | the logic, with rx_logic at the top (doc/logic.rst) |
-| tb/ | Icarus benches of the logic, the reset test, the lane replay bench and the cocotb bench around the model |
+| tb/ | Icarus benches of the logic, the reset test, the lane replay bench, the cocotb bench around the model and the d_cosim wrapper of the closed-loop lane |
 | model/ | the link model: pulses, peak distortion and budgets, PI table, samplers, and the word-level twin of the loop |
-| measure/ | measurement code of the benches (raw files, eye, PRBS check, energy, latency, sources, block runs, noise, PI table and steps, code latch, sampler draws, phases, model eye, results table) |
+| measure/ | measurement code of the benches (raw files, eye, PRBS check, energy, latency, sources, block runs, noise, PI table and steps, code latch, sampler draws, phases, model eye, closed-loop sources, trace, figures and model twin, results table) |
 | ibis/ | the ibis bench and its decks, the IBIS generator and reader, and the generated prelock_rx.ibs (doc/ibis.rst) |
 | ami/ | the AMI receiver model in C++, its .ami file and the word driver for the check against the RTL (doc/ami.rst) |
 | signoff/ | rx.toml, the locked rx.limits.toml and pending |
-| doc/ | the datasheet, logic, IBIS, AMI, lane time step, PI linearity, PI code stepping, PI code latch, sampler draws, crossed corners, design review, design failures and plots |
+| doc/ | the datasheet, logic, IBIS, AMI, closed-loop lane, lane time step, PI linearity, PI code stepping, PI code latch, sampler draws, crossed corners, design review, design failures and plots |
 | tests/ | unit tests, cases/ and faults/ |
 
 ## The lane
@@ -231,13 +233,30 @@ seeds itself from the first 7 selected bits after two reset words and compares t
 | Clocks | 4 GHz quadrature, rail to rail, 20 ps 20-80%, through 100 ohm |
 | PI code | c from the logic on the model, so PI k holds c + 16k |
 | Trims | the eight codes of offset_cal from the same run |
+| Logic loads | each d16 with the logic's pin, its routed wire and 0.5 fF to clk_word and to each neighbouring bit; clk_word with 7.39 fF (benches/logic_loads.sp) |
 
 The lane prints the codes it used, the positions of ph1 to ph7 against ph0 and of ph0 against the eye centre, and
 model_eye_error_pct: the model's eye width over the same 127 bits, from its pulse responses, against the transistor
 eye width. The eye is read at the sampler inputs over the compared bits. Its width is the inner opening at 0 V and its height
 the largest inner opening over phase. The eye window uses the demultiplexer latency that each run measures from
 sampler 4's decisions and the d16_0 captures. Energy is taken from the five supplies of the slice over whole words of
-the compared bits.
+the compared bits. Row d16_flips checks every d16 bit at both clk_word edges against the level its stage drove
+last.
+
+## The closed-loop lane
+
+The lane_loop bench, benches/lane_loop.tcl, is the lane's deck with rx_logic in it. Verilator builds the RTL and
+the wrapper tb/lane_loop_logic.v into a library that ngspice's d_cosim model runs beside the transistors, so clk_word
+and d16 go from the demultiplexer into the logic and pi_sel_wt and the trims come back into the slice. The code
+reaches the PIs 216 ps (tt), 270 ps (ss) or 163 ps (ff) after the logic's clk_word fall, the routed logic's late
+paths. After its block runs and the trims from offset_cal on the model, the bench releases reset, writes the trims and
+CONTROL through the register port, raises wake at 18.5 ns and lets the far end send PRBS7 at -5,000 ppm from 0.113
+UI later, with the neighbours switching. The run lasts 66 ns (528 UI) at a 3 ps maximum step with KLU. The bench
+measures the first error-free word from the logic's data against the far end's bits, the errors after it, the
+logic's own PRBS checker, the quadrant crossings of each PI while tracking, the integral word, the phase of the
+selected sample against the eye centre and the slice's energy over the tracking words. It then runs the link
+model on the same case and prints both. CI runs it at tt, and `make lane-loop` runs both offsets at every corner
+(doc/lane_loop.rst).
 
 ## The model bench
 
