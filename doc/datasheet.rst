@@ -20,10 +20,11 @@ Block diagram
 ::
 
    bench TX --pad--[ channel ]--pad--> rx_frontend --inp/inn--> sampler x8 --d[7:0]--> tspc_demux --d16[15:0]--> rx_logic
-                                                                 ^ ph[7:0]                ^ clk_2g      clk_word
-   ck0/90/180/270 (4 GHz) --> clk_rx x4 --> pi x4 --> phase_buf x16 --------+-----> clk_div ------+------------> rx_logic
-                                                 ^ sel, wt (4 x 7 bits), clk_word                                   |
-   rx_logic: deser_1to2 -> ospd, bbpd -> freq_estimator -> loop_filter -> pi_encoder -----------------------------+
+                                                                 ^ ph[7:0]                ^ clk_2g      clk_word      |
+   ck0/90/180/270 (4 GHz) --> clk_rx x4 --> pi x4 --> phase_buf x16 --------+-----> clk_div ------+------------> rx_logic |
+                                                 ^                     sampler x8 <-- trim (8 x 7 bits) ------------------+
+                                                 +------ pi_sel_wt (4 x 7 bits), launched after the clk_word fall --------+
+   rx_logic: deser_1to2 -> ospd, bbpd -> freq_estimator -> loop_filter -> pi_encoder
              bit_selector -> data[8:0], count    prbs_checker    offset_cal -> trim codes    regs    wake_seq
 
 - rx_frontend holds the pads, the clamps and the 100 ohm differential termination, whose centre tap is held by
@@ -32,7 +33,9 @@ Block diagram
 - Each interpolator mixes two of the four quadrature clocks in 32 steps a quadrant, 128 codes a turn of 1/64 UI
   each. PI k runs at code c + 16k, so its phases are 0.25 UI apart. A code is latched in the high half of
   clk_word, and the logic launches it on the falling edge.
-- tspc_demux retimes the eight decisions into 16 bits at 2 GHz, and clk_div makes clk_2g and clk_word from ph0.
+- tspc_demux retimes the eight decisions into 16 bits at 2 GHz and holds each output static through the low
+  half of clk_2g, when the logic takes it. clk_div makes clk_2g and clk_word from ph0, with one clk_word driver
+  for the PIs' code latches and one for the logic.
 - Each PI output drives two phase buffers, one into its sampler's clock pin and one for the divider (PI 0's out),
   for the retime flops of tspc_demux (PI 3's out and outb) or as a dummy, so every phase carries the same load.
 - rx_logic deserialises to 32 samples a word, calibrates the samplers, runs the loop and the bit selector, checks
