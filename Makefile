@@ -175,7 +175,8 @@ flow: venv
 
 # PLOTS
 # The eyes at the three corners, the training trace and margin scan from the typical model bench's block runs,
-# and the routed logic, all from one sign-off run (by default the last `make test`).
+# the closed-loop lane's training trace over its model twin, and the routed logic, all from one sign-off run (by
+# default the last `make test`).
 PLOTS_RUN ?= build/signoff/rx
 PLOT_CORNERS := tt_0v70_25c ss_0v665_100c ff_0v735_0c
 MODEL_TT := $(PLOTS_RUN)/spec/model/tt_0v70_25c
@@ -194,6 +195,8 @@ plots: venv
 	cp build/model_plots/margin.png doc/plots/margin_tt.png
 	test -s $(PLOTS_RUN)/spec/flow/tt_0v70_25c/routed_logic.png
 	cp $(PLOTS_RUN)/spec/flow/tt_0v70_25c/routed_logic.png doc/plots/routed_logic.png
+	test -s $(PLOTS_RUN)/spec/lane_loop/tt_0v70_25c/training.png
+	cp $(PLOTS_RUN)/spec/lane_loop/tt_0v70_25c/training.png doc/plots/training_lane_loop.png
 
 # DATASHEET TABLES
 # doc/datasheet_results.rst from the same sign-off run. RUN_NAME says which run that is, for the file's header.
