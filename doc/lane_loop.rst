@@ -81,8 +81,113 @@ Measurement
 measure/lane_loop.py compares the logic's data output with the far end's bits, as the link model does for its own
 lock figure, and also reads the logic's PRBS checker.
 
+- first_good_word_ui: the first word after wake from which every bit the logic gives matches the far end's,
+  counted in the far end's bits from its first. Each given bit is placed on the bit it was sampled from by the
+  instant of its sample (the rising edge of the phase that took it, from the raw file) against vin's crossings.
+- errors_after_first_good and bits_after_first_good: the same comparison from there to the end.
+- prbs_errors_after_lock: the logic's own checker, from the word it locks to the end.
+- crossings_min: quadrant boundaries (every 32 codes and the wrap) crossed while the state is TRACK, counted for
+  each PI from the codes in the trace, and the least over the four.
+- integral_ppm: the integral word at the end, as an offset. The runs track for only 23 to 29 words, so this is
+  not yet the settled figure that the model bench's integral_error row judges after 100,000 words.
+- selected_phase_mean_ui and selected_phase_worst_ui: the instant of each selected sample against the midpoint of
+  the vin crossings around its bit, over the tracking words. It is read at the phase edge, and the sampler
+  resolves about 0.09 UI after it, so the twin's figure for the same words reads about 0.09 UI later.
+- energy_pj_per_bit: the five supplies of the slice over the tracking words, over the bits the logic gave in
+  them.
+- d16_flipped_samples: every d16 bit at both clk_word edges from 1.5 ns, as row d16_flips of the lane.
+
+The twin (`python3 -m measure.lane_loop model`) runs the link model on the same case: the corner's block runs,
+the far end's start mapped onto the model's time as the lane does it, no random jitter, the same words before and
+after wake, and the trims written through the port. It cannot share the divider's word boundary against ph0, and
+its PI steps are ideal and take effect at once.
+
 Results
 -------
+
+`make lane-loop` on commit f6d46f2 (6 runs side by side on 8 cores), every run 528 UI with wake at 18.5 ns and
+the far end 0.113 UI after it. The loop rows' bars are a first good word within 64 UI, no error after it over at
+least 250 bits, no error from the logic's checker, at least one crossing by every PI and no flipped d16 sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, offset
+     - First good word, lane_loop / model (UI)
+     - Bits after it, errors
+     - Checker errors (words locked)
+     - Fewest crossings
+     - Integral, lane_loop / model (ppm)
+     - Selected sample mean / worst (UI)
+     - Energy (pJ/bit)
+     - ngspice CPU (s)
+   * - tt, -5,000
+     - 2 / 1
+     - 358, 0
+     - 0 (36)
+     - 1
+     - -5,920 / -5,325
+     - -0.204 / 0.387
+     - 0.1277
+     - 1,062
+   * - ss, -5,000
+     - 3 / 4
+     - 352, 0
+     - 0 (35)
+     - 2
+     - -5,203 / -4,807
+     - -0.138 / 0.381
+     - 0.1051
+     - 1,005
+   * - ff, -5,000
+     - 1 / 1
+     - 359, 0
+     - 0 (36)
+     - 2
+     - -4,990 / -4,959
+     - -0.179 / 0.369
+     - 0.1635
+     - 1,101
+   * - tt, +5,000
+     - 2 / 1
+     - 360, 0
+     - 0 (36)
+     - 2
+     - +5,447 / +5,264
+     - -0.033 / 0.141
+     - 0.1267
+     - 1,059
+   * - ss, +5,000
+     - 4 / 4
+     - 361, 0
+     - 0 (36)
+     - 3
+     - +4,807 / +5,203
+     - -0.195 / 0.449
+     - 0.1041
+     - 991
+   * - ff, +5,000
+     - 1 / 1
+     - 361, 0
+     - 0 (36)
+     - 1
+     - +5,569 / +5,142
+     - -0.009 / 0.155
+     - 0.1627
+     - 1,132
+
+Every run meets every bar, and no d16 sample flipped (2,048 to 2,064 checked a run, worst margin 252.6 mV at ss).
+Each run took 1,086 to 1,234 CPU s in all, about 2.0 CPU s a simulated bit for ngspice with six runs on the
+machine.
+
+The logic leaves ACQUIRE 14 to 20 words after wake, once the estimator has seen its slips, and tracks with the
+integral preset from the estimate. At -5,000 ppm the code rises, and PI 1 and 3, which start 16 codes below a
+crossing, cross first. In the first tracking words the selected sample sits early of the eye centre, by 0.14 to
+0.20 UI on average at the phase edge, or 0.05 to 0.11 UI from where the sampler resolves, against 0.03 to 0.10 UI
+in the twin. The worst single sample, 0.37 to 0.45 UI at the phase edge, falls in the words where the loop pulls
+in and the selector moves to the next sample. The integral word is 0.2% to 18% from the offset after these few
+words, in both directions, and the twin's is 0.8% to 6.5%. The first good word agrees with the twin's within 1 UI
+in every case. doc/plots/training_lane_loop.png draws the tt run at -5,000 ppm over its twin.
 
 Failures met
 ------------
