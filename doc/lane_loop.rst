@@ -180,14 +180,17 @@ Every run meets every bar, and no d16 sample flipped (2,048 to 2,064 checked a r
 Each run took 1,086 to 1,234 CPU s in all, about 2.0 CPU s a simulated bit for ngspice with six runs on the
 machine.
 
-The logic leaves ACQUIRE 14 to 20 words after wake, once the estimator has seen its slips, and tracks with the
-integral preset from the estimate. At -5,000 ppm the code rises, and PI 1 and 3, which start 16 codes below a
-crossing, cross first. In the first tracking words the selected sample sits early of the eye centre, by 0.14 to
-0.20 UI on average at the phase edge, or 0.05 to 0.11 UI from where the sampler resolves, against 0.03 to 0.10 UI
-in the twin. The worst single sample, 0.37 to 0.45 UI at the phase edge, falls in the words where the loop pulls
-in and the selector moves to the next sample. The integral word is 0.2% to 18% from the offset after these few
-words, in both directions, and the twin's is 0.8% to 6.5%. The first good word agrees with the twin's within 1 UI
-in every case. doc/plots/training_lane_loop.png draws the tt run at -5,000 ppm over its twin.
+The logic enters ACQUIRE two words after wake rises, through the wake synchroniser, and TRACK 16 to 22 words later,
+once the estimator has counted its slips; it then tracks with the integral preset from the estimate. Every run
+starts tracking at code 0. At -5,000 ppm the code rises, and PI 1 and 3, which start 16 codes below a crossing,
+cross 4 to 15 words into tracking, PI 0 and 2 four to six words after them; the last first crossing (tt) comes 9
+words before the end. At +5,000 ppm the code falls, and PI 0 and 2 cross on the first tracking step. At
+-5,000 ppm and at ss +5,000 ppm the selected sample sits early of the eye centre, by 0.14 to 0.20 UI on average
+at the phase edge, or 0.05 to 0.11 UI from where the sampler resolves, against 0.03 to 0.10 UI in the twin; at tt
+and ff +5,000 ppm its mean is within 0.04 UI of the edge figure's centre. The worst single sample, 0.37 to 0.45 UI
+at the phase edge, falls in the words where the loop pulls in and the selector moves to the next sample. The
+integral word is 0.2% to 18% from the offset after these few words, in both directions, and the twin's is 0.8% to
+6.5%. The first good word agrees with the twin's within 1 UI in every case. doc/plots/training_lane_loop.png draws the tt run at -5,000 ppm over its twin.
 
 Failures met
 ------------
