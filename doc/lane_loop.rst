@@ -183,7 +183,7 @@ machine.
 The logic enters ACQUIRE two words after wake rises, through the wake synchroniser, and TRACK 16 to 22 words later,
 once the estimator has counted its slips; it then tracks with the integral preset from the estimate. Every run
 starts tracking at code 0. At -5,000 ppm the code rises, and PI 1 and 3, which start 16 codes below a crossing,
-cross 4 to 15 words into tracking, PI 0 and 2 four to six words after them; the last first crossing (tt) comes 9
+cross 4 to 15 words into tracking and PI 0 and 2 four or five words after them; the last first crossing (tt) comes 9
 words before the end. At +5,000 ppm the code falls, and PI 0 and 2 cross on the first tracking step. At
 -5,000 ppm and at ss +5,000 ppm the selected sample sits early of the eye centre, by 0.14 to 0.20 UI on average
 at the phase edge, or 0.05 to 0.11 UI from where the sampler resolves, against 0.03 to 0.10 UI in the twin; at tt
