@@ -259,8 +259,8 @@ judged corner.
 .. include:: datasheet_results.rst
 
 The figures of the next two paragraphs come from the same CI run. The goal on receiver energy counts the slice on
-transistors and the routed logic at tt: 0.1245 pJ/bit from the lane and 0.1599 pJ/bit from the flow's power
-report, 0.284 pJ/bit in all against 1.0 pJ/bit. Most of the slice's power is in the interpolators. The logic's
+transistors and the routed logic at tt: 0.1266 pJ/bit from the lane and 0.1599 pJ/bit from the flow's power
+report, 0.287 pJ/bit in all against 1.0 pJ/bit. Most of the slice's power is in the interpolators. The logic's
 activity is a dump of 256 tracking words of the reset test on the synthesised netlist, with 92.4% of the routed
 pins annotated, and its power takes the parasitics extracted from the routed wires. Yosys gates the clocks of flop
 groups that share an enable, and 0.37 of the logic's 1.28 mW is in the clock tree and gates.
@@ -269,6 +269,39 @@ The routed logic has 5,499 placed instances. Timed on the parasitics extracted f
 derate, it has 0.015 ns of setup slack and 0.034 ns of hold slack at the slow Liberty, and 0.094 ns and 0.019 ns
 at the fast Liberty, with no routing violation. The code to the interpolators reaches its pins 123 ps (fast) to
 270 ps (slow) after the clk_word fall, inside the low half of clk_word in which the SDC holds it (doc/flow.rst).
+
+Closed-loop lane
+----------------
+
+The lane_loop bench runs rx_logic in the transistor lane's ngspice deck through d_cosim, so the PI code that the
+samplers see is the one the logic launches from the slice's own samples (doc/lane_loop.rst). After reset the bench
+writes the trims and CONTROL through the register port and raises wake, and the far end starts PRBS7 at -5,000 ppm
+with the neighbours switching. The code reaches the PIs the routed logic's late launch delay after the clk_word
+fall. In the CI run of f4664f4 at tt, the first good word came 2 UI after wake (the model twin of the same case: 1
+UI), and the 358 bits after it held no error by the bit compare or by the logic's own PRBS checker. Every PI
+crossed a quadrant boundary while tracking, and no d16 sample flipped. The integral word stood at -5,920 ppm
+after 29 tracking words (twin: -5,325 ppm), and the slice took 0.128 pJ/bit over the tracking words.
+
+`make lane-loop` on commit f6d46f2 runs both offsets at the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - First good word, tt / ss / ff (UI)
+     - Errors after it
+     - Fewest quadrant crossings
+     - Integral word, tt / ss / ff (ppm)
+   * - -5,000 ppm
+     - 2 / 3 / 1
+     - 0
+     - 1 / 2 / 2
+     - -5,920 / -5,203 / -4,990
+   * - +5,000 ppm
+     - 2 / 4 / 1
+     - 0
+     - 2 / 3 / 1
+     - +5,447 / +4,807 / +5,569
 
 Plots
 -----
@@ -292,6 +325,11 @@ Plots
 .. figure:: plots/margin_tt.png
 
    Timing margin scan from the link model at typical.
+
+.. figure:: plots/training_lane_loop.png
+
+   Training from wake at -5,000 ppm on transistors with rx_logic in the loop (lane_loop), over the link model's
+   twin of the same case, at typical.
 
 .. figure:: plots/training_tt.png
 
@@ -331,7 +369,7 @@ the rails would see only the clamps. A simulator that ignores series models show
      - 115.88 ohm at -15.07 deg
      - 79.42 ohm at -6.88 deg
 
-The figures are from `make ibis` in the CI runs of 655ac8f, a4941f7, 54c2fd9 and ea3ad31, which gave the same file. The unit tests
+The figures are from `make ibis` in the CI runs of 655ac8f, a4941f7, 54c2fd9, ea3ad31 and f4664f4, which gave the same file. The unit tests
 read the file back with pyibis-ami's parser and hold the model's impedance at 4 GHz to the
 transistor front end's within 10% at each corner. The two agree within 0.004%. The package section is zero,
 because the pads are the die's own and the package trace belongs to the channel. The common mode must come from
@@ -348,7 +386,7 @@ the first 4,608 bits. The model has ideal PI steps and ideal slicers, and it lea
 calibration (doc/ami.rst).
 
 The lane at typical runs the AMI model on that corner's pulse responses of channel, pads and front end and
-compares its eye width with the transistor lane's (row ami_agreement, 1.501% in the CI run of ea3ad31).
+compares its eye width with the transistor lane's (row ami_agreement, 1.501% in the CI runs of ea3ad31 and f4664f4).
 
 Pending
 -------
@@ -359,7 +397,7 @@ row are recorded in doc/design_failures.rst and doc/pi_linearity.rst.
 - lock_dither, 0.065 UI at ss against the 0.06 UI budget of the architecture (0.055 UI at ff). The PI's line
   drivers trade the fast corner's quadrant INL against the slow corner's, and with an ideal PI table the loop
   gives 0.035 UI at ss.
-- pi_step_pulse and pi_step_misplaced, 101.8 ps and 20 misplaced edges at ss after steps across the quadrant
+- pi_step_pulse and pi_step_misplaced, 102.3 ps and 18 misplaced edges at ss after steps across the quadrant
   crossings at 0 and 96 (design review, R21). A split of the crossing step in the logic, cells that load a crossing
   in two windows or in one window a period, and a cell that parks every mixing cell before its mux moves were
   tried and not taken. The last met every step row, but moved burst_placement at tt below zero.
@@ -369,7 +407,7 @@ row are recorded in doc/design_failures.rst and doc/pi_linearity.rst.
   model's burst placement misses by 0.039 UI in one burst case.
 - crossed_pi_latch. At ss, 0.665 V, 0 C, a corner outside the locked ones, the code-latch bench misplaces one edge
   after a load at a window opening (design review, R19).
-- flow_cost. The flow took 1,039 CPU s in the CI run of ea3ad31 against the 600 aimed, most of it in detailed
+- flow_cost. The flow took 994 CPU s in the CI run of f4664f4 against the 600 aimed, most of it in detailed
   routing.
 
 Every row of the specification's locked limits is met.

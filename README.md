@@ -11,7 +11,9 @@ frequency-offset compensation technique for a digital CDR in MIPI Low Latency In
 Every block of the data and clock path is on transistors, and the lane carries PRBS7 through channel, pads and
 slice at three corners on the PI code and sampler trims that the logic found on the link model. The logic (rtl/)
 holds the loop, the sampler calibration and the wake sequencer, and the link model (model/), built on block runs of
-the cells at each corner, closes the loop around it. The interpolator and the sampler have benches of their own.
+the cells at each corner, closes the loop around it. The closed-loop lane runs the logic itself in the transistor
+lane's deck, so that it trains the slice from wake at a frequency offset. The interpolator and the sampler have
+benches of their own.
 For board and package teams there is an IBIS receiver model
 (ibis/prelock_rx.ibs) from transistor runs of the front end at three corners, and a C++ AMI receiver model (ami/)
 that carries the logic's estimator, loop and bit selector. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
@@ -39,16 +41,17 @@ dummy.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit ea3ad31 on 2026-12-22 on 8 cores
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit f4664f4 on 2026-12-22 on 8 cores
 with an empty HOME, whose report is build/signoff/rx/report.json. The transistor figures are from the schematic (no
 layout exists). The lane's are over the 127 compared bits of a 176-UI run, on the PI code and trims that the logic
-found on the model at that corner. The model figures are from the link model on the block runs of the same corner,
+found on the model at that corner. The closed-loop lane's (lane_loop) are from one 528-UI run at tt with rx_logic
+in the deck and the far end at -5,000 ppm, over the 358 bits after the first good word. The model figures are from the link model on the block runs of the same corner,
 with 0.018 UI rms random jitter and the measured sampler noise, and rates from the model are estimates. The flow
 figures are from the routed logic. Limits are the specification's, and rows that are not in the specification's
 locked limits are budgets of the architecture. The table is written by `python3 -m measure.results_table
 build/signoff/rx/spec` from that run, and the datasheet (doc/datasheet.rst) has the same rows with the bits behind
 each. A figure in parentheses was printed at a corner where its row is not judged. The receiver energy, lane and
-routed logic, is 0.284 pJ/bit at tt against the 1.0 pJ/bit goal.
+routed logic, is 0.287 pJ/bit at tt against the 1.0 pJ/bit goal.
 
 | Row | Source | tt_0v70_25c | ss_0v665_100c | ff_0v735_0c | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -58,8 +61,8 @@ routed logic, is 0.284 pJ/bit at tt against the 1.0 pJ/bit goal.
 | prbs_tt_bits | lane, transistors | 127 | (127) | (127) | >= 127 bits | met |
 | prbs | lane, transistors | 0 | 0 | 0 | <= 0 errors | met |
 | prbs_bits | lane, transistors | 127 | 127 | 127 | >= 127 bits | met |
-| energy | lane, transistors | 0.1245 | (0.1019) | (0.1607) | <= 1 pJ/bit | met |
-| energy_stretch | lane, transistors | 0.1245 | (0.1019) | (0.1607) | <= 0.6 pJ/bit | met (stretch) |
+| energy | lane, transistors | 0.1266 | (0.1043) | (0.1629) | <= 1 pJ/bit | met |
+| energy_stretch | lane, transistors | 0.1266 | (0.1043) | (0.1629) | <= 0.6 pJ/bit | met (stretch) |
 | model_agreement | lane, transistors | 0.116 | 0.084 | 0.162 | <= 20 % | met |
 | ami_agreement | lane, transistors | 1.501 |  |  | <= 20 % | met |
 | eye_width_wire2 at wire_scale = 2 | lane, transistors | (0.9661) | 0.9657 | (0.9664) | >= 0.7 UI | met |
@@ -85,6 +88,13 @@ routed logic, is 0.284 pJ/bit at tt against the 1.0 pJ/bit goal.
 | setup_slack_fast | flow | 0.0941 |  |  | >= 0 ns | met |
 | hold_slack_fast | flow | 0.0194 |  |  | >= 0 ns | met |
 | logic_energy | flow | 0.1599 |  |  |  pJ/bit | measured (stretch) |
+| d16_flips | lane, transistors | 0 | 0 | 0 | <= 0 samples | met |
+| loop_lock | lane_loop, transistors and RTL | 2 |  |  | <= 64 UI | met |
+| loop_errors | lane_loop, transistors and RTL | 0 |  |  | <= 0 errors | met |
+| loop_bit_errors | lane_loop, transistors and RTL | 0 |  |  | <= 0 errors | met |
+| loop_bits | lane_loop, transistors and RTL | 358 |  |  | >= 250 bits | met |
+| loop_crossings | lane_loop, transistors and RTL | 1 |  |  | >= 1 crossings | met |
+| loop_d16_flips | lane_loop, transistors and RTL | 0 |  |  | <= 0 samples | met |
 | lock_dither | model | 0.04012 | 0.06524 | 0.05546 | <= 0.06 UI | pending |
 | estimate_error | model | 4.065 | 13.53 | 3.87 | <= 25 % | met |
 | integral_error | model | 22.89 | 27.77 | 25.63 | <= 50 ppm | met |
@@ -99,8 +109,8 @@ routed logic, is 0.284 pJ/bit at tt against the 1.0 pJ/bit goal.
 | sampler_trim_high | sampler, transistors | 109.6 | 91.56 | 130.6 | >= 80 mV | met |
 | sampler_noise | sampler, transistors | 1.044 | 1.025 | 1.067 | >= 0.5 and <= 2  | met |
 | pi_spacing | pi, transistors | 0.0203 | 0.0446 | 0.0487 | <= 0.05 UI | met |
-| pi_step_pulse | pi, transistors | 114.6 | 101.8 | 114.2 | >= 110 ps | pending |
-| pi_step_misplaced | pi, transistors | 0 | 20 | 0 | <= 0 edges | pending |
+| pi_step_pulse | pi, transistors | 114.7 | 102.3 | 114.2 | >= 110 ps | pending |
+| pi_step_misplaced | pi, transistors | 0 | 18 | 0 | <= 0 edges | pending |
 | pi_step_slips | pi, transistors | 0 | 0 | 0 | <= 0 slips | met |
 
 The lane on the logic's codes, in the same run:
@@ -113,16 +123,29 @@ The lane on the logic's codes, in the same run:
 | Worst phase spacing error | 0.009 UI | 0.033 UI | 0.015 UI |
 | Model eye width, error against the lane | 0.9672 UI, 0.116% | 0.9665 UI, 0.084% | 0.9676 UI, 0.162% |
 | AMI model eye width, error against the lane | 0.9515 UI, 1.501% | not run | not run |
-| Demux latency | 942.7 ps | 969.9 ps | 926.9 ps |
-| Energy of the slice | 0.125 pJ/bit | 0.102 pJ/bit | 0.161 pJ/bit |
-| With wire loads doubled: code, spacing error, model error | 31, 0.009 UI, 0.105% | 127, 0.033 UI, 0.084% | 115, 0.042 UI, 0.125% |
+| Demux latency | 952.8 ps | 985.4 ps | 934.0 ps |
+| Energy of the slice | 0.127 pJ/bit | 0.104 pJ/bit | 0.163 pJ/bit |
+| d16 held at the capture edges: worst margin, lowest high, highest low | 275.0 mV, 0.625 V, 0.075 V | 252.6 mV, 0.585 V, 0.077 V | 296.8 mV, 0.667 V, 0.071 V |
+| With wire loads doubled: code, spacing error, model error | 31, 0.009 UI, 0.105% | 127, 0.032 UI, 0.084% | 115, 0.042 UI, 0.125% |
+
+The closed-loop lane at tt in the same run, against its model twin on the same case:
+
+| Figure | lane_loop | Model twin |
+|---|---|---|
+| First good word after wake | 2 UI | 1 UI |
+| Bits after it, errors (bit compare), errors (logic's PRBS checker) | 358, 0, 0 | |
+| Quadrant crossings while tracking, fewest over the four PIs | 1 | |
+| Integral word at the end, 29 tracking words | -5,920 ppm | -5,325 ppm |
+| Selected sample against the eye centre over the tracking words, mean and worst (at the phase edge) | -0.204 UI, 0.387 UI | |
+| Energy of the slice over the tracking words | 0.128 pJ/bit | |
+| d16 samples checked, flipped, worst margin | 2,064, 0, 274.1 mV | |
 
 The bench figures behind the rows, in the same run, at tt / ss / ff:
 
 - pi: INL 0.0115 / 0.0241 / 0.0312 UI, smallest step 0.45 / 0.17 / 0.35 LSB, spacing error 0.020 / 0.045 /
   0.049 UI, complement error 0.010 / 0.020 / 0.008 UI. Through steps of 1 to 4 codes both ways across every
-  crossing and the wrap the shortest pulse is 114.6 / 101.8 / 114.2 ps with 0 / 20 / 0 misplaced edges, 16 / 121 /
-  13 edges more than one code off their code and no divider slip.
+  crossing and the wrap the shortest pulse is 114.7 / 102.3 / 114.2 ps with 0 / 18 / 0 misplaced edges, 16 / 117 /
+  14 edges more than one code off their code and no divider slip.
 - pi_latch: with the clk_word rise swept across the opening and closing edges of the windows of four PIs, no
   misplaced edge at any corner and a shortest pulse of 119.5 / 111.7 / 121.6 ps.
 - sampler (eight draws): residual 3.38 / 2.38 / 3.13 mV, trim step 1.81 / 1.53 / 2.16 mV, trip points at codes 0
@@ -133,19 +156,20 @@ The bench figures behind the rows, in the same run, at tt / ss / ff:
 - flow: 5,499 placed instances, setup slack 0.015 / 0.094 ns and hold slack 0.034 / 0.019 ns at the slow / fast
   Liberty with a 5% derate, on the parasitics extracted from the routed wires, no route violation, 1.279 mW at tt
   (0.160 pJ/bit) with clock gating.
-- Power at tt: samplers 0.145 mW, interpolators 0.688 mW, clock receivers and phase buffers 0.107 mW,
-  demultiplexer and divider 0.056 mW. The slice has 1,258 FinFET instances (4,594 fins).
+- Power at tt: samplers 0.145 mW, interpolators 0.687 mW, clock receivers and phase buffers 0.107 mW,
+  demultiplexer and divider 0.075 mW. The slice has 1,344 FinFET instances (4,722 fins).
 
-Against the run of 54c2fd9, the PI's load enable reaches the rail inside every window at ss and its guard is
-resolved before the enable sees it (design review, R19), so the latches of 16 and 8 units finish inside their
-window there. The phase buffer and the outb inverter take slvt pull-downs, which bring the halves of every PI
-output and phase to within 1.4 ps of 125 ps (ph4's low half at ss was 117.8 ps). The steps' shortest pulse rose
-at tt and ff to 114.6 and 114.2 ps, the misplaced edge at ff is gone, and lock dither at ss came down from 0.066 to
-0.065 UI. The burst placement margin at ss fell from 0.018 to 0.004 UI, and the code-latch bench's shortest pulse
-at ss from 114.8 to 111.7 ps. The flow bench now times and powers the routed logic on its extracted wires, which
-it had left out (doc/flow.rst, Failures met): the slow corner's setup slack is 0.015 ns where the earlier runs
-printed 0.050 ns without the wires, and the logic takes 0.160 pJ/bit. Global routing leaves 70% of M2 free, which
-took the flow from 1,305 to 1,039 CPU s in CI.
+Against the run of ea3ad31, the loop is closed on transistors: the lane_loop bench runs rx_logic in the lane's
+deck through d_cosim, from reset and wake to tracking at -5,000 ppm (design review, R27). In CI at tt the first
+good word comes 2 UI after wake, no error follows in 358 bits by the bit compare or by the logic's own checker, and
+every PI crosses a quadrant boundary while tracking. `make lane-loop` meets the same bars at -5,000 and +5,000 ppm
+at the three corners (doc/lane_loop.rst). Every d16 output is now held static through the low half of clk_2g, and
+the lane loads d16 and clk_word as the routed logic does (design review, R17). No d16 sample flips at any corner,
+and the worst held margin is 252.6 mV at ss. The divider drives the logic's clk_word through a driver of its own,
+because the routed load and the d16 coupling had lifted the shared clk_word past vdd/2 at ss with doubled wires.
+The flow's d16 input delay is retaken from those lanes as 205 to 260 ps. The slice grew by 86 FinFETs to 1,344
+and its energy at tt from 0.1245 to 0.1266 pJ/bit. Every CPU figure a bench prints is now user and system time
+(design review, R29).
 
 The downward steps across the quadrant crossings at 0 and 96 still make a short pulse and misplaced edges at ss
 (design review, R21). A cell that parks every mixing cell on the line that stays before its mux moves removes
@@ -155,13 +179,14 @@ below zero and the code-latch bench cannot yet judge its one load window a perio
 attempts, three or more a row, are in doc/design_failures.rst and doc/pi_linearity.rst. The crossed corners are
 in doc/crossed_corners.rst.
 
+![closed-loop training at -5,000 ppm, transistors over the model](doc/plots/training_lane_loop.png)
 ![training at +5,000 ppm](doc/plots/training_tt.png)
 ![margin at typical](doc/plots/margin_tt.png)
 ![eye at typical](doc/plots/eye_tt.png)
 ![routed logic](doc/plots/routed_logic.png)
 ![channel](doc/plots/channel.png)
 
-The eyes, training trace, margin scan and routed logic were drawn by `make plots PLOTS_RUN=...` from the same CI
+The eyes, training traces, margin scan and routed logic were drawn by `make plots PLOTS_RUN=...` from the same CI
 run.
 
 ## Set-up on a fresh machine
@@ -335,14 +360,12 @@ and prints ami_eye_error_pct.
 
 ## CI
 
-`.ci/run` on a clean clone of ea3ad31 took 1,750 s of wall time and 115 CPU minutes (6,936 s of user and system
-time) on an 8-core machine, within the 150 CPU minutes aimed and the 200 allowed. By bench, in user and system time as
-each printed it: the flow 1,039 s (813 s of it detailed routing, row flow_cost), the six lane runs 306 to 349 s
-each, the sampler bench 69 to 71 s a corner and the logic bench 24 s. The pi bench printed 348 to 389 s a corner
-and the model bench 102 to 117 s, but these two add up ngspice's analysis times, which are wall times (design review,
-R29). The code-latch bench is a deck and prints no CPU figure; in design runs it took 150 to 190 CPU s
-a corner. The four faults took 572 s of wall time and were all caught: flow_derate_fraction by flow_derate (0.05%,
-routed afresh in its copy), estimator_reversal_slip by logic_bench (4 failures), pi_enable_unguarded by
-pi_latch_misplaced (3 edges at ss, and edges at tt) and pi_msb_cell_halved by burst_placement (-0.106 to -0.050 UI).
-`.ci/run` on a clean clone of 1c68fc2, after changes to docs, pending rows and one cell comment, took 1,678 s and
-117 CPU minutes, with the same figures and every fault caught.
+`.ci/run` on a clean clone of f4664f4 took 1,993 s of wall time and 134 CPU minutes (8,078 s of user and system
+time) on an 8-core machine, within the 200 allowed. By bench, in user and system time as each printed it: the flow
+994 s (774 s of it detailed routing, row flow_cost), the closed-loop lane at tt 943 s (846 s of it the
+transistor run, 1.60 CPU s a simulated bit), the six lane runs 331 to 382 s each (1.44 to 1.68 CPU s a simulated
+bit), the pi bench 271 to 283 s a corner, the code-latch bench 190 to 220 s, the model bench 104 to 119 s, the
+sampler bench 68 to 77 s and the logic bench 22 s. The four faults took 574 s of wall time and were all caught:
+flow_derate_fraction by flow_derate (0.05%, routed afresh in its copy), estimator_reversal_slip by logic_bench (4
+failures), pi_enable_unguarded by pi_latch_misplaced (3 edges at ss) and pi_msb_cell_halved by burst_placement
+(-0.106 to -0.050 UI). The run before, of ea3ad31 without the closed-loop lane, took 1,750 s and 115 CPU minutes.
