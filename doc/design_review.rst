@@ -488,9 +488,14 @@ above. The rows below that name no run are taken up by later parts of the projec
      - The lane_loop bench runs rx_logic in the transistor lane's ngspice deck through d_cosim (Verilator):
        reset, the trims through the register port, then wake with the far end at -5,000 ppm, and the logic's
        own sequencer, estimator, loop and selector from there (doc/lane_loop.rst). Every PI crosses a quadrant
-       boundary while it tracks, and the logic's PRBS checker counts the errors. `make lane-loop` runs -5,000 and
-       +5,000 ppm at the three corners (doc/lane_loop.rst, Results). A Python twin of the link model runs the
-       same case, and the two are drawn together in doc/plots/training_lane_loop.png.
+       boundary while it tracks, and the logic's PRBS checker counts the errors. In the CI run of f4664f4 at tt
+       the first good word came 2 UI after wake and no error followed in 358 bits. `make lane-loop` on commit
+       f6d46f2 met the same bars at -5,000 and +5,000 ppm at the three corners, with first good words of 1 to 4
+       UI (doc/lane_loop.rst, Results). A Python twin of the link model runs the same case and agrees on the
+       first good word within 1 UI in every run, and the two are drawn together in
+       doc/plots/training_lane_loop.png. The logic resets its code to 0, so the bench cannot start it a few
+       codes from a crossing; at -5,000 ppm PI 1 and 3 start 16 codes below one and cross 4 to 15 words into
+       tracking, and at +5,000 ppm PI 0 and 2 cross on the first tracking step.
      - Rows loop_lock, loop_errors, loop_bit_errors, loop_bits, loop_crossings and loop_d16_flips at tt in CI,
        and `make lane-loop` at both offsets and every corner.
    * - R28

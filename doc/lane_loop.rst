@@ -105,6 +105,9 @@ its PI steps are ideal and take effect at once.
 Results
 -------
 
+In CI the bench runs at tt at -5,000 ppm. The CI run of f4664f4 gave the tt -5,000 ppm row below figure for
+figure, in 943 CPU s (846 s of ngspice, 1.60 CPU s a simulated bit).
+
 `make lane-loop` on commit f6d46f2 (6 runs side by side on 8 cores), every run 528 UI with wake at 18.5 ns and
 the far end 0.113 UI after it. The loop rows' bars are a first good word within 64 UI, no error after it over at
 least 250 bits, no error from the logic's checker, at least one crossing by every PI and no flipped d16 sample.
