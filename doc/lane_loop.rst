@@ -105,8 +105,8 @@ its PI steps are ideal and take effect at once.
 Results
 -------
 
-In CI the bench runs at tt at -5,000 ppm. The CI run of f4664f4 gave the tt -5,000 ppm row below figure for
-figure, in 943 CPU s (846 s of ngspice, 1.60 CPU s a simulated bit).
+In CI the bench runs at tt at -5,000 ppm. The CI run of f4664f4 gave the figures of the tt -5,000 ppm row below,
+all but the CPU time: it took 943 CPU s (846 s of ngspice, 1.60 CPU s a simulated bit) on a less loaded machine.
 
 `make lane-loop` on commit f6d46f2 (6 runs side by side on 8 cores), every run 528 UI with wake at 18.5 ns and
 the far end 0.113 UI after it. The loop rows' bars are a first good word within 64 UI, no error after it over at
