@@ -3,13 +3,7 @@
 set bench lane_loop
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
-
-proc run_figures {log args} {
-    if {[catch {exec {*}$args 2> $log} output]} {
-        fail "[lindex $args 0] failed; see $log"
-    }
-    return [figures_of $output $log]
-}
+source [file join [file dirname [info script]] lane_deck.tcl]
 
 # SETTINGS
 set root [pwd]
@@ -127,106 +121,25 @@ proc digital {nodes} {
     return $names
 }
 
-set deck [open lane_loop.sp w]
-puts $deck "prelock closed-loop lane, rx_logic in d_cosim around the transistor slice"
-puts $deck ".include $header"
-puts $deck ".include $netlist"
-puts $deck ".include $root/cells/rx_slice.sp"
-puts $deck ".include $root/benches/logic_loads.sp"
-puts $deck ".include $root/channel/channel.sp"
-puts $deck ".include $dir/sources.sp"
-puts $deck ".options klu"
-puts $deck {
-* SUPPLIES
-Vfe vdd_fe 0 PWL(0 0 100p {vdd})
-Vsamp vdd_samp 0 PWL(0 0 100p {vdd})
-Vpi vdd_pi 0 PWL(0 0 100p {vdd})
-Vclk vdd_clk 0 PWL(0 0 100p {vdd})
-Vdig vdd_dig 0 PWL(0 0 100p {vdd})
-
-* CHANNEL
-xch near_vp near_vn far_vp far_vn near_ap near_an far_ap far_an near_bp near_bn far_bp far_bn 0 channel
-
-* SLICE
-xslice far_vp far_vn ck0 ck90 ck180 ck270
-+ pi0_sel1 pi0_sel0 pi0_wt4 pi0_wt3 pi0_wt2 pi0_wt1 pi0_wt0
-+ pi1_sel1 pi1_sel0 pi1_wt4 pi1_wt3 pi1_wt2 pi1_wt1 pi1_wt0
-+ pi2_sel1 pi2_sel0 pi2_wt4 pi2_wt3 pi2_wt2 pi2_wt1 pi2_wt0
-+ pi3_sel1 pi3_sel0 pi3_wt4 pi3_wt3 pi3_wt2 pi3_wt1 pi3_wt0
-+ s0_trim6 s0_trim5 s0_trim4 s0_trim3 s0_trim2 s0_trim1 s0_trim0
-+ s1_trim6 s1_trim5 s1_trim4 s1_trim3 s1_trim2 s1_trim1 s1_trim0
-+ s2_trim6 s2_trim5 s2_trim4 s2_trim3 s2_trim2 s2_trim1 s2_trim0
-+ s3_trim6 s3_trim5 s3_trim4 s3_trim3 s3_trim2 s3_trim1 s3_trim0
-+ s4_trim6 s4_trim5 s4_trim4 s4_trim3 s4_trim2 s4_trim1 s4_trim0
-+ s5_trim6 s5_trim5 s5_trim4 s5_trim3 s5_trim2 s5_trim1 s5_trim0
-+ s6_trim6 s6_trim5 s6_trim4 s6_trim3 s6_trim2 s6_trim1 s6_trim0
-+ s7_trim6 s7_trim5 s7_trim4 s7_trim3 s7_trim2 s7_trim1 s7_trim0
-+ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 clk_2g word_clock
-+ vdd_fe vdd_samp vdd_pi vdd_clk vdd_dig 0 rx_slice
-
-* LOGIC LOADS
-xlogic q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 word_clock 0 logic_loads
-}
 set half [expr {$vdd / 2}]
-puts $deck "* LOGIC"
-puts $deck "* The bridges take a picosecond, where XSPICE's default is a nanosecond. The logic's outputs leave it"
-puts $deck "* the routed launch delay after the clk_word edge that moves them."
-puts $deck "aport \[[join $port_nodes]\] \[[join [digital $port_nodes]]\] to_logic"
-puts $deck "ademux \[[join $demux_nodes]\] \[[join [digital $demux_nodes]]\] to_logic"
-puts $deck ".model to_logic adc_bridge in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12"
-puts $deck "alogic \[[join [concat [digital $port_nodes] [digital $demux_nodes]]]\] \[[join [concat [digital $code_nodes] [digital $trim_nodes]]]\] logic"
-puts $deck ".model logic d_cosim simulation=\"./lane_loop_logic.so\" delay=$launch_s"
-puts $deck "acode \[[join [digital $code_nodes]]\] \[[join $code_nodes]\] to_slice"
-puts $deck "atrim \[[join [digital $trim_nodes]]\] \[[join $trim_nodes]\] to_slice"
-puts $deck ".model to_slice dac_bridge out_low=0 out_high=$vdd out_undef=$half t_rise=15p t_fall=15p"
-puts $deck ".control"
-set saved {v(xslice.inp) v(xslice.inn) v(word_clock) v(clk_2g) i(vfe) i(vsamp) i(vpi) i(vclk) i(vdig)}
-for {set n 0} {$n < 16} {incr n} {lappend saved v(q$n)}
-for {set j 0} {$j < 8} {incr j} {lappend saved v(xslice.ph$j)}
-puts $deck "save $saved"
-puts $deck "tran ${step_ps}p ${tstop_ns}n 0 ${step_ps}p uic"
-puts $deck {let vin = v(xslice.inp) - v(xslice.inn)
-let clk_word = v(word_clock)
-let clk_2g = v(clk_2g)
-let i_fe = -i(vfe)
-let i_samp = -i(vsamp)
-let i_pi = -i(vpi)
-let i_clk = -i(vclk)
-let i_dig = -i(vdig)}
-set names {vin clk_word clk_2g i_fe i_samp i_pi i_clk i_dig}
-for {set n 0} {$n < 16} {incr n} {
-    puts $deck "let d16_$n = v(q$n)"
-    lappend names d16_$n
-}
-for {set j 0} {$j < 8} {incr j} {
-    puts $deck "let ph$j = v(xslice.ph$j)"
-    lappend names ph$j
-}
-puts $deck "settype notype $names"
-puts $deck "write lane_loop.raw $names"
-puts $deck {let tend = time[length(time)-1]
-echo "lane_loop_tend = $&tend"
-rusage time tranpoints traniter}
-puts $deck ".endc"
-puts $deck ".end"
-close $deck
+set logic "* LOGIC
+* The bridges take a picosecond, where XSPICE's default is a nanosecond. The logic's outputs leave it
+* the routed launch delay after the clk_word edge that moves them.
+aport \[[join $port_nodes]\] \[[join [digital $port_nodes]]\] to_logic
+ademux \[[join $demux_nodes]\] \[[join [digital $demux_nodes]]\] to_logic
+.model to_logic adc_bridge in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12
+alogic \[[join [concat [digital $port_nodes] [digital $demux_nodes]]]\] \[[join [concat [digital $code_nodes] [digital $trim_nodes]]]\] logic
+.model logic d_cosim simulation=\"./lane_loop_logic.so\" delay=$launch_s
+acode \[[join [digital $code_nodes]]\] \[[join $code_nodes]\] to_slice
+atrim \[[join [digital $trim_nodes]]\] \[[join $trim_nodes]\] to_slice
+.model to_slice dac_bridge out_low=0 out_high=$vdd out_undef=$half t_rise=15p t_fall=15p"
+set includes [list $header $netlist $root/cells/rx_slice.sp $root/benches/logic_loads.sp $root/channel/channel.sp \
+    $dir/sources.sp]
+lane_deck lane_loop.sp "prelock closed-loop lane, rx_logic in d_cosim around the transistor slice" $includes \
+    {{.options klu}} $logic {} $tstop_ns $step_ps lane_loop.raw lane_loop
 
 # TRANSISTOR RUN
-file delete -force lane_loop.raw
-set cpu_before [children_cpu]
-run ngspice.log ngspice -b lane_loop.sp
-set cpu_ngspice [expr {[children_cpu] - $cpu_before}]
-need_file lane_loop.raw
-set log [read_text ngspice.log]
-if {![regexp {lane_loop_tend = ([0-9.eE+-]+)} $log -> tend]} {
-    fail "ngspice.log has no end time; the run aborted"
-}
-if {$tend < $tstop_ns * 1e-9 * 0.999} {
-    fail "the transient stopped at $tend s, short of ${tstop_ns} ns"
-}
-if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> wall_s]} {
-    fail "ngspice.log has no analysis time"
-}
+lassign [lane_run lane_loop.sp lane_loop.raw lane_loop $tstop_ns] cpu_ngspice wall_s
 
 # TRACE
 run trace.log python3 -m measure.loop_trace ngspice.log lane_loop.raw loop_trace.txt --vdd $vdd

@@ -37,8 +37,8 @@ The launch delays are the late paths of the routed logic from the clk_word fall 
 (doc/flow.rst). The flow times no typical corner, so tt takes the mean of the two. XSPICE bridges default to 1 ns,
 which would hold a code across the next latch window, so every delay in the deck is given.
 
-The logic's d16 pins, their routed wires and the couplers to clk_word and to the neighbouring bit are those of the
-lane (benches/logic_loads.sp).
+The deck is the lane's (benches/lane_deck.tcl writes both), so the logic's d16 pins, their routed wires and the
+couplers to clk_word and to the neighbouring bit are those of the lane (benches/logic_loads.sp).
 
 Verilator's ports through the d_cosim shim carry at most 32 bits each, so the wrapper has two input ports (25 port
 bits and 17 demultiplexer bits) and three outputs of 28 bits. vlnggen keeps the ports in their declared order,

@@ -221,7 +221,7 @@ installs what it uses, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 |---|---|
 | cells/ | one hand-written subcircuit a block, and rx_slice.sp, which wires the slice |
 | channel/ | the coupled RLGC channel, its generator and its checks |
-| benches/ | lane.tcl (the lane), lane_loop.tcl (the closed-loop lane), logic_loads.sp (the routed logic's load on d16 and clk_word), model.tcl and blocks.tcl with their deck templates (block runs and the link model), pi.tcl, sampler.tcl, logic.tcl, pi_latch.sp and crossed.tcl (crossed corners) |
+| benches/ | lane.tcl (the lane), lane_loop.tcl (the closed-loop lane), lane_deck.tcl (the deck both share), logic_loads.sp (the routed logic's load on d16 and clk_word), model.tcl and blocks.tcl with their deck templates (block runs and the link model), pi.tcl, sampler.tcl, logic.tcl, pi_latch.sp and crossed.tcl (crossed corners) |
 | rtl/ | the logic, with rx_logic at the top (doc/logic.rst) |
 | tb/ | Icarus benches of the logic, the reset test, the lane replay bench, the cocotb bench around the model and the d_cosim wrapper of the closed-loop lane |
 | model/ | the link model: pulses, peak distortion and budgets, PI table, samplers, and the word-level twin of the loop |
