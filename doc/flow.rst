@@ -64,8 +64,8 @@ Constraints
      - The transistor lane, see below. The early half is taken on the fall and the late half on the rise.
    * - pi_sel_wt
      - output delay -545 ps (min) and 80 ps (max) against the rising edge
-     - The code is launched on the fall and must stay inside the low half of clk_word. The PIs' clk_word leads
-       the logic's by up to 27 ps, so the settling end is 30 ps over the 50 ps budget.
+     - The code is launched on the fall and must stay inside the low half of clk_word. The PIs' clk_word runs
+       up to 27 ps ahead of the logic's, so the settling end is 30 ps over the 50 ps budget.
    * - reg_addr, reg_wdata, reg_write
      - input delay 0 to 300 ps
      - The register master is in the clk_word domain.
@@ -83,7 +83,7 @@ The PI code latches are open only in the high half of clk_word, so the bus must 
 give both ends of the window against the rising edge that opens the latches. The minimum output delay of -545 ps
 asks that the code moves no earlier than 45 ps after the fall, by which time every load enable has closed (27 ps at
 ss). The maximum of 80 ps asks that it settles 80 ps before the next rise, which leaves 50 ps for the route to the
-four PIs and their latch set-up once the 27 ps lead of the PIs' clk_word is taken off. With propagated clocks the
+four PIs and their latch set-up once the 27 ps head start of the PIs' clk_word is taken off. With propagated clocks the
 launch includes the logic's own clock tree.
 
 The d16 delays come from the lane on transistors at commit 2c5cd60, run as

@@ -23,7 +23,7 @@ set_input_delay -clock clk_word -clock_fall -min $d16_earliest $d16 -add_delay
 # The code is launched on the fall and the PI latches open in the high half, so both ends of the window
 # are given against the rising edge. The code must not move until 45 ps after the fall, when every load
 # enable has closed (27 ps at ss), and must settle 50 ps before the next rise, a budget for the route to
-# the four PIs and their latch set-up. The PIs' clk_word leads the logic's by up to 27 ps (its own
+# the four PIs and their latch set-up. The PIs' clk_word runs up to 27 ps ahead of the logic's (its own
 # driver in clk_div, ss with doubled wires), so the settling end takes 30 ps more.
 set pi_sel_wt [get_ports {pi_sel_wt[*]}]
 set_output_delay -clock clk_word -max 80 $pi_sel_wt
