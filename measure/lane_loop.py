@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import loop_trace
 from measure.energy import energy_per_bit
 from measure.lane_sources import CLOCK_PERIOD, ph0_at_code_zero
 from measure.phases import circular_mean, rising_edges
@@ -18,9 +19,7 @@ from model.loop import STATE_NAMES, TRACK, decode, ppm_of
 from model.sampler import SAMPLERS, sampler_of_sample
 from model.trace import Selected, align, bit_errors, first_good_word
 
-COLUMNS = ("time_ps", "word", "rst_n", "wake", "state", "sel_wt0", "sel_wt1", "sel_wt2", "sel_wt3", "phase_acc",
-           "integral", "preset", "estimate_done", "small_offset", "k1", "k2", "centred", "phase", "count", "data",
-           "samples", "prbs_lock", "prbs_errors")
+COLUMNS = ("time_ps",) + loop_trace.COLUMNS
 RANGES = {"word": (0, 1 << 40), "rst_n": (0, 1), "wake": (0, 1), "state": (0, len(STATE_NAMES) - 1), "sel_wt0": (0, 127),
           "sel_wt1": (0, 127), "sel_wt2": (0, 127), "sel_wt3": (0, 127), "phase_acc": (0, (1 << 15) - 1),
           "integral": (-1024, 1023), "preset": (-2048, 2047), "estimate_done": (0, 1), "small_offset": (0, 1),

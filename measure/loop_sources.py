@@ -108,9 +108,8 @@ def write(folder, tstop, ppm, phase_ui, trims, form="behavioural"):
     period = UI / (1 + ppm * 1e-6)
     start = wake + phase_ui * UI
     bit_count = math.ceil((tstop - start) / period) + 2
-    blocks, victim_bits = [], None
     text, victim_bits = victim(start, period, bit_count, form)
-    blocks.append(text)
+    blocks = [text]
     neighbour_count = math.ceil(tstop / UI) + 2
     for name, order, seed, neighbour_start, end in LANES[1:]:
         blocks.append(transmitter(name, order, seed, neighbour_start, end, neighbour_count, form)[0])
