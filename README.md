@@ -371,4 +371,4 @@ failures), pi_enable_unguarded by pi_latch_misplaced (3 edges at ss) and pi_msb_
 (-0.106 to -0.050 UI). The run before, of ea3ad31 without the closed-loop lane, took 1,750 s and 115 CPU minutes.
 `.ci/run` on clean clones of 0a283c0 and 69b8652, whose changes after f4664f4 are a shared lane deck, comments and
 docs, gave the same results table with every fault caught, in 1,901 s and 127 CPU minutes and in 2,325 s and 157
-CPU minutes (the second with other work on the machine).
+CPU minutes; why the second took 30 CPU minutes more was not looked into.
