@@ -153,6 +153,30 @@ sampler-draws: venv
 		> build/sampler_draws/summary.json
 	cat build/sampler_draws/summary.json
 
+# PI MISMATCH, 32 DRAWS
+# The pi_mismatch bench on 32 drawn chips and the nominal one at the slow corner, three runs at a time, with
+# the link model on each chip. It takes the header and cells of a signoff run of the model bench at that
+# corner, from PI_MISMATCH_MODEL or a fresh run (about 2 CPU minutes). It takes about 45 minutes on 3 cores
+# and is not part of CI. The figures, the bench's log and draws.json stay in build/pi_mismatch whether or not
+# the bench fails, and the target then fails.
+PI_MISMATCH_MODEL ?=
+PI_MISMATCH_DRAWS ?= 32
+PI_MISMATCH_JOBS ?= 3
+.PHONY: pi-mismatch
+pi-mismatch: venv
+	mkdir -p build/pi_mismatch
+	rm -rf build/pi_mismatch/ss_0v665_100c build/pi_mismatch/figures.txt build/pi_mismatch/bench.log
+	model=$(PI_MISMATCH_MODEL); if [ -z "$$model" ]; then \
+		model=build/pi_mismatch/signoff; \
+		signoff sim signoff/rx.toml model -j 1 --corner ss_0v665_100c --out $$model \
+			> build/pi_mismatch/signoff.log 2>&1; \
+	fi; \
+	status=0; SPICE_USERINIT_DIR=$$(realpath $$model)/spice tclsh benches/pi_mismatch.tcl \
+		-draws $(PI_MISMATCH_DRAWS) -jobs $(PI_MISMATCH_JOBS) -like $$model/spec/model/ss_0v665_100c \
+		-out build/pi_mismatch/ss_0v665_100c > build/pi_mismatch/figures.txt 2> build/pi_mismatch/bench.log \
+		|| { status=1; echo "pi-mismatch: the bench failed, see build/pi_mismatch/bench.log"; }; \
+	cat build/pi_mismatch/figures.txt build/pi_mismatch/bench.log; exit $$status
+
 # CROSSED CORNERS
 # Each block's shortest bench at four crossings of process, supply, temperature and passives beyond the
 # locked corners, four runs at a time. It takes about an hour on 4 cores and is not part of CI.

@@ -304,9 +304,9 @@ class ToleranceCheck:
         return self.errors == 0 and self.checked >= self.bits
 
 
-def tolerance_cases(params, amplitude, bits, seed_base, centre):
+def tolerance_cases(params, amplitude, bits, seed_base, centre, pi_table=None):
     words = WAKE_WORD + int(np.ceil((JTOL_SETTLE_UI + bits + 64) / 8 * (1 + 5e-3)))
-    cases = [make_case(params, ppm, seed_base + number, words, sj_uipp=amplitude,
+    cases = [make_case(params, ppm, seed_base + number, words, pi_table=pi_table, sj_uipp=amplitude,
                        label=f"jtol {amplitude:.2f} UIpp {ppm:+d} ppm")
              for number, ppm in enumerate(JTOL_OFFSETS)]
     for case in cases:

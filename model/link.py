@@ -173,7 +173,8 @@ class Link:
         k = np.arange(pi_model.PI_COUNT)[:, None, None]
         code = np.arange(pi_model.CODES)[None, :, None]
         a = np.arange(4)[None, None, :]
-        error = self.pi.error(code) + self.samplers.sampling_delay + (a % 2 == 0) * self.pi.complement_error(code)
+        error = (self.pi.error_of(k, code) + self.samplers.sampling_delay
+                 + (a % 2 == 0) * self.pi.complement_error_of(k, code))
         values = self.grid / 4 * (4 * a + k) + (code - 16 * k) * self.grid / 64 + error / self.dt
         if values.min() < -self.margin or values.max() + 2 * self.grid >= self.pad - self.margin - 1:
             raise ValueError("the PI table and sampling delay put a sample too far from its place to model")

@@ -51,3 +51,35 @@ def test_table_shape_is_checked():
         pi_model.PiTable(UI, np.zeros(32), np.zeros(33))
     with pytest.raises(ValueError):
         pi_model.PiTable(UI, np.full(33, np.nan), np.zeros(33))
+
+
+def test_every_pi_shares_a_plain_table():
+    table = pi_model.alternating(UI)
+    code = np.arange(128)
+    for pi in range(4):
+        assert np.array_equal(table.error_of(pi, code), table.error(code))
+        assert np.array_equal(table.complement_error_of(pi, code), table.complement_error(code))
+
+
+def test_drawn_table_moves_the_samples_of_one_output():
+    plain = pi_model.ideal(UI)
+    out_offset, outb_offset = np.zeros((4, 4)), np.zeros((4, 4))
+    outb_offset[1, 0] = 2e-12                 # PI 1's complement in quadrant 0
+    out_offset[3, 2] = -1e-12                 # PI 3's true output in quadrant 2
+    table = pi_model.DrawnTable(plain, out_offset, outb_offset)
+    offsets = table.sample_offsets(0)         # PI 1 at 16, PI 3 at 48: quadrants 0 and 1
+    expected = np.zeros(32)
+    expected[[1, 9, 17, 25]] = 2e-12          # samples of PI 1 with i mod 8 < 4
+    assert offsets == pytest.approx(expected, abs=1e-18)
+    offsets = table.sample_offsets(20)        # PI 1 at 36, PI 3 at 68: quadrants 1 and 2
+    expected = np.zeros(32)
+    expected[[7, 15, 23, 31]] = -1e-12        # samples of PI 3 with i mod 8 >= 4
+    assert offsets == pytest.approx(expected, abs=1e-18)
+    assert table.spacing_error() == pytest.approx(2e-12 / UI)
+
+
+def test_drawn_table_shape_is_checked():
+    with pytest.raises(ValueError):
+        pi_model.DrawnTable(pi_model.ideal(UI), np.zeros((4, 3)), np.zeros((4, 4)))
+    with pytest.raises(ValueError):
+        pi_model.DrawnTable(pi_model.ideal(UI), np.zeros((4, 4)), np.full((4, 4), np.nan))
