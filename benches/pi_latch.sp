@@ -27,7 +27,7 @@ Xrx270 i270 c270 vdd 0 clk_rx
 * PI k holds code 16 + 16k (up) or 15 + 16k (dn) as in the slice: 16/15 and 48/47 flip every weight bit,
 * 32/31 flips sel0 and 64/63 sel1. Power-up loads the up codes. The bus moves to the dn codes before
 * each even word and back before each odd word, in the low part of every clk_word.
-Vup up 0 pulse({vdd} 0 2741.67p 20p 20p {cycle/2-20p} {cycle} {words+1})
+Vup up 0 pulse({vdd} 0 5741.67p 20p 20p {cycle/2-20p} {cycle} {words+1})
 Edn dn 0 vdd up 1
 
 * WORD CLOCKS
@@ -145,18 +145,18 @@ let close_step = 0.105*delay
 let close_cycle = 1250e-12 + close_step
 let cycle = (open_cycle + close_cycle)/2
 
-* Even word 0 is timed from the ck90 fall at 2804.17 ps or the ck0 rise at 2866.67 ps, odd word 1 from
-* the ck90 rise at 3429.17 ps, so that the output stage's bias has settled (about 2.5 ns at ss). The
+* Even word 0 is timed from the ck90 fall at 5804.17 ps or the ck0 rise at 5866.67 ps, odd word 1 from
+* the ck90 rise at 6429.17 ps, so that the output stage's duty correction has settled (about 5 ns at ss). The
 * trains start half their 15 ps ramp before the 50% point.
 let open = -advance_open - 7.5e-12
 let close = -advance_close - 7.5e-12
-let e0 = q0close - 616.67e-12 + 2866.67e-12 + close
-let o0 = q0open_late - 429.17e-12 + 3429.17e-12 + open
-let e1 = q1close - 554.17e-12 + 2804.17e-12 + close
+let e0 = q0close - 616.67e-12 + 5866.67e-12 + close
+let o0 = q0open_late - 429.17e-12 + 6429.17e-12 + open
+let e1 = q1close - 554.17e-12 + 5804.17e-12 + close
 let o1 = o0
-let e2 = q1open - 616.67e-12 + 2866.67e-12 + open
-let o2 = q1close_late - 429.17e-12 + 3429.17e-12 + close
-let e3 = q2open - 554.17e-12 + 2804.17e-12 + open
+let e2 = q1open - 616.67e-12 + 5866.67e-12 + open
+let o2 = q1close_late - 429.17e-12 + 6429.17e-12 + close
+let e3 = q2open - 554.17e-12 + 5804.17e-12 + open
 let o3 = o2
 alterparam even0 = $&e0
 alterparam odd0 = $&o0

@@ -212,19 +212,18 @@ Nld_nd load wordn vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pd
 
 * OUTPUT
 * The sharpener is AC coupled, and its input rests at the trip point of a replica of its first
-* stage. It therefore cuts the mixing node at its mean whatever the duty of its own output, which
-* holds out and outb 125 ps apart at every corner.
+* stage, moved by the duty correction below.
 * The replica alone settles too slowly after power-up, while the mixing node mean is still rising.
-* A weak feedback from lagn turns the bias into a duty loop with gain, so it settles within about
-* 1.5 ns at ss. Its weight against the replica is small, so the duty error it leaves is small too.
+* A weak feedback from lagn turns the bias into a fast duty loop with gain, ahead of the duty correction.
 * Two gain stages drive every code into limiting before its crossing. A single small stage acted as a
 * low-pass filter, rounded the corners of the node waveform and bowed the phase by 3 ps at ss.
 Cac mix sin {20f*cap_scale}
-Rbias sin vm {10k*res_scale} $ bias settling at ss traded against high-pass droop at ff
-Nrep_p vm vm vdd vdd pmos_slvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ stiff enough not to slow the bias settling
-Nrep_n vm vm vss vss nmos_lvt nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Rbias sin vm {11k*res_scale} $ with Cvm, near the high-pass of 10 kohm into the old 3-fin replica; 4 to 8 kohm put ff spacing at 0.058 to 0.068 UI
+Nrep_p vm vm vdd vdd pmos_slvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} $ 1 fin: about 10 kohm, the load the duty correction drives
+Nrep_n vm vm vss vss nmos_lvt nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj}
+Cvm vm vss {10f*cap_scale} $ holds vm against a code-load kick on sin, which the 1-fin replica alone let through to a misplaced edge at ss
 Rfb sin lagn {80k*res_scale} $ stronger feedback settles faster but offsets the threshold and bows ff
-Nsharp_p sharp sin vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ bandwidth against its light load
+Nsharp_p sharp sin vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ bandwidth against its light load; 3, 4 and 6 fins put ff spacing over 0.05 UI
 Nsharp_n sharp sin vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Namp_p amp sharp vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ second gain stage, drives both output paths
 Namp_n amp sharp vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
@@ -237,6 +236,37 @@ Noutb_p outb lead vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} p
 Noutb_n outb lead vss vss nmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ slvt, because lvt left the outb high half 3.7 ps long at ss
 Nout_p out lagn vdd vdd pmos_slvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Nout_n out lagn vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+
+* DUTY CORRECTION
+* A threshold offset between the sharpener and its replica moves the two crossings of the slow sin
+* waveform apart, about 1 ps a mV at ss, and out and outb feed half of the sampling phases each. The
+* loop compares the means of out and outb, which swing rail to rail, and pulls vm until they are
+* equal, so the offsets of the sharpener and the replica drop out. What is left is the offset of
+* the amplifier below against a 1.3 V swing of the mean difference, about 0.2 ps a mV.
+* The floating capacitor filters the difference alone, so the common mode follows out and outb
+* quickly after power-up. Its time constant, against the sin bias pole, sets the damping.
+Rdp out avp {200k*res_scale}
+Rdn outb avn {200k*res_scale}
+Cd avp avn {50f*cap_scale} $ about 25 ns on the difference, 20 times the sin pole, so the loop settles within 6 ns at ss
+Rref vdd nbias {140k*res_scale}
+Nbias nbias nbias vss vss nmos_lvt nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Ntail tail nbias vss vss nmos_lvt nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+Ndp da avp tail vss nmos_slvt nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj} $ 128 fins: 1.8 mV sigma, and weak inversion for gain
+Ndn db avn tail vss nmos_slvt nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj}
+* Every mirror is a stack of two, whose output resistance keeps the offset of the unequal drain
+* voltages under 3 mV. Single devices left 5 to 8 mV.
+Npa1 da da sa vdd pmos_lvt nfin=32 asej={32*aj} adej={32*aj} psej={32*pj} pdej={32*pj}
+Npa2 sa da vdd vdd pmos_lvt nfin=32 asej={32*aj} adej={32*aj} psej={32*pj} pdej={32*pj}
+Npao1 dc da sao vdd pmos_lvt nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj} $ 4 to 1, for loop gain
+Npao2 sao da vdd vdd pmos_lvt nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj}
+Npb1 db db sb vdd pmos_lvt nfin=32 asej={32*aj} adej={32*aj} psej={32*pj} pdej={32*pj}
+Npb2 sb db vdd vdd pmos_lvt nfin=32 asej={32*aj} adej={32*aj} psej={32*pj} pdej={32*pj}
+Npbo1 vm db sbo vdd pmos_lvt nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj}
+Npbo2 sbo db vdd vdd pmos_lvt nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj}
+Nnc1 dc dc sc vss nmos_lvt nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj}
+Nnc2 sc dc vss vss nmos_lvt nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj}
+Nnco1 vm dc sco vss nmos_lvt nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj}
+Nnco2 sco dc vss vss nmos_lvt nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj}
 
 * WIRE
 Cw_load load vss {cw}
@@ -305,4 +335,17 @@ Cw_lagn lagn vss {cw}
 Cw_lead lead vss {cw}
 Cw_out out vss {cw}
 Cw_outb outb vss {cw}
+Cw_avp avp vss {cw}
+Cw_avn avn vss {cw}
+Cw_nbias nbias vss {cw}
+Cw_tail tail vss {cw}
+Cw_da da vss {cw}
+Cw_db db vss {cw}
+Cw_sa sa vss {cw}
+Cw_sb sb vss {cw}
+Cw_dc dc vss {cw}
+Cw_sao sao vss {cw}
+Cw_sbo sbo vss {cw}
+Cw_sc sc vss {cw}
+Cw_sco sco vss {cw}
 .ends pi

@@ -200,6 +200,30 @@ Clock path
   corners but loads only the second window after a rise in a shut interval, past the short word clocks of the pi
   and model benches. The fix is that guard with longer word clocks in those benches. Runs are in the note "PI
   code latch and word clock guard".
+- **Phases far apart under mismatch.** With a threshold offset drawn on every FinFET of the clock receivers,
+  PIs and phase buffers (20 mV over the root of the fin count), the clock path at ss put ph4 to ph7 up to 0.24 UI
+  from 1 UI after ph0 to ph3 and adjacent phases up to 0.17 UI from 0.25 UI apart (pi_mismatch bench on the
+  design before the fix). Cause: the sharpener slices the slow sin waveform (about 1 ps a mV at ss) at the trip
+  point of a separate replica, so their offset moves the two crossings apart, a duty error of out against outb,
+  and ph0 to ph3 come from out and ph4 to ph7 from outb. Fix: a duty correction that compares the means of out and
+  outb through 200 kohm and a floating 50 fF and pulls the replica node until they match, with a symmetric
+  amplifier of 128-fin inputs and stacked mirrors, a 1-fin replica as its load, 11 kohm and 10 fF on the bias
+  path. Attempts, each on the clock-path deck at ss with eight draws (design runs, not kept):
+
+  - a five-transistor amplifier into the 3-fin replica: a loop gain near 1 and a 10 mV offset from the mirror's
+    unequal drain voltages left complement errors of 0.08 to 0.15 UI;
+  - the symmetric amplifier with single-device mirrors: 5 to 8 mV of systematic offset, ringing after
+    power-up with a 20 fF filter capacitor;
+  - a 6-fin sharpener, to cut the delay that its mismatch moves: the ff spacing went to 0.053 UI, the shortest
+    step pulse at tt to 109.8 ps and burst_placement at ss to -0.029 UI; 3 and 4 fins still gave 0.053 UI at ff,
+    so the 2-fin sharpener stays;
+  - 4 to 8 kohm into the 1-fin replica, to stop a code-load kick at ss (one misplaced edge in the code-latch
+    bench, 4.0 ps against the 3.9 ps allowed, where the old stage gave 3.8 ps): the ff spacing went to 0.058 to
+    0.068 UI. 10 fF on vm with 11 kohm holds both.
+
+  What is left is the delay of the sharpener and the second stage, whose gain at their trip point moves with
+  their threshold, about 0.5 to 0.9 ps for 10 mV on one 2-fin device. It leaves spacing errors near 0.1 UI on
+  some draws with no bit error on the model (doc/pi_mismatch.rst).
 
 Channel
 -------

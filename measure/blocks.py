@@ -56,7 +56,7 @@ SAMPLER_ROUNDS = tuple(("offset", n) for n in range(len(OFFSET_ROUNDS))) + \
 LATCH_START = 0.9            # share of vdd at which a latch node is taken to start regenerating
 
 # PI RUN
-PI_RUN_IN = 2.5e-9          # code 0 until the self-biased output stage has settled
+PI_RUN_IN = 6e-9            # code 0 until the output stage's duty correction has settled
 WORD_PERIOD = 500e-12
 WORD_RISE = 90e-12
 WORD_HIGH = 140e-12

@@ -40,7 +40,7 @@ TABLE_WORD_HIGH = 170e-12
 TABLE_WORD_EARLY = 30e-12
 TABLE_WORD_EDGE = 15e-12
 TABLE_BUS_DELAY = 40e-12
-RUN_IN_WORDS = 12                          # 3 ns of code 0 while the output stage's bias settles
+RUN_IN_WORDS = 24                          # 6 ns of code 0 while the output stage's duty correction settles
 SETTLE = 1.5e-9                          # latches and supply are valid from here on
 
 # STEP RUNS
@@ -51,10 +51,9 @@ SETTLE = 1.5e-9                          # latches and supply are valid from her
 # both ends of the window and between them.
 LAUNCHES = {"early": 45e-12, "nominal": 110e-12, "late": 430e-12}
 LAUNCH_KINDS = ("early", "nominal", "late")
-# The output stage's bias settles from power-up for about 2.5 ns at ss: a code held 6 ns there sat
-# 11 ps early 1.2 ns after power-up and within 1.1 ps of the table from 2.5 ns on. The start code is
-# therefore held for 3 ns before the steps begin.
-STEP_RUN_IN = 3.0e-9
+# The output stage's duty correction settles from power-up in about 5 ns at ss, so the start code is
+# held for 6 ns before the steps begin.
+STEP_RUN_IN = 6.0e-9
 WORD = 4 * PERIOD
 # Delay from the clk_word fall at the PI pin to the digital event, and from the bridge's
 # start to the bus crossing vdd/2 at the pin (half the ramp and the 1 kohm into the pin).

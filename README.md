@@ -297,7 +297,7 @@ from a single-code stepping run through clk_rx, pi and phase_buf. They write par
 benches/pi.tcl runs as the sign-off bench `pi` at every corner. One PI sits behind the four clk_rx receivers, each
 loaded by the muxes of the other three PIs, with phase_buf on out and outb into real sampler clock pins and the
 divider on ph0. A short probe finds the PI's blend windows. The table run then loads one turn of codes with a 4 GHz
-bench word clock, each code held two words (four for the first code of a quadrant) after 3 ns of code 0, and reads
+bench word clock, each code held two words (four for the first code of a quadrant) after 6 ns of code 0, and reads
 the phase of each code at the 50% crossing against the ck0 source, with the code behind each edge read from the
 latch nodes. It prints inl_ui (the phase less 1/64 UI a code, mean removed), step_min_lsb, codes and
 spacing_error_ui. Two step runs then take clk_word from the divider and step 1, 2, 3 and 4 codes down and up
