@@ -98,7 +98,8 @@ proc report_cost {names} {
 # The duty correction of the PI settles within about 6 ns of power-up at ss, so the first code is read from
 # 6 ns on. A 32-code step moves the outputs by 0.5 UI in one load, which the duty correction reads as a
 # short duty error, and the phases then drift back by up to 9 ps over about 3 ns at ss. 4 ns windows read
-# them after that, and a span that moves more than 2 ps from the one before fails the run. Against a 1 ps
+# them after that on the chips of CI, and a span that moves more than 2 ps from the one before fails the run,
+# as one span of draw 9 of 32 did (2.14 ps, make pi-mismatch). Against a 1 ps
 # step on the nominal chip at ss, the 3 ps step moved the phases against each other by at most 0.13 ps.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set step_ps 3                    ;# maximum step

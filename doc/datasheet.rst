@@ -32,7 +32,10 @@ Block diagram
 - Each sampler is a StrongARM latch with a 7-bit capacitive offset-trim DAC, clocked at 4 GHz.
 - Each interpolator mixes two of the four quadrature clocks in 32 steps a quadrant, 128 codes a turn of 1/64 UI
   each. PI k runs at code c + 16k, so its phases are 0.25 UI apart. A code is latched in the high half of
-  clk_word, and the logic launches it on the falling edge.
+  clk_word, and the logic launches it on the falling edge. Each PI trims its own output duty by comparing the
+  means of out and outb, so that ph4 to ph7 stay 1 UI after ph0 to ph3 under mismatch (doc/design_failures.rst,
+  Phases far apart under mismatch).
+  The trim settles within about 6 ns of power-up at ss.
 - tspc_demux retimes the eight decisions into 16 bits at 2 GHz and holds each output static through the low
   half of clk_2g, when the logic takes it. clk_div makes clk_2g and clk_word from ph0, with one clk_word driver
   for the PIs' code latches and one for the logic.
@@ -259,8 +262,8 @@ judged corner.
 .. include:: datasheet_results.rst
 
 The figures of the next two paragraphs come from the same CI run. The goal on receiver energy counts the slice on
-transistors and the routed logic at tt: 0.1266 pJ/bit from the lane and 0.1599 pJ/bit from the flow's power
-report, 0.287 pJ/bit in all against 1.0 pJ/bit. Most of the slice's power is in the interpolators. The logic's
+transistors and the routed logic at tt: 0.1453 pJ/bit from the lane and 0.1599 pJ/bit from the flow's power
+report, 0.305 pJ/bit in all against 1.0 pJ/bit. Most of the slice's power is in the interpolators. The logic's
 activity is a dump of 256 tracking words of the reset test on the synthesised netlist, with 92.4% of the routed
 pins annotated, and its power takes the parasitics extracted from the routed wires. Yosys gates the clocks of flop
 groups that share an enable, and 0.37 of the logic's 1.28 mW is in the clock tree and gates.
@@ -277,12 +280,13 @@ The lane_loop bench runs rx_logic in the transistor lane's ngspice deck through 
 samplers see is the one the logic launches from the slice's own samples (doc/lane_loop.rst). After reset the bench
 writes the trims and CONTROL through the register port and raises wake, and the far end starts PRBS7 at -5,000 ppm
 with the neighbours switching. The code reaches the PIs the routed logic's late launch delay after the clk_word
-fall. In the CI run of f4664f4 at tt, the first good word came 2 UI after wake (the model twin of the same case: 1
-UI), and the 358 bits after it held no error by the bit compare or by the logic's own PRBS checker. Every PI
-crossed a quadrant boundary while tracking, and no d16 sample flipped. The integral word stood at -5,920 ppm
-after 29 tracking words (twin: -5,325 ppm), and the slice took 0.128 pJ/bit over the tracking words.
+fall. In the CI run of eea9421 at tt, the first good word came 4 UI after wake (the model twin of the same case: 4
+UI), and the 350 bits after it held no error by the bit compare or by the logic's own PRBS checker. Every PI
+crossed a quadrant boundary while tracking, and no d16 sample flipped. The integral word stood at -5,630 ppm
+after 27 tracking words (twin: -5,295 ppm), and the slice took 0.147 pJ/bit over the tracking words.
 
-`make lane-loop` on commit f6d46f2 runs both offsets at the three corners:
+`make lane-loop` runs both offsets at the three corners. Its run on commit f6d46f2, the PI before its duty
+trim, gave the figures below; it has not been run on the present PI:
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +373,7 @@ the rails would see only the clamps. A simulator that ignores series models show
      - 115.88 ohm at -15.07 deg
      - 79.42 ohm at -6.88 deg
 
-The figures are from `make ibis` in the CI runs of 655ac8f, a4941f7, 54c2fd9, ea3ad31 and f4664f4, which gave the same file. The unit tests
+The figures are from `make ibis` in the CI runs of 655ac8f, a4941f7, 54c2fd9, ea3ad31, f4664f4 and eea9421, which gave the same file. The unit tests
 read the file back with pyibis-ami's parser and hold the model's impedance at 4 GHz to the
 transistor front end's within 10% at each corner. The two agree within 0.004%. The package section is zero,
 because the pads are the die's own and the package trace belongs to the channel. The common mode must come from
@@ -386,7 +390,7 @@ the first 4,608 bits. The model has ideal PI steps and ideal slicers, and it lea
 calibration (doc/ami.rst).
 
 The lane at typical runs the AMI model on that corner's pulse responses of channel, pads and front end and
-compares its eye width with the transistor lane's (row ami_agreement, 1.501% in the CI runs of ea3ad31 and f4664f4).
+compares its eye width with the transistor lane's (row ami_agreement, 1.522% in the CI run of eea9421, 1.501% in those of ea3ad31 and f4664f4).
 
 Pending
 -------
@@ -394,20 +398,22 @@ Pending
 The rows and parts below are not met. Each stands in signoff/pending with its analysis, and the attempts on each
 row are recorded in doc/design_failures.rst and doc/pi_linearity.rst.
 
-- lock_dither, 0.065 UI at ss against the 0.06 UI budget of the architecture (0.055 UI at ff). The PI's line
-  drivers trade the fast corner's quadrant INL against the slow corner's, and with an ideal PI table the loop
-  gives 0.035 UI at ss.
-- pi_step_pulse and pi_step_misplaced, 102.3 ps and 18 misplaced edges at ss after steps across the quadrant
+- pi_mismatch_spacing, 0.066 UI on the worst of eight chips drawn with the specified mismatch at ss against the
+  0.05 UI of the timing budget. The complement errors are within 0.038 UI since each PI trims its duty, and the
+  link model makes no error on any chip. What is left is the delay spread of the PI's sharpener stages, and larger
+  sharpeners put the ff spacing over 0.05 UI (doc/design_failures.rst, Phases far apart under mismatch).
+- pi_step_pulse and pi_step_misplaced, 100.2 ps and 30 misplaced edges at ss after steps across the quadrant
   crossings at 0 and 96 (design review, R21). A split of the crossing step in the logic, cells that load a crossing
   in two windows or in one window a period, and a cell that parks every mixing cell before its mux moves were
-  tried and not taken. The last met every step row, but moved burst_placement at tt below zero.
+  tried and not taken. The last met every step row on the PI before its duty trim, but moved burst_placement at
+  tt below zero. The duty trim reads the crossing glitch as a duty error and carries it into the next edges.
 - pi_turns. The code stepping of `make pi-turns` at 1 to 4 codes a word passes six of eight runs at ff. At ss the
   downward runs at 2 to 4 codes a word misplace edges and every run leaves edges off their code.
 - crossed_burst_placement. At ff, 0.735 V, 0 C with passives at 1.2, a corner outside the locked ones, the
   model's burst placement misses by 0.039 UI in one burst case.
 - crossed_pi_latch. At ss, 0.665 V, 0 C, a corner outside the locked ones, the code-latch bench misplaces one edge
   after a load at a window opening (design review, R19).
-- flow_cost. The flow took 994 CPU s in the CI run of f4664f4 against the 600 aimed, most of it in detailed
+- flow_cost. The flow took 959 CPU s in the CI run of eea9421 against the 600 aimed, most of it in detailed
   routing.
 
 Every row of the specification's locked limits is met.

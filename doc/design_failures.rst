@@ -221,9 +221,80 @@ Clock path
     bench, 4.0 ps against the 3.9 ps allowed, where the old stage gave 3.8 ps): the ff spacing went to 0.058 to
     0.068 UI. 10 fF on vm with 11 kohm holds both.
 
-  What is left is the delay of the sharpener and the second stage, whose gain at their trip point moves with
-  their threshold, about 0.5 to 0.9 ps for 10 mV on one 2-fin device. It leaves spacing errors near 0.1 UI on
-  some draws with no bit error on the model (doc/pi_mismatch.rst).
+  The pi_mismatch bench at ss, on the nominal chip and eight draws, before the fix (design run on the PI of
+  7a8592e, 2 ps step, 6 ns of run-in, 4 ns windows) and after it (CI run of eea9421):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Chip
+       - Spacing error, before (UI)
+       - Complement error, before (UI)
+       - Spacing error (UI)
+       - Complement error (UI)
+     * - nominal
+       - 0.015
+       - 0.009
+       - 0.020
+       - 0.015
+     * - draw 1
+       - 0.152
+       - 0.238
+       - 0.036
+       - 0.027
+     * - draw 2
+       - 0.158
+       - 0.151
+       - 0.051
+       - 0.038
+     * - draw 3
+       - 0.172
+       - 0.185
+       - 0.066
+       - 0.019
+     * - draw 4
+       - 0.106
+       - 0.094
+       - 0.050
+       - 0.026
+     * - draw 5
+       - 0.115
+       - 0.086
+       - 0.044
+       - 0.032
+     * - draw 6
+       - 0.062
+       - 0.088
+       - 0.043
+       - 0.019
+     * - draw 7
+       - 0.148
+       - 0.112
+       - 0.039
+       - 0.029
+     * - draw 8
+       - 0.155
+       - 0.168
+       - 0.029
+       - 0.026
+
+  On both designs the link model on each chip's phases locks within 7 UI and makes no error in 1e6 bits in any
+  case. The complement errors are now inside the 0.05 UI of the timing budget's acquisition row, and five of the
+  eight chips meet it on spacing. What is left is the delay of the sharpener and the second stage, whose gain at
+  their trip point moves with their threshold, about 0.5 to 0.9 ps for 10 mV on one 2-fin device, and which the
+  correction cannot see because it is the same on both edges. Row pi_mismatch_spacing stays pending at 0.066 UI.
+
+  The correction settles within about 6 ns of power-up at ss, 4 ns at tt and 2 ns at ff (design runs of the
+  clock path), so the pi bench holds code 0 for 6 ns, the model bench's PI run loads its first code at 6 ns and
+  the code-latch bench starts its word trains 3 ns later. It also reads a large code step as a short duty error:
+  after a 32-code step the outputs drift back by up to 9 ps over about 3 ns at ss, and after the downward
+  crossing steps of the pi bench the next edges sit up to 5 ps from the new code, which is why pi_step_pulse and
+  pi_step_misplaced at ss stand at 100.2 ps and 30 edges. It costs 0.15 mW at tt over the four PIs and about
+  5,600 fins in devices that carry DC alone.
+
+  `make pi-mismatch` (32 draws, 4 ns code windows as in CI) on eea9421 failed: on draw 9 a phase moved 2.14 ps
+  over the last nanosecond of a window after a 32-code step, above the 2 ps that the bench allows, so that run
+  gives no figure for the 32 draws. No 32-draw run has passed.
 
 Channel
 -------

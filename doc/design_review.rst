@@ -26,8 +26,8 @@ Findings
      - One majority vote a word, a proportional gain in eighths of a code and at most 0.5 code a word while
        tracking, at most 3 words from sample to phase. The bit selector takes fast jitter.
      - Rows jtol and lock_dither of the model bench at every corner, and the logic bench's latency case (3 words
-       from a word's samples to the first samples taken at the code they caused). lock_dither is over its budget
-       and pending.
+       from a word's samples to the first samples taken at the code they caused). lock_dither is met at every
+       corner (CI run of eea9421).
    * - R2
      - A PI that takes new weights on its own output edge changes them while the lagging input is still moving. The
        runt on ph[0] toggles the divider twice, and two bits are lost or repeated with no flag.
@@ -37,7 +37,7 @@ Findings
      - The pi bench's step runs at every corner in CI: four-code steps across each quadrant crossing and the wrap
        with clk_word from the divider, rows pi_step_pulse, pi_step_misplaced and pi_step_slips. `make pi-turns`
        runs two turns each way at one and four codes a word at ss and ff (doc/pi_turns.rst). No run slipped the
-       divider. At ss the downward crossing steps still make a 101 ps pulse and misplaced edges (P2 below,
+       divider. At ss the downward crossing steps still make a 100 ps pulse and misplaced edges (P2 below,
        pending).
    * - R3
      - The code bus is an untimed crossing into the PIs, and a quadrant bit taken with old weights moves a phase by
@@ -398,7 +398,7 @@ above. The rows below that name no run are taken up by later parts of the projec
        (doc/pi_linearity.rst, Spacing at the fast corner).
      - The lane prints the eight phase positions at every corner, and the pi bench loads PI 0 as the slice does
        (a sampler clock pin on each phase, the divider behind its own buffer, a dummy buffer). Row pi_spacing is
-       met at every corner. lock_dither moved from ff to ss and is pending.
+       met at every corner. lock_dither is met at every corner (CI run of eea9421).
    * - R19
      - The clk_word guard passes clk_word only while the window is shut, and the code-latch bench probed only the
        closing edge. A clk_word rise just before a window opens catches the guard mid-swing.
@@ -488,10 +488,10 @@ above. The rows below that name no run are taken up by later parts of the projec
      - The lane_loop bench runs rx_logic in the transistor lane's ngspice deck through d_cosim (Verilator):
        reset, the trims through the register port, then wake with the far end at -5,000 ppm, and the logic's
        own sequencer, estimator, loop and selector from there (doc/lane_loop.rst). Every PI crosses a quadrant
-       boundary while it tracks, and the logic's PRBS checker counts the errors. In the CI run of f4664f4 at tt
-       the first good word came 2 UI after wake and no error followed in 358 bits. `make lane-loop` on commit
-       f6d46f2 met the same bars at -5,000 and +5,000 ppm at the three corners, with first good words of 1 to 4
-       UI (doc/lane_loop.rst, Results). A Python twin of the link model runs the same case and agrees on the
+       boundary while it tracks, and the logic's PRBS checker counts the errors. In the CI run of eea9421 at tt
+       the first good word came 4 UI after wake and no error followed in 350 bits. `make lane-loop` on commit
+       f6d46f2, before the PI's duty correction, met the same bars at -5,000 and +5,000 ppm at the three
+       corners, with first good words of 1 to 4 UI (doc/lane_loop.rst, Results). A Python twin of the link model runs the same case and agrees on the
        first good word within 1 UI in every run, and the two are drawn together in
        doc/plots/training_lane_loop.png. The logic resets its code to 0, so the bench cannot start it a few
        codes from a crossing; at -5,000 ppm PI 1 and 3 start 16 codes below one and cross 4 to 15 words into
@@ -517,3 +517,8 @@ above. The rows below that name no run are taken up by later parts of the projec
        analysis time is printed only as ngspice_wall_seconds.
      - Figures cpu_s_per_bit and ngspice_cpu_seconds of lane and lane_loop, cpu_seconds of every bench, and the
        CPU minutes that .ci/run prints.
+   * - R30
+     - Threshold mismatch on the clock path put ph4 to ph7 up to 0.24 UI off their complements at ss.
+     - high
+     - Duty correction of out against outb in each PI.
+     - Rows of the pi_mismatch bench at ss; spacing pending.

@@ -105,11 +105,16 @@ its PI steps are ideal and take effect at once.
 Results
 -------
 
-In CI the bench runs at tt at -5,000 ppm. The CI run of f4664f4 gave the figures of the tt -5,000 ppm row below,
-all but the CPU time: it took 943 CPU s (846 s of ngspice, 1.60 CPU s a simulated bit) on a less loaded machine.
+In CI the bench runs at tt at -5,000 ppm. In the CI run of eea9421 the first good word came 4 UI after wake (model
+twin 4 UI), and the 350 bits after it held no error by the bit compare or by the logic's checker. The fewest
+crossings were 1, the integral word -5,630 ppm after 27 tracking words (twin -5,295 ppm), the selected sample
+-0.214 UI from the eye centre on average and 0.378 UI at worst, the slice's energy 0.147 pJ/bit, and 2,048 d16
+samples held with no flip and a worst margin of 274.4 mV. The bench took 1,008 CPU s (894 s of ngspice, 1.69 CPU s
+a simulated bit).
 
-`make lane-loop` on commit f6d46f2 (6 runs side by side on 8 cores), every run 528 UI with wake at 18.5 ns and
-the far end 0.113 UI after it. The loop rows' bars are a first good word within 64 UI, no error after it over at
+The table is from `make lane-loop` on commit f6d46f2 (6 runs side by side on 8 cores), the PI before its duty
+correction; the target has not been run on the present PI. Every run is 528 UI with wake at 18.5 ns and the far end
+0.113 UI after it. The loop rows' bars are a first good word within 64 UI, no error after it over at
 least 250 bits, no error from the logic's checker, at least one crossing by every PI and no flipped d16 sample.
 
 .. list-table::

@@ -156,9 +156,10 @@ The design that went in has five changes.
 - Replica bias. The sharpener input is AC coupled (20 fF) and held through a resistor at the trip
   point of a replica of the first stage, so the threshold is the mean of the node. Under mismatch
   the replica and the sharpener trip apart, so the bias is now trimmed by a duty correction that
-  compares the means of out and outb (doc/pi_mismatch.rst). The replica is 1 fin, 11 kohm feeds the
-  sharpener input and 10 fF holds vm, which keeps the high-pass of the coupling near that of the
-  10 kohm into a 3-fin replica that this section was tuned on.
+  compares the means of out and outb (doc/design_failures.rst, Phases far apart under mismatch).
+  The replica is 1 fin, 11 kohm feeds the sharpener input and 10 fF holds vm, which keeps the
+  high-pass of the coupling near that of the 10 kohm into a 3-fin replica that this section was
+  tuned on.
 - A weak duty feedback (80 kohm from lagn to the sharpener input). With the replica alone the bias
   settled too slowly after power-up for the code-latch bench at ss. The feedback closes a duty
   loop with gain, which settles the bias by about 1.5 ns, ahead of the slower duty correction.

@@ -45,12 +45,12 @@ Every run is the step deck of the pi bench (benches/pi_step.sp) at the corner's 
 - the code bus from a stand-in of the logic, state machines that launch each word's code on the clk_word fall
   (50 ps from the fall to the bus crossing vdd/2 at the PI pins) through 1 kohm, with 20 ps 20-80% edges.
 
-Each run holds code 0 for 3 ns after power-up and then moves the code on every clk_word fall: 256, 128, 86 or
+Each run holds code 0 for 6 ns after power-up and then moves the code on every clk_word fall: 256, 128, 86 or
 64 words at 1, 2, 3 or 4 codes a word, up or down. KLU at a 3 ps maximum step, one thread a run, three runs
-at a time. The hold covers the settling of the PI's output stage bias from power-up, which at ss took about
-2.5 ns. An edge 1.2 ns after power-up sat 11 ps early there, and every edge from 2.5 ns on lay within 1.1 ps of
-the table. The PI's duty correction (doc/pi_mismatch.rst) settles in about 6 ns at ss, so the bench now holds
-code 0 for 6 ns before the steps and the table; the runs below were made with the 3 ns hold.
+at a time. The hold covers the settling of the PI's duty correction from power-up, about 6 ns at ss
+(doc/design_failures.rst, Phases far apart under mismatch). The runs below were made on the PI before that
+correction with a 3 ns hold, which covered the settling of its output stage bias, about 2.5 ns at ss: an edge
+1.2 ns after power-up sat 11 ps early there, and every edge from 2.5 ns on lay within 1.1 ps of the table.
 
 Every rising edge of ph0 and ph4 after the hold is compared with the static phase of the code latched behind it
 and of the code that code replaced, both from the bench's table at the same corner. An edge more than two codes

@@ -7,7 +7,8 @@ from measure.rows import bench_log, load_rows, read_figures, read_pending
 
 SOURCES = {"lane": "lane, transistors", "pi": "pi, transistors", "pi_latch": "pi_latch, transistors",
            "sampler": "sampler, transistors", "model": "model", "logic": "logic, RTL in Icarus",
-           "flow": "flow", "lane_loop": "lane_loop, transistors and RTL"}
+           "flow": "flow", "lane_loop": "lane_loop, transistors and RTL",
+           "pi_mismatch": "pi_mismatch, transistors and model"}
 
 # Figure that counts the bits behind a row's figure, printed by the same bench run. Rows of the pi, pi_latch,
 # sampler and flow benches carry no data.

@@ -13,7 +13,8 @@ slice at three corners on the PI code and sampler trims that the logic found on 
 holds the loop, the sampler calibration and the wake sequencer, and the link model (model/), built on block runs of
 the cells at each corner, closes the loop around it. The closed-loop lane runs the logic itself in the transistor
 lane's deck, so that it trains the slice from wake at a frequency offset. The interpolator and the sampler have
-benches of their own.
+benches of their own, and a clock-path bench draws threshold mismatch on the clock receivers, interpolators and
+phase buffers, whose outputs each interpolator trims to an even duty.
 For board and package teams there is an IBIS receiver model
 (ibis/prelock_rx.ibs) from transistor runs of the front end at three corners, and a C++ AMI receiver model (ami/)
 that carries the logic's estimator, loop and bit selector. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
@@ -41,43 +42,45 @@ dummy.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit f4664f4 on 2026-12-22 on 8 cores
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit eea9421 on 2026-12-23 on 8 cores
 with an empty HOME, whose report is build/signoff/rx/report.json. The transistor figures are from the schematic (no
 layout exists). The lane's are over the 127 compared bits of a 176-UI run, on the PI code and trims that the logic
 found on the model at that corner. The closed-loop lane's (lane_loop) are from one 528-UI run at tt with rx_logic
-in the deck and the far end at -5,000 ppm, over the 358 bits after the first good word. The model figures are from the link model on the block runs of the same corner,
+in the deck and the far end at -5,000 ppm, over the 350 bits after the first good word. The pi_mismatch rows are
+from the clock path at ss with eight drawn chips and the link model on each chip's phases.
+The model figures are from the link model on the block runs of the same corner,
 with 0.018 UI rms random jitter and the measured sampler noise, and rates from the model are estimates. The flow
 figures are from the routed logic. Limits are the specification's, and rows that are not in the specification's
 locked limits are budgets of the architecture. The table is written by `python3 -m measure.results_table
 build/signoff/rx/spec` from that run, and the datasheet (doc/datasheet.rst) has the same rows with the bits behind
 each. A figure in parentheses was printed at a corner where its row is not judged. The receiver energy, lane and
-routed logic, is 0.287 pJ/bit at tt against the 1.0 pJ/bit goal.
+routed logic, is 0.305 pJ/bit at tt against the 1.0 pJ/bit goal.
 
 | Row | Source | tt_0v70_25c | ss_0v665_100c | ff_0v735_0c | Limit | Status |
 |---|---|---|---|---|---|---|
-| eye_width | lane, transistors | (0.966) | 0.9657 | (0.966) | >= 0.7 UI | met |
-| eye_height | lane, transistors | (307.4) | 336.2 | (272.2) | >= 200 mV | met |
+| eye_width | lane, transistors | (0.9662) | 0.9657 | (0.966) | >= 0.7 UI | met |
+| eye_height | lane, transistors | (307.4) | 336.1 | (272.4) | >= 200 mV | met |
 | prbs_tt | lane, transistors | 0 | (0) | (0) | <= 0 errors | met |
 | prbs_tt_bits | lane, transistors | 127 | (127) | (127) | >= 127 bits | met |
 | prbs | lane, transistors | 0 | 0 | 0 | <= 0 errors | met |
 | prbs_bits | lane, transistors | 127 | 127 | 127 | >= 127 bits | met |
-| energy | lane, transistors | 0.1266 | (0.1043) | (0.1629) | <= 1 pJ/bit | met |
-| energy_stretch | lane, transistors | 0.1266 | (0.1043) | (0.1629) | <= 0.6 pJ/bit | met (stretch) |
-| model_agreement | lane, transistors | 0.116 | 0.084 | 0.162 | <= 20 % | met |
-| ami_agreement | lane, transistors | 1.501 |  |  | <= 20 % | met |
-| eye_width_wire2 at wire_scale = 2 | lane, transistors | (0.9661) | 0.9657 | (0.9664) | >= 0.7 UI | met |
-| eye_height_wire2 at wire_scale = 2 | lane, transistors | (307.5) | 336.3 | (272.3) | >= 200 mV | met |
+| energy | lane, transistors | 0.1453 | (0.1191) | (0.1889) | <= 1 pJ/bit | met |
+| energy_stretch | lane, transistors | 0.1453 | (0.1191) | (0.1889) | <= 0.6 pJ/bit | met (stretch) |
+| model_agreement | lane, transistors | 0.095 | 0.085 | 0.161 | <= 20 % | met |
+| ami_agreement | lane, transistors | 1.522 |  |  | <= 20 % | met |
+| eye_width_wire2 at wire_scale = 2 | lane, transistors | (0.9662) | 0.9657 | (0.9662) | >= 0.7 UI | met |
+| eye_height_wire2 at wire_scale = 2 | lane, transistors | (307.6) | 336.3 | (272.4) | >= 200 mV | met |
 | prbs_wire2 at wire_scale = 2 | lane, transistors | 0 | 0 | 0 | <= 0 errors | met |
 | prbs_wire2_bits at wire_scale = 2 | lane, transistors | 127 | 127 | 127 | >= 127 bits | met |
 | sampler_offset | sampler, transistors | 3.375 | 2.375 | 3.125 | <= 15 mV | met |
 | sampler_draws | sampler, transistors | 8 | 8 | 8 | >= 8 samplers | met |
-| pi_inl | pi, transistors | (0.0115) | 0.0241 | (0.0312) | <= 0.1 UI | met |
-| pi_monotonic | pi, transistors | (0.449) | 0.169 | (0.346) | >= 0 LSB | met |
+| pi_inl | pi, transistors | (0.0121) | 0.022 | (0.0298) | <= 0.1 UI | met |
+| pi_monotonic | pi, transistors | (0.438) | 0.091 | (0.36) | >= 0 LSB | met |
 | pi_codes | pi, transistors | (128) | 128 | (128) | >= 128 codes | met |
-| pi_inl_all | pi, transistors | 0.0115 | 0.0241 | 0.0312 | <= 0.1 UI | met (stretch) |
+| pi_inl_all | pi, transistors | 0.0121 | 0.022 | 0.0298 | <= 0.1 UI | met (stretch) |
 | lock_time | model | 7 | 7 | 7 | <= 64 UI | met |
 | lock_time_stretch | model | 7 | 7 | 7 | <= 16 UI | met (stretch) |
-| jtol | model | 0.4 | 0.4 | 0.4 | >= 0.3 UIpp | met |
+| jtol | model | 0.4 | 0.45 | 0.45 | >= 0.3 UIpp | met |
 | logic_bench | logic, RTL in Icarus | 0 |  |  | <= 0 failures | met |
 | logic_cases | logic, RTL in Icarus | 26 |  |  | >= 8 cases | met |
 | logic_reset | logic, RTL in Icarus | 0 |  |  | <= 0 outputs | met |
@@ -89,92 +92,101 @@ routed logic, is 0.287 pJ/bit at tt against the 1.0 pJ/bit goal.
 | hold_slack_fast | flow | 0.0194 |  |  | >= 0 ns | met |
 | logic_energy | flow | 0.1599 |  |  |  pJ/bit | measured (stretch) |
 | d16_flips | lane, transistors | 0 | 0 | 0 | <= 0 samples | met |
-| loop_lock | lane_loop, transistors and RTL | 2 |  |  | <= 64 UI | met |
+| loop_lock | lane_loop, transistors and RTL | 4 |  |  | <= 64 UI | met |
 | loop_errors | lane_loop, transistors and RTL | 0 |  |  | <= 0 errors | met |
 | loop_bit_errors | lane_loop, transistors and RTL | 0 |  |  | <= 0 errors | met |
-| loop_bits | lane_loop, transistors and RTL | 358 |  |  | >= 250 bits | met |
+| loop_bits | lane_loop, transistors and RTL | 350 |  |  | >= 250 bits | met |
 | loop_crossings | lane_loop, transistors and RTL | 1 |  |  | >= 1 crossings | met |
 | loop_d16_flips | lane_loop, transistors and RTL | 0 |  |  | <= 0 samples | met |
-| lock_dither | model | 0.04012 | 0.06524 | 0.05546 | <= 0.06 UI | pending |
+| lock_dither | model | 0.04039 | 0.04846 | 0.05911 | <= 0.06 UI | met |
 | estimate_error | model | 4.065 | 13.53 | 3.87 | <= 25 % | met |
-| integral_error | model | 22.89 | 27.77 | 25.63 | <= 50 ppm | met |
+| integral_error | model | 33.26 | 35.4 | 22.89 | <= 50 ppm | met |
 | lock_time_uneven | model | 7 | 7 | 7 | <= 64 UI | met |
 | estimate_error_uneven | model | 4.065 | 4.065 | 4.065 | <= 15 % | met |
-| burst_placement | model | 0.006759 | 0.004321 | 0.04267 | >= 0 UI | met |
+| burst_placement | model | 0.006052 | 0.007711 | 0.0485 | >= 0 UI | met |
 | voltage_margin | model | (114.6) | 126.2 | (98.93) | >= 0 mV | met |
 | pi_latch_misplaced | pi_latch, transistors | 0 | 0 | 0 | <= 0 edges | met |
-| pi_latch_pulse | pi_latch, transistors | 119.5 | 111.7 | 121.6 | >= 110 ps | met |
+| pi_latch_pulse | pi_latch, transistors | 118.9 | 111.8 | 121 | >= 110 ps | met |
 | sampler_cal | sampler, transistors | 0 | 0 | 0 | <= 0 samplers | met |
 | sampler_trim_low | sampler, transistors | -111.4 | -93.44 | -132.1 | <= -80 mV | met |
 | sampler_trim_high | sampler, transistors | 109.6 | 91.56 | 130.6 | >= 80 mV | met |
 | sampler_noise | sampler, transistors | 1.044 | 1.025 | 1.067 | >= 0.5 and <= 2  | met |
-| pi_spacing | pi, transistors | 0.0203 | 0.0446 | 0.0487 | <= 0.05 UI | met |
-| pi_step_pulse | pi, transistors | 114.7 | 102.3 | 114.2 | >= 110 ps | pending |
-| pi_step_misplaced | pi, transistors | 0 | 18 | 0 | <= 0 edges | pending |
+| pi_spacing | pi, transistors | 0.0224 | 0.0427 | 0.0493 | <= 0.05 UI | met |
+| pi_step_pulse | pi, transistors | 114.5 | 100.2 | 114.1 | >= 110 ps | pending |
+| pi_step_misplaced | pi, transistors | 0 | 30 | 0 | <= 0 edges | pending |
 | pi_step_slips | pi, transistors | 0 | 0 | 0 | <= 0 slips | met |
+| pi_mismatch_spacing | pi_mismatch, transistors and model |  | 0.066 |  | <= 0.05 UI | pending |
+| pi_mismatch_draws | pi_mismatch, transistors and model |  | 8 |  | >= 8 chips | met |
+| pi_mismatch_lock | pi_mismatch, transistors and model |  | 7 |  | <= 64 UI | met |
+| pi_mismatch_errors | pi_mismatch, transistors and model |  | 0 |  | <= 0 errors | met |
+| pi_mismatch_bits | pi_mismatch, transistors and model |  | 1e+06 |  | >= 1e+06 bits | met |
 
 The lane on the logic's codes, in the same run:
 
 | Figure | tt_0v70_25c | ss_0v665_100c | ff_0v735_0c |
 |---|---|---|---|
-| PI code c (PI k at c + 16k) | 104 | 15 | 122 |
-| Trims of samplers 0 to 7 | 63 63 64 64 64 64 64 64 | 64 64 65 64 65 64 64 64 | 64 64 64 63 64 64 64 64 |
-| ph1 to ph7 against ph0 (UI) | 0.253 0.501 0.756 0.998 1.252 1.497 1.754 | 0.278 0.498 0.775 0.992 1.272 1.491 1.769 | 0.240 0.504 0.740 1.002 1.239 1.503 1.738 |
-| Worst phase spacing error | 0.009 UI | 0.033 UI | 0.015 UI |
-| Model eye width, error against the lane | 0.9672 UI, 0.116% | 0.9665 UI, 0.084% | 0.9676 UI, 0.162% |
-| AMI model eye width, error against the lane | 0.9515 UI, 1.501% | not run | not run |
-| Demux latency | 952.8 ps | 985.4 ps | 934.0 ps |
-| Energy of the slice | 0.127 pJ/bit | 0.104 pJ/bit | 0.163 pJ/bit |
-| d16 held at the capture edges: worst margin, lowest high, highest low | 275.0 mV, 0.625 V, 0.075 V | 252.6 mV, 0.585 V, 0.077 V | 296.8 mV, 0.667 V, 0.071 V |
-| With wire loads doubled: code, spacing error, model error | 31, 0.009 UI, 0.105% | 127, 0.032 UI, 0.084% | 115, 0.042 UI, 0.125% |
+| PI code c (PI k at c + 16k) | 103 | 17 | 120 |
+| Trims of samplers 0 to 7 | 63 63 64 64 64 64 64 64 | 64 64 64 64 65 64 64 64 | 64 64 64 63 64 64 64 64 |
+| ph1 to ph7 against ph0 (UI) | 0.261 0.500 0.763 0.996 1.257 1.496 1.759 | 0.271 0.499 0.771 0.994 1.265 1.493 1.763 | 0.229 0.503 0.730 0.996 1.225 1.499 1.725 |
+| Worst phase spacing error | 0.017 UI | 0.027 UI | 0.025 UI |
+| Model eye width, error against the lane | 0.9672 UI, 0.095% | 0.9665 UI, 0.085% | 0.9676 UI, 0.161% |
+| AMI model eye width, error against the lane | 0.9515 UI, 1.522% | not run | not run |
+| Demux latency | 953.2 ps | 984.6 ps | 934.6 ps |
+| Energy of the slice | 0.145 pJ/bit | 0.119 pJ/bit | 0.189 pJ/bit |
+| d16 held at the capture edges: worst margin, lowest high, highest low | 274.7 mV, 0.625 V, 0.075 V | 252.8 mV, 0.585 V, 0.077 V | 296.2 mV, 0.666 V, 0.071 V |
+| With wire loads doubled: code, spacing error, model error | 30, 0.005 UI, 0.096% | 127, 0.032 UI, 0.084% | 115, 0.039 UI, 0.145% |
 
 The closed-loop lane at tt in the same run, against its model twin on the same case:
 
 | Figure | lane_loop | Model twin |
 |---|---|---|
-| First good word after wake | 2 UI | 1 UI |
-| Bits after it, errors (bit compare), errors (logic's PRBS checker) | 358, 0, 0 | |
+| First good word after wake | 4 UI | 4 UI |
+| Bits after it, errors (bit compare), errors (logic's PRBS checker) | 350, 0, 0 | |
 | Quadrant crossings while tracking, fewest over the four PIs | 1 | |
-| Integral word at the end, 29 tracking words | -5,920 ppm | -5,325 ppm |
-| Selected sample against the eye centre over the tracking words, mean and worst (at the phase edge) | -0.204 UI, 0.387 UI | |
-| Energy of the slice over the tracking words | 0.128 pJ/bit | |
-| d16 samples checked, flipped, worst margin | 2,064, 0, 274.1 mV | |
+| Integral word at the end, 27 tracking words | -5,630 ppm | -5,295 ppm |
+| Selected sample against the eye centre over the tracking words, mean and worst (at the phase edge) | -0.214 UI, 0.378 UI | |
+| Energy of the slice over the tracking words | 0.147 pJ/bit | |
+| d16 samples checked, flipped, worst margin | 2,048, 0, 274.4 mV | |
 
 The bench figures behind the rows, in the same run, at tt / ss / ff:
 
-- pi: INL 0.0115 / 0.0241 / 0.0312 UI, smallest step 0.45 / 0.17 / 0.35 LSB, spacing error 0.020 / 0.045 /
-  0.049 UI, complement error 0.010 / 0.020 / 0.008 UI. Through steps of 1 to 4 codes both ways across every
-  crossing and the wrap the shortest pulse is 114.7 / 102.3 / 114.2 ps with 0 / 18 / 0 misplaced edges, 16 / 117 /
+- pi: INL 0.0121 / 0.0220 / 0.0298 UI, smallest step 0.44 / 0.09 / 0.36 LSB, spacing error 0.022 / 0.043 /
+  0.049 UI, complement error 0.012 / 0.019 / 0.013 UI. Through steps of 1 to 4 codes both ways across every
+  crossing and the wrap the shortest pulse is 114.5 / 100.2 / 114.1 ps with 0 / 30 / 0 misplaced edges, 16 / 140 /
   14 edges more than one code off their code and no divider slip.
 - pi_latch: with the clk_word rise swept across the opening and closing edges of the windows of four PIs, no
-  misplaced edge at any corner and a shortest pulse of 119.5 / 111.7 / 121.6 ps.
+  misplaced edge at any corner and a shortest pulse of 118.9 / 111.8 / 121.0 ps.
 - sampler (eight draws): residual 3.38 / 2.38 / 3.13 mV, trim step 1.81 / 1.53 / 2.16 mV, trip points at codes 0
   and 127 of -111 / -93 / -132 mV and +110 / +92 / +131 mV, no calibration fail, noise 1.46 / 1.76 / 1.34 mV rms,
   1.04 / 1.03 / 1.07 times its closed form. The 64-draw run is in doc/sampler_draws.rst.
 - model block runs: sampler offset -0.25 / -0.75 / -0.38 mV, trim step 1.69 / 1.31 / 1.97 mV, INL of one PI
-  quadrant 0.009 / 0.015 / 0.029 UI. Lock dither with an ideal PI table 0.035 / 0.035 / 0.035 UI.
+  quadrant 0.008 / 0.017 / 0.027 UI. Lock dither with an ideal PI table 0.035 / 0.035 / 0.035 UI.
+- pi_mismatch (ss, eight drawn chips): spacing errors 0.029 to 0.066 UI and complement errors 0.019 to 0.038 UI
+  (nominal chip 0.020 and 0.015 UI); on every chip the model locks within 7 UI and makes no error in 1e6 bits at
+  0 and +-5,000 ppm, with random jitter alone and with 0.3 UIpp at 100 MHz.
 - flow: 5,499 placed instances, setup slack 0.015 / 0.094 ns and hold slack 0.034 / 0.019 ns at the slow / fast
   Liberty with a 5% derate, on the parasitics extracted from the routed wires, no route violation, 1.279 mW at tt
   (0.160 pJ/bit) with clock gating.
-- Power at tt: samplers 0.145 mW, interpolators 0.687 mW, clock receivers and phase buffers 0.107 mW,
-  demultiplexer and divider 0.075 mW. The slice has 1,344 FinFET instances (4,722 fins).
+- Power at tt: samplers 0.144 mW, interpolators 0.837 mW, clock receivers and phase buffers 0.107 mW,
+  demultiplexer and divider 0.074 mW. The slice has 1,408 FinFET instances (10,378 fins).
 
-Against the run of ea3ad31, the loop is closed on transistors: the lane_loop bench runs rx_logic in the lane's
-deck through d_cosim, from reset and wake to tracking at -5,000 ppm (design review, R27). In CI at tt the first
-good word comes 2 UI after wake, no error follows in 358 bits by the bit compare or by the logic's own checker, and
-every PI crosses a quadrant boundary while tracking. `make lane-loop` meets the same bars at -5,000 and +5,000 ppm
-at the three corners (doc/lane_loop.rst). Every d16 output is now held static through the low half of clk_2g, and
-the lane loads d16 and clk_word as the routed logic does (design review, R17). No d16 sample flips at any corner,
-and the worst held margin is 252.6 mV at ss. The divider drives the logic's clk_word through a driver of its own,
-because the routed load and the d16 coupling had lifted the shared clk_word past vdd/2 at ss with doubled wires.
-The flow's d16 input delay is retaken from those lanes as 205 to 260 ps. The slice grew by 86 FinFETs to 1,344
-and its energy at tt from 0.1245 to 0.1266 pJ/bit. Every CPU figure a bench prints is now user and system time
-(design review, R29).
+Each PI trims its output duty. ph0 to ph3 come from out and ph4 to ph7 from outb, so a threshold offset between
+the sharpener and its replica moves half of the phases against the other half: up to 0.24 UI off their complements
+on chips drawn with the specified mismatch, in a design run of the PI without the trim. A duty correction compares
+the means of out and outb and moves the sharpener's bias until they match (design review, R30;
+doc/design_failures.rst, Phases far apart under mismatch). On the eight drawn chips of the pi_mismatch bench at ss
+the worst complement error is 0.038 UI and the worst spacing error 0.066 UI, and the link model makes no error on
+any chip. The spacing that is left comes from the delay spread of the sharpener stages and is above the 0.05 UI
+budget on three chips, so row pi_mismatch_spacing is pending. The correction takes 0.15 mW at tt over the four PIs
+and settles within about 6 ns of power-up at ss, so the pi, model and code-latch benches start their codes after
+that.
 
-The downward steps across the quadrant crossings at 0 and 96 still make a short pulse and misplaced edges at ss
-(design review, R21). A cell that parks every mixing cell on the line that stays before its mux moves removes
-the glitch, and with the even halves it met every step row at every corner, but it moved burst_placement at tt
-below zero and the code-latch bench cannot yet judge its one load window a period, so it was not taken
+The downward steps across the quadrant crossings at 0 and 96 make a short pulse and misplaced edges at ss (design
+review, R21), and the duty correction, which reads the glitch as a duty error, carries it into the next edges:
+100.2 ps and 30 misplaced edges. A cell that parks every mixing cell on the line that
+stays before its mux moves removes the glitch, and with the even halves it met every step row at every corner on
+the PI before the duty correction, but it moved burst_placement at tt below zero and the code-latch bench cannot
+yet judge its one load window a period, so it was not taken
 (doc/pi_linearity.rst, Park, move, load). These rows stand in signoff/pending with their analysis, and their
 attempts, three or more a row, are in doc/design_failures.rst and doc/pi_linearity.rst. The crossed corners are
 in doc/crossed_corners.rst.
@@ -208,8 +220,9 @@ the unit tests, which hold the committed ibis/prelock_rx.ibs to the regenerated 
 
 Longer runs are make targets outside CI, each with its results in doc/: `make lane-loop` (the closed-loop lane at
 -5,000 and +5,000 ppm at the three corners, doc/lane_loop.rst), `make pi-turns` (two turns of code steps,
-doc/pi_turns.rst), `make sampler-draws` (64 mismatch draws, doc/sampler_draws.rst), `make crossed` (the crossed
-corners, doc/crossed_corners.rst) and `make lane-step` (doc/lane_step.rst).
+doc/pi_turns.rst), `make sampler-draws` (64 mismatch draws, doc/sampler_draws.rst), `make pi-mismatch` (32 clock-path draws,
+doc/design_failures.rst, Phases far apart under mismatch), `make crossed` (the crossed corners,
+doc/crossed_corners.rst) and `make lane-step` (doc/lane_step.rst).
 
 `signoff` judges the project and builds nothing. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `.ci/run`
@@ -221,11 +234,11 @@ installs what it uses, runs `make test` and fails on SIGNOFF FAIL or ERROR.
 |---|---|
 | cells/ | one hand-written subcircuit a block, and rx_slice.sp, which wires the slice |
 | channel/ | the coupled RLGC channel, its generator and its checks |
-| benches/ | lane.tcl (the lane), lane_loop.tcl (the closed-loop lane), lane_deck.tcl (the deck both share), logic_loads.sp (the routed logic's load on d16 and clk_word), model.tcl and blocks.tcl with their deck templates (block runs and the link model), pi.tcl, sampler.tcl, logic.tcl, pi_latch.sp and crossed.tcl (crossed corners) |
+| benches/ | lane.tcl (the lane), lane_loop.tcl (the closed-loop lane), lane_deck.tcl (the deck both share), logic_loads.sp (the routed logic's load on d16 and clk_word), model.tcl and blocks.tcl with their deck templates (block runs and the link model), pi.tcl, pi_mismatch.tcl and its deck (the clock path with drawn mismatch), sampler.tcl, logic.tcl, pi_latch.sp and crossed.tcl (crossed corners) |
 | rtl/ | the logic, with rx_logic at the top (doc/logic.rst) |
 | tb/ | Icarus benches of the logic, the reset test, the lane replay bench, the cocotb bench around the model and the d_cosim wrapper of the closed-loop lane |
-| model/ | the link model: pulses, peak distortion and budgets, PI table, samplers, and the word-level twin of the loop |
-| measure/ | measurement code of the benches (raw files, eye, PRBS check, energy, latency, sources, block runs, noise, PI table and steps, code latch, sampler draws, phases, model eye, closed-loop sources, trace, figures and model twin, results table) |
+| model/ | the link model: pulses, peak distortion and budgets, PI table and drawn chips' tables, samplers, and the word-level twin of the loop |
+| measure/ | measurement code of the benches (raw files, eye, PRBS check, energy, latency, sources, block runs, noise, PI table and steps, code latch, sampler draws, clock-path draws, phases, model eye, closed-loop sources, trace, figures and model twin, results table) |
 | ibis/ | the ibis bench and its decks, the IBIS generator and reader, and the generated prelock_rx.ibs (doc/ibis.rst) |
 | ami/ | the AMI receiver model in C++, its .ami file and the word driver for the check against the RTL (doc/ami.rst) |
 | signoff/ | rx.toml, the locked rx.limits.toml and pending |
@@ -309,6 +322,19 @@ slips. The PI's out drives a sampler clock pin and the divider's own phase buffe
 and a dummy buffer, as in the slice. The hold and the time step were checked against long holds and a 1 ps run
 (doc/pi_turns.rst).
 
+## The PI mismatch bench
+
+benches/pi_mismatch.tcl runs as the sign-off bench `pi_mismatch` at ss. After the model bench's block runs it builds
+the clock path of rx_slice.sp (four clk_rx, four PIs, sixteen phase buffers, the eight samplers as clock loads and
+clk_div) for a nominal chip and eight chips with delvtrand drawn on every FinFET of clk_rx, pi and phase_buf, 20 mV
+over the root of the fin count from seeds 9001 to 9008. PI 0 holds codes 4, 36, 68 and 100 in turn, so every PI
+meets each quadrant once. The bench prints each chip's spacing error (adjacent phases against 0.25 UI) and
+complement error (ph k+4 against ph k plus 1 UI), writes draws.json, and runs `python3 -m model.draws` on it: the
+link model with each PI output moved by its measured offset in each quadrant, from wake at 0 and +-5,000 ppm, and
+1e6 bits a case with 0.018 UI rms random jitter alone and with 0.3 UIpp at 100 MHz. `make pi-mismatch` runs 32
+draws; its one run, on eea9421, failed when a phase of draw 9 had not settled within its 4 ns window
+(doc/design_failures.rst, Phases far apart under mismatch).
+
 ## The code-latch bench
 
 benches/pi_latch.sp runs as the sign-off bench `pi_latch` at every corner. Four PIs sit on codes 16 + 16k and
@@ -360,15 +386,14 @@ and prints ami_eye_error_pct.
 
 ## CI
 
-`.ci/run` on a clean clone of f4664f4 took 1,993 s of wall time and 134 CPU minutes (8,078 s of user and system
-time) on an 8-core machine, within the 200 allowed. By bench, in user and system time as each printed it: the flow
-994 s (774 s of it detailed routing, row flow_cost), the closed-loop lane at tt 943 s (846 s of it the
-transistor run, 1.60 CPU s a simulated bit), the six lane runs 331 to 382 s each (1.44 to 1.68 CPU s a simulated
-bit), the pi bench 271 to 283 s a corner, the code-latch bench 190 to 220 s, the model bench 104 to 119 s, the
-sampler bench 68 to 77 s and the logic bench 22 s. The four faults took 574 s of wall time and were all caught:
+`.ci/run` on a clean clone of eea9421 took 2,487 s of wall time and 173 CPU minutes (10,420 s of user and system
+time) on an 8-core machine, within the 200 allowed. `make pi-mismatch` ran beside it for part of that time. By
+bench, in user and system time as each printed it: the pi_mismatch bench 1,405 s (nine clock-path runs of 1,132 s,
+the model on the nine chips 198 s), the closed-loop lane at tt 1,008 s (894 s of it the transistor run, 1.69 CPU s a
+simulated bit), the flow 959 s (row flow_cost), the six lane runs 384 to 430 s each (1.52 to 1.71 CPU s a simulated
+bit), the pi bench 319 to 363 s a corner, the code-latch bench 227 to 241 s, the model bench 119 to 129 s, the
+sampler bench 87 to 92 s and the logic bench 20 s. The four faults took 569 s of wall time and were all caught:
 flow_derate_fraction by flow_derate (0.05%, routed afresh in its copy), estimator_reversal_slip by logic_bench (4
 failures), pi_enable_unguarded by pi_latch_misplaced (3 edges at ss) and pi_msb_cell_halved by burst_placement
-(-0.106 to -0.050 UI). The run before, of ea3ad31 without the closed-loop lane, took 1,750 s and 115 CPU minutes.
-`.ci/run` on clean clones of 0a283c0 and 69b8652, whose changes after f4664f4 are a shared lane deck, comments and
-docs, gave the same results table with every fault caught, in 1,901 s and 127 CPU minutes and in 2,325 s and 157
-CPU minutes; why the second took 30 CPU minutes more was not looked into.
+(-0.131 to -0.074 UI). The run before, of f4664f4 without the pi_mismatch bench and the duty correction, took
+1,993 s and 134 CPU minutes.
