@@ -415,5 +415,7 @@ row are recorded in doc/design_failures.rst and doc/pi_linearity.rst.
   after a load at a window opening (design review, R19).
 - flow_cost. The flow took 959 CPU s in the CI run of eea9421 against the 600 aimed, most of it in detailed
   routing.
+- ci_cost. `.ci/run` took 373 CPU minutes on a clean clone of 3f0c215 on a machine about half as fast as that of
+  the CI run of eea9421 (173 CPU minutes), against the 200 allowed.
 
 Every row of the specification's locked limits is met.

@@ -397,3 +397,10 @@ flow_derate_fraction by flow_derate (0.05%, routed afresh in its copy), estimato
 failures), pi_enable_unguarded by pi_latch_misplaced (3 edges at ss) and pi_msb_cell_halved by burst_placement
 (-0.131 to -0.074 UI). The run before, of f4664f4 without the pi_mismatch bench and the duty correction, took
 1,993 s and 134 CPU minutes.
+
+`.ci/run` on a clean clone of 3f0c215, whose changes after eea9421 are documents and a comment, gave the same
+results table and caught the four faults, on a slower 8-core machine: 4,592 s of wall time and 373 CPU minutes
+(22,435 s), over the 200 allowed (pending, ci_cost). Every bench took about twice its CPU time there: the flow
+2,748 s, the pi_mismatch bench 2,719 s, the closed-loop lane 2,163 s, the six lane runs 686 to 783 s, the pi bench
+633 to 815 s a corner and the logic bench 65 s, which took 43.5 s alone on the idle machine after the run against
+20 s in the run of eea9421.
