@@ -289,8 +289,8 @@ Clock path
   the code-latch bench starts its word trains 3 ns later. It also reads a large code step as a short duty error:
   after a 32-code step the outputs drift back by up to 9 ps over about 3 ns at ss, and after the downward
   crossing steps of the pi bench the next edges sit up to 5 ps from the new code, which is why pi_step_pulse and
-  pi_step_misplaced at ss stand at 100.2 ps and 30 edges. It costs 0.15 mW at tt over the four PIs and about
-  5,600 fins in devices that carry DC alone.
+  pi_step_misplaced at ss stand at 100.2 ps and 30 edges (CI run of eea9421). It costs 0.15 mW at tt over the
+  four PIs and about 5,600 fins in devices that carry DC alone (CI runs of f4664f4 and eea9421).
 
   `make pi-mismatch` (32 draws, 4 ns code windows as in CI) on eea9421 failed: on draw 9 a phase moved 2.14 ps
   over the last nanosecond of a window after a 32-code step, above the 2 ps that the bench allows, so that run

@@ -175,10 +175,10 @@ the sharpener and its replica moves half of the phases against the other half: u
 on chips drawn with the specified mismatch, in a design run of the PI without the trim. A duty correction compares
 the means of out and outb and moves the sharpener's bias until they match (design review, R30;
 doc/design_failures.rst, Phases far apart under mismatch). On the eight drawn chips of the pi_mismatch bench at ss
-the worst complement error is 0.038 UI and the worst spacing error 0.066 UI, and the link model makes no error on
-any chip. The spacing that is left comes from the delay spread of the sharpener stages and is above the 0.05 UI
-budget on three chips, so row pi_mismatch_spacing is pending. The correction takes 0.15 mW at tt over the four PIs
-and settles within about 6 ns of power-up at ss, so the pi, model and code-latch benches start their codes after
+(the bullet above) the complement errors are within the 0.05 UI budget and the link model makes no error on any
+chip. The spacing that is left comes from the delay spread of the sharpener stages and is above the budget on
+three chips, so row pi_mismatch_spacing is pending. The correction takes 0.15 mW at tt over the four PIs (against
+the CI run of f4664f4) and settles within about 6 ns of power-up at ss, so the pi, model and code-latch benches start their codes after
 that.
 
 The downward steps across the quadrant crossings at 0 and 96 make a short pulse and misplaced edges at ss (design
