@@ -64,8 +64,9 @@ Constraints
      - The transistor lane, see below. The early half is taken on the fall and the late half on the rise.
    * - pi_sel_wt
      - output delay -545 ps (min) and 80 ps (max) against the rising edge
-     - The code is launched on the fall and must stay inside the low half of clk_word. The PIs' clk_word runs
-       up to 27 ps ahead of the logic's, so the settling end is 30 ps over the 50 ps budget.
+     - The code is launched on the fall and must stay inside the low half of clk_word. The settling end is 30 ps
+       over the 50 ps budget, which covers the lead of the PIs' clk_word over the logic's at the estimated wire
+       loads. With every wire load doubled at ss the lead exceeds 30 ps, so that case is not covered.
    * - reg_addr, reg_wdata, reg_write
      - input delay 0 to 300 ps
      - The register master is in the clk_word domain.
@@ -79,12 +80,52 @@ Constraints
      - false path
      - rst_n is released through reset_sync and wake is taken through two flops.
 
-The PI code latches are open only in the high half of clk_word, so the bus must not move while they are open. We
-give both ends of the window against the rising edge that opens the latches. The minimum output delay of -545 ps
-asks that the code moves no earlier than 45 ps after the fall, by which time every load enable has closed (27 ps at
-ss). The maximum of 80 ps asks that it settles 80 ps before the next rise, which leaves 50 ps for the route to the
-four PIs and their latch set-up once the 27 ps head start of the PIs' clk_word is taken off. With propagated clocks the
-launch includes the logic's own clock tree.
+The PI code latches are open only in the high half of clk_word, so the bus must not move while they are open. We give
+both ends of the window against the rising edge that opens the latches. The minimum output delay of -545 ps asks that
+the code moves no earlier than 45 ps after the fall, by which time every load enable has closed (27 ps at ss). The
+maximum of 80 ps asks that it settles 80 ps before the next rise. clk_div drives the PIs' clk_word through one stage
+and the logic's through three, so the PIs' edge comes first, and the 30 ps taken off for that lead leaves 50 ps for
+the route to the four PIs and their latch set-up. That covers the lead at the estimated wire loads at every corner.
+With every wire load doubled at ss the lead exceeds 30 ps, so that case is not covered: there the route and set-up
+get about 14 ps less than 50 ps. With propagated clocks the launch includes the logic's own clock tree.
+
+The leads below come from design runs of the lane on transistors at commit 2eed7ed, run as
+``signoff sim signoff/rx.toml lane --corner C --at wire_scale=1,2 -j 2`` with the PIs' clk_word
+(``v(xslice.clk_word_pi)``) saved beside the lane's vectors, 22 ns with the lane's 3 ps step. Every edge of the logic's
+clk_word port after the 1.5 ns settling time was timed at vdd/2 against the PIs' edge of the same direction before it,
+20 or 21 edges of each direction a run, by a script that is not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wire_scale
+     - Lead of the rising edge
+     - Lead of the falling edge
+   * - tt_0v70_25c
+     - 1
+     - 18.1 to 18.2 ps
+     - 17.5 to 17.6 ps
+   * - tt_0v70_25c
+     - 2
+     - 26.5 to 26.8 ps
+     - 24.7 to 24.9 ps
+   * - ss_0v665_100c
+     - 1
+     - 28.1 to 28.3 ps
+     - 25.9 to 26.1 ps
+   * - ss_0v665_100c
+     - 2
+     - 43.0 to 43.6 ps
+     - 37.7 to 38.3 ps
+   * - ff_0v735_0c
+     - 1
+     - 12.4 to 12.5 ps
+     - 12.3 to 12.5 ps
+   * - ff_0v735_0c
+     - 2
+     - 17.2 to 17.4 ps
+     - 16.7 to 16.9 ps
 
 The d16 delays come from the lane on transistors at commit 2c5cd60, run as
 ``signoff sim signoff/rx.toml lane --corner C --at wire_scale=1,2 -j 2`` at tt_0v70_25c, ss_0v665_100c and
