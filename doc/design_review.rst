@@ -523,7 +523,7 @@ above. The rows below that name no run are taken up by later parts of the projec
      - Duty correction of out against outb in each PI.
      - Rows of the pi_mismatch bench at ss; spacing pending.
    * - R31
-     - At ss with every wire load doubled the PIs' clk_word leads the logic's by 43.6 ps, over the code bus's
+     - At ss with every wire load doubled the PIs' clk_word is 43.6 ps ahead of the logic's, over the code bus's
        30 ps allowance.
      - low
      - None. The SDC and flow note cover estimated wire loads only.

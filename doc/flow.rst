@@ -65,8 +65,8 @@ Constraints
    * - pi_sel_wt
      - output delay -545 ps (min) and 80 ps (max) against the rising edge
      - The code is launched on the fall and must stay inside the low half of clk_word. The settling end is 30 ps
-       over the 50 ps budget, which covers the lead of the PIs' clk_word over the logic's at the estimated wire
-       loads. With every wire load doubled at ss the lead exceeds 30 ps, so that case is not covered.
+       over the 50 ps budget for the head start of the PIs' clk_word over the logic's. That covers the estimated
+       wire loads; with every wire load doubled at ss the head start exceeds 30 ps, a case not covered (below).
    * - reg_addr, reg_wdata, reg_write
      - input delay 0 to 300 ps
      - The register master is in the clk_word domain.
@@ -84,12 +84,12 @@ The PI code latches are open only in the high half of clk_word, so the bus must 
 both ends of the window against the rising edge that opens the latches. The minimum output delay of -545 ps asks that
 the code moves no earlier than 45 ps after the fall, by which time every load enable has closed (27 ps at ss). The
 maximum of 80 ps asks that it settles 80 ps before the next rise. clk_div drives the PIs' clk_word through one stage
-and the logic's through three, so the PIs' edge comes first, and the 30 ps taken off for that lead leaves 50 ps for
-the route to the four PIs and their latch set-up. That covers the lead at the estimated wire loads at every corner.
-With every wire load doubled at ss the lead exceeds 30 ps, so that case is not covered: there the route and set-up
-get about 14 ps less than 50 ps. With propagated clocks the launch includes the logic's own clock tree.
+and the logic's through three, so the PIs' edge comes first, and the 30 ps taken off for that head start leaves 50 ps
+for the route to the four PIs and their latch set-up. That covers the head start at the estimated wire loads at every
+corner. With every wire load doubled at ss the head start exceeds 30 ps, so that case is not covered: there the route
+and set-up get about 14 ps less than 50 ps. With propagated clocks the launch includes the logic's own clock tree.
 
-The leads below come from design runs of the lane on transistors at commit 2eed7ed, run as
+The head starts below come from design runs of the lane on transistors at commit 2eed7ed, run as
 ``signoff sim signoff/rx.toml lane --corner C --at wire_scale=1,2 -j 2`` with the PIs' clk_word
 (``v(xslice.clk_word_pi)``) saved beside the lane's vectors, 22 ns with the lane's 3 ps step. Every edge of the logic's
 clk_word port after the 1.5 ns settling time was timed at vdd/2 against the PIs' edge of the same direction before it,
@@ -100,8 +100,8 @@ clk_word port after the 1.5 ns settling time was timed at vdd/2 against the PIs'
 
    * - Corner
      - wire_scale
-     - Lead of the rising edge
-     - Lead of the falling edge
+     - Head start of the rising edge
+     - Head start of the falling edge
    * - tt_0v70_25c
      - 1
      - 18.1 to 18.2 ps

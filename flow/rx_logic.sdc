@@ -24,9 +24,9 @@ set_input_delay -clock clk_word -clock_fall -min $d16_earliest $d16 -add_delay
 # are given against the rising edge. The code must not move until 45 ps after the fall, when every load
 # enable has closed (27 ps at ss), and must settle 50 ps before the next rise, a budget for the route to
 # the four PIs and their latch set-up. clk_div drives the PIs' clk_word through one stage and the logic's
-# through three, so the PIs' edge comes first and the settling end takes 30 ps more. That covers the lead
-# at the estimated wire loads. With every wire load doubled at ss the lead exceeds 30 ps, so that case is
-# not covered (doc/flow.rst).
+# through three, so the PIs' edge comes first and the settling end takes 30 ps more. That covers the head
+# start at the estimated wire loads. With every wire load doubled at ss the head start exceeds 30 ps, so
+# that case is not covered (doc/flow.rst).
 set pi_sel_wt [get_ports {pi_sel_wt[*]}]
 set_output_delay -clock clk_word -max 80 $pi_sel_wt
 set_output_delay -clock clk_word -min -545 $pi_sel_wt
